@@ -1,0 +1,69 @@
+# abtgate: the map of the flow. `make` builds the library; `make check` signs it off.
+# Each view and each check of the abtgate specification (section 6) is one target.
+SHELL      := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+TOP        := $(abspath .)
+B          := $(TOP)/build
+PDK_ROOT   ?= /opt/pdk
+FLOW_HOME  ?= /opt/orfs/flow
+PYTHON     ?= python3
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+export PDK_ROOT FLOW_HOME TOP B PYTHON
+
+# The cells of this release (specification, section 4). Central cells first (section 6).
+LOGIC_CELLS := abtgate__mux2i_1 abtgate__buf_1
+ROW_CELLS   := abtgate__tapvpwrvgnd_1 abtgate__fill_1
+CELLS       := $(LOGIC_CELLS) $(ROW_CELLS)
+CORNERS     := tt ss
+export LOGIC_CELLS ROW_CELLS CELLS CORNERS
+
+short = $(patsubst abtgate__%,%,$(1))
+
+.PHONY: all cells tech check clean
+all: cells lib verilog
+
+# ---------------------------------------------------------------- views per cell
+# Layout, GDS, LEF and the two extracted netlists come from one Magic run of the recipe.
+CELL_VIEWS = $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).gds)
+cells: $(B)/tech/abtgate_tech.lef $(CELL_VIEWS) $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).json)
+
+$(B)/tech/abtgate_tech.lef: tech/abtgate_site.lef tech/techlef.tcl
+	mkdir -p $(@D)
+	tclsh tech/techlef.tcl $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef tech/abtgate_site.lef $@
+
+$(B)/cells/%.json: gen/info.tcl gen/row.tcl
+	mkdir -p $(@D)
+	tclsh gen/info.tcl cells/$(call short,$(notdir $(*D)))/$(notdir $(*D)).tcl $@
+
+# one Magic process generates and saves; a fresh one extracts (toolchain notes)
+$(B)/cells/%.gds: gen/row.tcl gen/build_cell.tcl gen/extract_cell.tcl gen/check_build.py
+	mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(TOP)/gen/build_cell.tcl $(TOP)/cells/$(call short,$(notdir $(*D)))/$(notdir $(*D)).tcl $(notdir $(*D)) </dev/null > build.log 2>&1 || { tail -30 build.log; exit 1; }
+	cd $(@D) && $(MAGIC) $(TOP)/gen/extract_cell.tcl $(notdir $(*D)) </dev/null > extract.log 2>&1 || { tail -30 extract.log; exit 1; }
+	$(PYTHON) gen/check_build.py $(@D) $(notdir $(*D))
+
+# the other views come from the same two Magic runs
+$(B)/cells/%.mag $(B)/cells/%.lef $(B)/cells/%.lvs.spice $(B)/cells/%.pex.spice: $(B)/cells/%.gds ;
+
+.SECONDEXPANSION:
+$(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).gds): cells/$$(call short,$$(notdir $$(@D)))/$$(notdir $$(@D)).tcl
+$(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).json): cells/$$(call short,$$(notdir $$(@D)))/$$(notdir $$(@D)).tcl cells/$$(call short,$$(notdir $$(@D)))/$$(notdir $$(@D)).spice
+
+tech: $(B)/tech/abtgate_tech.lef
+
+# ---------------------------------------------------------------- fragments, one per part of the flow
+-include char/char.mk
+-include signoff/physical.mk
+-include signoff/lvs.mk
+-include signoff/bench.mk
+-include block/block.mk
+
+# ---------------------------------------------------------------- sign-off
+# The tests run every check target, then the planted faults on copies; the list of unmet figures is
+# printed last (specification, section 10).
+check:
+	rc=0; $(PYTHON) -m pytest -p no:cacheprovider -rA tests || rc=$$?; $(PYTHON) signoff/unmet.py || rc=1; exit $$rc
+
+clean:
+	rm -rf $(B)

@@ -1,0 +1,108 @@
+# The routed block (abtgate specification, section 8) and its checks K-block, K-sta, K-sdc (section 6).
+#   make block   : adapt a run-time copy of the sky130hs platform, run OpenROAD-flow-scripts from the
+#                  gate-level netlist to the merged GDS, then OpenRCX once per corner (one SPEF each)
+#   make K-block : Magic DRC (full), the KLayout deck, netgen LVS of the merged GDS; netlist kept as written
+#   make K-sta   : OpenSTA at every corner of CORNERS with the committed Liberty and the corner's SPEF
+#   make K-sdc   : the block's SDC, derates, limits and corner-RC pairs against the specification's text
+# Everything is built under build/block/; the reports are build/reports/K-*.txt.
+
+BLK            := $(B)/block
+BLOCK_PLATFORM := $(BLK)/platform
+BLOCK_WORK     := $(BLK)/work
+BLOCK_DESIGN   := clksel_bank
+BLOCK_RESULTS  := $(BLOCK_WORK)/results/sky130hs/$(BLOCK_DESIGN)/base
+BLOCK_LOGS     := $(BLOCK_WORK)/logs/sky130hs/$(BLOCK_DESIGN)/base
+BLOCK_SRC      := block/clksel_bank.v block/clksel_bank.sdc block/config.mk block/pre_floorplan.tcl
+BLOCK_CELL_DIR := $(B)/cells
+BLOCK_LIB_DIR  := $(TOP)/lib
+BLOCK_TECH_LEF := $(B)/tech/abtgate_tech.lef
+BLOCK_SPEC     := $(TOP)/../shared/specification.md
+RCX_DIR        := $(PDK_ROOT)/sky130A/libs.tech/openlane
+ORFS_PLATFORMS := $(FLOW_HOME)/platforms
+BLOCK_TAP      := abtgate__tapvpwrvgnd_1
+BLOCK_FILL     := abtgate__fill_1
+BLOCK_BUF      := abtgate__buf_1
+# Tap distance of OpenROAD's checkerboard tapcell: a tap every 2 x 14 um in each row, so no point of a row
+# is more than 14 um from a tap, inside the 15 um of the kit's latch-up rules LU.2/LU.3.
+BLOCK_TAP_DISTANCE := 14
+REPORTS        := $(B)/reports
+
+# Corner columns of tech/corners.tsv (specification, section 3): 5 = RC rules file, 7 = our Liberty name.
+corner_col = $(strip $(shell awk -F'\t' '$$1 == "$(1)" { print $$$(2) }' $(TOP)/tech/corners.tsv))
+block_lib  = $(BLOCK_LIB_DIR)/$(call corner_col,$(1),7).lib
+block_rc   = $(RCX_DIR)/$(call corner_col,$(1),5)
+
+BLOCK_LEFS := $(foreach c,$(CELLS),$(BLOCK_CELL_DIR)/$(c)/$(c).lef)
+BLOCK_GDS  := $(foreach c,$(CELLS),$(BLOCK_CELL_DIR)/$(c)/$(c).gds)
+BLOCK_LIBS := $(foreach k,$(CORNERS),$(call block_lib,$(k)))
+BLOCK_SPEF := $(foreach k,$(CORNERS),$(BLK)/rcx/$(k).spef)
+
+ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(TOP)/block/config.mk \
+       WORK_HOME=$(BLOCK_WORK) BLOCK_PLATFORM=$(BLOCK_PLATFORM) TOP=$(TOP)
+
+.PHONY: block K-block K-sta K-sdc
+block: $(BLK)/flow.done $(BLOCK_SPEF) $(BLK)/$(BLOCK_DESIGN).pg.v
+
+# ---------------------------------------------------------------- platform copy (run time, never committed)
+$(BLOCK_PLATFORM)/config.mk: block/platform.py tech/corners.tsv $(BLOCK_TECH_LEF) $(BLOCK_LEFS) $(BLOCK_GDS) $(BLOCK_LIBS)
+	$(PYTHON) block/platform.py $(BLOCK_PLATFORM) src=$(ORFS_PLATFORMS)/sky130hs klayout_src=$(ORFS_PLATFORMS)/sky130hd \
+	  tech_lef=$(BLOCK_TECH_LEF) cell_lefs="$(BLOCK_LEFS)" cell_gds="$(BLOCK_GDS)" \
+	  libs="$(foreach k,$(CORNERS),$(k):$(call block_lib,$(k)))" tap_cell=$(BLOCK_TAP) \
+	  tap_distance=$(BLOCK_TAP_DISTANCE) fill_cells=$(BLOCK_FILL) buf_cell=$(BLOCK_BUF)
+
+# ---------------------------------------------------------------- floorplan to GDS, in a fresh work folder
+$(BLK)/flow.done: $(BLOCK_PLATFORM)/config.mk $(BLOCK_SRC)
+	rm -rf $(BLOCK_WORK) $@; mkdir -p $(BLOCK_WORK)
+	cd $(BLOCK_WORK) && $(ORFS) synth floorplan place cts route finish > $(BLK)/flow.log 2>&1 \
+	  || { tail -40 $(BLK)/flow.log; exit 1; }
+	$(PYTHON) block/stage_times.py $(BLOCK_LOGS) > $(BLK)/stage_times.txt
+	cat $(BLK)/stage_times.txt
+	test -s $(BLOCK_RESULTS)/6_final.gds && test -s $(BLOCK_RESULTS)/6_final.odb && test -s $(BLOCK_RESULTS)/6_final.v
+	touch $@
+
+# ---------------------------------------------------------------- per-corner SPEF (OpenRCX, one run each) and netlists
+$(BLK)/rcx/%.spef: $(BLK)/flow.done block/rcx.tcl tech/corners.tsv
+	mkdir -p $(@D)
+	test -n "$(call corner_col,$*,5)" || { echo "no RC rules for corner $* in tech/corners.tsv"; exit 1; }
+	cd $(@D) && ODB=$(BLOCK_RESULTS)/6_final.odb RULES=$(call block_rc,$*) SPEF=$@ CORNER=$* \
+	  openroad -no_init -no_splash -threads 2 -exit $(TOP)/block/rcx.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@
+
+$(BLK)/$(BLOCK_DESIGN).pg.v: $(BLK)/flow.done block/write_netlists.tcl
+	cd $(BLK) && ODB=$(BLOCK_RESULTS)/6_final.odb OUT=$(BLK)/$(BLOCK_DESIGN) REMOVE="$(BLOCK_TAP) $(BLOCK_FILL)" \
+	  openroad -no_init -no_splash -threads 2 -exit $(TOP)/block/write_netlists.tcl > write_netlists.log 2>&1 \
+	  || { tail -20 write_netlists.log; exit 1; }
+	test -s $@ && test -s $(BLK)/$(BLOCK_DESIGN).v && test -s $(BLK)/$(BLOCK_DESIGN).all.v
+
+# ---------------------------------------------------------------- checks
+# Each check target removes its old report, runs, and leaves a report even when an input could not be
+# built (then the report says so and the target fails).
+define block_check
+	@rm -f $(REPORTS)/$(1).txt; mkdir -p $(REPORTS)
+	@$(MAKE) --no-print-directory $(1)-run || { echo "$(1): FAIL (stopped: an input is missing or could not be built; see the make output)" >> $(REPORTS)/$(1).txt; exit 1; }
+endef
+
+K-sdc:
+	$(call block_check,K-sdc)
+
+.PHONY: K-sdc-run
+K-sdc-run:
+	$(PYTHON) block/ksdc.py $(REPORTS)/K-sdc.txt $(BLOCK_SPEC) block/clksel_bank.sdc block/clksel_bank.v \
+	  $(foreach k,$(CORNERS),rc=$(k):$(call block_rc,$(k))) $(foreach k,$(CORNERS),lib=$(call block_lib,$(k)))
+
+K-sta:
+	$(call block_check,K-sta)
+
+.PHONY: K-sta-run
+K-sta-run: $(BLOCK_SPEF) $(BLK)/$(BLOCK_DESIGN).pg.v block/sta.tcl block/ksta.py block/netlist.py
+	rm -rf $(BLK)/sta
+	for k in $(CORNERS); do \
+	  lib=$$(awk -F'\t' -v k=$$k '$$1 == k { print $$7 }' tech/corners.tsv); \
+	  d=$(BLK)/sta/$$k; mkdir -p $$d; \
+	  printf '%s\n' "Liberty $(BLOCK_LIB_DIR)/$$lib.lib" "netlist $(BLK)/$(BLOCK_DESIGN).v" \
+	    "SPEF $(BLK)/rcx/$$k.spef" "SDC $(TOP)/block/clksel_bank.sdc" > $$d/inputs.txt; \
+	  rc=0; ( cd $$d && LIB=$(BLOCK_LIB_DIR)/$$lib.lib NETLIST=$(BLK)/$(BLOCK_DESIGN).v DESIGN=$(BLOCK_DESIGN) \
+	    SPEF=$(BLK)/rcx/$$k.spef SDC=$(TOP)/block/clksel_bank.sdc \
+	    sta -no_init -no_splash -exit $(TOP)/block/sta.tcl > sta.log 2>&1 ) || rc=$$?; echo $$rc > $$d/rc; \
+	done
+	$(PYTHON) block/ksta.py $(REPORTS)/K-sta.txt $(BLK)/$(BLOCK_DESIGN).v $(foreach k,$(CORNERS),$(k)=$(BLK)/sta/$(k))

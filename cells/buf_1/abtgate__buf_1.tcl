@@ -1,0 +1,44 @@
+# abtgate__buf_1: X = A, two inverter columns (specification, section 4, C-buf_1).
+namespace eval ::abtgate::buf_1 {}
+proc ::abtgate::buf_1::info {} {
+    return {name abtgate__buf_1 kind logic inputs {A} outputs {X} function {X A}}
+}
+proc ::abtgate::buf_1::_defaults {} {
+    # c1: input inverter A -> AB, c2: output inverter AB -> X; y_pad: gate contacts
+    return [dict merge [::abt::row_defaults] {
+        sites 5 c1 0.505 c2 1.505 wn1 0.42 wp1 0.64 wn2 0.65 wp2 1.0 y_pad 1.48
+    }]
+}
+proc ::abtgate::buf_1::_check {p} {
+    set p [::abt::row_check $p]
+    dict with p {
+        if {$c2 - $c1 < 1.0 - 1e-6} { error "columns closer than the diffusion spacing allows" }
+        if {$c2 + 0.51 > $width + 1e-6} { error "output column outside the cell" }
+    }
+    return $p
+}
+proc ::abtgate::buf_1::_draw {p} {
+    ::abt::row_draw $p
+    dict with p {
+        set k1 [::abt::column $c1 $wn1 $wp1]
+        set k2 [::abt::column $c2 $wn2 $wp2]
+        foreach k [list $k1 $k2] {
+            ::abt::gate_join $k
+            ::abt::strip_to_rail $k -1 n
+            ::abt::strip_to_rail $k -1 p
+        }
+        # input A: gate contact on c1 and a li1 bar as the pin
+        ::abt::polycontact $c1 $y_pad
+        set a [list [expr {$c1 - 0.085}] 0.91 [expr {$c1 + 0.085}] 2.20]
+        ::abt::li {*}$a
+        # AB: drains of c1 to the gate of c2 in li1
+        ::abt::drain_join $k1 1
+        ::abt::polycontact $c2 $y_pad
+        ::abt::li [expr {$c1 + 0.255}] [expr {$y_pad - 0.085}] $c2 [expr {$y_pad + 0.085}]
+        # output X
+        set x [::abt::drain_join $k2 1]
+        ::abt::pin A locali {*}$a 1 input signal
+        ::abt::supply_pins $width 2
+        ::abt::pin X locali {*}$x 6 output signal
+    }
+}

@@ -1,0 +1,91 @@
+"""Cell metadata for characterisation: build/cells/<cell>/<cell>.json, the .pex.spice port list, and
+tech/corners.tsv (docs/interfaces.md)."""
+import csv
+import json
+import re
+from pathlib import Path
+
+from boolexpr import Expr
+
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+
+def read_corners(path):
+    rows = {}
+    with open(path) as f:
+        lines = [ln for ln in f if not ln.startswith("#") and ln.strip()]
+    for r in csv.DictReader(lines, delimiter="\t"):
+        rows[r["corner"]] = {"corner": r["corner"], "section": r["section"], "temp": float(r["temp_c"]),
+                             "vdd": float(r["vdd"]), "lib": r["lib"], "kit_lib": r["kit_lib"],
+                             "release": r["release"]}
+    if not rows:
+        raise ValueError(f"no corners in {path}")
+    return rows
+
+
+def subckt_ports(spice_path, name):
+    """Port list of `.subckt name ...` in a SPICE file (continuation lines joined)."""
+    text = Path(spice_path).read_text()
+    text = re.sub(r"\n\+", " ", text)
+    for line in text.splitlines():
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
+            return [t for t in tok[2:] if "=" not in t]
+    raise ValueError(f"no .subckt {name} in {spice_path}")
+
+
+def spice_devices(spice_path, name):
+    """Device cards (X, M) inside `.subckt name`: their count proves a netlist empty or not."""
+    text = re.sub(r"\n\+", " ", Path(spice_path).read_text())
+    inside, n = False, 0
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == name:
+            inside = True
+        elif tok[0].lower() == ".ends":
+            inside = False
+        elif inside and tok[0][0] in "XxMm":
+            n += 1
+    return n
+
+
+class Cell:
+    def __init__(self, name, cells_dir):
+        d = Path(cells_dir) / name
+        self.name = name
+        self.json_path = d / f"{name}.json"
+        self.pex_path = d / f"{name}.pex.spice"
+        for p in (self.json_path, self.pex_path):
+            if not p.is_file():
+                raise FileNotFoundError(f"{p} missing (made by `make cells`)")
+        meta = json.loads(self.json_path.read_text())
+        self.meta = meta
+        if meta.get("name") != name:
+            raise ValueError(f"{self.json_path}: name {meta.get('name')!r} is not {name!r}")
+        self.width = float(meta["width"])
+        self.height = float(meta["height"])
+        self.inputs = list(meta.get("inputs", []))
+        self.outputs = list(meta.get("outputs", []))
+        self.ports = list(meta["ports"])
+        self.functions = {o: Expr(meta["function"][o]) for o in self.outputs}
+        for o, e in self.functions.items():
+            extra = set(e.names()) - set(self.inputs)
+            if extra:
+                raise ValueError(f"{name}: function of {o} names {sorted(extra)}, not inputs")
+        pex_ports = subckt_ports(self.pex_path, name)
+        if pex_ports != self.ports:
+            raise ValueError(f"{self.pex_path}: ports {pex_ports} differ from the JSON's {self.ports}")
+        missing = [p for p in list(SUPPLIES) + self.inputs + self.outputs if p not in self.ports]
+        if missing:
+            raise ValueError(f"{name}: ports {missing} not in the port list {self.ports}")
+        self.devices = spice_devices(self.pex_path, name)
+
+    @property
+    def area(self):
+        return round(self.width * self.height, 6)
+
+    @property
+    def is_logic(self):
+        return bool(self.outputs)

@@ -1,0 +1,487 @@
+#!/usr/bin/env python3
+"""abtgate characteriser: one ngspice process per corner measures every cell, then the Liberty is written.
+
+usage: characterise.py --corner tt --cells "abtgate__mux2i_1 ..." --cells-dir build/cells \
+                       --run build/run/char/tt --out build/lib/abtgate__tt_025C_1v80.lib
+
+ngspice runs in pipe mode (`ngspice -p deck.cir`): the deck loads the models and every cell's Magic-extracted
+netlist once; this script then sends `alter`, `tran`, `meas` and `op` commands and reads the answers. The
+commands sent are kept in <run>/session.cmd and ngspice's answers in <run>/session.out. The method is
+described in char/README.md.
+"""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import reduce  # noqa: E402
+from boolexpr import arc_analysis, sdf_cond_string, states, timing_sense, when_string  # noqa: E402
+from cellinfo import Cell, read_corners  # noqa: E402
+
+MODELS_REL = "sky130A/libs.tech/combined/sky130.lib.spice"
+# Table axes (specification, section 5.2): 5 input slews from 0.01 to 1.5 ns, geometric;
+# 5 loads from 0.0005 pF to the output's max_capacitance, geometric.
+SLEWS = tuple(round(0.01 * 150 ** (k / 4), 7) for k in range(5))
+LOAD_MIN = 0.0005          # pF
+NPOINTS = 5
+MAX_TRANSITION = 1.5       # ns: the block's max transition (specification, section 8.4)
+SLEW_LO, SLEW_HI = 0.2, 0.8   # slew thresholds (fractions of VDD), as the kit's Liberty
+DELAY_TH = 0.5             # delay threshold, input and output
+CAP_RAMP = 0.1             # ns: the charge method's linear 0 -> VDD ramp (full swing)
+CAP_TAIL = 2.0             # ns: integration continues this long after the ramp ends
+T0 = 0.1                   # ns: first edge starts here (the transient starts from the DC operating point)
+SEARCH_C = (0.05, 0.15)    # pF: the two starting loads of the max_capacitance search
+SEARCH_STEPS = 3           # secant steps after the two starting loads (a count, not a tolerance)
+SEARCH_WINDOW = 30.0       # ns: settle window of each search transient
+POWER_WINDOW = 3.0         # ns: window after an input-pin-power ramp ends
+SETTLE = 0.002             # fraction of VDD: an output must be this close to its rail at a window's end
+
+
+def tstep_for(full):
+    """Maximum time step (ns) of a transient whose fastest ramp lasts `full` ns."""
+    return min(max(full / 20.0, 0.0005), 0.005)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class Ngspice:
+    """One ngspice process in pipe mode; cmd() sends lines and returns the answer up to a sentinel."""
+
+    NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+    def __init__(self, deck, rundir):
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        self.rundir = Path(rundir)
+        self.cmdlog = open(self.rundir / "session.cmd", "w")
+        self.outlog = open(self.rundir / "session.out", "w")
+        self.p = subprocess.Popen(["ngspice", "-p", Path(deck).name], cwd=self.rundir, env=env,
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                  text=True, bufsize=1)
+        self.n = 0
+        self.transients = 0
+        self.ops = 0
+        head = self.cmd(["set numdgt=10"])
+        self.version = next((m.group(1) for m in (re.search(r"(ngspice-\S+)", ln) for ln in head) if m), None)
+        if self.version is None:
+            out = subprocess.run(["ngspice", "-v"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                 text=True).stdout
+            m = re.search(r"(ngspice-\S+)", out)
+            self.version = m.group(1) if m else "ngspice (version not printed)"
+
+    def cmd(self, lines):
+        self.n += 1
+        tag = f"@@end{self.n}@@"
+        text = "\n".join(list(lines) + [f"echo {tag}"]) + "\n"
+        self.cmdlog.write(text)
+        self.cmdlog.flush()
+        try:
+            self.p.stdin.write(text)
+            self.p.stdin.flush()
+        except BrokenPipeError as e:
+            raise SpiceError(f"ngspice ended early (see {self.rundir}/session.out)") from e
+        out = []
+        for line in self.p.stdout:
+            self.outlog.write(line)
+            if line.strip() == tag:
+                break
+            out.append(line)
+        else:
+            self.outlog.flush()
+            raise SpiceError(f"ngspice ended early (see {self.rundir}/session.out)")
+        bad = [ln for ln in out if re.match(r"\s*(error|fatal)", ln, re.I) or "failed" in ln.lower()
+               or re.search(r"\berror\b", ln, re.I) and "ngspice" not in ln]
+        if bad:
+            self.outlog.flush()
+            raise SpiceError(f"ngspice reported: {bad[0].strip()} (command block {self.n}, "
+                             f"see {self.rundir}/session.out)")
+        return out
+
+    def values(self, out, names):
+        """Read `name = value` answers of meas/print for the given names (lower case) from out."""
+        found = {}
+        for ln in out:
+            m = re.match(rf"\s*([a-z_][a-z0-9_]*)\s*=\s*({self.NUM})", ln.strip().lower())
+            if m and m.group(1) in names:
+                found[m.group(1)] = float(m.group(2))
+        missing = [n for n in names if n not in found]
+        if missing:
+            raise SpiceError(f"no value for {missing} in ngspice's answer to block {self.n}")
+        return found
+
+    def close(self):
+        try:
+            self.p.stdin.write("quit\n")
+            self.p.stdin.close()
+        except BrokenPipeError:
+            pass
+        rest = self.p.stdout.read()
+        self.outlog.write(rest)
+        rc = self.p.wait()
+        self.cmdlog.close()
+        self.outlog.close()
+        return rc
+
+
+def pwl(points):
+    """A PWL value vector for `alter`: (time in ns, volts) pairs, written in seconds (no unit suffixes)."""
+    return "[ " + " ".join(f"{t * 1e-9:.10e} {v:.9g}" for t, v in points) + " ]"
+
+
+class Bench:
+    """The netlist of all cells (one instance each, own supplies, sources and loads) and the measurements."""
+
+    def __init__(self, corner, cells, rundir, pdk_root):
+        self.c = corner
+        self.vdd = corner["vdd"]
+        self.cells = cells
+        self.rundir = Path(rundir)
+        self.rundir.mkdir(parents=True, exist_ok=True)
+        (self.rundir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        self.models = str(Path(pdk_root) / MODELS_REL)
+        self.deck = self.rundir / "deck.cir"
+        self.deck.write_text(self._deck())
+        self.sp = None
+
+    # ---------------------------------------------------------------- netlist
+    def _deck(self):
+        c, vdd = self.c, self.vdd
+        lines = [f"* abtgate characterisation deck, corner {c['corner']} ({c['temp']:g} C, {vdd:g} V)",
+                 f".lib {self.models} {c['section']}"]
+        for cell in self.cells:
+            lines.append(f".include {cell.pex_path.resolve()}")
+        lines += [f".temp {c['temp']:g}", ".option klu"]
+        for k, cell in enumerate(self.cells):
+            lines.append(f"* cell {k}: {cell.name}")
+            lines += [f"vvpwr{k} c{k}_vpwr 0 {vdd:g}", f"vvpb{k} c{k}_vpb 0 {vdd:g}",
+                      f"vvgnd{k} c{k}_vgnd 0 0", f"vvnb{k} c{k}_vnb 0 0"]
+            for p in cell.inputs:
+                lines.append(f"vin{k}_{p.lower()} c{k}_{p.lower()} 0 pwl(0 0 1 0)")
+            for o in cell.outputs:
+                lines.append(f"cl{k}_{o.lower()} c{k}_{o.lower()} 0 1e-18")
+            lines.append(f"x{k} " + " ".join(f"c{k}_{p.lower()}" for p in cell.ports) + f" {cell.name}")
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    def start(self):
+        self.sp = Ngspice(self.deck, self.rundir)
+
+    # ---------------------------------------------------------------- helpers
+    def _hold(self, k, cell, state, skip=None):
+        """alter commands that hold the inputs of cell k at `state` (all but `skip`)."""
+        return [f"alter @vin{k}_{p.lower()}[pwl] = {pwl([(0, state[p] * self.vdd), (1e9, state[p] * self.vdd)])}"
+                for p in cell.inputs if p != skip]
+
+    def _loads(self, k, cell, loads):
+        return [f"alter cl{k}_{o.lower()} = {max(loads.get(o, 0.0), 1e-6):.9g}p" for o in cell.outputs]
+
+    def edge_pair(self, k, cell, pin, state, full, window, loads, tstep=None):
+        """The pin rises at T0 (0 -> VDD in `full` ns) with the other inputs at `state`, and falls back after
+        `window` ns past the ramp's end. Measures, for every output, the 50 % delays and 20-80 % transitions of
+        both output edges (when it switches) and its value at each window's start and end; and the charge drawn
+        from VPWR and VPB in each window. Returns a dict."""
+        vdd, ta = self.vdd, T0
+        tb = ta + full + window
+        tend = tb + full + window
+        st0 = {**state, pin: 0}
+        st1 = {**state, pin: 1}
+        pl = pin.lower()
+        cmds = self._hold(k, cell, state, skip=pin) + self._loads(k, cell, loads)
+        cmds.append(f"alter @vin{k}_{pl}[pwl] = " + pwl([(0, 0), (ta, 0), (ta + full, vdd), (tb, vdd),
+                                                        (tb + full, 0), (1e9, 0)]))
+        step = tstep if tstep is not None else tstep_for(full)
+        cmds.append(f"tran {step:.6g}n {tend:.9g}n")
+        names = []
+        node = f"c{k}_{pl}"
+        sw = {}
+        for o in cell.outputs:
+            ol = o.lower()
+            f = cell.functions[o]
+            v0, v1 = f.eval(st0), f.eval(st1)
+            on = f"c{k}_{ol}"
+            for tag, t in (("a", ta), ("b", tb), ("e", tend)):
+                cmds.append(f"meas tran v{tag}_{ol} find v({on}) at={t:.9g}n")
+                names.append(f"v{tag}_{ol}")
+            sw[o] = (v0, v1)
+            if v0 == v1:
+                continue
+            for edge, (inp, out_dir) in (("1", ("rise", "rise" if v1 else "fall")),
+                                         ("2", ("fall", "fall" if v1 else "rise"))):
+                th = DELAY_TH * vdd
+                cmds.append(f"meas tran d{edge}_{ol} trig v({node}) val={th:.9g} {inp}=1 "
+                            f"targ v({on}) val={th:.9g} {out_dir}=1")
+                lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
+                if out_dir == "rise":
+                    cmds.append(f"meas tran s{edge}_{ol} trig v({on}) val={lo:.9g} rise=1 targ v({on}) val={hi:.9g} rise=1")
+                else:
+                    cmds.append(f"meas tran s{edge}_{ol} trig v({on}) val={hi:.9g} fall=1 targ v({on}) val={lo:.9g} fall=1")
+                names += [f"d{edge}_{ol}", f"s{edge}_{ol}"]
+        for edge, (t1, t2) in (("1", (ta, tb)), ("2", (tb, tend))):
+            cmds.append(f"meas tran qp{edge} integ i(vvpwr{k}) from={t1:.9g}n to={t2:.9g}n")
+            cmds.append(f"meas tran qb{edge} integ i(vvpb{k}) from={t1:.9g}n to={t2:.9g}n")
+            names += [f"qp{edge}", f"qb{edge}"]
+        cmds.append("destroy all")
+        out = self.sp.cmd(cmds)
+        self.sp.transients += 1
+        v = self.sp.values(out, names)
+        res = {"outputs": {}, "energy": {}}
+        for edge in ("1", "2"):
+            # energy drawn from VPWR and VPB, pJ
+            res["energy"][edge] = -vdd * (v[f"qp{edge}"] + v[f"qb{edge}"]) * 1e12
+        for o in cell.outputs:
+            ol = o.lower()
+            v0, v1 = sw[o]
+            for tag, want in (("a", v0), ("b", v1), ("e", v0)):
+                got = v[f"v{tag}_{ol}"]
+                if abs(got - want * vdd) > SETTLE * vdd:
+                    raise SpiceError(f"{cell.name}: {o} = {got:.4f} V at window mark {tag} of the {pin} edge pair "
+                                     f"(state {state}, loads {loads}), expected {want * vdd:.3f} V: not settled or "
+                                     f"wrong function")
+            r = {"from": v0, "to": v1}
+            if v0 != v1:
+                for edge in ("1", "2"):
+                    out_rises = (v1 == 1) == (edge == "1")
+                    r["rise" if out_rises else "fall"] = {"delay": v[f"d{edge}_{ol}"] * 1e9,
+                                                          "transition": v[f"s{edge}_{ol}"] * 1e9,
+                                                          "edge": edge}
+            res["outputs"][o] = r
+        return res
+
+    def charge(self, k, cell, pin, state):
+        """Charge method (char/README.md): ramp the pin 0 -> VDD in 100 ps and back, other inputs at `state`,
+        outputs unloaded; integrate the pin source's current from each ramp's start to 2 ns after its end.
+        Returns (C_rise, C_fall) in pF."""
+        vdd, ta = self.vdd, T0
+        te1 = ta + CAP_RAMP + CAP_TAIL
+        tb = te1 + 0.4
+        te2 = tb + CAP_RAMP + CAP_TAIL
+        tend = te2 + 0.1
+        pl = pin.lower()
+        cmds = self._hold(k, cell, state, skip=pin) + self._loads(k, cell, {})
+        cmds.append(f"alter @vin{k}_{pl}[pwl] = " + pwl([(0, 0), (ta, 0), (ta + CAP_RAMP, vdd), (tb, vdd),
+                                                        (tb + CAP_RAMP, 0), (1e9, 0)]))
+        cmds.append(f"tran {tstep_for(CAP_RAMP):.6g}n {tend:.9g}n")
+        cmds.append(f"meas tran qr integ i(vin{k}_{pl}) from={ta:.9g}n to={te1:.9g}n")
+        cmds.append(f"meas tran qf integ i(vin{k}_{pl}) from={tb:.9g}n to={te2:.9g}n")
+        cmds.append("destroy all")
+        v = self.sp.values(self.sp.cmd(cmds), ["qr", "qf"])
+        self.sp.transients += 1
+        return abs(v["qr"]) / vdd * 1e12, abs(v["qf"]) / vdd * 1e12
+
+    def leakage(self, k, cell, state):
+        """DC operating point with the inputs at `state`: power drawn from VPWR and VPB, nW."""
+        cmds = self._hold(k, cell, state) + ["op", f"print i(vvpwr{k}) i(vvpb{k})", "destroy all"]
+        out = self.sp.cmd(cmds)
+        self.sp.ops += 1
+        vals = {}
+        for ln in out:
+            m = re.match(rf"\s*i\((vvpwr{k}|vvpb{k})\)\s*=\s*({Ngspice.NUM})", ln.strip().lower())
+            if m:
+                vals[m.group(1)] = float(m.group(2))
+        if len(vals) != 2:
+            raise SpiceError(f"{cell.name}: no operating-point currents for state {state}")
+        return -self.vdd * (vals[f"vvpwr{k}"] + vals[f"vvpb{k}"]) * 1e9
+
+    # ---------------------------------------------------------------- plan per cell
+    def arcs(self, cell, out):
+        """Timing arcs of one output: (pin, sense, state, when, sdf_cond) in input order.
+        Unate arcs: one unconditional arc, measured in the first sensitising state (binary order of the other
+        inputs). Non-unate arcs: one conditional arc per sensitising state (`when`, `sdf_cond`)."""
+        res = []
+        f = cell.functions[out]
+        for p in cell.inputs:
+            a = arc_analysis(f, cell.inputs, p)
+            sense = timing_sense(a)
+            if sense is None:
+                continue
+            others = [n for n in cell.inputs if n != p]
+            if sense == "non_unate":
+                for st in a["positive"] + a["negative"]:
+                    res.append({"pin": p, "sense": sense, "state": st, "when": when_string(st, others),
+                                "sdf_cond": sdf_cond_string(st, others)})
+            else:
+                st = (a["positive"] + a["negative"])[0]
+                res.append({"pin": p, "sense": sense, "state": st, "when": None, "sdf_cond": None,
+                            "measured_in": when_string(st, others)})
+        return res
+
+    def maxcap(self, k, cell, out, arcs, log):
+        """The load at which the slowest 20-80 % output transition (all arcs of the output, input slews at both
+        ends of the table, both edges) reaches MAX_TRANSITION: two starting loads, then SEARCH_STEPS secant
+        steps; the last estimate is rounded down to 4 significant digits."""
+        def f(c):
+            trs = []
+            for a in arcs:
+                for s in (SLEWS[0], SLEWS[-1]):
+                    r = self.edge_pair(k, cell, a["pin"], a["state"], s / (SLEW_HI - SLEW_LO), SEARCH_WINDOW,
+                                       {out: c})["outputs"][out]
+                    trs += [r["rise"]["transition"], r["fall"]["transition"]]
+            return reduce.worst_transition(trs)
+        pts = [(c, f(c)) for c in SEARCH_C]
+        for _ in range(SEARCH_STEPS):
+            (c0, f0), (c1, f1) = pts[-2], pts[-1]
+            c2 = reduce.secant_step(c0, f0, c1, f1, MAX_TRANSITION)
+            c2 = min(max(c2, 0.002), 5.0)
+            pts.append((c2, f(c2)))
+        cmax = reduce.round_down(pts[-1][0], 4)
+        (c0, f0), (c1, f1) = pts[-2], pts[-1]
+        slope = (f1 - f0) / (c1 - c0)
+        log.append(f"{cell.name}.{out}: max_capacitance search " +
+                   ", ".join(f"{c:.6g} pF -> {t:.4f} ns" for c, t in pts) + f"; max_capacitance {cmax:.6g} pF")
+        return cmax, {"points": pts, "slope": slope, "intercept": f1 - slope * c1}
+
+    def characterise_cell(self, k, cell, log):
+        vdd = self.vdd
+        res = {"name": cell.name, "area": cell.area, "inputs": cell.inputs, "outputs": cell.outputs,
+               "functions": {o: cell.meta["function"][o] for o in cell.outputs}, "devices": cell.devices}
+        # leakage per input state
+        res["leakage"] = []
+        for st in states(cell.inputs):
+            res["leakage"].append({"when": when_string(st, cell.inputs) if cell.inputs else None,
+                                   "state": st, "value": self.leakage(k, cell, st)})
+        res["cell_leakage_power"] = reduce.mean(x["value"] for x in res["leakage"])
+        if not cell.is_logic:
+            return res
+        # pin capacitance, charge method, every state of the other inputs
+        res["pins"] = {}
+        for p in cell.inputs:
+            others = [n for n in cell.inputs if n != p]
+            rise, fall = {}, {}
+            for st in states(others):
+                key = when_string(st, others) or "-"
+                rise[key], fall[key] = self.charge(k, cell, p, st)
+            kr, cr = reduce.largest(rise)
+            kf, cf = reduce.largest(fall)
+            res["pins"][p] = {"rise_by_state": rise, "fall_by_state": fall,
+                              "rise_capacitance": cr, "rise_state": kr,
+                              "fall_capacitance": cf, "fall_state": kf,
+                              "capacitance": reduce.pin_capacitance(cr, cf)}
+        # input-pin internal power: the pin toggles in every state of the other inputs that leaves all outputs
+        # unchanged; outputs unloaded
+        res["input_power"] = {}
+        for p in cell.inputs:
+            others = [n for n in cell.inputs if n != p]
+            groups = []
+            for st in states(others):
+                if any(cell.functions[o].eval({**st, p: 0}) != cell.functions[o].eval({**st, p: 1})
+                       for o in cell.outputs):
+                    continue
+                rp, fp = [], []
+                for s in SLEWS:
+                    r = self.edge_pair(k, cell, p, st, s / (SLEW_HI - SLEW_LO), POWER_WINDOW, {})
+                    rp.append(r["energy"]["1"])
+                    fp.append(r["energy"]["2"])
+                groups.append({"when": when_string(st, others), "rise_power": rp, "fall_power": fp})
+            res["input_power"][p] = groups
+        # outputs: max_capacitance, then the tables
+        res["out"] = {}
+        for o in cell.outputs:
+            arcs = self.arcs(cell, o)
+            if not arcs:
+                res["out"][o] = {"arcs": [], "max_capacitance": None}
+                continue
+            cmax, fit = self.maxcap(k, cell, o, arcs, log)
+            loads = [round(LOAD_MIN * (cmax / LOAD_MIN) ** (j / (NPOINTS - 1)), 7) for j in range(NPOINTS)]
+            loads[-1] = cmax
+            for a in arcs:
+                tabs = {n: [] for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                        "rise_power", "fall_power")}
+                for s in SLEWS:
+                    row = {n: [] for n in tabs}
+                    for c in loads:
+                        tr_est = max(fit["intercept"] + fit["slope"] * c, 0.02)
+                        window = 1.0 + 10.0 * tr_est + s / (SLEW_HI - SLEW_LO)
+                        r = self.edge_pair(k, cell, a["pin"], a["state"], s / (SLEW_HI - SLEW_LO), window, {o: c})
+                        ro = r["outputs"][o]
+                        row["cell_rise"].append(ro["rise"]["delay"])
+                        row["cell_fall"].append(ro["fall"]["delay"])
+                        row["rise_transition"].append(ro["rise"]["transition"])
+                        row["fall_transition"].append(ro["fall"]["transition"])
+                        # internal energy: supply energy of the edge, less C_load * VDD^2 on an output rise
+                        e_r = r["energy"][ro["rise"]["edge"]] - c * vdd * vdd
+                        e_f = r["energy"][ro["fall"]["edge"]]
+                        row["rise_power"].append(e_r)
+                        row["fall_power"].append(e_f)
+                    for n in tabs:
+                        tabs[n].append(row[n])
+                a.update(tabs)
+                a["state"] = a["state"]
+            worst_edge = max(max(max(r) for r in a["rise_transition"] + a["fall_transition"]) for a in arcs)
+            log.append(f"{cell.name}.{o}: slowest table transition at max_capacitance {worst_edge:.4f} ns")
+            res["out"][o] = {"arcs": arcs, "max_capacitance": cmax, "loads": loads,
+                             "maxcap_search": fit["points"], "max_table_transition": worst_edge}
+        return res
+
+
+def git_commit(top):
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=top, stdout=subprocess.PIPE,
+                              stderr=subprocess.DEVNULL, text=True)
+        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=top, stdout=subprocess.PIPE,
+                               stderr=subprocess.DEVNULL, text=True).stdout.strip()
+    except OSError:
+        return "uncommitted (git not run)"
+    if head.returncode != 0:
+        return "uncommitted (the repository has no commit yet)"
+    if dirty:
+        return f"uncommitted (working tree differs from {head.stdout.strip()})"
+    return head.stdout.strip()
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--cells", required=True, help="space-separated cell names")
+    ap.add_argument("--cells-dir", default="build/cells")
+    ap.add_argument("--corners", default="tech/corners.tsv")
+    ap.add_argument("--run", required=True, help="run folder for ngspice")
+    ap.add_argument("--out", required=True, help="Liberty file to write")
+    ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    args = ap.parse_args()
+
+    top = Path(args.corners).resolve().parent.parent
+    corner = read_corners(args.corners)[args.corner]
+    cells = [Cell(n, args.cells_dir) for n in args.cells.split()]
+    models = Path(args.pdk_root) / MODELS_REL
+    if not models.is_file():
+        sys.exit(f"models file {models} missing")
+    t0 = time.time()
+    bench = Bench(corner, cells, args.run, args.pdk_root)
+    bench.start()
+    log = []
+    results = {"corner": corner, "models": str(models), "cells": []}
+    try:
+        for k, cell in enumerate(cells):
+            results["cells"].append(bench.characterise_cell(k, cell, log))
+    finally:
+        rc = bench.sp.close()
+    if rc != 0:
+        sys.exit(f"ngspice exited with {rc}")
+    wall = time.time() - t0
+    results.update({"ngspice": bench.sp.version, "transients": bench.sp.transients, "operating_points": bench.sp.ops,
+                    "wall_s": round(wall, 1), "commit": git_commit(top), "log": log,
+                    "cells_dir": str(Path(args.cells_dir)), "slews": list(SLEWS)})
+    run = Path(args.run)
+    (run / "results.json").write_text(json.dumps(results, indent=1))
+    import liberty
+    text = liberty.write(results)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    summary = (f"characterised {len(cells)} cells at {args.corner}: {bench.sp.transients} transients, "
+               f"{bench.sp.ops} operating points, {wall:.1f} s wall time; wrote {args.out}")
+    (run / "summary.txt").write_text(summary + "\n" + "\n".join(log) + "\n")
+    print(summary)
+    for ln in log:
+        print("  " + ln)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,199 @@
+# abtgate row template and drawing procedures (abtgate specification, sections 1 and 2).
+# Coordinates are in microns, cell origin at the lower left of the cell outline; Magic's internal
+# unit is 0.005 um. The row template is documented in docs/row-template.md.
+namespace eval ::abt {
+    variable grid 0.005
+    # section 2.1: fixed
+    variable row_h   3.33
+    variable site_w  0.48
+    # section 2.2: fixed by the project (docs/row-template.md)
+    variable rail_m1_half 0.24     ;# met1 rail 0.48 wide, centred on y = 0 and y = row_h
+    variable rail_li_half 0.085    ;# li1 rail 0.17 wide under it
+    variable nwell_y0 1.66         ;# nwell from here to row_h + 0.19
+    variable well_ext 0.19
+    variable nsdm_y1  0.845        ;# nsdm band [-0.19, 0.845] (ndiff 0.30..0.72 + 0.125)
+    variable psdm_y0  2.485        ;# psdm band [2.485, row_h + 0.19] (pdiff 2.61..3.03 - 0.125)
+    variable ndiff_y0 0.30         ;# bottom of every NMOS diffusion
+    variable pdiff_y1 3.03         ;# top of every PMOS diffusion
+}
+
+proc ::abt::i {x} { return [expr {int(round($x / $::abt::grid))}] }
+
+# paint LAYER over the rectangle x0 y0 x1 y1 (um)
+proc ::abt::rect {layer x0 y0 x1 y1} {
+    if {$x1 <= $x0 || $y1 <= $y0} { error "empty rectangle $layer $x0 $y0 $x1 $y1" }
+    box values [i $x0] [i $y0] [i $x1] [i $y1]
+    paint $layer
+}
+proc ::abt::unpaint {layer x0 y0 x1 y1} {
+    box values [i $x0] [i $y0] [i $x1] [i $y1]
+    erase $layer
+}
+
+# ---------------------------------------------------------------- row: rails, wells, implants
+proc ::abt::row_defaults {} {
+    return [dict create sites 1 rail_mcon 1 wells 1]
+}
+proc ::abt::row_check {p} {
+    set s [dict get $p sites]
+    if {![string is integer -strict $s] || $s < 1} { error "row: sites must be a whole number >= 1 (got $s)" }
+    dict set p width [expr {$s * $::abt::site_w}]
+    return $p
+}
+proc ::abt::row_draw {p} {
+    variable row_h; variable rail_m1_half; variable rail_li_half; variable well_ext
+    set w [dict get $p width]
+    # rails: met1 over li1, joined by mcon at every site centre
+    foreach {y} [list 0 $row_h] {
+        rect metal1 0 [expr {$y - $rail_m1_half}] $w [expr {$y + $rail_m1_half}]
+        rect locali 0 [expr {$y - $rail_li_half}] $w [expr {$y + $rail_li_half}]
+        if {[dict get $p rail_mcon]} {
+            for {set k 0} {$k < [dict get $p sites]} {incr k} {
+                set xc [expr {($k + 0.5) * $::abt::site_w}]
+                rect viali [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]
+            }
+        }
+    }
+    if {[dict get $p wells]} {
+        # wells reach 0.19 past the outline, so a lone cell keeps the nwell enclosure of its taps
+        rect nwell [expr {-$well_ext}] $::abt::nwell_y0 [expr {$w + $well_ext}] [expr {$row_h + $well_ext}]
+        rect pwell [expr {-$well_ext}] [expr {-$well_ext}] [expr {$w + $well_ext}] $::abt::nwell_y0
+        implant_hints $w
+    }
+}
+# Full-width implant bands kept in the GDS as drawn (Magic's MASKHINTS): every cell has the same
+# band edges at its sides, so any two cells abut without implant spacing faults.
+proc ::abt::implant_hints {w {nsdm {}} {psdm {}}} {
+    variable row_h; variable well_ext
+    if {$nsdm eq {}} { set nsdm [list 0 [expr {-$well_ext}] $w $::abt::nsdm_y1] }
+    if {$psdm eq {}} { set psdm [list 0 $::abt::psdm_y0 $w [expr {$row_h + $well_ext}]] }
+    set n {}; foreach v $nsdm { lappend n [expr {[i $v] * 1}] }
+    set q {}; foreach v $psdm { lappend q [expr {[i $v] * 1}] }
+    if {[llength $n]} { property MASKHINTS_NSDM [join $n] }
+    if {[llength $q]} { property MASKHINTS_PSDM [join $q] }
+}
+
+# ---------------------------------------------------------------- devices (Magic's sky130 generators)
+# fet: {type n|p w W l L x X} -> a flat copy of sky130_fd_pr__nfet_01v8 / pfet_01v8 with its gate
+# centred on x; NMOS diffusion starts at ndiff_y0, PMOS diffusion ends at pdiff_y1. No gate contacts
+# (the cell draws its own poly wiring); source and drain contacts with li1 from the generator.
+proc ::abt::fet_defaults {} {
+    return [dict create type n w 0.42 l 0.15 x 0.0]
+}
+proc ::abt::fet_check {p} {
+    set t [dict get $p type]
+    if {$t ni {n p}} { error "fet: type must be n or p" }
+    if {[dict get $p w] < 0.42} { error "fet: w [dict get $p w] below the kit minimum 0.42" }
+    if {[dict get $p l] < 0.15} { error "fet: l [dict get $p l] below 0.15" }
+    dict set p model [expr {$t eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    return $p
+}
+proc ::abt::fet_draw {p} {
+    set m [dict get $p model]
+    set gp [dict merge [sky130::${m}_defaults] [dict create w [dict get $p w] l [dict get $p l] nf 1 \
+        guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0]]
+    set gp [sky130::${m}_check $gp]
+    set top [cellname list self]
+    set scratch [magic::gencell_makecell sky130::$m {*}$gp]
+    # the device cell is centred on its own origin: diffusion from -w/2 to +w/2
+    set w [dict get $p w]
+    set dy [expr {[dict get $p type] eq "n" ? $::abt::ndiff_y0 + $w / 2.0 : $::abt::pdiff_y1 - $w / 2.0}]
+    # dump puts the scratch cell's lower-left corner at the box: offset by its own bounding box
+    load $scratch
+    select top cell
+    lassign [box values] bx0 by0 bx1 by1
+    load $top
+    set ox [expr {[i [dict get $p x]] + $bx0}]
+    set oy [expr {[i $dy] + $by0}]
+    box values $ox $oy $ox $oy
+    dump $scratch
+    return [dict create y0 [expr {$dy - $w / 2.0}] y1 [expr {$dy + $w / 2.0}]]
+}
+proc ::abt::fet {args} {
+    set p [fet_check [dict merge [fet_defaults] $args]]
+    return [fet_draw $p]
+}
+
+# ---------------------------------------------------------------- wiring
+# a poly contact (licon on poly) centred on x y, with its poly pad (0.05/0.08 enclosure) and li1 pad
+proc ::abt::polycontact {x y} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+# an mcon (li1 to met1) centred on x y with its met1 pad; dir h: 0.06 enclosure left/right
+proc ::abt::mcon {x y {dir h}} {
+    if {$dir eq "h"} { set ex 0.145; set ey 0.115 } else { set ex 0.115; set ey 0.145 }
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+proc ::abt::li  {x0 y0 x1 y1} { rect locali $x0 $y0 $x1 $y1 }
+proc ::abt::m1  {x0 y0 x1 y1} { rect metal1 $x0 $y0 $x1 $y1 }
+proc ::abt::po  {x0 y0 x1 y1} { rect poly $x0 $y0 $x1 $y1 }
+
+# ---------------------------------------------------------------- pins
+# A pin label on LAYER over the rectangle; class input|output|inout, use signal|power|ground
+proc ::abt::pin {name layer x0 y0 x1 y1 index class use} {
+    box values [i $x0] [i $y0] [i $x1] [i $y1]
+    label $name c $layer
+    select clear
+    select area label
+    port make $index
+    port class $class
+    port use $use
+    select clear
+}
+# supplies and bodies, on every cell (section 4): VGND, VNB, VPB, VPWR after the signal inputs.
+# With bodies 0 (the tap cell, whose taps make VNB the net VGND and VPB the net VPWR) only the supplies.
+proc ::abt::supply_pins {w first {bodies 1}} {
+    variable row_h
+    set xm [expr {$w / 2.0}]
+    pin VGND metal1 0 -0.24 $w 0.24 $first inout ground
+    if {$bodies} {
+        pin VNB pwell [expr {$xm - 0.085}] 0.30 [expr {$xm + 0.085}] 0.47 [expr {$first + 1}] inout ground
+        pin VPB nwell [expr {$xm - 0.085}] [expr {$row_h - 0.47}] [expr {$xm + 0.085}] [expr {$row_h - 0.30}] [expr {$first + 2}] inout power
+        pin VPWR metal1 0 [expr {$row_h - 0.24}] $w [expr {$row_h + 0.24}] [expr {$first + 3}] inout power
+    } else {
+        pin VPWR metal1 0 [expr {$row_h - 0.24}] $w [expr {$row_h + 0.24}] [expr {$first + 1}] inout power
+    }
+}
+
+# ---------------------------------------------------------------- columns
+# A column is one NMOS under one PMOS, gates on x. Source/drain contact strips of the generator's
+# devices sit at x -/+ 0.22 (0.17 wide) over each diffusion, li1 reaching 0.02 past it.
+proc ::abt::column {x wn wp {l 0.15}} {
+    set n [fet type n w $wn l $l x $x]
+    set p [fet type p w $wp l $l x $x]
+    return [dict create x $x n $n p $p]
+}
+# li1 from a strip (side -1 left, +1 right) of the column's NMOS down to VGND or PMOS up to VPWR
+proc ::abt::strip_to_rail {col side which} {
+    set x [expr {[dict get $col x] + $side * 0.22}]
+    if {$which eq "n"} {
+        li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [expr {[dict get $col n y1] + 0.02}]
+    } else {
+        li [expr {$x - 0.085}] [expr {[dict get $col p y0] - 0.02}] [expr {$x + 0.085}] $::abt::row_h
+    }
+}
+# li1 strip of the column's NMOS (n) or PMOS (p) on side -1/+1, as {x0 y0 x1 y1}
+proc ::abt::strip {col side which} {
+    set x [expr {[dict get $col x] + $side * 0.22}]
+    set d [dict get $col $which]
+    return [list [expr {$x - 0.085}] [expr {[dict get $d y0] - 0.02}] [expr {$x + 0.085}] [expr {[dict get $d y1] + 0.02}]]
+}
+# a vertical li1 net joining the NMOS and PMOS strips of one side, moved out by 0.12 so that it
+# clears a poly-contact pad on the gate line (0.17 li1 spacing); returns its rectangle
+proc ::abt::drain_join {col side} {
+    lassign [strip $col $side n] nx0 ny0 nx1 ny1
+    lassign [strip $col $side p] px0 py0 px1 py1
+    set x [expr {[dict get $col x] + $side * 0.34}]
+    set r [list [expr {$x - 0.085}] $ny0 [expr {$x + 0.085}] $py1]
+    li {*}$r
+    return $r
+}
+# straight poly joining the NMOS and PMOS gates of a column (same gate net)
+proc ::abt::gate_join {col {l 0.15}} {
+    set x [dict get $col x]
+    po [expr {$x - $l / 2.0}] [dict get $col n y1] [expr {$x + $l / 2.0}] [dict get $col p y0]
+}

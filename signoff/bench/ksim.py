@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+"""K-sim (abtgate specification, section 6): ngspice on the Magic-extracted netlist with parasitics,
+every input combination and every single-input transition, against the Verilog model's output, at
+tt and ss. Limit (section 6): logic 1 >= 0.9 VDD, logic 0 <= 0.1 VDD, settled within 5 ns.
+
+What this bench runs, per corner, in one ngspice process holding every vector of every logic cell:
+  - one instance per input combination, inputs tied to the rails, DC operating point (`op`);
+  - one instance per single-input transition (each combination x each input), the toggled input
+    driven by an ideal linear ramp whose 20-80 % time is 0.1 ns (the block's input transition,
+    section 8.2), every output loaded with 0.005 pF (the block's output load, section 8.2). The
+    transient starts from the DC operating point of the initial combination; the edge starts at
+    1 ns and the window ends at 11 ns. Verdict: the output is in the band of the expected value
+    just before the edge, and from 5 ns after the start of the ramp to the end of the window at
+    every time point ngspice computed.
+Expected values come from the committed Verilog model (cells/<short>/<cell>.v) run in iverilog over
+the same vectors (combinations held 10 ns; each transition: initial combination 10 ns, then the
+toggled one 10 ns). An 'x' or 'z' expected value fails the vector.
+"""
+import itertools
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import benchlib as bl  # noqa: E402
+
+SLEW_2080 = 0.1e-9      # section 8.2: input transition 0.1 ns
+LOAD = 0.005e-12        # section 8.2: output load 0.005 pF
+T_EDGE = 1e-9
+T_SETTLE = 5e-9         # section 6, K-sim: settled within 5 ns
+T_END = 11e-9
+HI, LO = 0.9, 0.1       # section 6, K-sim: logic 1 >= 0.9 VDD, logic 0 <= 0.1 VDD
+
+
+def states(inputs):
+    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def sname(inputs, st):
+    return "".join(f"{p}={st[p]} " for p in inputs).strip()
+
+
+def vectors(meta):
+    """DC vectors then transition vectors: dicts with kind, state, (input, final state)."""
+    ins = meta["inputs"]
+    out = [{"kind": "dc", "state": st} for st in states(ins)]
+    for st in states(ins):
+        for p in ins:
+            fin = dict(st)
+            fin[p] = 1 - st[p]
+            out.append({"kind": "tr", "state": st, "input": p, "final": fin})
+    return out
+
+
+# ------------------------------------------------------------------ expected values from iverilog
+def expected_values(cell, meta, rundir):
+    """Run the committed Verilog model over the vectors; return per vector {output: (pre, post)}."""
+    short = cell.replace("abtgate__", "", 1)
+    vfile = bl.TOP / "cells" / short / f"{cell}.v"
+    if not vfile.is_file():
+        raise bl.BenchError(f"missing Verilog model {vfile}")
+    rundir.mkdir(parents=True, exist_ok=True)
+    ports = bl.verilog_ports(vfile, cell)
+    ins, outs = meta["inputs"], meta["outputs"]
+    for p in ins + outs:
+        if p not in ports:
+            raise bl.BenchError(f"{vfile}: module {cell} has no port {p}")
+    extra = [p for p in ports if p not in ins + outs]
+    for p in extra:
+        if p not in bl.SUPPLIES:
+            raise bl.BenchError(f"{vfile}: port {p} is neither a JSON input/output nor a supply")
+    vecs = vectors(meta)
+    L = ["`timescale 1ns/1ps", "module bench_tb;"]
+    L += [f"  reg {p};" for p in ins] + [f"  wire {p};" for p in outs]
+    L += ["  supply1 VPWR_s, VPB_s;", "  supply0 VGND_s, VNB_s;"]
+    conns = [f".{p}({p})" for p in ins + outs] + [f".{p}({p}_s)" for p in extra]
+    L.append(f"  {cell} dut ({', '.join(conns)});")
+    L.append("  initial begin")
+    for k, v in enumerate(vecs):
+        for p in ins:
+            L.append(f"    {p} = 1'b{v['state'][p]};")
+        L.append("    #10;")
+        L.append(f'    $display("PRE {k} ' + " ".join(f"{o}=%b" for o in outs) + '", ' + ", ".join(outs) + ");")
+        if v["kind"] == "tr":
+            L.append(f"    {v['input']} = 1'b{v['final'][v['input']]};")
+            L.append("    #10;")
+            L.append(f'    $display("POST {k} ' + " ".join(f"{o}=%b" for o in outs) + '", ' + ", ".join(outs) + ");")
+    L += ["    $display(\"TB_DONE\");", "    $finish;", "  end", "endmodule", ""]
+    tb = rundir / f"tb_{cell}.v"
+    tb.write_text("\n".join(L))
+    exe = rundir / f"tb_{cell}.vvp"
+    p = subprocess.run(["iverilog", "-g2012", "-DUSE_POWER_PINS", "-DFUNCTIONAL", "-o", str(exe), str(tb), str(vfile)],
+                       text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    if p.returncode != 0:
+        raise bl.BenchError(f"iverilog failed on {vfile}:\n{p.stdout[-2000:]}")
+    p = subprocess.run(["vvp", "-n", str(exe)], text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    if p.returncode != 0 or "TB_DONE" not in p.stdout:
+        raise bl.BenchError(f"vvp failed on {tb}:\n{p.stdout[-2000:]}")
+    (rundir / f"tb_{cell}.log").write_text(p.stdout)
+    got = {}
+    for ln in p.stdout.splitlines():
+        f = ln.split()
+        if f and f[0] in ("PRE", "POST"):
+            k = int(f[1])
+            vals = dict(x.split("=") for x in f[2:])
+            got.setdefault(k, {})[f[0]] = vals
+    res = []
+    for k, v in enumerate(vecs):
+        if k not in got or "PRE" not in got[k] or (v["kind"] == "tr" and "POST" not in got[k]):
+            raise bl.BenchError(f"iverilog run of {cell}: no value for vector {k}")
+        pre = got[k]["PRE"]
+        post = got[k].get("POST", pre)
+        res.append({o: (pre[o], post[o]) for o in outs})
+    return res
+
+
+# ------------------------------------------------------------------ ngspice
+def build_deck(corner, cells):
+    vdd = corner["vdd"]
+    ramp = SLEW_2080 / 0.6  # a linear ramp's 20-80 % time is 0.6 of its 0-100 % time
+    L = [bl.deck_head("K-sim bench", corner)]
+    for cell, (ports, meta, _) in cells.items():
+        L.append(f".include {bl.pex_path(cell)}")
+    L += [f"VPWR vpwr 0 {vdd}", "VGND vgnd 0 0"]
+    dc_nodes, tr_nodes = [], []
+    for ci, (cell, (ports, meta, _)) in enumerate(cells.items()):
+        for k, v in enumerate(vectors(meta)):
+            tag = f"c{ci}v{k}"
+            conn = []
+            for p in ports:
+                if p in ("VPWR", "VPB"):
+                    conn.append("vpwr")
+                elif p in ("VGND", "VNB"):
+                    conn.append("vgnd")
+                elif p in meta["inputs"]:
+                    if v["kind"] == "tr" and p == v["input"]:
+                        n = f"{tag}_{p}".lower()
+                        v0, v1 = (0, vdd) if v["state"][p] == 0 else (vdd, 0)
+                        L.append(f"V{tag}_{p} {n} 0 {bl.pwl_ramp(T_EDGE, v0, v1, ramp, T_END)}")
+                        conn.append(n)
+                        tr_nodes.append(n)
+                    else:
+                        conn.append("vpwr" if v["state"][p] else "vgnd")
+                elif p in meta["outputs"]:
+                    n = f"{tag}_{p}".lower()
+                    conn.append(n)
+                    L.append(f"C{tag}_{p} {n} 0 {LOAD}")
+                    (dc_nodes if v["kind"] == "dc" else tr_nodes).append(n)
+                else:
+                    raise bl.BenchError(f"{cell}: port {p} is not an input, output or supply in the JSON")
+            L.append(f"X{tag} {' '.join(conn)} {cell}")
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "op",
+          "wrdata dc.txt " + " ".join(f"v({n})" for n in dc_nodes + tr_nodes),
+          f"tran 5p {T_END} 0 10p",
+          "wrdata tran.txt " + " ".join(f"v({n})" for n in tr_nodes),
+          "echo BENCH_DONE", ".endc", ".end", ""]
+    return "\n".join(L)
+
+
+def level_ok(v, exp, vdd):
+    if exp == "1":
+        return v >= HI * vdd
+    if exp == "0":
+        return v <= LO * vdd
+    return False
+
+
+def run_corner(cname, corner, cells, expected):
+    folder = bl.RUN / "ksim" / cname
+    out = bl.run_ngspice(folder, build_deck(corner, cells))
+    dc = bl.read_wrdata(folder / "dc.txt", min_rows=1)
+    tr = bl.read_wrdata(folder / "tran.txt")
+    vdd = corner["vdd"]
+    t = tr["time"]
+    lines, ok_all, nvec, nbad = [], True, 0, 0
+    for ci, (cell, (ports, meta, _)) in enumerate(cells.items()):
+        ins = meta["inputs"]
+        for k, v in enumerate(vectors(meta)):
+            tag = f"c{ci}v{k}"
+            for o in meta["outputs"]:
+                n = f"v({tag}_{o})".lower()
+                pre_e, post_e = expected[cell][k][o]
+                nvec += 1
+                if v["kind"] == "dc":
+                    if n not in dc:
+                        raise bl.BenchError(f"ngspice wrote no DC value {n}")
+                    val = dc[n][0]
+                    ok = level_ok(val, pre_e, vdd)
+                    lines.append(f"{cname} {cell} DC  {sname(ins, v['state'])}: {o}={val:.4f} V "
+                                 f"expected {pre_e} -> {'ok' if ok else 'MISS'}")
+                else:
+                    if n not in tr or n not in dc:
+                        raise bl.BenchError(f"ngspice wrote no transient {n}")
+                    y = tr[n]
+                    pre = dc[n][0]
+                    t0 = T_EDGE + T_SETTLE
+                    band = [y[i] for i in range(len(t)) if t[i] >= t0]
+                    if not band or t[-1] < T_END * (1 - 1e-6):
+                        raise bl.BenchError(f"transient ended at {t[-1]} before {T_END}")
+                    okpre = level_ok(pre, pre_e, vdd)
+                    okpost = all(level_ok(x, post_e, vdd) for x in band)
+                    # settling time: the last time point after the edge that is outside the band
+                    last_out = None
+                    for i in range(len(t)):
+                        if t[i] >= T_EDGE and not level_ok(y[i], post_e, vdd):
+                            last_out = t[i]
+                    settle = 0.0 if last_out is None else last_out - T_EDGE
+                    ok = okpre and okpost
+                    lines.append(
+                        f"{cname} {cell} TR  {sname(ins, v['state'])} {v['input']} "
+                        f"{'rise' if v['state'][v['input']] == 0 else 'fall'}: {o} before {pre:.4f} V "
+                        f"(exp {pre_e}), after 5 ns min {min(band):.4f} max {max(band):.4f} V (exp {post_e}), "
+                        f"settled {settle * 1e9:.3f} ns -> {'ok' if ok else 'MISS'}")
+                if not ok:
+                    ok_all = False
+                    nbad += 1
+    return lines, ok_all, nvec, nbad
+
+
+def body():
+    cnames = bl.env_list("CORNERS_SIM", "tt ss")
+    crs = bl.corners(cnames)
+    cells = {c: bl.cell_ports(c) for c in bl.env_list("LOGIC_CELLS")}
+    expected = {c: expected_values(c, cells[c][1], bl.RUN / "ksim" / "verilog") for c in cells}
+    with ThreadPoolExecutor(max_workers=int(bl.os.environ.get("BENCH_JOBS", "2"))) as ex:
+        futs = {cn: ex.submit(run_corner, cn, crs[cn], cells, expected) for cn in cnames}
+        res = {cn: f.result() for cn, f in futs.items()}
+    lines = ["K-sim: abtgate specification, section 6 (logic 1 >= 0.9 VDD, logic 0 <= 0.1 VDD, settled within 5 ns)",
+             f"netlists: build/cells/<cell>/<cell>.pex.spice (Magic extraction with parasitic C); models {bl.MODELS}",
+             f"stimulus: ideal ramps, 20-80 % {SLEW_2080 * 1e9:g} ns (section 8.2), load {LOAD * 1e12:g} pF per output "
+             "(section 8.2); edge at 1 ns, band checked from 5 ns after the ramp start to 11 ns",
+             "expected: committed Verilog models run in iverilog over the same vectors", ""]
+    ok = True
+    for cn in cnames:
+        l, o, nvec, nbad = res[cn]
+        c = crs[cn]
+        lines.append(f"corner {cn} ({c['section']}, {c['temp_c']:g} C, {c['vdd']:g} V): {nvec} vectors, {nbad} missed")
+        lines += l
+        lines.append("")
+        ok = ok and o
+    return lines, ok
+
+
+if __name__ == "__main__":
+    sys.exit(bl.main_wrapper("K-sim", body))

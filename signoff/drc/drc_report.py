@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+"""Reports of K-drc-magic and K-drc-klayout (abtgate specification, section 6: limit 0 errors).
+
+Usage: drc_report.py magic|klayout PLACEMENT_DIR CELL_DIR REPORT
+
+magic:   reads PLACEMENT_DIR/<name>.magic.txt (magic_drc.tcl) of every placement of placements.json.
+         Each must name the style drc(full), list the placement's instances with a bounding box that
+         holds the instance's abutment box (a cell that did not load has none), count one error per box
+         of `drc listall why`, and end with `done`.
+klayout: reads PLACEMENT_DIR/<name>.lyrdb and <name>.klayout.log of every placement. The lyrdb must
+         parse, name the placement as top cell and hold the categories of the front-end (poly.1a,
+         difftap.1), back-end (li.1, m1.1) and off-grid (m1_OFFGRID) groups (the deck writes no
+         category of a group that is off); the log must end with the deck's closing `release` line.
+         Every <item> is an error.
+Writes REPORT with every error (rule text and coordinates in um, and the instances under it); exits 1
+on any error and on any missing, truncated or unparsable input.
+"""
+import json
+import re
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+UM = 0.005  # Magic internal unit in um (sky130A)
+REQUIRED_CATEGORIES = {"FEOL": ("poly.1a", "difftap.1"), "BEOL": ("li.1", "m1.1"), "OFFGRID": ("m1_OFFGRID",)}
+
+
+class Bad(Exception):
+    pass
+
+
+def load_manifest(pdir, cdir):
+    try:
+        man = json.loads((pdir / "placements.json").read_text())
+    except (OSError, ValueError) as e:
+        raise Bad(f"cannot read {pdir / 'placements.json'}: {e}") from e
+    size = {}
+    for p in man["placements"]:
+        for i in p["instances"]:
+            c = i["cell"]
+            if c not in size:
+                j = json.loads((cdir / c / f"{c}.json").read_text())
+                size[c] = (round(j["width"] / UM), round(j["height"] / UM))
+    return man, size
+
+
+def under(insts, size, box):
+    """instances (name cell orient) whose abutment box touches box (internal units)"""
+    x1, y1, x2, y2 = box
+    hit = []
+    for i in insts:
+        w, h = size[i["cell"]]
+        if i["x"] <= x2 and x1 <= i["x"] + w and i["y"] <= y2 and y1 <= i["y"] + h:
+            hit.append(f"{i['inst']}({i['orient']})")
+    return hit
+
+
+def check_magic(p, pdir, size):
+    name = p["name"]
+    f = pdir / f"{name}.magic.txt"
+    if not f.is_file():
+        raise Bad(f"{name}: missing {f} (Magic did not run or crashed)")
+    lines = f.read_text().splitlines()
+    style, insts, errors, done = None, {}, [], False
+    for ln in lines:
+        t = ln.split()
+        if not t:
+            continue
+        if done:
+            raise Bad(f"{name}: text after 'done' in {f}: {ln!r}")
+        if t[0] == "style" and len(t) == 2:
+            style = t[1]
+        elif t[0] == "inst" and len(t) == 7:
+            insts[t[1]] = (t[2], tuple(int(v) for v in t[3:7]))
+        elif t[0] == "error" and len(t) >= 6:
+            errors.append((tuple(int(v) for v in t[1:5]), ln.split(None, 5)[5]))
+        elif t[0] == "tiles" and len(t) == 2 and t[1].isdigit():
+            pass
+        elif t[0] == "done" and len(t) == 1:
+            done = True
+        else:
+            raise Bad(f"{name}: unparsed line in {f}: {ln!r}")
+    if not done:
+        raise Bad(f"{name}: {f} has no 'done' line (the DRC run did not finish)")
+    if style != "drc(full)":
+        raise Bad(f"{name}: DRC style was {style!r}, not drc(full)")
+    want = {i["inst"]: i for i in p["instances"]}
+    if set(insts) != set(want):
+        raise Bad(f"{name}: Magic loaded instances {len(insts)}, the placement has {len(want)}")
+    for n, (c, (x1, y1, x2, y2)) in insts.items():
+        i = want[n]
+        w, h = size[i["cell"]]
+        if c != i["cell"] or not (x1 <= i["x"] and y1 <= i["y"] and x2 >= i["x"] + w and y2 >= i["y"] + h):
+            raise Bad(f"{name}: instance {n} of {c} has bounding box {x1} {y1} {x2} {y2}, which does not hold "
+                      f"its abutment box (did {i['cell']} load?)")
+    out = []
+    for b, why in errors:
+        out.append(f"  {why} at ({b[0] * UM:.3f}, {b[1] * UM:.3f})-({b[2] * UM:.3f}, {b[3] * UM:.3f}) um; "
+                   f"under {', '.join(under(p['instances'], size, b)) or 'no instance'}")
+    return len(errors), out, f"{len(insts)} instances loaded, style drc(full)"
+
+
+EDGE_NUM = re.compile(r"-?\d+(?:\.\d+)?")
+
+
+def check_klayout(p, pdir, size):
+    name = p["name"]
+    f = pdir / f"{name}.lyrdb"
+    log = pdir / f"{name}.klayout.log"
+    if not log.is_file():
+        raise Bad(f"{name}: missing {log} (KLayout did not run)")
+    tail = [ln.strip() for ln in log.read_text(errors="replace").splitlines() if ln.strip()]
+    if not tail or not tail[-1].startswith("release "):
+        raise Bad(f"{name}: {log} does not end with the deck's 'release' line (the run did not finish)")
+    if re.search(r"^ERROR|\bERROR:", "\n".join(tail), re.M):
+        raise Bad(f"{name}: {log} reports an error")
+    if not f.is_file():
+        raise Bad(f"{name}: missing {f}")
+    try:
+        root = ET.parse(f).getroot()
+    except ET.ParseError as e:
+        raise Bad(f"{name}: {f} does not parse: {e}") from e
+    if root.tag != "report-database":
+        raise Bad(f"{name}: {f} is not a report database")
+    top = root.findtext("top-cell")
+    if top != name:
+        raise Bad(f"{name}: {f} top cell is {top!r}")
+    cats = root.find("categories")
+    items = root.find("items")
+    if cats is None or items is None:
+        raise Bad(f"{name}: {f} has no categories or items section")
+    names = {c.findtext("name") for c in cats.findall("category")}
+    for grp, need in REQUIRED_CATEGORIES.items():
+        if not all(n in names for n in need):
+            raise Bad(f"{name}: {f} lacks the {grp} rule categories {need} (group not switched on?)")
+    desc = {c.findtext("name"): c.findtext("description") for c in cats.findall("category")}
+    out = []
+    n = 0
+    for it in items.findall("item"):
+        n += 1
+        cat = (it.findtext("category") or "").strip("'")
+        vals = [v.text or "" for v in it.iter("value")]
+        nums = [float(x) for v in vals for x in EDGE_NUM.findall(v.split(":", 1)[-1])]
+        where = ""
+        if len(nums) >= 2:
+            xs, ys = nums[0::2], nums[1::2]
+            b = (min(xs) / UM, min(ys) / UM, max(xs) / UM, max(ys) / UM)
+            where = f"; under {', '.join(under(p['instances'], size, b)) or 'no instance'}"
+        out.append(f"  {desc.get(cat, cat)}: {'; '.join(vals)}{where}")
+    if n != len(list(root.iter("item"))):
+        raise Bad(f"{name}: {f} has items outside the items section")
+    return n, out, f"{len(names)} rule categories"
+
+
+def main():
+    if len(sys.argv) != 5 or sys.argv[1] not in ("magic", "klayout"):
+        print(__doc__, file=sys.stderr)
+        sys.exit(2)
+    tool, pdir, cdir, rep = sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3]), Path(sys.argv[4])
+    ident = {"magic": "K-drc-magic", "klayout": "K-drc-klayout"}[tool]
+    head = {"magic": "Magic 8.3 DRC, style drc(full), one fresh process per placement; count = boxes of "
+                     "`drc listall why`",
+            "klayout": "KLayout, the kit's sky130A_mr.drc with feol, beol and offgrid on; count = <item> "
+                       "elements of the lyrdb"}[tool]
+    lines = [f"{ident}: {head}", "limit: 0 errors per placement (specification, section 6)", ""]
+    total, bad = 0, []
+    try:
+        man, size = load_manifest(pdir, cdir)
+    except (Bad, OSError, ValueError, KeyError) as e:
+        bad.append(str(e))
+        man = {"placements": []}
+    if not man["placements"]:
+        bad.append("no placements")
+    for p in man["placements"]:
+        try:
+            n, errs, note = (check_magic if tool == "magic" else check_klayout)(p, pdir, size)
+        except (Bad, OSError, ValueError) as e:
+            bad.append(str(e))
+            lines.append(f"{p['name']}: NOT CHECKED: {e}")
+            continue
+        total += n
+        lines.append(f"{p['name']}: {n} errors ({note})")
+        lines.extend(errs)
+    lines.append("")
+    if bad:
+        lines.append(f"RESULT: FAIL (check did not run to the end: {len(bad)} problem(s))")
+        lines.extend(f"  {b}" for b in bad)
+    elif total:
+        lines.append(f"RESULT: FAIL ({total} errors)")
+    else:
+        lines.append(f"RESULT: PASS (0 errors on {len(man['placements'])} placements)")
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines[:60]))
+    if len(lines) > 60:
+        print(f"... {len(lines) - 60} more lines in {rep}")
+    sys.exit(1 if bad or total else 0)
+
+
+if __name__ == "__main__":
+    main()

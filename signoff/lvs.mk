@@ -1,0 +1,19 @@
+# K-lvs (abtgate specification, section 6): netgen LVS of each cell with the kit's set-up, Magic's
+# extracted netlist (build/cells/<cell>/<cell>.lvs.spice) against the schematic written as source
+# (cells/<short>/<cell>.spice); pins must match by name and by order. Driver: signoff/lvs/k_lvs.py.
+LVS_SETUP      := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+LVS_RUN        := $(B)/run/lvs
+LVS_REPORT     := $(B)/reports/K-lvs.txt
+LVS_SCHEMATICS := $(foreach c,$(CELLS),cells/$(call short,$(c))/$(c).spice)
+LVS_SCRIPTS    := signoff/lvs/k_lvs.py signoff/lvs/netgen_report.py signoff/lvs/spice_netlist.py
+
+# The schematics are prerequisites (a missing one is reported by the driver, not by make). The
+# extracted netlists come from the cell views: they are brought up to date by a sub-make whose
+# failure is recorded in the report, so the report is always rewritten, never left stale.
+.PHONY: K-lvs
+K-lvs: $(wildcard $(LVS_SCHEMATICS)) $(LVS_SCRIPTS)
+	rm -f $(LVS_REPORT)
+	mkdir -p $(B)/reports $(LVS_RUN)
+	rc=0; $(MAKE) --no-print-directory $(CELL_VIEWS) > $(LVS_RUN)/views.log 2>&1 || rc=$$?; \
+	$(PYTHON) signoff/lvs/k_lvs.py --cells "$(CELLS)" --top $(TOP) --build $(B) --setup $(LVS_SETUP) \
+	  --run $(LVS_RUN) --report $(LVS_REPORT) --views-rc $$rc --views-log $(LVS_RUN)/views.log

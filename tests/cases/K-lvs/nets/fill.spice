@@ -1,0 +1,3 @@
+* Fill cell for the K-lvs parser tests: four ports, no devices.
+.subckt fill VGND VNB VPB VPWR
+.ends

@@ -1,0 +1,231 @@
+"""K-lvs (specification, section 6) and its planted faults P-wl and P-ports (section 9).
+
+- K-lvs on the real build passes, cell by cell.
+- K-lvs fails when an input is removed or garbled: an extracted netlist deleted, an extracted netlist
+  cut short, a schematic cut short (tests/cases/K-lvs/fail/*.patch).
+- The netgen-output reader decides saved outputs (tests/cases/K-lvs/{pass,fail}/<case>/, remade by
+  tests/cases/K-lvs/saved_outputs.sh): each pass case reads as a match, each fail case does not
+  (among them a report whose final line is missing).
+- P-wl: a device's W or L in the schematic 1.01 % from the layout fails K-lvs; 0.99 % passes.
+- P-ports: two ports swapped on a schematic's .subckt line fail K-lvs, though netgen's own
+  comparison (pins by name) still matches.
+- "Caught by K-lvs alone": for each damaged copy, the make targets that read the patched file are listed
+  from make's database, every other check (K-*) among them is run on the copy and must pass, and the
+  tree's source lines are searched for other readers of the schematics. A record of each is written
+  to build/run/lvs-faults/<patch>.txt.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES, TOP, copy_tree, make
+
+sys.path.insert(0, str(TOP / "signoff" / "lvs"))
+import readers  # noqa: E402
+
+SETUP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+REPORT = Path("build/reports/K-lvs.txt")
+RECORDS = TOP / "build" / "run" / "lvs-faults"
+
+
+def cells(tree=TOP):
+    v, _ = readers.make_database(tree)
+    assert "CELLS" in v, "CELLS not in make's database"
+    return v["CELLS"].split()
+
+
+def report(tree):
+    p = Path(tree) / REPORT
+    assert p.is_file(), f"K-lvs wrote no report {p}"
+    return p.read_text()
+
+
+def section(text, cell):
+    m = re.search(rf"^cell {re.escape(cell)}: (PASS|FAIL).*?(?=^cell |^summary:)", text, re.M | re.S)
+    assert m, f"no section for {cell} in the K-lvs report:\n{text}"
+    return m.group(1), m.group(0)
+
+
+def views_up_to_date(tree):
+    """Bring the copied tree's cell views up to date first, so that K-lvs's own sub-make has nothing
+    to rebuild and cannot remake a file that the test removes or garbles."""
+    views = [str(Path(tree) / "build" / "cells" / c / f"{c}.gds") for c in cells(tree)]
+    make(views, cwd=tree, check=True)
+
+
+def patched_files(patch):
+    return [ln[len("+++ b/"):].split("\t")[0].strip() for ln in Path(patch).read_text().split("\n")
+            if ln.startswith("+++ b/")]
+
+
+# ---------------------------------------------------------------------------- K-lvs on the real build
+def test_k_lvs_real_build():
+    r = make("K-lvs")
+    text = report(TOP)
+    assert r.returncode == 0, r.stdout[-4000:]
+    for c in cells():
+        verdict, sec = section(text, c)
+        assert verdict == "PASS", sec
+        assert "port lists (text): equal" in sec, sec
+        assert "netgen positional wrapper" in sec and "Circuits match uniquely." in sec, sec
+    assert text.rstrip().endswith("K-lvs: PASS")
+
+
+# ---------------------------------------------------------------------------- removed or garbled inputs
+def test_k_lvs_fails_on_removed_extracted_netlist(tmp_path):
+    tree = copy_tree(tmp_path / "tree")
+    views_up_to_date(tree)
+    c = cells(tree)[0]
+    f = tree / "build" / "cells" / c / f"{c}.lvs.spice"
+    assert f.is_file()
+    f.unlink()
+    r = make("K-lvs", cwd=tree)
+    assert r.returncode != 0, r.stdout[-3000:]
+    verdict, sec = section(report(tree), c)
+    assert verdict == "FAIL" and "file missing" in sec, sec
+
+
+def test_k_lvs_fails_on_cut_extracted_netlist(tmp_path):
+    tree = copy_tree(tmp_path / "tree")
+    views_up_to_date(tree)
+    c = cells(tree)[0]
+    f = tree / "build" / "cells" / c / f"{c}.lvs.spice"
+    text = f.read_text()
+    f.write_text(text[: len(text) // 2])  # cut in the middle, as an interrupted write would
+    r = make("K-lvs", cwd=tree)
+    assert r.returncode != 0, r.stdout[-3000:]
+    verdict, sec = section(report(tree), c)
+    assert verdict == "FAIL", sec
+
+
+def test_k_lvs_fails_on_truncated_schematic(damaged):
+    tree = damaged("K-lvs/fail/buf_1_truncated_schematic.patch")
+    r = make("K-lvs", cwd=tree)
+    assert r.returncode != 0, r.stdout[-3000:]
+    verdict, sec = section(report(tree), "abtgate__buf_1")
+    assert verdict == "FAIL" and "has no .ends" in sec, sec
+
+
+# ---------------------------------------------------------------------------- the netgen-output reader
+def _saved(kind):
+    d = CASES / "K-lvs" / kind
+    return sorted(p for p in d.iterdir() if p.is_dir()) if d.is_dir() else []
+
+
+def _read_saved(case):
+    top = (case / "top").read_text().strip()
+    return subprocess.run([sys.executable, str(TOP / "signoff/lvs/netgen_report.py"), "--top", top,
+                           "--txt", str(case / "run.txt"), "--stdout", str(case / "run.stdout"),
+                           "--json", str(case / "run.json"), "--setup", str(SETUP)],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def test_saved_cases_exist():
+    assert len(_saved("pass")) >= 5 and len(_saved("fail")) >= 8
+    assert (CASES / "K-lvs/fail/final_line_missing").is_dir()
+
+
+@pytest.mark.parametrize("case", _saved("pass"), ids=lambda p: p.name)
+def test_reader_passes_saved_match(case):
+    p = _read_saved(case)
+    assert p.returncode == 0 and p.stdout.startswith("verdict: match"), p.stdout
+
+
+@pytest.mark.parametrize("case", _saved("fail"), ids=lambda p: p.name)
+def test_reader_fails_saved_miss(case):
+    p = _read_saved(case)
+    assert p.returncode != 0 and not p.stdout.startswith("verdict: match"), p.stdout
+
+
+# ---------------------------------------------------------------------------- P-wl and P-ports
+def _alone(tree, patch, fault):
+    """Every other check that reads the patched file must pass on the damaged copy; write a record."""
+    files = patched_files(patch)
+    assert files and all(re.match(r"^cells/[^/]+/abtgate__[^/]+\.spice$", f) for f in files), files
+    mk = readers.make_readers(tree, files)
+    hits = readers.text_readers(tree, files)
+    lines = [f"{fault}: {patch.relative_to(TOP)}", f"patched: {' '.join(files)}",
+             "make database (make -p -q -r, nothing built): targets that read the patched file:"]
+    lines += [f"  {t}" for t in sorted(mk)] or ["  (none)"]
+    others = sorted(t for t in mk if re.match(r"^K-[\w-]+$", t) and t != "K-lvs")
+    for t in others:
+        r = make(t, cwd=tree)
+        lines.append(f"  ran {t} on the damaged copy: exit {r.returncode}")
+        assert r.returncode == 0, f"{t} failed on {patch.name}: the fault is not caught by K-lvs alone\n" \
+                                  + r.stdout[-2000:]
+    if not others:
+        lines.append("  no check other than K-lvs reads it, so no other check was run")
+    lines.append("source lines outside tests/, docs/ and signoff/lvs naming it or a schematic path:")
+    lines += [f"  {h}" for h in hits] or ["  (none)"]
+    RECORDS.mkdir(parents=True, exist_ok=True)
+    (RECORDS / f"{patch.stem}.txt").write_text("\n".join(lines) + "\n")
+    assert "K-lvs" in mk, f"make's database shows no K-lvs dependency on {files}"
+    assert not hits, "other files name the schematic; run their checks on the damaged copy:\n" + "\n".join(hits)
+
+
+def _patches(fault, kind):
+    d = CASES / fault / kind
+    return sorted(d.glob("*.patch")) if d.is_dir() else []
+
+
+@pytest.mark.parametrize("patch", _patches("P-wl", "fail"), ids=lambda p: p.stem)
+def test_p_wl_past_tolerance_fails_k_lvs(damaged, patch):
+    tree = damaged(patch)
+    cell = Path(patched_files(patch)[0]).stem
+    r = make("K-lvs", cwd=tree)
+    text = report(tree)
+    assert r.returncode != 0, text
+    verdict, sec = section(text, cell)
+    assert verdict == "FAIL", sec
+    assert "property:" in sec and "delta=1.01%, cutoff=1%" in sec, sec
+    for c in cells(tree):
+        if c != cell:
+            assert section(text, c)[0] == "PASS", section(text, c)[1]
+    _alone(tree, patch, "P-wl")
+
+
+@pytest.mark.parametrize("patch", _patches("P-wl", "pass"), ids=lambda p: p.stem)
+def test_p_wl_inside_tolerance_passes_k_lvs(damaged, patch):
+    tree = damaged(patch)
+    cell = Path(patched_files(patch)[0]).stem
+    make("K-lvs", cwd=tree)
+    verdict, sec = section(report(tree), cell)
+    assert verdict == "PASS", sec
+
+
+@pytest.mark.parametrize("patch", _patches("P-ports", "fail"), ids=lambda p: p.stem)
+def test_p_ports_swap_fails_k_lvs(damaged, patch):
+    tree = damaged(patch)
+    cell = Path(patched_files(patch)[0]).stem
+    r = make("K-lvs", cwd=tree)
+    text = report(tree)
+    assert r.returncode != 0, text
+    verdict, sec = section(text, cell)
+    assert verdict == "FAIL", sec
+    # netgen alone, pins by name, does not see the swap (toolchain notes); the two port checks do
+    assert re.search(r"netgen by name \(.*\): verdict (match|not-checked)", sec), sec
+    assert "port lists (text): same names, order differs" in sec, sec
+    assert "Top level cell failed pin matching." in sec, sec
+    for c in cells(tree):
+        if c != cell:
+            assert section(text, c)[0] == "PASS", section(text, c)[1]
+    _alone(tree, patch, "P-ports")
+
+
+def test_every_schematic_has_a_p_ports_patch():
+    """Section 9: each fault runs on every cell it applies to; a port swap applies to every cell."""
+    have = {Path(patched_files(p)[0]).stem for p in _patches("P-ports", "fail")}
+    missing = [c for c in cells() if c not in have]
+    assert not missing, f"no P-ports patch for {missing}"
+
+
+def test_every_logic_cell_has_a_p_wl_patch():
+    """Section 9: P-wl applies to every cell with devices (LOGIC_CELLS)."""
+    v, _ = readers.make_database(TOP)
+    have = {Path(patched_files(p)[0]).stem for p in _patches("P-wl", "fail")}
+    missing = [c for c in v["LOGIC_CELLS"].split() if c not in have]
+    assert not missing, f"no P-wl patch for {missing}"

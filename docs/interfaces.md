@@ -1,0 +1,41 @@
+# Interfaces between the parts of the flow
+
+This page fixes the names that the generator, the characteriser, the checks and the block share.
+Every path is relative to the repository top. `build/` is made by `make` and never committed.
+
+## Cells
+- The cell list is `CELLS` in the top `Makefile` (full names, e.g. `abtgate__mux2i_1`).
+  Logic cells (with signal pins) are `LOGIC_CELLS`; `abtgate__tapvpwrvgnd_1` and `abtgate__fill_1` have none.
+- Source per cell, in `cells/<short>/` (`<short>` is the name after `abtgate__`):
+  - `<cell>.tcl`: the recipe (procedures `abtgate::<short>::info`, `_defaults`, `_check`, `_draw`).
+  - `<cell>.spice`: the schematic, written as source. Its `.subckt` line gives the port order:
+    signal inputs, then `VGND VNB VPB VPWR`, then outputs (the kit's order).
+  - `<cell>.lef`, `<cell>.v`: generated views, committed (K-lef, K-verilog compare them).
+- Built per cell, in `build/cells/<cell>/`:
+  - `<cell>.json`: metadata from the recipe's `info` procedure: `name`, `sites`, `width`, `height`
+    (µm), `inputs`, `outputs`, `function` (output -> Liberty expression), `ports` (schematic order).
+  - `<cell>.mag`, `<cell>.gds`: layout (Magic, GDS written by Magic).
+  - `<cell>.lef`: LEF written by Magic.
+  - `<cell>.lvs.spice`: Magic extraction for LVS (`ext2spice lvs`), devices only.
+  - `<cell>.pex.spice`: Magic extraction with parasitic capacitance (`ext2spice lvs; ext2spice cthresh 0`),
+    ports in the schematic's order. This is the netlist that characterisation and K-sim/K-arc/K-scap use.
+- Technology LEF: `build/tech/abtgate_tech.lef` (SITE `abtgate_site`, 0.48 x 3.33 µm, plus the routing
+  layers), made from `tech/` at build time.
+
+## Corners
+`tech/corners.tsv` holds section 3 of the specification as a tab-separated table (corner, model
+section, temperature, VDD, RC rules file, kit Liberty, our Liberty name, release); every tool reads it. Liberty files: `lib/abtgate__tt_025C_1v80.lib`, `lib/abtgate__ss_100C_1v60.lib`
+(committed); regenerated copies in `build/lib/`.
+
+## Simulation
+- Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section from the corner; the deck holds
+  the literal path.
+- Each ngspice run has its own folder under `build/run/<worker>/` with a `.spiceinit`
+  (`set ngbehavior=hsa`, `set ng_nomodcheck`, `set num_threads=1`) and runs as
+  `OMP_NUM_THREADS=1 ngspice -b deck.cir`.
+
+## Checks
+- Each check is a make target named after its identifier (`make K-lvs`, ...). It writes
+  `build/reports/<id>.txt` and exits non-zero on any miss, a missing input or an unparsed report.
+- Tests are in `tests/` (pytest). A planted fault is a patch in `tests/cases/<check>/fail/` applied to a
+  copy of the tree by the test; passing inputs sit beside it in `tests/cases/<check>/pass/`.
