@@ -52,6 +52,21 @@ $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).json): cells/$$(call short,$$(notdir $
 
 tech: $(B)/tech/abtgate_tech.lef
 
+# committed LEF views: copies of the generator's LEF (K-lef compares them); other fragments add theirs
+.PHONY: update-views
+update-views:: cells
+	for c in $(CELLS); do cp $(B)/cells/$$c/$$c.lef cells/$${c#abtgate__}/$$c.lef; done
+
+# K-build (section 6): every cell regenerated from source into a fresh folder, each view read back
+.PHONY: K-build
+K-build:
+	rm -rf $(B)/kbuild && mkdir -p $(B)/reports
+	rc=0; $(MAKE) --no-print-directory B=$(B)/kbuild cells > $(B)/reports/K-build.log 2>&1 || rc=$$?; \
+	  { echo "K-build: make cells into build/kbuild exit $$rc"; \
+	    for c in $(CELLS); do $(PYTHON) gen/check_build.py $(B)/kbuild/cells/$$c $$c && echo "$$c: views regenerated" || rc=1; done; \
+	    echo "verdict: $$([ $$rc = 0 ] && echo pass || echo FAIL)"; } | tee $(B)/reports/K-build.txt; \
+	  grep -q '^verdict: pass$$' $(B)/reports/K-build.txt
+
 # ---------------------------------------------------------------- fragments, one per part of the flow
 -include char/char.mk
 -include signoff/physical.mk

@@ -22,8 +22,10 @@ ORFS_PLATFORMS := $(FLOW_HOME)/platforms
 BLOCK_TAP      := abtgate__tapvpwrvgnd_1
 BLOCK_FILL     := abtgate__fill_1
 BLOCK_BUF      := abtgate__buf_1
-# Tap distance of OpenROAD's checkerboard tapcell: a tap every 2 x 14 um in each row, so no point of a row
-# is more than 14 um from a tap, inside the 15 um of the kit's latch-up rules LU.2/LU.3.
+# Tap distance of OpenROAD's tapcell (docs/row-template.md): taps 2 x 14 um apart along a row, alternate
+# rows offset by 14 um, and rows share their wells pairwise, so a diffusion has a tap of its well within
+# about 14 um, under the 15 um of the kit's latch-up rules LU.2/LU.3. K-block's flattened Magic DRC
+# (full style) checks LU.2/LU.3 on the routed block.
 BLOCK_TAP_DISTANCE := 14
 REPORTS        := $(B)/reports
 
@@ -44,7 +46,7 @@ ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(TOP
 block: $(BLK)/flow.done $(BLOCK_SPEF) $(BLK)/$(BLOCK_DESIGN).pg.v
 
 # ---------------------------------------------------------------- platform copy (run time, never committed)
-$(BLOCK_PLATFORM)/config.mk: block/platform.py tech/corners.tsv $(BLOCK_TECH_LEF) $(BLOCK_LEFS) $(BLOCK_GDS) $(BLOCK_LIBS)
+$(BLOCK_PLATFORM)/config.mk: block/platform.py block/block.mk tech/corners.tsv $(BLOCK_TECH_LEF) $(BLOCK_LEFS) $(BLOCK_GDS) $(BLOCK_LIBS)
 	$(PYTHON) block/platform.py $(BLOCK_PLATFORM) src=$(ORFS_PLATFORMS)/sky130hs klayout_src=$(ORFS_PLATFORMS)/sky130hd \
 	  tech_lef=$(BLOCK_TECH_LEF) cell_lefs="$(BLOCK_LEFS)" cell_gds="$(BLOCK_GDS)" \
 	  libs="$(foreach k,$(CORNERS),$(k):$(call block_lib,$(k)))" tap_cell=$(BLOCK_TAP) \
@@ -75,11 +77,12 @@ $(BLK)/$(BLOCK_DESIGN).pg.v: $(BLK)/flow.done block/write_netlists.tcl
 	test -s $@ && test -s $(BLK)/$(BLOCK_DESIGN).v && test -s $(BLK)/$(BLOCK_DESIGN).all.v
 
 # ---------------------------------------------------------------- checks
-# Each check target removes its old report, runs, and leaves a report even when an input could not be
-# built (then the report says so and the target fails).
+# Each check target removes its old report and runs <check>-run. When that stops before its parser wrote
+# a verdict (an input missing or not built), the report gets a FAIL line saying so; the target fails.
 define block_check
 	@rm -f $(REPORTS)/$(1).txt; mkdir -p $(REPORTS)
-	@$(MAKE) --no-print-directory $(1)-run || { echo "$(1): FAIL (stopped: an input is missing or could not be built; see the make output)" >> $(REPORTS)/$(1).txt; exit 1; }
+	@$(MAKE) --no-print-directory $(1)-run || { grep -qE '^$(1): (PASS|FAIL)' $(REPORTS)/$(1).txt 2>/dev/null \
+	  || echo "$(1): FAIL (stopped before the check ran: an input is missing or could not be built; see the make output)" >> $(REPORTS)/$(1).txt; exit 1; }
 endef
 
 K-sdc:
@@ -101,8 +104,38 @@ K-sta-run: $(BLOCK_SPEF) $(BLK)/$(BLOCK_DESIGN).pg.v block/sta.tcl block/ksta.py
 	  d=$(BLK)/sta/$$k; mkdir -p $$d; \
 	  printf '%s\n' "Liberty $(BLOCK_LIB_DIR)/$$lib.lib" "netlist $(BLK)/$(BLOCK_DESIGN).v" \
 	    "SPEF $(BLK)/rcx/$$k.spef" "SDC $(TOP)/block/clksel_bank.sdc" > $$d/inputs.txt; \
+	  grep '^rcx.tcl: corner' $(BLK)/rcx/$$k.log >> $$d/inputs.txt || true; \
 	  rc=0; ( cd $$d && LIB=$(BLOCK_LIB_DIR)/$$lib.lib NETLIST=$(BLK)/$(BLOCK_DESIGN).v DESIGN=$(BLOCK_DESIGN) \
 	    SPEF=$(BLK)/rcx/$$k.spef SDC=$(TOP)/block/clksel_bank.sdc \
 	    sta -no_init -no_splash -exit $(TOP)/block/sta.tcl > sta.log 2>&1 ) || rc=$$?; echo $$rc > $$d/rc; \
 	done
 	$(PYTHON) block/ksta.py $(REPORTS)/K-sta.txt $(BLK)/$(BLOCK_DESIGN).v $(foreach k,$(CORNERS),$(k)=$(BLK)/sta/$(k))
+
+K-block:
+	$(call block_check,K-block)
+
+# Each sign-off step records its exit code in <step>.rc; block/kblock.py reads every report and decides.
+SIGNOFF := $(BLK)/signoff
+step = > $(1).log 2>&1 && echo 0 > $(1).rc || echo $$? > $(1).rc
+.PHONY: K-block-run
+K-block-run: $(BLK)/flow.done $(BLK)/$(BLOCK_DESIGN).pg.v block/pins.py block/drc_magic.tcl block/extract.tcl \
+             block/lvs.tcl block/netlist.py block/kblock.py $(foreach c,$(LOGIC_CELLS),cells/$(call short,$(c))/$(c).spice)
+	rm -rf $(SIGNOFF); mkdir -p $(SIGNOFF)/extract
+	cd $(SIGNOFF) && $(PYTHON) $(TOP)/block/pins.py $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DESIGN).gds \
+	  $(BLOCK_DESIGN)_flat.gds $(call step,pins)
+	cd $(SIGNOFF) && GDS=$(BLOCK_DESIGN).gds CELL=$(BLOCK_DESIGN) REPORT=drc_hier.txt \
+	  $(MAGIC) $(TOP)/block/drc_magic.tcl < /dev/null $(call step,drc_hier)
+	cd $(SIGNOFF) && GDS=$(BLOCK_DESIGN)_flat.gds CELL=$(BLOCK_DESIGN) REPORT=drc_flat.txt \
+	  $(MAGIC) $(TOP)/block/drc_magic.tcl < /dev/null $(call step,drc_flat)
+	cd $(SIGNOFF) && klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
+	  -rd input=$(BLOCK_DESIGN).gds -rd top_cell=$(BLOCK_DESIGN) -rd report=klayout.lyrdb \
+	  -rd feol=true -rd beol=true -rd offgrid=true -rd thr=2 $(call step,klayout)
+	cd $(SIGNOFF)/extract && GDS=../$(BLOCK_DESIGN).gds CELL=$(BLOCK_DESIGN) OUT=$(SIGNOFF)/$(BLOCK_DESIGN).lvs.spice \
+	  $(MAGIC) $(TOP)/block/extract.tcl < /dev/null $(call step,../extract)
+	cd $(SIGNOFF) && LAYOUT=$(BLOCK_DESIGN).lvs.spice VERILOG=$(BLK)/$(BLOCK_DESIGN).pg.v CELL=$(BLOCK_DESIGN) \
+	  SCHEMATICS="$(foreach c,$(LOGIC_CELLS),$(TOP)/cells/$(call short,$(c))/$(c).spice)" \
+	  SETUP=$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl OUT=lvs.out \
+	  netgen -batch source $(TOP)/block/lvs.tcl < /dev/null $(call step,lvs)
+	cd $(SIGNOFF) && $(PYTHON) $(TOP)/block/netlist.py $(TOP)/block/clksel_bank.v $(BLK)/$(BLOCK_DESIGN).all.v \
+	  $(BLOCK_TAP) $(BLOCK_FILL) > netlist.txt 2> netlist.log && echo 0 > netlist.rc || echo $$? > netlist.rc
+	$(PYTHON) block/kblock.py $(REPORTS)/K-block.txt $(SIGNOFF) $(BLOCK_DESIGN) $(BLK)/stage_times.txt

@@ -77,9 +77,16 @@ class Cell:
         pex_ports = subckt_ports(self.pex_path, name)
         if pex_ports != self.ports:
             raise ValueError(f"{self.pex_path}: ports {pex_ports} differ from the JSON's {self.ports}")
-        missing = [p for p in list(SUPPLIES) + self.inputs + self.outputs if p not in self.ports]
+        # VGND and VPWR on every cell; the bodies VPB and VNB on every logic cell. A tap cell may have no
+        # VPB/VNB ports: its taps make the bodies the nets VPWR and VGND.
+        need = ["VGND", "VPWR"] + (["VNB", "VPB"] if self.outputs else []) + self.inputs + self.outputs
+        missing = [p for p in need if p not in self.ports]
         if missing:
             raise ValueError(f"{name}: ports {missing} not in the port list {self.ports}")
+        unknown = [p for p in self.ports if p not in SUPPLIES and p not in self.inputs and p not in self.outputs]
+        if unknown:
+            raise ValueError(f"{name}: ports {unknown} are neither supplies, inputs nor outputs")
+        self.supplies = [p for p in self.ports if p in SUPPLIES]
         self.devices = spice_devices(self.pex_path, name)
 
     @property

@@ -38,15 +38,24 @@ CAP_RAMP = 0.1             # ns: the charge method's linear 0 -> VDD ramp (full 
 CAP_TAIL = 2.0             # ns: integration continues this long after the ramp ends
 T0 = 0.1                   # ns: first edge starts here (the transient starts from the DC operating point)
 SEARCH_C = (0.05, 0.15)    # pF: the two starting loads of the max_capacitance search
-SEARCH_STEPS = 3           # secant steps after the two starting loads (a count, not a tolerance)
+SEARCH_STEPS = 2           # secant steps after the two starting loads (a count, not a tolerance)
 SEARCH_WINDOW = 30.0       # ns: settle window of each search transient
+SEARCH_TSTEP = 0.01        # ns: time step of the search transients (their outputs take 0.3 ns or more)
 POWER_WINDOW = 3.0         # ns: window after an input-pin-power ramp ends
+CAP_TSTEP = 0.001          # ns: time step of the charge-method transients
+LEAK_GMIN = 1e-15          # S: gmin for the leakage operating points
+DEFAULT_GMIN = 1e-12       # S: ngspice's default gmin, restored after each operating point
 SETTLE = 0.002             # fraction of VDD: an output must be this close to its rail at a window's end
 
 
-def tstep_for(full):
-    """Maximum time step (ns) of a transient whose fastest ramp lasts `full` ns."""
-    return min(max(full / 20.0, 0.0005), 0.005)
+RAMP_SEGMENTS = 10         # PWL segments per input ramp
+
+
+def tstep_for(t):
+    """Maximum time step (ns) of a transient whose fastest waveform of interest lasts about `t` ns (the
+    output transition for timing tables, the input ramp where no output switches): t / 50, within
+    0.5 ps .. 10 ps. Each input ramp is RAMP_SEGMENTS PWL segments, whose corners are breakpoints."""
+    return min(max(t / 50.0, 0.0005), 0.01)
 
 
 class SpiceError(RuntimeError):
@@ -131,6 +140,12 @@ class Ngspice:
         return rc
 
 
+def ramp(t0, full, v0, v1, n=RAMP_SEGMENTS):
+    """A linear ramp from (t0, v0) to (t0 + full, v1) as n equal PWL segments: each corner is a breakpoint, so
+    ngspice takes at least n steps along the ramp whatever the maximum step."""
+    return [(t0 + full * i / n, v0 + (v1 - v0) * i / n) for i in range(n + 1)]
+
+
 def pwl(points):
     """A PWL value vector for `alter`: (time in ns, volts) pairs, written in seconds (no unit suffixes)."""
     return "[ " + " ".join(f"{t * 1e-9:.10e} {v:.9g}" for t, v in points) + " ]"
@@ -161,8 +176,9 @@ class Bench:
         lines += [f".temp {c['temp']:g}", ".option klu"]
         for k, cell in enumerate(self.cells):
             lines.append(f"* cell {k}: {cell.name}")
-            lines += [f"vvpwr{k} c{k}_vpwr 0 {vdd:g}", f"vvpb{k} c{k}_vpb 0 {vdd:g}",
-                      f"vvgnd{k} c{k}_vgnd 0 0", f"vvnb{k} c{k}_vnb 0 0"]
+            volts = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+            for s in cell.supplies:
+                lines.append(f"v{s.lower()}{k} c{k}_{s.lower()} 0 {volts[s]:g}")
             for p in cell.inputs:
                 lines.append(f"vin{k}_{p.lower()} c{k}_{p.lower()} 0 pwl(0 0 1 0)")
             for o in cell.outputs:
@@ -195,9 +211,10 @@ class Bench:
         st1 = {**state, pin: 1}
         pl = pin.lower()
         cmds = self._hold(k, cell, state, skip=pin) + self._loads(k, cell, loads)
-        cmds.append(f"alter @vin{k}_{pl}[pwl] = " + pwl([(0, 0), (ta, 0), (ta + full, vdd), (tb, vdd),
-                                                        (tb + full, 0), (1e9, 0)]))
+        cmds.append(f"alter @vin{k}_{pl}[pwl] = " + pwl([(0, 0)] + ramp(ta, full, 0, vdd) + ramp(tb, full, vdd, 0)
+                                                       + [(1e9, 0)]))
         step = tstep if tstep is not None else tstep_for(full)
+        tmark = tend - 0.001
         cmds.append(f"tran {step:.6g}n {tend:.9g}n")
         names = []
         node = f"c{k}_{pl}"
@@ -207,7 +224,7 @@ class Bench:
             f = cell.functions[o]
             v0, v1 = f.eval(st0), f.eval(st1)
             on = f"c{k}_{ol}"
-            for tag, t in (("a", ta), ("b", tb), ("e", tend)):
+            for tag, t in (("a", ta), ("b", tb), ("e", tmark)):
                 cmds.append(f"meas tran v{tag}_{ol} find v({on}) at={t:.9g}n")
                 names.append(f"v{tag}_{ol}")
             sw[o] = (v0, v1)
@@ -268,7 +285,7 @@ class Bench:
         cmds = self._hold(k, cell, state, skip=pin) + self._loads(k, cell, {})
         cmds.append(f"alter @vin{k}_{pl}[pwl] = " + pwl([(0, 0), (ta, 0), (ta + CAP_RAMP, vdd), (tb, vdd),
                                                         (tb + CAP_RAMP, 0), (1e9, 0)]))
-        cmds.append(f"tran {tstep_for(CAP_RAMP):.6g}n {tend:.9g}n")
+        cmds.append(f"tran {CAP_TSTEP:.6g}n {tend:.9g}n")
         cmds.append(f"meas tran qr integ i(vin{k}_{pl}) from={ta:.9g}n to={te1:.9g}n")
         cmds.append(f"meas tran qf integ i(vin{k}_{pl}) from={tb:.9g}n to={te2:.9g}n")
         cmds.append("destroy all")
@@ -278,17 +295,22 @@ class Bench:
 
     def leakage(self, k, cell, state):
         """DC operating point with the inputs at `state`: power drawn from VPWR and VPB, nW."""
-        cmds = self._hold(k, cell, state) + ["op", f"print i(vvpwr{k}) i(vvpb{k})", "destroy all"]
+        # gmin (default 1e-12 S across every junction) would add pA of its own: lowered for the operating
+        # point only
+        srcs = [f"v{s.lower()}{k}" for s in ("VPWR", "VPB") if s in cell.supplies]
+        cmds = self._hold(k, cell, state) + [f"option gmin={LEAK_GMIN:g}", "op",
+                                             "print " + " ".join(f"i({s})" for s in srcs), "destroy all",
+                                             f"option gmin={DEFAULT_GMIN:g}"]
         out = self.sp.cmd(cmds)
         self.sp.ops += 1
         vals = {}
         for ln in out:
-            m = re.match(rf"\s*i\((vvpwr{k}|vvpb{k})\)\s*=\s*({Ngspice.NUM})", ln.strip().lower())
-            if m:
+            m = re.match(rf"\s*i\(([a-z0-9_]+)\)\s*=\s*({Ngspice.NUM})", ln.strip().lower())
+            if m and m.group(1) in srcs:
                 vals[m.group(1)] = float(m.group(2))
-        if len(vals) != 2:
+        if len(vals) != len(srcs):
             raise SpiceError(f"{cell.name}: no operating-point currents for state {state}")
-        return -self.vdd * (vals[f"vvpwr{k}"] + vals[f"vvpb{k}"]) * 1e9
+        return -self.vdd * sum(vals.values()) * 1e9
 
     # ---------------------------------------------------------------- plan per cell
     def arcs(self, cell, out):
@@ -322,7 +344,7 @@ class Bench:
             for a in arcs:
                 for s in (SLEWS[0], SLEWS[-1]):
                     r = self.edge_pair(k, cell, a["pin"], a["state"], s / (SLEW_HI - SLEW_LO), SEARCH_WINDOW,
-                                       {out: c})["outputs"][out]
+                                       {out: c}, tstep=SEARCH_TSTEP)["outputs"][out]
                     trs += [r["rise"]["transition"], r["fall"]["transition"]]
             return reduce.worst_transition(trs)
         pts = [(c, f(c)) for c in SEARCH_C]
@@ -341,7 +363,9 @@ class Bench:
     def characterise_cell(self, k, cell, log):
         vdd = self.vdd
         res = {"name": cell.name, "area": cell.area, "inputs": cell.inputs, "outputs": cell.outputs,
-               "functions": {o: cell.meta["function"][o] for o in cell.outputs}, "devices": cell.devices}
+               "functions": {o: cell.meta["function"][o] for o in cell.outputs}, "devices": cell.devices,
+               "pex": str(cell.pex_path), "supplies": cell.supplies, "ports": cell.ports,
+               "kind": cell.meta.get("kind")}
         # leakage per input state
         res["leakage"] = []
         for st in states(cell.inputs):
@@ -397,9 +421,10 @@ class Bench:
                 for s in SLEWS:
                     row = {n: [] for n in tabs}
                     for c in loads:
-                        tr_est = max(fit["intercept"] + fit["slope"] * c, 0.02)
+                        tr_est = max(fit["intercept"] + fit["slope"] * c, 0.01)
                         window = 1.0 + 10.0 * tr_est + s / (SLEW_HI - SLEW_LO)
-                        r = self.edge_pair(k, cell, a["pin"], a["state"], s / (SLEW_HI - SLEW_LO), window, {o: c})
+                        r = self.edge_pair(k, cell, a["pin"], a["state"], s / (SLEW_HI - SLEW_LO), window, {o: c},
+                                           tstep=tstep_for(tr_est))
                         ro = r["outputs"][o]
                         row["cell_rise"].append(ro["rise"]["delay"])
                         row["cell_fall"].append(ro["fall"]["delay"])
@@ -413,7 +438,6 @@ class Bench:
                     for n in tabs:
                         tabs[n].append(row[n])
                 a.update(tabs)
-                a["state"] = a["state"]
             worst_edge = max(max(max(r) for r in a["rise_transition"] + a["fall_transition"]) for a in arcs)
             log.append(f"{cell.name}.{o}: slowest table transition at max_capacitance {worst_edge:.4f} ns")
             res["out"][o] = {"arcs": arcs, "max_capacitance": cmax, "loads": loads,

@@ -16,6 +16,7 @@ if {[catch {
     cellname create $cell
     load $cell
     ${ns}::_draw $p
+    ::abt::row_finish $p
     set w [dict get $p width]
     property FIXED_BBOX "0 0 [::abt::i $w] [::abt::i $::abt::row_h]"
     set info [${ns}::info]
@@ -23,9 +24,11 @@ if {[catch {
     property LEFsite abtgate_site
     property LEFsymmetry "X Y"
     select top cell
-    save $cell
+    # GDS before save: saving the cell in Magic 8.3.629 empties its MASKHINTS properties
+    ::abt::apply_hints
     gds write $cell
     lef write $cell
+    save $cell
 } err]} {
     puts stderr "build_cell: $err"
     puts stderr $::errorInfo

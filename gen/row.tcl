@@ -15,6 +15,10 @@ namespace eval ::abt {
     variable psdm_y0  2.485        ;# psdm band [2.485, row_h + 0.19] (pdiff 2.61..3.03 - 0.125)
     variable ndiff_y0 0.30         ;# bottom of every NMOS diffusion
     variable pdiff_y1 3.03         ;# top of every PMOS diffusion
+    variable implant_enc 0.125     ;# Magic writes nsdm/psdm as diffusion + 0.125
+    variable implant_space 0.38    ;# nsd.2 / psd.2
+    variable devices {}            ;# diffusions drawn in the current cell: {type x0 y0 x1 y1}
+    variable hints_set 0
 }
 
 proc ::abt::i {x} { return [expr {int(round($x / $::abt::grid))}] }
@@ -54,12 +58,43 @@ proc ::abt::row_draw {p} {
             }
         }
     }
+    set ::abt::devices {}
+    set ::abt::hints_set 0
     if {[dict get $p wells]} {
         # wells reach 0.19 past the outline, so a lone cell keeps the nwell enclosure of its taps
         rect nwell [expr {-$well_ext}] $::abt::nwell_y0 [expr {$w + $well_ext}] [expr {$row_h + $well_ext}]
         rect pwell [expr {-$well_ext}] [expr {-$well_ext}] [expr {$w + $well_ext}] $::abt::nwell_y0
-        implant_hints $w
     }
+}
+# After a cell is drawn: its implant mask hints. The bands of the row template, plus, for each
+# diffusion whose implant (diffusion + 0.125) reaches past its band, that implant as drawn; where
+# such an implant ends closer than the implant spacing (0.38) to a side of the cell, it is carried
+# to the side, so that two abutted cells' implants either touch or keep 0.38 apart.
+proc ::abt::row_finish {p} {
+    variable implant_enc; variable implant_space
+    if {$::abt::hints_set || ![dict get $p wells]} { return }
+    set w [dict get $p width]
+    set nx {}; set px {}
+    foreach d $::abt::devices {
+        lassign $d t x0 y0 x1 y1
+        set x0 [expr {$x0 - $implant_enc}]; set x1 [expr {$x1 + $implant_enc}]
+        if {$x0 < $implant_space} { set x0 0 }
+        if {$x1 > $w - $implant_space} { set x1 $w }
+        if {$t eq "n" && $y1 + $implant_enc > $::abt::nsdm_y1} {
+            lappend nx $x0 $::abt::nsdm_y1 $x1 [expr {$y1 + $implant_enc}]
+        }
+        if {$t eq "p" && $y0 - $implant_enc < $::abt::psdm_y0} {
+            lappend px $x0 [expr {$y0 - $implant_enc}] $x1 $::abt::psdm_y0
+        }
+    }
+    implant_hints $w [concat $nx [list 0 [expr {-$::abt::well_ext}] $w $::abt::nsdm_y1]] \
+        [concat $px [list 0 $::abt::psdm_y0 $w [expr {$::abt::row_h + $::abt::well_ext}]]]
+}
+# Rectangles of a mask hint in internal units, highest first.
+proc ::abt::hint_list {um} {
+    set rects {}
+    foreach {x0 y0 x1 y1} $um { lappend rects [list [i $x0] [i $y0] [i $x1] [i $y1]] }
+    return [join [lsort -integer -decreasing -index 1 $rects]]
 }
 # Full-width implant bands kept in the GDS as drawn (Magic's MASKHINTS): every cell has the same
 # band edges at its sides, so any two cells abut without implant spacing faults.
@@ -67,10 +102,19 @@ proc ::abt::implant_hints {w {nsdm {}} {psdm {}}} {
     variable row_h; variable well_ext
     if {$nsdm eq {}} { set nsdm [list 0 [expr {-$well_ext}] $w $::abt::nsdm_y1] }
     if {$psdm eq {}} { set psdm [list 0 $::abt::psdm_y0 $w [expr {$row_h + $well_ext}]] }
-    set n {}; foreach v $nsdm { lappend n [expr {[i $v] * 1}] }
-    set q {}; foreach v $psdm { lappend q [expr {[i $v] * 1}] }
-    if {[llength $n]} { property MASKHINTS_NSDM [join $n] }
-    if {[llength $q]} { property MASKHINTS_PSDM [join $q] }
+    set n [hint_list $nsdm]
+    set q [hint_list $psdm]
+    set ::abt::hint_nsdm $n
+    set ::abt::hint_psdm $q
+    set ::abt::hints_set 1
+}
+# Set the mask-hint properties; build_cell.tcl calls this just before it writes the GDS: hints set
+# earlier in the run (before the cell's other properties) lost rectangles in the GDS that Magic
+# 8.3.629 wrote.
+proc ::abt::apply_hints {} {
+    if {!$::abt::hints_set} { return }
+    if {[llength $::abt::hint_nsdm]} { property MASKHINTS_NSDM [join $::abt::hint_nsdm] }
+    if {[llength $::abt::hint_psdm]} { property MASKHINTS_PSDM [join $::abt::hint_psdm] }
 }
 
 # ---------------------------------------------------------------- devices (Magic's sky130 generators)
@@ -107,6 +151,9 @@ proc ::abt::fet_draw {p} {
     set oy [expr {[i $dy] + $by0}]
     box values $ox $oy $ox $oy
     dump $scratch
+    set x [dict get $p x]
+    lappend ::abt::devices [list [dict get $p type] [expr {$x - [dict get $p l] / 2.0 - 0.29}] \
+        [expr {$dy - $w / 2.0}] [expr {$x + [dict get $p l] / 2.0 + 0.29}] [expr {$dy + $w / 2.0}]]
     return [dict create y0 [expr {$dy - $w / 2.0}] y1 [expr {$dy + $w / 2.0}]]
 }
 proc ::abt::fet {args} {

@@ -9,10 +9,11 @@
 - P-wl: a device's W or L in the schematic 1.01 % from the layout fails K-lvs; 0.99 % passes.
 - P-ports: two ports swapped on a schematic's .subckt line fail K-lvs, though netgen's own
   comparison (pins by name) still matches.
-- "Caught by K-lvs alone": for each damaged copy, the make targets that read the patched file are listed
-  from make's database, every other check (K-*) among them is run on the copy and must pass, and the
-  tree's source lines are searched for other readers of the schematics. A record of each is written
-  to build/run/lvs-faults/<patch>.txt.
+- "Caught by K-lvs alone": for each damaged copy, signoff/lvs/readers.py lists the make targets that
+  read the patched file (make's database), remakes the derived files made from it and compares them
+  with the undamaged build, and searches scripts for other readers; every other check (K-*) that may
+  see the damage is run on the copy and must pass. A record of each is written to
+  build/run/lvs-faults/<patch>.txt.
 """
 import os
 import re
@@ -33,7 +34,7 @@ RECORDS = TOP / "build" / "run" / "lvs-faults"
 
 
 def cells(tree=TOP):
-    v, _ = readers.make_database(tree)
+    v = readers.make_database(tree)[0]
     assert "CELLS" in v, "CELLS not in make's database"
     return v["CELLS"].split()
 
@@ -146,25 +147,28 @@ def _alone(tree, patch, fault):
     """Every other check that reads the patched file must pass on the damaged copy; write a record."""
     files = patched_files(patch)
     assert files and all(re.match(r"^cells/[^/]+/abtgate__[^/]+\.spice$", f) for f in files), files
-    mk = readers.make_readers(tree, files)
-    hits = readers.text_readers(tree, files)
-    lines = [f"{fault}: {patch.relative_to(TOP)}", f"patched: {' '.join(files)}",
-             "make database (make -p -q -r, nothing built): targets that read the patched file:"]
-    lines += [f"  {t}" for t in sorted(mk)] or ["  (none)"]
-    others = sorted(t for t in mk if re.match(r"^K-[\w-]+$", t) and t != "K-lvs")
-    for t in others:
+    lines, to_run, problems = readers.assess(tree, TOP, files)
+    lines = [f"{fault}: {patch.relative_to(TOP)} (patched: {' '.join(files)})"] + lines
+    failed, clean = [], None
+    for t in to_run:
         r = make(t, cwd=tree)
-        lines.append(f"  ran {t} on the damaged copy: exit {r.returncode}")
-        assert r.returncode == 0, f"{t} failed on {patch.name}: the fault is not caught by K-lvs alone\n" \
-                                  + r.stdout[-2000:]
-    if not others:
-        lines.append("  no check other than K-lvs reads it, so no other check was run")
-    lines.append("source lines outside tests/, docs/ and signoff/lvs naming it or a schematic path:")
-    lines += [f"  {h}" for h in hits] or ["  (none)"]
+        lines.append(f"ran {t} on the damaged copy: exit {r.returncode}")
+        if r.returncode != 0:
+            # the same check on an undamaged copy tells whether the damage or the tree made it fail
+            clean = clean or copy_tree(Path(tree).parent / "undamaged")
+            r0 = make(t, cwd=clean)
+            why = ("it passes on an undamaged copy, so it sees the damage" if r0.returncode == 0 else
+                   f"it fails on an undamaged copy too (exit {r0.returncode}), so its result shows nothing here")
+            lines.append(f"ran {t} on an undamaged copy: exit {r0.returncode}: {why}")
+            failed.append(f"{t} failed on the damaged copy; {why}:\n{r.stdout[-1200:]}")
+    if not to_run:
+        lines.append("no other check to run on the damaged copy")
+    lines += [f"problem: {p}" for p in problems]
     RECORDS.mkdir(parents=True, exist_ok=True)
     (RECORDS / f"{patch.stem}.txt").write_text("\n".join(lines) + "\n")
-    assert "K-lvs" in mk, f"make's database shows no K-lvs dependency on {files}"
-    assert not hits, "other files name the schematic; run their checks on the damaged copy:\n" + "\n".join(hits)
+    assert any(ln.strip().startswith("K-lvs ") for ln in lines), "make's database shows no K-lvs dependency"
+    assert not failed, f"{patch.name} is not caught by K-lvs alone:\n" + "\n".join(failed)
+    assert not problems, f"{patch.name}: readers not shown to pass:\n" + "\n".join(problems)
 
 
 def _patches(fault, kind):
@@ -185,7 +189,11 @@ def test_p_wl_past_tolerance_fails_k_lvs(damaged, patch):
     for c in cells(tree):
         if c != cell:
             assert section(text, c)[0] == "PASS", section(text, c)[1]
-    _alone(tree, patch, "P-wl")
+
+
+@pytest.mark.parametrize("patch", _patches("P-wl", "fail"), ids=lambda p: p.stem)
+def test_p_wl_caught_by_k_lvs_alone(damaged, patch):
+    _alone(damaged(patch), patch, "P-wl")
 
 
 @pytest.mark.parametrize("patch", _patches("P-wl", "pass"), ids=lambda p: p.stem)
@@ -213,7 +221,11 @@ def test_p_ports_swap_fails_k_lvs(damaged, patch):
     for c in cells(tree):
         if c != cell:
             assert section(text, c)[0] == "PASS", section(text, c)[1]
-    _alone(tree, patch, "P-ports")
+
+
+@pytest.mark.parametrize("patch", _patches("P-ports", "fail"), ids=lambda p: p.stem)
+def test_p_ports_caught_by_k_lvs_alone(damaged, patch):
+    _alone(damaged(patch), patch, "P-ports")
 
 
 def test_every_schematic_has_a_p_ports_patch():
@@ -225,7 +237,7 @@ def test_every_schematic_has_a_p_ports_patch():
 
 def test_every_logic_cell_has_a_p_wl_patch():
     """Section 9: P-wl applies to every cell with devices (LOGIC_CELLS)."""
-    v, _ = readers.make_database(TOP)
+    v = readers.make_database(TOP)[0]
     have = {Path(patched_files(p)[0]).stem for p in _patches("P-wl", "fail")}
     missing = [c for c in v["LOGIC_CELLS"].split() if c not in have]
     assert not missing, f"no P-wl patch for {missing}"

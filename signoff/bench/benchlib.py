@@ -172,13 +172,14 @@ def parse_subckt(path, cell):
     return ports, devices, caps, res
 
 
-def cell_ports(cell):
-    """(ports of the extracted subcircuit, metadata); the ports must be the JSON's, in its order."""
+def cell_ports(cell, supplies=SUPPLIES):
+    """(ports of the extracted subcircuit, metadata, devices); the ports must be the JSON's, in its
+    order, and include `supplies`."""
     meta = cell_json(cell)
     ports, devices, caps, res = parse_subckt(pex_path(cell), cell)
     if ports != list(meta["ports"]):
         raise BenchError(f"{cell}: extracted ports {ports} differ from the JSON port order {meta['ports']}")
-    for s in SUPPLIES:
+    for s in supplies:
         if s not in ports:
             raise BenchError(f"{cell}: extracted netlist has no port {s}")
     return ports, meta, devices
@@ -204,7 +205,7 @@ def run_ngspice(folder, deck_text, deck_name="deck.cir"):
         raise BenchError("ngspice is not on PATH")
     (folder / (deck_name + ".log")).write_text(p.stdout)
     bad = [ln for ln in p.stdout.splitlines()
-           if re.search(r"\berror\b", ln, re.I) or "failed" in ln.lower() or "aborted" in ln.lower()]
+           if re.search(r"\b(error|warning)\b", ln, re.I) or "failed" in ln.lower() or "aborted" in ln.lower()]
     if p.returncode != 0 or bad or "BENCH_DONE" not in p.stdout:
         raise BenchError(f"ngspice run in {folder} failed (exit {p.returncode}):\n  "
                          + "\n  ".join((bad or p.stdout.splitlines()[-15:])[:15]))
@@ -457,9 +458,11 @@ def lib_path(corner, committed=True):
 
 
 # ------------------------------------------------------------------ Verilog model (iverilog)
-def verilog_ports(vfile, module):
-    """Port names of `module` in a Verilog file, after iverilog's preprocessor (USE_POWER_PINS set)."""
-    pre = Path(str(vfile) + ".pre")
+def verilog_ports(vfile, module, rundir):
+    """Port names of `module` in a Verilog file, after iverilog's preprocessor (USE_POWER_PINS set);
+    the preprocessed text is written into rundir (never beside the source)."""
+    Path(rundir).mkdir(parents=True, exist_ok=True)
+    pre = Path(rundir) / (Path(vfile).name + ".pre")
     p = subprocess.run(["iverilog", "-E", "-DUSE_POWER_PINS", "-DFUNCTIONAL", "-o", str(pre), str(vfile)],
                        text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     if p.returncode != 0 or not pre.is_file():

@@ -170,7 +170,7 @@ def run_corner(cn, corner, lib, cells):
 
 
 def body():
-    cnames = bl.env_list("CORNERS_SIM", "tt ss")
+    cnames = bl.env_list("CORNERS")
     crs = bl.corners(cnames)
     cells = {}
     for c in bl.env_list("LOGIC_CELLS"):

@@ -53,15 +53,17 @@ def run_corner(cn, corner, cells):
         cur = dc[key][0]
         good = abs(cur) <= LIMIT
         ok = ok and good
-        lines.append(f"{cn} {c}: {len(devs)} devices parsed; rail current {cur * 1e12:+.4f} pA "
+        lines.append(f"{cn} {c} (ports {' '.join(ports)}): {len(devs)} devices parsed; rail current {cur * 1e12:+.4f} pA "
                      f"(limit 1000 pA) -> {'ok' if good else 'MISS'}")
     return lines, ok
 
 
 def body():
-    cnames = bl.env_list("CORNERS_SIM", "tt ss")
+    cnames = bl.env_list("CORNERS")
     crs = bl.corners(cnames)
-    cells = {c: bl.cell_ports(c) for c in bl.env_list("ROW_CELLS")}
+    # VPWR and VGND must be ports; a tap cell's bodies may be merged with the rails inside the cell
+    # (then VPB and VNB are no ports, and the cell's own tap ties them as in a row)
+    cells = {c: bl.cell_ports(c, supplies=("VGND", "VPWR")) for c in bl.env_list("ROW_CELLS")}
     with ThreadPoolExecutor(max_workers=int(bl.os.environ.get("BENCH_JOBS", "2"))) as ex:
         res = {cn: ex.submit(run_corner, cn, crs[cn], cells) for cn in cnames}
         res = {cn: f.result() for cn, f in res.items()}

@@ -23,6 +23,13 @@ ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 
 def select_pins(meta):
+    """The select pins of a mux cell: the JSON's "select" field when present, else inputs S, S0, S1..."""
+    if "select" in meta:
+        sel = meta["select"].split() if isinstance(meta["select"], str) else list(meta["select"])
+        for p in sel:
+            if p not in meta["inputs"]:
+                raise bl.BenchError(f"{meta['name']}: select {p} is not an input")
+        return sel
     return [p for p in meta["inputs"] if p == "S" or (p.startswith("S") and p[1:].isdigit())]
 
 
@@ -63,7 +70,7 @@ def cap_unit(lib):
 
 
 def body():
-    cnames = bl.env_list("CORNERS_SIM", "tt ss")
+    cnames = bl.env_list("CORNERS")
     crs = bl.corners(cnames)
     cells, pins_of = {}, {}
     for c in bl.env_list("LOGIC_CELLS"):

@@ -61,7 +61,7 @@ def expected_values(cell, meta, rundir):
     if not vfile.is_file():
         raise bl.BenchError(f"missing Verilog model {vfile}")
     rundir.mkdir(parents=True, exist_ok=True)
-    ports = bl.verilog_ports(vfile, cell)
+    ports = bl.verilog_ports(vfile, cell, rundir)
     ins, outs = meta["inputs"], meta["outputs"]
     for p in ins + outs:
         if p not in ports:
@@ -205,13 +205,18 @@ def run_corner(cname, corner, cells, expected):
                     for i in range(len(t)):
                         if t[i] >= T_EDGE and not level_ok(y[i], post_e, vdd):
                             last_out = t[i]
-                    settle = 0.0 if last_out is None else last_out - T_EDGE
+                    if last_out is None:
+                        settle = "settled at once"
+                    elif last_out >= t[-1]:
+                        settle = f"not settled by {T_END * 1e9:g} ns"
+                    else:
+                        settle = f"settled {(last_out - T_EDGE) * 1e9:.3f} ns after the ramp start"
                     ok = okpre and okpost
                     lines.append(
                         f"{cname} {cell} TR  {sname(ins, v['state'])} {v['input']} "
                         f"{'rise' if v['state'][v['input']] == 0 else 'fall'}: {o} before {pre:.4f} V "
                         f"(exp {pre_e}), after 5 ns min {min(band):.4f} max {max(band):.4f} V (exp {post_e}), "
-                        f"settled {settle * 1e9:.3f} ns -> {'ok' if ok else 'MISS'}")
+                        f"{settle} -> {'ok' if ok else 'MISS'}")
                 if not ok:
                     ok_all = False
                     nbad += 1
@@ -219,7 +224,7 @@ def run_corner(cname, corner, cells, expected):
 
 
 def body():
-    cnames = bl.env_list("CORNERS_SIM", "tt ss")
+    cnames = bl.env_list("CORNERS")
     crs = bl.corners(cnames)
     cells = {c: bl.cell_ports(c) for c in bl.env_list("LOGIC_CELLS")}
     expected = {c: expected_values(c, cells[c][1], bl.RUN / "ksim" / "verilog") for c in cells}

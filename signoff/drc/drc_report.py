@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Reports of K-drc-magic and K-drc-klayout (abtgate specification, section 6: limit 0 errors).
 
-Usage: drc_report.py magic|klayout PLACEMENT_DIR CELL_DIR REPORT
+Usage: drc_report.py magic|klayout PLACEMENT_DIR CELL_DIR RUN_DIR REPORT
 
-magic:   reads PLACEMENT_DIR/<name>.magic.txt (magic_drc.tcl) of every placement of placements.json.
-         Each must name the style drc(full), list the placement's instances with a bounding box that
-         holds the instance's abutment box (a cell that did not load has none), count one error per box
-         of `drc listall why`, and end with `done`.
-klayout: reads PLACEMENT_DIR/<name>.lyrdb and <name>.klayout.log of every placement. The lyrdb must
+magic:   reads RUN_DIR/<name>.magic.txt (magic_drc.tcl) and <name>.magic.log of every placement of
+         placements.json. The .txt must name the style drc(full), list the placement's instances with
+         a bounding box that holds the instance's abutment box, count one error per box of
+         `drc listall why`, and end with `done`; the log must say that each cell used was read (Magic
+         makes an empty cell for a view it cannot read and goes on, and DRC then finds nothing in it).
+klayout: reads RUN_DIR/<name>.lyrdb and <name>.klayout.log of every placement. The lyrdb must
          parse, name the placement as top cell and hold the categories of the front-end (poly.1a,
          difftap.1), back-end (li.1, m1.1) and off-grid (m1_OFFGRID) groups (the deck writes no
          category of a group that is off); the log must end with the deck's closing `release` line.
@@ -55,9 +56,9 @@ def under(insts, size, box):
     return hit
 
 
-def check_magic(p, pdir, size):
+def check_magic(p, rdir, size):
     name = p["name"]
-    f = pdir / f"{name}.magic.txt"
+    f = rdir / f"{name}.magic.txt"
     if not f.is_file():
         raise Bad(f"{name}: missing {f} (Magic did not run or crashed)")
     lines = f.read_text().splitlines()
@@ -93,7 +94,19 @@ def check_magic(p, pdir, size):
         if c != i["cell"] or not (x1 <= i["x"] and y1 <= i["y"] and x2 >= i["x"] + w and y2 >= i["y"] + h):
             raise Bad(f"{name}: instance {n} of {c} has bounding box {x1} {y1} {x2} {y2}, which does not hold "
                       f"its abutment box (did {i['cell']} load?)")
-    out = []
+    # Magic makes an empty cell for a view it cannot read and goes on: its log names each cell it read
+    log = rdir / f"{name}.magic.log"
+    if not log.is_file():
+        raise Bad(f"{name}: missing {log}")
+    logtext = log.read_text(errors="replace")
+    bad_read = re.findall(r"^.*(?:couldn't be read|Failed on cell).*$", logtext, re.M)
+    if bad_read:
+        raise Bad(f"{name}: Magic could not read a cell: {bad_read[0].strip()}")
+    for c in sorted({i["cell"] for i in p["instances"]} | {name}):
+        if not re.search(rf"^Cell {re.escape(c)} read from ", logtext, re.M):
+            raise Bad(f"{name}: the Magic log does not say that {c} was read")
+    warn = sorted(set(re.findall(r"^Skipping bad property line: .*$", logtext, re.M)))
+    out = [f"  Magic warning while reading the cells (not a DRC error): {w}" for w in warn]
     for b, why in errors:
         out.append(f"  {why} at ({b[0] * UM:.3f}, {b[1] * UM:.3f})-({b[2] * UM:.3f}, {b[3] * UM:.3f}) um; "
                    f"under {', '.join(under(p['instances'], size, b)) or 'no instance'}")
@@ -103,10 +116,10 @@ def check_magic(p, pdir, size):
 EDGE_NUM = re.compile(r"-?\d+(?:\.\d+)?")
 
 
-def check_klayout(p, pdir, size):
+def check_klayout(p, rdir, size):
     name = p["name"]
-    f = pdir / f"{name}.lyrdb"
-    log = pdir / f"{name}.klayout.log"
+    f = rdir / f"{name}.lyrdb"
+    log = rdir / f"{name}.klayout.log"
     if not log.is_file():
         raise Bad(f"{name}: missing {log} (KLayout did not run)")
     tail = [ln.strip() for ln in log.read_text(errors="replace").splitlines() if ln.strip()]
@@ -153,10 +166,10 @@ def check_klayout(p, pdir, size):
 
 
 def main():
-    if len(sys.argv) != 5 or sys.argv[1] not in ("magic", "klayout"):
+    if len(sys.argv) != 6 or sys.argv[1] not in ("magic", "klayout"):
         print(__doc__, file=sys.stderr)
         sys.exit(2)
-    tool, pdir, cdir, rep = sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3]), Path(sys.argv[4])
+    tool, pdir, cdir, rdir, rep = sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3]), Path(sys.argv[4]), Path(sys.argv[5])
     ident = {"magic": "K-drc-magic", "klayout": "K-drc-klayout"}[tool]
     head = {"magic": "Magic 8.3 DRC, style drc(full), one fresh process per placement; count = boxes of "
                      "`drc listall why`",
@@ -173,7 +186,7 @@ def main():
         bad.append("no placements")
     for p in man["placements"]:
         try:
-            n, errs, note = (check_magic if tool == "magic" else check_klayout)(p, pdir, size)
+            n, errs, note = (check_magic if tool == "magic" else check_klayout)(p, rdir, size)
         except (Bad, OSError, ValueError) as e:
             bad.append(str(e))
             lines.append(f"{p['name']}: NOT CHECKED: {e}")
@@ -191,9 +204,10 @@ def main():
         lines.append(f"RESULT: PASS (0 errors on {len(man['placements'])} placements)")
     rep.parent.mkdir(parents=True, exist_ok=True)
     rep.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines[:60]))
-    if len(lines) > 60:
-        print(f"... {len(lines) - 60} more lines in {rep}")
+    shown = [ln for ln in lines if not ln.startswith("  ")]
+    shown[-1:-1] = [ln for ln in lines if ln.startswith("  ")][:12]
+    print("\n".join(shown))
+    print(f"(every error with its rule text and coordinates: {rep})")
     sys.exit(1 if bad or total else 0)
 
 

@@ -6,14 +6,18 @@
 #
 # It writes, from the cells' own Magic views (PLACE_CELLDIR/<cell>/<cell>.mag):
 #   place_<short>.mag   the cell abutted between two tap cells, all R0 (one per cell);
-#   array_r0mx.mag      three rows R0, MX, R0 (the MX row flipped about its lower edge, so it shares the
-#                       VPWR rail with the row below and the third row shares VGND with it); in every row
-#                       each cell abuts each cell, itself included, on each side at least once;
+#   array_r0mx.mag      three rows R0, MX, R0 (the cells of the MX row are mirrored about the x axis,
+#                       so its VPWR rail lies on the edge it shares with the row below, and the third
+#                       row shares VGND with it); in every row each cell abuts each cell, itself
+#                       included, on each side at least once;
 #   array_mirror.mag    the same with each cell also mirrored about its vertical axis (MY in R0 rows,
-#                       R180 in MX rows), as the block flow's detailed placement mirrors cells;
+#                       R180 in MX rows), as the flow's detailed placement mirrors cells
+#                       (optimize_mirroring in $FLOW_HOME/scripts/detail_place.tcl);
 #   placements.json     the list of placements and instances (cell, orientation, x, y in internal units).
-# Taps bracket every run of non-tap cells (at most PLACE_RUN_UM wide, at least two cells) so that the
-# arrays follow a tap-cell policy; the runs come from a de Bruijn sequence (every ordered pair of symbols).
+# Taps bracket every run of non-tap cells (at most PLACE_RUN_UM wide, default 10 um, at least two cells),
+# so the arrays keep the tap-cell policy of docs/row-template.md (a tap at least every 14 um along a row;
+# Magic's LU.2/LU.3 ask for 15 um); the runs are cut from a de Bruijn sequence of the non-tap symbols
+# (every ordered pair once), and the pairs with taps are added after it.
 # Any error exits 1 (Magic itself exits 0 after a Tcl error).
 
 proc fail {msg} { puts stderr "placements.tcl: ERROR: $msg"; exit 1 }

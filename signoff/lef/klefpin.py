@@ -12,8 +12,9 @@ regenerated one). Layout: BUILD_CELLS/<cell>/<cell>.gds and .mag from `make cell
   66/44 and mcon 67/44. A pin's net on a layer is the net under each GDS text of the pin's name on that
   layer (li1 67/5, 67/16; met1 68/5, 68/16). Each LEF RECT or POLYGON of the pin on li1/met1 must lie
   inside the shapes of those nets on the same layer.
-- nwell and pwell (VPB, VNB): the .mag well rectangles; a LEF shape must lie inside the well
-  polygons that hold a port label of the pin's name on that well.
+- nwell and pwell: the .mag well rectangles, merged; a LEF shape of a pin must lie inside the well
+  polygons that hold a port label of the pin's name on that well (VPB, VNB), or that hold a tap (65/44)
+  of the pin's net (a tap cell's wells belong to VPWR and VGND).
 - Every .mag port must be a LEF PIN with a shape on the label's layer; every LEF PIN must be a port.
 Writes REPORT listing every miss; exit 1 on a miss or any missing or unparsable input.
 """
@@ -148,7 +149,7 @@ def parse_mag(path):
             ports.append((name, MAG_LAYER.get(mlayer, mlayer), pt))
             last_label = None
         else:
-            last_label = None if t[0] not in ("port",) else last_label
+            last_label = None
     for r in wells.values():
         r.merge()
     return ports, wells

@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""Writes the planted-fault and limit-case patches of tests/cases/K-lib and tests/cases/K-verilog from the
+committed views (run by `make update-views`, after the views are copied).
+
+The patches change committed generated files, so their context lines hold figures of the current views:
+each new characterisation needs new patches, and this script writes them. Every patch starts with lines that
+say it is a deliberate test change and what it changes; `patch` skips those lines.
+
+usage: fault_patches.py --tt-lib lib/abtgate__tt_025C_1v80.lib --cells "abtgate__mux2i_1 abtgate__buf_1"
+"""
+import argparse
+import difflib
+import re
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+TOP = HERE.parent
+
+import liberty  # noqa: E402
+
+NUM = r"-?\d+\.\d+(?:e[-+]\d+)?"
+
+
+class Lines:
+    """Find lines of a file written by char/liberty.py (one group header or attribute per line)."""
+
+    def __init__(self, text):
+        self.lines = text.splitlines(keepends=True)
+
+    def find(self, pattern, start=0, stop=None):
+        stop = len(self.lines) if stop is None else stop
+        for i in range(start, stop):
+            if re.search(pattern, self.lines[i]):
+                return i
+        raise LookupError(f"no line matches {pattern!r} after line {start + 1}")
+
+    def group_end(self, start):
+        depth = 0
+        for i in range(start, len(self.lines)):
+            depth += self.lines[i].count("{") - self.lines[i].count("}")
+            if depth == 0:
+                return i
+        raise LookupError(f"group from line {start + 1} not closed")
+
+    def cell(self, name):
+        a = self.find(rf'^\s*cell \("{name}"\) \{{')
+        return a, self.group_end(a)
+
+    def pin(self, cell, pin):
+        a, b = self.cell(cell)
+        p = self.find(rf'^\s*pin \("{pin}"\) \{{', a, b)
+        return p, self.group_end(p)
+
+    def timing_table(self, cell, out, related, table):
+        """Index of the `values (` line of table `table` in the first timing group of cell/out from `related`."""
+        a, b = self.pin(cell, out)
+        i = a
+        while True:
+            t = self.find(r"^\s*timing \(\) \{", i, b)
+            e = self.group_end(t)
+            if any(f'related_pin : "{related}";' in ln for ln in self.lines[t:e]):
+                tab = self.find(rf"^\s*{table} \(", t, e)
+                return self.find(r"^\s*values \(", tab, e)
+            i = e
+
+
+def replace_value(line, col, fn):
+    """The line with its col-th number replaced by fn(number), written as liberty.num writes it."""
+    nums = list(re.finditer(NUM, line))
+    m = nums[col]
+    new = liberty.num(fn(float(m.group(0))))
+    return line[:m.start()] + new + line[m.end():], float(m.group(0)), float(new)
+
+
+def patch_text(header, path, old, new):
+    diff = difflib.unified_diff(old, new, fromfile=f"a/{path}", tofile=f"b/{path}", n=3)
+    body = "".join(diff)
+    if not body:
+        raise ValueError(f"patch for {path} changes nothing")
+    return "".join(f"{h}\n" for h in header) + body
+
+
+def write(dest, header, path, old, new):
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    dest.write_text(patch_text(header, path, old, new))
+    print(f"wrote {dest.relative_to(TOP)}")
+
+
+def lib_patches(tt_lib, cells):
+    rel = tt_lib.resolve().relative_to(TOP)
+    text = tt_lib.read_text()
+    L = Lines(text)
+    src = L.lines
+    base = TOP / "tests" / "cases" / "K-lib"
+    mux = next((c for c in cells if "mux" in c), cells[0])
+    buf = next((c for c in cells if c != mux), cells[-1])
+    top, _ = liberty.parse(text, str(tt_lib))
+    out_pin = next(p.args[0] for p in top.find("cell", mux)[0].find("pin") if p.attr("direction") == "output")
+    in_pins = [p.args[0] for p in top.find("cell", mux)[0].find("pin") if p.attr("direction") == "input"]
+    sel = in_pins[-1]
+
+    def edited(index, col, fn):
+        new = list(src)
+        new[index], a, b = replace_value(src[index], col, fn)
+        return new, a, b
+
+    # P-libdelay: one delay halved (cell_rise of mux data arc at the table's centre, row 2, column 2)
+    v = L.timing_table(mux, out_pin, in_pins[0], "cell_rise") + 2
+    new, a, b = edited(v, 2, lambda x: x / 2)
+    write(base / "fail" / "P-libdelay.patch",
+          ["Deliberate test bug (planted fault P-libdelay, abtgate specification section 9): one Liberty",
+           f"delay halved: {mux} {in_pins[0]}->{out_pin} cell_rise at index_1[2], index_2[2] of the tt Liberty,",
+           f"{a} ns -> {b} ns. K-lib must fail."], rel, src, new)
+
+    # non-time figures just past and just inside 1 %
+    a0, a1 = L.pin(mux, sel)
+    rc = L.find(r"^\s*rise_capacitance :", a0, a1)
+    lk = L.find(r"^\s*value :", *L.cell(mux))
+    for sub, idx, factor, what in (("fail", rc, 1.012, "rise_capacitance"), ("pass", rc, 1.008, "rise_capacitance"),
+                                   ("fail", lk, 0.988, "first leakage_power value"),
+                                   ("pass", lk, 0.992, "first leakage_power value")):
+        new, a, b = edited(idx, 0, lambda x, f=factor: x * f)
+        pct = (factor - 1) * 100
+        name = f"{'plus' if pct > 0 else 'minus'}-{abs(pct):.1f}pct.patch"
+        verdict = "must fail (past 1 %)" if sub == "fail" else "must pass (inside 1 %)"
+        write(base / sub / name,
+              [f"Deliberate test change: {mux} {what if 'leak' in what else sel + ' ' + what} of the tt Liberty",
+               f"multiplied by {factor} ({pct:+.1f} %): {a} -> {b}. K-lib {verdict}."], rel, src, new)
+
+    # a time figure below 50 ps (1 % of it is below 0.5 ps): the smallest value of the timing tables of
+    # the logic cells (rise_transition and fall_transition at index_1[0], index_2[0] are the smallest)
+    best = None
+    for cell in cells:
+        c0, c1 = L.cell(cell)
+        i = c0
+        while True:
+            try:
+                t = L.find(r"^\s*timing \(\) \{", i, c1)
+            except LookupError:
+                break
+            e = L.group_end(t)
+            for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                vl = L.find(rf"^\s*values \(", L.find(rf"^\s*{tab} \(", t, e), e)
+                for r in range(5):
+                    for col, x in enumerate(float(y) for y in re.findall(NUM, src[vl + r])):
+                        if 0 < x and (best is None or x < best[0]):
+                            rp = src[t:e]
+                            related = next(ln.split('"')[1] for ln in rp if "related_pin" in ln)
+                            best = (x, vl + r, col, f"{cell} {related} {tab} at index_1[{r}], index_2[{col}]")
+            i = e
+    first, v, vcol, where = best
+    if not first < 0.05:
+        raise ValueError(f"no time figure below 0.05 ns (smallest {first} ns at {where})")
+    for sub, dt in (("fail", 0.0006), ("fail", -0.0006), ("pass", 0.0004), ("pass", -0.0004)):
+        new, a, b = edited(v, vcol, lambda x, d=dt: x + d)
+        name = f"time-{'plus' if dt > 0 else 'minus'}-{abs(dt) * 1000:.1f}ps.patch"
+        verdict = "must fail (past 0.5 ps, and 1 % of the figure is less)" if sub == "fail" \
+            else "must pass (inside 0.5 ps)"
+        write(base / sub / name,
+              [f"Deliberate test change: {where} of the tt Liberty changed by",
+               f"{dt * 1000:+.1f} ps: {a} ns -> {b} ns (1 % of it is {a * 10:.3f} ps). K-lib {verdict}."],
+              rel, src, new)
+
+    # a truncated table: the last row of a values table removed, the table closed after row 3
+    v = L.timing_table(mux, out_pin, sel, "rise_transition")
+    new = list(src)
+    new[v + 3] = src[v + 3].replace(", \\\n", ");\n")
+    del new[v + 4]
+    write(base / "fail" / "truncated-table.patch",
+          [f"Deliberate test bug: the last row of {mux} {sel}->{out_pin} rise_transition removed from the tt",
+           "Liberty (4 rows for 5 slews). K-lib must fail."], rel, src, new)
+
+    # a line that is not Liberty
+    a0, _ = L.cell(buf)
+    new = list(src)
+    new.insert(a0 + 1, "        this line is not Liberty\n")
+    write(base / "fail" / "unparsed-line.patch",
+          [f"Deliberate test bug: a line that is not Liberty inserted in {buf} of the tt Liberty.",
+           "K-lib must fail."], rel, src, new)
+
+    # an entry removed, an entry added
+    p0, p1 = L.pin(mux, out_pin)
+    mc = L.find(r"^\s*max_capacitance :", p0, p1)
+    new = list(src)
+    del new[mc]
+    write(base / "fail" / "missing-entry.patch",
+          [f"Deliberate test bug: max_capacitance of {mux} {out_pin} removed from the tt Liberty.",
+           "K-lib must fail."], rel, src, new)
+    ar = L.find(r"^\s*area :", *L.cell(buf))
+    new = list(src)
+    new.insert(ar + 1, src[ar].replace(src[ar].strip(), 'dont_use : "true";'))
+    write(base / "fail" / "extra-entry.patch",
+          [f"Deliberate test bug: an attribute (dont_use) added to {buf} in the tt Liberty, which the",
+           "regenerated Liberty does not have. K-lib must fail."], rel, src, new)
+
+
+def verilog_patches(cells):
+    base = TOP / "tests" / "cases" / "K-verilog" / "fail"
+    mux = next((c for c in cells if "mux" in c), cells[0])
+    short = mux.split("__", 1)[1]
+    rel = Path("cells") / short / f"{mux}.v"
+    src = (TOP / rel).read_text().splitlines(keepends=True)
+    paths = [i for i, ln in enumerate(src) if "=>" in ln]
+    if len(paths) < 2:
+        raise ValueError(f"{rel}: fewer than two specify paths")
+    new = list(src)
+    new[paths[0]], a, b = replace_value(src[paths[0]], 0, lambda x: x + 0.001)
+    write(base / "delay-changed.patch",
+          [f"Deliberate test bug: the first specify path of {mux} gets a rise delay 1 ps longer than the",
+           f"Liberty's ({a} -> {b} ns). K-verilog must fail."], rel, src, new)
+    new = list(src)
+    gone = src[paths[-1]].strip()
+    del new[paths[-1]]
+    write(base / "path-removed.patch",
+          [f"Deliberate test bug: the last specify path of {mux} removed ({gone}).",
+           "K-verilog must fail."], rel, src, new)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--tt-lib", required=True)
+    ap.add_argument("--cells", required=True, help="logic cells")
+    args = ap.parse_args()
+    cells = args.cells.split()
+    lib_patches(Path(args.tt_lib), cells)
+    verilog_patches(cells)
+
+
+if __name__ == "__main__":
+    main()

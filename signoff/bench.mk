@@ -1,0 +1,27 @@
+# Independent benches (abtgate specification, section 6: K-sim, K-dc, K-scap, K-arc) and the figures of
+# section 7.1/7.2 beside the kit's mux2_1. Included by the top Makefile. Each check writes
+# build/reports/<id>.txt and exits non-zero on a miss (signoff/bench/*.py). The benches read the
+# extracted netlists and JSON of `make cells`, the committed Liberty (lib/) and the committed Verilog
+# models (cells/<short>/<cell>.v); none of them reads or imports the characteriser (char/).
+BENCH        := $(TOP)/signoff/bench
+BENCH_VIEWS   = $(foreach c,$(1),$(B)/cells/$(c)/$(c).gds $(B)/cells/$(c)/$(c).json)
+export BENCH_JOBS ?= 2
+
+.PHONY: K-sim K-dc K-scap K-arc figures bench
+bench: K-sim K-dc K-scap K-arc
+
+K-sim: $(call BENCH_VIEWS,$(LOGIC_CELLS))
+	$(PYTHON) $(BENCH)/ksim.py
+
+K-dc: $(call BENCH_VIEWS,$(ROW_CELLS))
+	$(PYTHON) $(BENCH)/kdc.py
+
+K-scap: $(call BENCH_VIEWS,$(LOGIC_CELLS))
+	$(PYTHON) $(BENCH)/kscap.py
+
+K-arc: $(call BENCH_VIEWS,$(LOGIC_CELLS))
+	$(PYTHON) $(BENCH)/karc.py
+
+# writes reports/figures.md (committed) and build/reports/figures.tsv (read by signoff/unmet.py)
+figures: $(call BENCH_VIEWS,$(LOGIC_CELLS))
+	$(PYTHON) $(BENCH)/figures.py

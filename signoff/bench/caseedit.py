@@ -1,0 +1,156 @@
+"""Planted-fault patches for the bench tests, made from edit descriptions in tests/cases/<check>/.
+
+The files the benches read (extracted netlists, the committed Liberty and Verilog) are generated, so a
+fixed diff would stop applying whenever they are regenerated. A case file therefore describes the
+edit (which device, which Liberty value and by what factor); make_patch() turns it into a unified
+diff against the current tree, and the test applies that diff to a copy with conftest's damaged().
+Nothing here is called by a check target: it is test tooling, not a switch in the product.
+
+Case file (JSON): {"comment": [...], "edits": [ {op...}, ... ]}; ops:
+  spice_device     file, model, gate, terminal, set {param: value}, count
+  regex            file, pattern, repl, count (re.M)
+  lib_attr_scale   file, cell, pin, attrs [...], factor
+  lib_attr_set     file, cell, pin, attrs [...], value (text put in place of the number)
+  lib_table_scale  file, cell, pin, related_pin, tables [...], factor
+"""
+import difflib
+import json
+import re
+from pathlib import Path
+
+
+class CaseError(Exception):
+    pass
+
+
+def _group_span(text, start, end, kind, name, any_depth=False):
+    """(body_start, body_end) of each group `kind (name) {` at the top level of text[start:end] (at any
+    depth when any_depth)."""
+    pat = re.compile(r"\b" + re.escape(kind) + r"\s*\(\s*\"?" + (re.escape(name) if name is not None else r"[^)\"]*")
+                     + r"\"?\s*\)\s*\{")
+    spans = []
+    pos = start
+    while True:
+        m = pat.search(text, pos, end)
+        if not m:
+            break
+        depth_ok = any_depth or _depth(text, start, m.start()) == 0
+        b0 = m.end()
+        b1 = _close(text, b0)
+        if depth_ok:
+            spans.append((b0, b1))
+        pos = b1
+    return spans
+
+
+def _depth(text, a, b):
+    d = 0
+    for ch in text[a:b]:
+        if ch == "{":
+            d += 1
+        elif ch == "}":
+            d -= 1
+    return d
+
+
+def _close(text, b0):
+    d = 1
+    i = b0
+    while d:
+        if i >= len(text):
+            raise CaseError("unbalanced braces")
+        if text[i] == "{":
+            d += 1
+        elif text[i] == "}":
+            d -= 1
+        i += 1
+    return i - 1
+
+
+def _fmt(v):
+    return f"{v:.10g}"
+
+
+def _one(spans, what):
+    if len(spans) != 1:
+        raise CaseError(f"expected one {what}, found {len(spans)}")
+    return spans[0]
+
+
+def edit_text(text, e):
+    op = e["op"]
+    if op == "regex":
+        new, n = re.subn(e["pattern"], e["repl"], text, flags=re.M)
+        if n != e.get("count", 1):
+            raise CaseError(f"regex {e['pattern']!r}: {n} matches, expected {e.get('count', 1)}")
+        return new
+    if op == "spice_device":
+        out, n = [], 0
+        for ln in text.split("\n"):
+            f = ln.split()
+            if (len(f) > 5 and f[0][:1].upper() == "X" and e["model"] in f and f[2] == e["gate"]
+                    and e["terminal"] in (f[1], f[3])):
+                for k, v in e["set"].items():
+                    ln, m = re.subn(r"(\s" + re.escape(k) + r"=)\S+", r"\g<1>" + str(v), ln)
+                    if m != 1:
+                        raise CaseError(f"device {f[0]} has no parameter {k}")
+                n += 1
+            out.append(ln)
+        if n != e.get("count", 1):
+            raise CaseError(f"spice_device: {n} devices matched, expected {e.get('count', 1)}")
+        return "\n".join(out)
+    if op in ("lib_attr_scale", "lib_attr_set", "lib_table_scale"):
+        c0, c1 = _one(_group_span(text, 0, len(text), "cell", e["cell"], any_depth=True), f"cell {e['cell']}")
+        p0, p1 = _one([s for s in _group_span(text, c0, c1, "pin", e["pin"])], f"pin {e['pin']}")
+        edits = []
+        if op in ("lib_attr_scale", "lib_attr_set"):
+            for a in e["attrs"]:
+                found = [m for m in re.finditer(r"(?<![\w])(" + re.escape(a) + r"\s*:\s*)([-+0-9.eE]+)", text[p0:p1])
+                         if _depth(text, p0, p0 + m.start()) == 0]
+                m = _one(found, f"attribute {a} of pin {e['pin']}")
+                s = p0 + m.start(2)
+                v = _fmt(float(m.group(2)) * e["factor"]) if op == "lib_attr_scale" else str(e["value"])
+                edits.append((s, p0 + m.end(2), v))
+        else:
+            timings = []
+            for t0, t1 in _group_span(text, p0, p1, "timing", None):
+                m = re.search(r"related_pin\s*:\s*\"?([\w\[\]]+)\"?", text[t0:t1])
+                if m and m.group(1) == e["related_pin"]:
+                    timings.append((t0, t1))
+            if not timings:
+                raise CaseError(f"no timing group related to {e['related_pin']}")
+            for t0, t1 in timings:
+                for tab in e["tables"]:
+                    g0, g1 = _one(_group_span(text, t0, t1, tab, None), f"table {tab}")
+                    vm = re.search(r"\bvalues\s*\((.*?)\)\s*;", text[g0:g1], re.S)
+                    if not vm:
+                        raise CaseError(f"table {tab} has no values")
+                    for nm in re.finditer(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", vm.group(1)):
+                        s = g0 + vm.start(1) + nm.start()
+                        edits.append((s, s + len(nm.group(0)), _fmt(float(nm.group(0)) * e["factor"])))
+        for s, t, v in sorted(edits, reverse=True):
+            text = text[:s] + v + text[t:]
+        return text
+    raise CaseError(f"unknown op {op}")
+
+
+def make_patch(case_file, top, out_file):
+    """Write a unified diff (-p1) for the case's edits against the files under `top`; return out_file."""
+    spec = json.loads(Path(case_file).read_text())
+    by_file = {}
+    for e in spec["edits"]:
+        by_file.setdefault(e["file"], []).append(e)
+    chunks = ["# " + ln for ln in spec["comment"]]
+    chunks.append(f"# made by signoff/bench/caseedit.py from {Path(case_file).name}")
+    for f, edits in by_file.items():
+        old = (Path(top) / f).read_text()
+        new = old
+        for e in edits:
+            new = edit_text(new, e)
+        if new == old:
+            raise CaseError(f"{case_file}: the edits leave {f} unchanged")
+        diff = difflib.unified_diff(old.splitlines(keepends=True), new.splitlines(keepends=True),
+                                    fromfile=f"a/{f}", tofile=f"b/{f}")
+        chunks.append("".join(diff).rstrip("\n"))
+    Path(out_file).write_text("\n".join(chunks) + "\n")
+    return Path(out_file)

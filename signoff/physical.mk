@@ -1,0 +1,68 @@
+# Physical sign-off checks (abtgate specification, section 6): K-drc-magic, K-drc-klayout, K-xor, K-lef,
+# K-lefpin, and the placements the two DRC checks run on (section 2.3). Included by the top Makefile,
+# which sets TOP, B, CELLS, MAGIC, PYTHON, PDK_ROOT and FLOW_HOME.
+# Each check writes build/reports/<id>.txt and exits non-zero on a miss or when it cannot run.
+
+PHYS_PL     := $(B)/placements
+PHYS_RUN    := $(B)/run/phys
+PHYS_TAP    := abtgate__tapvpwrvgnd_1
+PHYS_NAMES   = $(foreach c,$(CELLS),place_$(call short,$(c))) array_r0mx array_mirror
+PHYS_GDS     = $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).gds)
+PHYS_JSON    = $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).json)
+KLAYOUT     ?= klayout
+PHYS_DECK   := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+PHYS_KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds \
+                $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
+
+.PHONY: placements K-drc-magic K-drc-klayout K-xor K-lef K-lefpin
+
+# ---------------------------------------------------------------- placements (Magic, then GDS by KLayout)
+# each cell between two taps, and two abutment arrays (signoff/drc/placements.tcl); the flattened GDS of
+# each is composed from the cells' own GDS (signoff/drc/place_gds.py says why).
+placements: $(PHYS_PL)/placements.txt
+
+$(PHYS_PL)/placements.txt: $(PHYS_GDS) $(PHYS_JSON) signoff/drc/placements.tcl signoff/drc/place_gds.py
+	rm -rf $(PHYS_PL) && mkdir -p $(PHYS_PL)
+	cd $(PHYS_PL) && PLACE_CELLS="$(CELLS)" PLACE_TAP=$(PHYS_TAP) PLACE_CELLDIR=../cells \
+	  $(MAGIC) $(TOP)/signoff/drc/placements.tcl </dev/null > placements.log 2>&1 \
+	  || { tail -20 placements.log; exit 1; }
+	grep -q '^placements.tcl: wrote' $(PHYS_PL)/placements.log || { tail -20 $(PHYS_PL)/placements.log; exit 1; }
+	$(PYTHON) signoff/drc/place_gds.py $(PHYS_PL) $(B)/cells
+
+# ---------------------------------------------------------------- K-drc-magic
+# one fresh Magic process per placement, loading only that placement (toolchain notes)
+K-drc-magic: $(PHYS_PL)/placements.txt
+	rm -rf $(PHYS_RUN)/drc-magic && mkdir -p $(PHYS_RUN)/drc-magic $(B)/reports
+	cd $(PHYS_PL) && for p in $(PHYS_NAMES); do \
+	  DRC_CELL=$$p DRC_OUT=$(PHYS_RUN)/drc-magic/$$p.magic.txt $(MAGIC) $(TOP)/signoff/drc/magic_drc.tcl \
+	    </dev/null > $(PHYS_RUN)/drc-magic/$$p.magic.log 2>&1 \
+	    || { echo "magic exit status $$?" >> $(PHYS_RUN)/drc-magic/$$p.magic.log; rm -f $(PHYS_RUN)/drc-magic/$$p.magic.txt; }; \
+	done
+	$(PYTHON) signoff/drc/drc_report.py magic $(PHYS_PL) $(B)/cells $(PHYS_RUN)/drc-magic $(B)/reports/K-drc-magic.txt
+
+# ---------------------------------------------------------------- K-drc-klayout
+K-drc-klayout: $(PHYS_PL)/placements.txt
+	test -f $(PHYS_DECK) || { echo "missing $(PHYS_DECK)"; exit 1; }
+	rm -rf $(PHYS_RUN)/drc-klayout && mkdir -p $(PHYS_RUN)/drc-klayout $(B)/reports
+	for p in $(PHYS_NAMES); do \
+	  $(KLAYOUT) -b -r $(PHYS_DECK) -rd input=$(PHYS_PL)/$$p.gds -rd top_cell=$$p \
+	    -rd report=$(PHYS_RUN)/drc-klayout/$$p.lyrdb -rd feol=true -rd beol=true -rd offgrid=true -rd thr=1 \
+	    > $(PHYS_RUN)/drc-klayout/$$p.klayout.log 2>&1 \
+	    || { echo "klayout exit status $$?" >> $(PHYS_RUN)/drc-klayout/$$p.klayout.log; rm -f $(PHYS_RUN)/drc-klayout/$$p.lyrdb; }; \
+	done
+	$(PYTHON) signoff/drc/drc_report.py klayout $(PHYS_PL) $(B)/cells $(PHYS_RUN)/drc-klayout $(B)/reports/K-drc-klayout.txt
+
+# ---------------------------------------------------------------- K-xor
+K-xor: $(PHYS_GDS)
+	mkdir -p $(B)/reports
+	$(PYTHON) signoff/xor/kxor.py $(B)/reports/K-xor.txt $(PHYS_GDS) -- $(PHYS_KIT_GDS)
+
+# ---------------------------------------------------------------- K-lef, K-lefpin
+# the regenerated LEF is written with the GDS by the cell rule of the top Makefile
+K-lef: $(PHYS_GDS)
+	mkdir -p $(B)/reports
+	$(PYTHON) signoff/lef/klef.py $(B)/reports/K-lef.txt $(TOP) $(B)/cells $(CELLS)
+
+K-lefpin: $(PHYS_GDS)
+	mkdir -p $(B)/reports
+	$(PYTHON) signoff/lef/klefpin.py $(B)/reports/K-lefpin.txt $(TOP) $(B)/cells $(CELLS)

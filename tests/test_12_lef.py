@@ -1,0 +1,88 @@
+"""K-lef and K-lefpin (abtgate specification, section 6) and P-lefpin (section 9).
+
+P-lefpin is tests/cases/K-lefpin/fail/*.patch: a pin rectangle of the committed LEF moved off its layout
+shape; K-lef and K-lefpin must both fail on it. The other failing cases remove or garble an input in a
+copy of the tree at test time.
+"""
+import re
+
+import pytest
+
+from conftest import CASES, TOP, copy_tree, make
+
+LEF = ("cells", "mux2i_1", "abtgate__mux2i_1.lef")
+
+
+def report(tree, ident):
+    f = tree / "build" / "reports" / f"{ident}.txt"
+    assert f.is_file(), f"{ident} wrote no report"
+    return f.read_text()
+
+
+def test_k_lef_passes():
+    p = make("K-lef")
+    assert p.returncode == 0, p.stdout[-3000:]
+    assert "RESULT: PASS" in report(TOP, "K-lef")
+
+
+def test_k_lefpin_passes():
+    p = make("K-lefpin")
+    assert p.returncode == 0, p.stdout[-3000:]
+    txt = report(TOP, "K-lefpin")
+    assert "RESULT: PASS" in txt
+    assert "NOT CHECKED" not in txt
+
+
+@pytest.mark.parametrize("patch", sorted(p.name for p in (CASES / "K-lefpin" / "fail").glob("*.patch")))
+def test_p_lefpin_caught_by_k_lef_and_k_lefpin(damaged, patch):
+    tree = damaged(f"K-lefpin/fail/{patch}")
+    p1 = make("K-lef", cwd=tree)
+    p2 = make("K-lefpin", cwd=tree)
+    assert p1.returncode != 0, "K-lef missed P-lefpin"
+    assert p2.returncode != 0, "K-lefpin missed P-lefpin"
+    assert "abtgate__mux2i_1: FAIL, differs" in report(tree, "K-lef")
+    assert re.search(r"^  LEF PIN S li1 shape .* is off the S net", report(tree, "K-lefpin"), re.M)
+
+
+@pytest.fixture
+def tree(tmp_path):
+    t = copy_tree(tmp_path / "tree")
+    p = make("cells", cwd=t)
+    assert p.returncode == 0, p.stdout[-3000:]
+    return t
+
+
+def test_k_lef_fails_on_missing_committed_lef(tree):
+    tree.joinpath(*LEF).unlink()
+    p = make("K-lef", cwd=tree)
+    assert p.returncode != 0
+    assert re.search(r"^abtgate__mux2i_1: FAIL, missing", report(tree, "K-lef"), re.M)
+
+
+def test_k_lefpin_fails_on_truncated_lef(tree):
+    f = tree.joinpath(*LEF)
+    text = f.read_text()
+    f.write_text(text[: len(text) // 2])
+    p = make("K-lefpin", cwd=tree)
+    assert p.returncode != 0
+    assert re.search(r"^abtgate__mux2i_1: NOT CHECKED: .*unterminated", report(tree, "K-lefpin"), re.M)
+
+
+def test_k_lefpin_fails_on_a_labelled_pin_without_lef_pin(tree):
+    f = tree.joinpath(*LEF)
+    text = f.read_text()
+    cut = re.sub(r"  PIN Y\n.*?  END Y\n", "", text, flags=re.S)
+    assert cut != text
+    f.write_text(cut)
+    p = make("K-lefpin", cwd=tree)
+    assert p.returncode != 0
+    assert "labelled pin Y (li1) has no LEF PIN" in report(tree, "K-lefpin")
+
+
+def test_k_lefpin_fails_on_truncated_layout(tree):
+    f = tree / "build" / "cells" / "abtgate__buf_1" / "abtgate__buf_1.mag"
+    text = f.read_text()
+    f.write_text(text[: len(text) // 2])
+    p = make("K-lefpin", cwd=tree)
+    assert p.returncode != 0
+    assert re.search(r"^abtgate__buf_1: NOT CHECKED: .*not a complete Magic file", report(tree, "K-lefpin"), re.M)

@@ -1,0 +1,90 @@
+"""K-block: the routed block's merged GDS passes Magic DRC, the KLayout deck and netgen LVS, and the flow
+keeps the netlist as written (abtgate specification, sections 6 and 8.1).
+
+The damaged copies get the real tree's build/block (flow results, times kept) so that make reruns only
+what the planted change reaches.
+"""
+import shutil
+
+from conftest import CASES, TOP, copy_tree, make
+
+BLOCK = TOP / "build" / "block"
+FINAL_GDS = "work/results/sky130hs/clksel_bank/base/6_final.gds"
+
+
+def with_block(tree):
+    """Copy the real tree's built block (make block) into a damaged copy; return the copy's report folder."""
+    make("block", check=True)
+    shutil.copytree(BLOCK, tree / "build" / "block", symlinks=True,
+                    ignore=shutil.ignore_patterns("signoff", "sta"))
+    return tree / "build" / "reports"
+
+
+def report(folder, check):
+    f = folder / f"{check}.txt"
+    assert f.is_file(), f"{check} wrote no report"
+    return f.read_text()
+
+
+def test_k_block_passes_on_the_real_build():
+    p = make("K-block")
+    text = report(TOP / "build" / "reports", "K-block")
+    assert p.returncode == 0, p.stdout[-4000:]
+    assert "K-block: PASS" in text
+    assert "Magic DRC drc(full), flattened: 0 error boxes" in text
+    assert "KLayout DRC (sky130A_mr.drc, feol beol offgrid): 0 items" in text
+    assert "LVS (netgen, sky130A set-up): Circuits match uniquely." in text
+    assert "PASS netlist: 0 differences" in text
+
+
+def test_k_block_fails_on_a_corrupt_gds(tmp_path):
+    """The merged GDS cut to half its length in a copy: the sign-off must fail, not skip."""
+    tree = copy_tree(tmp_path / "tree")
+    reports = with_block(tree)
+    gds = tree / "build" / "block" / FINAL_GDS
+    data = gds.read_bytes()
+    gds.write_bytes(data[: len(data) // 2])
+    p = make("K-block", cwd=tree)
+    text = report(reports, "K-block")
+    assert p.returncode != 0, p.stdout[-3000:]
+    assert "miss: step pins: exited" in text and "K-block: FAIL" in text, text
+
+
+def test_k_block_fails_when_the_merged_gds_is_missing(tmp_path):
+    tree = copy_tree(tmp_path / "tree")
+    reports = with_block(tree)
+    (tree / "build" / "block" / FINAL_GDS).unlink()
+    p = make("K-block", cwd=tree)
+    text = report(reports, "K-block")
+    assert p.returncode != 0, p.stdout[-3000:]
+    assert "miss: step pins: exited" in text and "report missing" in text, text
+
+
+def test_k_block_lvs_catches_a_schematic_width(damaged):
+    """A device width in the mux2i_1 schematic past netgen's tolerance: LVS must report a property error."""
+    tree = damaged(CASES / "K-block" / "fail" / "mux2i_width.patch")
+    reports = with_block(tree)
+    p = make("K-block", cwd=tree)
+    text = report(reports, "K-block")
+    assert p.returncode != 0, p.stdout[-3000:]
+    assert "LVS: report says 'property errors'" in text, text
+
+
+def test_k_block_drc_catches_taps_too_far_apart(damaged):
+    """Taps every 2 x 40 um instead of 2 x 14 um: Magic's latch-up rules (LU.2/LU.3) in context must fail."""
+    tree = damaged(CASES / "K-block" / "fail" / "tap_distance_40.patch")
+    reports = with_block(tree)
+    p = make("K-block", cwd=tree)
+    text = report(reports, "K-block")
+    assert p.returncode != 0, p.stdout[-3000:]
+    assert "(LU." in text, text
+
+
+def test_k_block_catches_a_flow_that_changes_the_netlist(damaged):
+    """Port buffers allowed and dont_touch removed: the routed netlist gains instances the source lacks."""
+    tree = damaged(CASES / "K-block" / "fail" / "flow_buffers_ports.patch")
+    reports = with_block(tree)
+    p = make("K-block", cwd=tree)
+    text = report(reports, "K-block")
+    assert p.returncode != 0, p.stdout[-3000:]
+    assert "added by the flow" in text, text

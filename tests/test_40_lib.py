@@ -1,0 +1,135 @@
+"""K-lib (abtgate specification, section 6: each committed Liberty figure against the regenerated one, within
+1 % or 0.5 ps, whichever is larger) and the worst/least/greatest selections the characteriser writes into the
+Liberty (char/reduce.py), each tested on unequal inputs in both orders."""
+import sys
+
+import pytest
+
+from conftest import CASES, TOP, copy_tree, make
+
+sys.path.insert(0, str(TOP / "char"))
+import liberty  # noqa: E402
+import reduce  # noqa: E402
+
+REPORT = "build/reports/K-lib.txt"
+TT_LIB = "lib/abtgate__tt_025C_1v80.lib"
+
+
+def _verdict(tree):
+    path = tree / REPORT
+    assert path.is_file(), f"{path} not written"
+    return path.read_text()
+
+
+# ------------------------------------------------------------------ the check on the real build (first: it
+# brings build/lib up to date, so the copies below need no new characterisation)
+def test_klib_real_build():
+    p = make("K-lib")
+    assert p.returncode == 0, p.stdout[-4000:]
+    text = _verdict(TOP)
+    assert "K-lib: PASS" in text
+    assert text.count("PASS: every figure within its limit") == 2, text
+
+
+# ------------------------------------------------------------------ planted faults and limit cases
+FAIL = sorted((CASES / "K-lib" / "fail").glob("*.patch"))
+PASS = sorted((CASES / "K-lib" / "pass").glob("*.patch"))
+
+
+def test_cases_present():
+    names = {p.stem for p in FAIL}
+    assert {"P-libdelay", "plus-1.2pct", "minus-1.2pct", "time-plus-0.6ps", "time-minus-0.6ps",
+            "truncated-table", "unparsed-line", "missing-entry", "extra-entry"} <= names, names
+    assert {"plus-0.8pct", "minus-0.8pct", "time-plus-0.4ps", "time-minus-0.4ps"} <= {p.stem for p in PASS}
+    for p in FAIL + PASS:
+        assert p.read_text().startswith("Deliberate test"), p
+
+
+@pytest.mark.parametrize("patch", FAIL, ids=lambda p: p.stem)
+def test_klib_fails_on(damaged, patch):
+    tree = damaged(patch)
+    p = make("K-lib", cwd=tree)
+    assert p.returncode != 0, p.stdout[-3000:]
+    assert "K-lib: FAIL" in _verdict(tree)
+
+
+@pytest.mark.parametrize("patch", PASS, ids=lambda p: p.stem)
+def test_klib_passes_inside_limit(damaged, patch):
+    tree = damaged(patch)
+    p = make("K-lib", cwd=tree)
+    assert p.returncode == 0, p.stdout[-3000:]
+    assert "K-lib: PASS" in _verdict(tree)
+
+
+def test_klib_fails_with_committed_lib_removed(tmp_path):
+    tree = copy_tree(tmp_path / "tree")
+    (tree / TT_LIB).unlink()
+    p = make("K-lib", cwd=tree)
+    assert p.returncode != 0, p.stdout[-3000:]
+    assert "missing" in _verdict(tree)
+
+
+def test_klib_fails_with_stray_committed_lib(tmp_path):
+    tree = copy_tree(tmp_path / "tree")
+    (tree / "lib" / "abtgate__nokit_025C_1v80.lib").write_text((tree / TT_LIB).read_text())
+    p = make("K-lib", cwd=tree)
+    assert p.returncode != 0, p.stdout[-3000:]
+
+
+# ------------------------------------------------------------------ the parser reads all or nothing
+def test_parser_rejects_garbage():
+    text = (TOP / TT_LIB).read_text()
+    liberty.flatten(liberty.parse(text)[0])
+    for bad in (text.replace('values ("', 'values ("x, ', 1), text[:-3],
+                text.replace('delay_model : "table_lookup";', 'delay_model : "table_lookup"', 1),
+                text.replace("cell (", "cell ((", 1)):
+        with pytest.raises(liberty.LibertyError):
+            liberty.flatten(liberty.parse(bad)[0])
+
+
+# ------------------------------------------------------------------ worst/least/greatest selections
+def test_largest_over_states_both_orders():
+    assert reduce.largest({"!I0&!I1": 0.002, "I0&I1": 0.003}) == ("I0&I1", 0.003)
+    assert reduce.largest({"I0&I1": 0.003, "!I0&!I1": 0.002}) == ("I0&I1", 0.003)
+    assert reduce.largest({"!I0&!I1": 0.003, "I0&I1": 0.002}) == ("!I0&!I1", 0.003)
+    assert reduce.largest({"I0&I1": 0.002, "!I0&!I1": 0.003}) == ("!I0&!I1", 0.003)
+
+
+def test_pin_capacitance_is_the_larger_both_orders():
+    assert reduce.pin_capacitance(0.0045, 0.0046) == 0.0046
+    assert reduce.pin_capacitance(0.0046, 0.0045) == 0.0046
+
+
+def test_worst_transition_is_the_slowest_both_orders():
+    assert reduce.worst_transition([1.2, 1.6]) == 1.6
+    assert reduce.worst_transition([1.6, 1.2]) == 1.6
+
+
+def test_max_capacitance_rounds_down():
+    assert reduce.round_down(0.17759) == pytest.approx(0.1775)
+    assert reduce.round_down(0.17751) == pytest.approx(0.1775)
+    assert reduce.round_down(0.0500049) == pytest.approx(0.05)
+
+
+def test_secant_step_heads_for_the_target():
+    # transition rising with load: a load between the two when the target lies between their transitions
+    c = reduce.secant_step(0.05, 0.6, 0.15, 1.3, 1.0)
+    assert 0.05 < c < 0.15
+    c = reduce.secant_step(0.15, 1.3, 0.05, 0.6, 1.0)
+    assert 0.05 < c < 0.15
+
+
+def test_klib_limit_is_the_larger_of_1pct_and_half_a_ps():
+    # 1 % of 0.2 ns = 2 ps > 0.5 ps; 1 % of 0.02 ns = 0.2 ps < 0.5 ps
+    assert reduce.allowed_difference(0.2, True) == pytest.approx(0.002)
+    assert reduce.allowed_difference(0.02, True) == pytest.approx(0.0005)
+    assert reduce.allowed_difference(0.02, False) == pytest.approx(0.0002)
+    assert reduce.within(0.02, 0.0204, True) and not reduce.within(0.02, 0.0206, True)
+    assert reduce.within(0.0204, 0.02, True) and not reduce.within(0.0206, 0.02, True)
+    assert not reduce.within(0.2, 0.2025, True) and reduce.within(0.2, 0.2015, True)
+    assert reduce.within(0.003, 0.00303, False) and not reduce.within(0.003, 0.00304, False)
+
+
+def test_cell_leakage_is_the_mean():
+    assert reduce.mean([1.0, 3.0]) == 2.0
+    assert reduce.mean([3.0, 1.0]) == 2.0

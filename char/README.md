@@ -1,0 +1,137 @@
+# Characterisation: Liberty, Verilog models, K-lib, K-verilog
+
+This folder makes the per-corner Liberty files (abtgate specification, sections 3 and 5.2) and the Verilog
+models (section 5.1), and holds the checks K-lib and K-verilog (section 6). Targets are in `char/char.mk`.
+
+| target | what it does |
+|---|---|
+| `make lib` | one ngspice process per corner of `CORNERS` (tt, ss; values from `tech/corners.tsv`) on the Magic-extracted netlists with parasitic C (`build/cells/<cell>/<cell>.pex.spice`) of all `CELLS`; writes `build/lib/<lib>.lib`. `make -j2 lib` runs both corners at once, one ngspice thread each. |
+| `make verilog` | `build/cells/<cell>/<cell>.v` from the cell's JSON and `build/lib/abtgate__tt_025C_1v80.lib` |
+| `make update-views` | copies `build/lib/*.lib` to `lib/` and the models to `cells/<short>/<cell>.v`, then rewrites the patches of `tests/cases/K-lib` and `tests/cases/K-verilog` (`char/fault_patches.py`), whose context lines hold figures of the views. Double-colon rule: other fragments can add their views. |
+| `make K-lib` | regenerates `build/lib` (make's dependencies) and compares every figure of `lib/` with it; `build/reports/K-lib.txt` |
+| `make K-verilog` | committed models against the committed tt Liberty; `build/reports/K-verilog.txt` |
+
+Files: `characterise.py` (the ngspice session and the measurements), `liberty.py` (writer and strict parser),
+`verilog.py` (model writer and specify parser), `boolexpr.py` (Liberty expressions: unateness, sensitising
+states, `when`), `cellinfo.py` (JSON, port lists, corners), `reduce.py` (every worst/largest selection and
+K-lib's limit, unit-tested in `tests/test_40_lib.py`), `klib.py`, `kverilog.py`, `fault_patches.py`.
+
+## The characterisation run
+
+- One deck per corner (`build/run/char/<corner>/deck.cir`): `.lib <literal path>/sky130A/libs.tech/combined/sky130.lib.spice <section>`,
+  `.temp`, every cell's `.pex.spice` included once and instantiated once with its own supply sources
+  (VPWR, VPB at VDD; VGND, VNB at 0; a cell without VPB/VNB ports, like the tap cell, gets only the
+  others), one PWL source per input and one capacitor per output. `.spiceinit`: `ngbehavior=hsa`,
+  `ng_nomodcheck`, `num_threads=1`; `OMP_NUM_THREADS=1`.
+- ngspice runs in pipe mode (`ngspice -p deck.cir`): the models load once (about 4 s), then
+  `characterise.py` sends `alter` (sources, loads), `tran`, `meas`, `op` and reads the answers. Every
+  command is logged in `session.cmd`, every answer in `session.out`. Any `Error`, any failed `meas`, a
+  missing answer or an early end of ngspice stops the run with a non-zero exit.
+- Each transient is an edge pair: the pin ramps 0 -> VDD at 0.1 ns and back after a settle window. The ramp
+  is linear, full swing, `slew / 0.6` long (the table's input transition is the 20-80 % time, slew_derate 1),
+  written as 10 PWL segments (breakpoints). Maximum time step: output transition estimate / 50, within
+  0.5-10 ps (against 0.2 ps steps, on 20 points of mux2i_1's S->Y arc with the schematic netlist, delays
+  moved by at most 0.34 ps and internal energies by at most 7e-5 pJ). Settle window after a ramp: `1 ns + 10 x` the estimated output transition (the linear fit of the
+  max_capacitance search) plus the ramp; at each window's start and end every output must be within
+  0.2 % of VDD of its logic value (`boolexpr` evaluates the function), or the run fails (this also catches a
+  wrong port order or function).
+- Leakage: `op` per input state with `gmin` lowered to 1e-15 S for the operating point (the default
+  1e-12 S adds pA of its own at every junction), then restored.
+- Counts on this machine (2 logic + 2 row cells): 208 transients and 12 operating points per corner,
+  about 60 s wall time per corner (tt 59.8 s, ss 59.3 s run side by side with `make -j2 lib`).
+  Two runs of the tt corner gave byte-identical Liberty apart from the commit line.
+
+## What the Liberty holds and how each figure is measured
+
+Units, thresholds and axes follow the kit's Liberty: time 1 ns, capacitance 1 pF, voltage 1 V, current 1 mA,
+leakage 1 nW, energy in pJ (V x pF); delay 50 % in to 50 % out; transition 20-80 %, slew_derate 1.
+
+- **Axes.** input transition (index_1): 0.01, 0.0349964, 0.1224745, 0.4286161, 1.5 ns (geometric);
+  load (index_2): 0.0005 pF to max_capacitance, 5 points, geometric, the last equal to max_capacitance.
+- **max_capacitance** (per output): the load at which the slowest 20-80 % output transition reaches
+  1.5 ns, the block's max transition (specification, section 8.4). Slowest over every arc of the output,
+  both output edges and the two table-end input transitions (0.01 and 1.5 ns). Found by count, not by
+  tolerance: loads 0.05 and 0.15 pF, then 2 secant steps, the last load rounded down to 4 significant digits.
+  The search and the slowest table entry at max_capacitance are printed in `build/run/char/<corner>/summary.txt`
+  (tt: mux2i_1 0.1775 pF, slowest table transition 1.4989 ns; buf_1 0.1819 pF, 1.4994 ns).
+- **Timing arcs** (cell_rise, cell_fall, rise_transition, fall_transition). timing_sense from the function:
+  positive_unate / negative_unate when the output follows the pin (or its inverse) in every sensitising
+  state of the other inputs; one unconditional arc, measured in the first sensitising state in binary order
+  of the other inputs (mux2i_1 I0->Y: I1=0, S=0; I1->Y: I0=0, S=1). `non_unate` when both senses occur
+  (mux2i_1 S->Y): one conditional arc per sensitising state, data inputs set so that the output changes:
+  `when : "I0&!I1"`, `sdf_cond : "I0 == 1'b1 && I1 == 1'b0"` (S rise gives Y rise) and
+  `when : "!I0&I1"`, `sdf_cond : "I0 == 1'b0 && I1 == 1'b1"` (S rise gives Y fall). In each, cell_rise
+  is the delay of the S edge that makes Y rise in that state, cell_fall that of the other edge.
+- **Pin capacitance, charge method** (the definition shared with K-scap): an ideal source ramps the pin
+  linearly 0 -> VDD in 100 ps with the other inputs held, outputs unloaded (1 aF); the source current is
+  integrated from the start of the ramp to 2 ns after its end; C = |Q| / VDD. The falling ramp (VDD -> 0,
+  same window) starts 0.4 ns after the rising one's window. rise_capacitance = the largest over the states
+  of the other inputs of the rising-ramp value, fall_capacitance likewise from the falling ramp, and
+  `capacitance` = the larger of the two (section 6, K-scap). 1 ps time step.
+- **Internal power of output arcs** (rise_power, fall_power tables, one internal_power group per timing
+  arc, with the same `when`): E = the energy drawn from VPWR and VPB together, VDD x (charge from both),
+  integrated over the edge's window (ramp start to the end of its settle window). On an output rise the
+  energy that charges the external load, C_load x VDD^2, is subtracted; on an output fall nothing is
+  subtracted. Leakage over the window (below 1e-6 pJ) is not subtracted.
+  Note on the kit: sky130_fd_sc_hd__mux2i_1 (tt) at 0.0686745 pF has S->Y rise_power 0.1198 pJ and
+  fall_power -0.1055 pJ, with 1/2 C VDD^2 = 0.111 pJ: the kit's tables look like "supply energy minus
+  1/2 C VDD^2 on each edge", not "minus C VDD^2 on the rise". Both give the same energy per full output
+  cycle (OpenSTA adds 1/2 C VDD^2 per transition as switching power); this library uses the split stated
+  in this section, so its fall_power of a switching output is not the large negative number of the kit.
+- **Internal power of input pins** (rise_power, fall_power vs input transition): for every state of the
+  other inputs in which toggling the pin changes no output, one internal_power group with that `when`
+  (mux2i_1 S: `!I0&!I1` and `I0&I1`, i.e. S toggling with the data held equal; I0: `!I1&S`, `I1&S`; I1:
+  `!I0&!S`, `I0&!S`). Energy drawn from VPWR and VPB over the ramp and a 3 ns window, outputs unloaded; the
+  pin's own driver (the ideal source) is not counted. buf_1's A changes X in every state, so A has no
+  input-pin group (as the kit's buf_1); its energy is in the A->X output tables.
+- **Leakage**: leakage_power per input state (`when` over all inputs) = VDD x the DC current drawn from
+  VPWR and VPB; cell_leakage_power = their mean (as the kit). Tap and fill cells: area, cell_leakage_power
+  (their extracted netlists hold capacitors only: 0) and pg_pins; no signal pin.
+- **Other entries**: area (JSON width x height), function (JSON), max_transition 1.5 ns on every signal pin
+  and default_max_transition 1.5, power_down_function on outputs, pg_pin VPWR (primary_power),
+  VGND (primary_ground), VPB (nwell), VNB (pwell) for the supplies the cell has, voltage_map, related_power_pin
+  and related_ground_pin on every signal pin; library attributes as the kit's (units, nom_process/
+  temperature/voltage, operating_conditions named after the library, default_* values, thresholds,
+  slew_derate_from_library, templates). No wire-load models: the block is timed with extracted parasitics.
+- **Header comment**: tool and version, transient and operating-point counts, models file and section,
+  corner, netlist kind (read from each netlist: Magic's `NGSPICE file created from <cell>.ext` header, and
+  the capacitor count), and `git rev-parse --short HEAD`, or "uncommitted" with the reason (no commit yet,
+  or a dirty tree and the HEAD it differs from).
+
+## Verilog models
+
+`timescale 1ns/1ps`, `celldefine`, ports in the schematic's order. Power ports are always in the port list
+(no USE_POWER_PINS switch), declared `input`, and not read by the logic: a netlist that connects them
+(write_verilog -include_pwr_gnd) and one that leaves them out both simulate. The function is an `assign`
+from the Liberty function. `specify`: one path per Liberty timing arc, `(pin +=> out)` for positive_unate,
+`-=>` for negative_unate, `=>` for non_unate, conditional arcs as `if (<sdf_cond>) (...)`;
+(rise, fall) = (cell_rise, cell_fall) of the tt Liberty at index_1[2] = 0.1224745 ns, index_2[2] (the
+centre of each 5 x 5 table, 0-based), written with the Liberty's digits. Tap and fill models have their
+supply ports only.
+
+## Checks
+
+- **K-lib**: for each corner of `CORNERS`, `lib/<lib>.lib` and the regenerated `build/lib/<lib>.lib` must
+  both parse completely (the parser raises on any text it cannot read, on a table whose shape does not
+  match its axes, and on two entries it cannot tell apart). Entries are keyed by group path (timing,
+  internal_power and leakage_power groups by related_pin, when, timing_sense). Missing or extra entries
+  fail; strings must be equal; numbers are compared with the regenerated value as reference: time figures
+  (ns: delay and transition tables, input-transition axes, max_transition) within max(1 %, 0.5 ps); every
+  other figure (capacitances, energies, leakage, load axes, voltages) within 1 %, with no absolute floor,
+  as section 6 gives a floor only for time. Comments are not compared, but the committed file's header
+  comment must name tool, models, corner, netlists and commit. lib/ must hold no other .lib file.
+  OpenSTA and OpenROAD then read each committed file; any line with "warning" or "error", or a cell
+  count other than the file's, fails.
+- **K-verilog**: each committed model must exist; its specify lines must all parse; each Liberty arc
+  (related pin, output, polarity, sdf_cond) must have exactly one path with (rise, fall) equal to the tt
+  Liberty's values at the stated point, and no path may lack an arc. The model is regenerated from the
+  committed tt Liberty and the cell's JSON and must equal the committed text. (The comparison is with the
+  committed Liberty, not build/lib: K-lib already bounds the committed Liberty against the regenerated one,
+  and this keeps K-verilog exact on a machine whose ngspice differs in the last digits.)
+
+## Limits of this version
+
+- The deck instantiates every cell at once; cells not under test sit idle but are still evaluated at every
+  time step (a probe: 8 idle buffers made one transient 4.7 times slower). Fine for 2 logic cells; a larger
+  release should split the cells into groups per process or per `source`d circuit.
+- No three_state arcs: no tri-state cell is in `LOGIC_CELLS` yet.

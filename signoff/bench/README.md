@@ -1,0 +1,31 @@
+# Independent benches: K-sim, K-dc, K-scap, K-arc and the figures
+
+Benches of the abtgate specification, section 6, written apart from the characteriser (`char/` is
+neither read nor imported). Each is a make target (`signoff/bench.mk`) that writes
+`build/reports/<id>.txt` and exits non-zero on a miss, a missing input, an unparsed line or a tool
+failure. Every ngspice run has its own folder under `build/run/bench/` with a `.spiceinit`
+(`ngbehavior=hsa`, `ng_nomodcheck`, `num_threads=1`) and `OMP_NUM_THREADS=1`; one process per corner,
+at most two at once (`BENCH_JOBS`, default 2). Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`,
+section, temperature and VDD from `tech/corners.tsv`. Netlists: `build/cells/<cell>/<cell>.pex.spice`
+(Magic extraction with parasitic C); their port list must equal the JSON's `ports`.
+
+| target | what runs | verdict (section 6) |
+|---|---|---|
+| `K-sim` | per corner: `op` of one instance per input combination; a transient of one instance per single-input transition (ideal ramp, 20-80 % 0.1 ns, 0.005 pF per output: the block's figures of section 8.2; edge at 1 ns, end at 11 ns). Expected values: the committed Verilog model in iverilog over the same vectors | before the edge and at every computed point from 5 ns after the ramp start to 11 ns: logic 1 >= 0.9 VDD, logic 0 <= 0.1 VDD; `x`/`z` expected fails |
+| `K-dc` | per corner: `op` of each row cell (ROW_CELLS) with VPWR+VPB on one source at VDD, VGND+VNB on one at 0 V; the netlist is parsed line by line first | abs(I) <= 1 nA |
+| `K-scap` | per corner: each select pin of each mux cell ramped 0->VDD and VDD->0 in 100 ps, other inputs held in every state; Q = integral of the source current from ramp start to 2 ns after its end; C = abs(Q)/VDD | capacitance, rise_capacitance, fall_capacitance of the committed Liberty within 5 % of the bench |
+| `K-arc` | per corner: arc I0->Y of mux2i_1 and A->X of buf_1 at the middle table point (index_1[n//2], index_2[n//2]); linear input ramp whose slew-threshold time is index_1 x slew_derate_from_library; every sensitising state of the other inputs | cell_rise, cell_fall, rise_transition, fall_transition within 5 % or 2 ps, whichever is larger; timing_sense agrees with the edges |
+| `figures` | tt: Magic extracts sky130_fd_sc_hd__mux2_1 from the kit's GDS into `build/run/bench/kit/`; the K-scap bench, the S-toggle energy bench and a delay bench run on both cells | writes `reports/figures.md` and `build/reports/figures.tsv` (id, ours, kit, ratio, verdict; fF and fJ); G-scap and G-sE met when ours <= kit. Fails only when it cannot run |
+
+S-toggle energy (section 7.2): S rises at 0.2 ns and falls at 3.2 ns (100 ps ramps) with both data inputs
+at 0, then at 1; the energy is VDD times the charge drawn from the instance's own VPWR+VPB source over
+each edge window (ramp start to 2 ns after the ramp end), summed over the two edges; the larger data
+state is reported. S has its own ideal source, whose energy is not counted.
+
+## Test cases
+
+`tests/cases/K-*/{pass,fail}/*.json` describe edits of generated files (extracted netlists, committed
+Liberty): `signoff/bench/caseedit.py` turns each into a unified diff against the current tree and the
+test applies it to a copy (`conftest.damaged`). A description rather than a fixed diff, because the
+edited files are regenerated and a fixed diff of their numbers would stop applying. No check target
+calls `caseedit.py`.
