@@ -78,7 +78,7 @@ K-build:
 # The tests run every check target, then the planted faults on copies; the list of unmet figures is
 # printed last (specification, section 10).
 check:
-	rc=0; $(PYTHON) -m pytest -p no:cacheprovider -rA tests || rc=$$?; $(PYTHON) signoff/unmet.py || rc=1; exit $$rc
+	rc=0; $(PYTHON) -m pytest -p no:cacheprovider -rfE --durations=40 tests || rc=$$?; $(PYTHON) signoff/unmet.py || rc=1; exit $$rc
 
 clean:
 	rm -rf $(B)

@@ -99,15 +99,14 @@ K-sta:
 .PHONY: K-sta-run
 K-sta-run: $(BLOCK_SPEF) $(BLK)/$(BLOCK_DESIGN).pg.v block/sta.tcl block/ksta.py block/netlist.py
 	rm -rf $(BLK)/sta
-	for k in $(CORNERS); do \
-	  lib=$$(awk -F'\t' -v k=$$k '$$1 == k { print $$7 }' tech/corners.tsv); \
-	  d=$(BLK)/sta/$$k; mkdir -p $$d; \
-	  printf '%s\n' "Liberty $(BLOCK_LIB_DIR)/$$lib.lib" "netlist $(BLK)/$(BLOCK_DESIGN).v" \
-	    "SPEF $(BLK)/rcx/$$k.spef" "SDC $(TOP)/block/clksel_bank.sdc" > $$d/inputs.txt; \
+	for kl in $(foreach k,$(CORNERS),$(k):$(call block_lib,$(k))); do \
+	  k=$${kl%%:*}; lib=$${kl#*:}; d=$(BLK)/sta/$$k; mkdir -p $$d; \
+	  printf '%s\n' "Liberty $$lib" "netlist $(BLK)/$(BLOCK_DESIGN).v" "SPEF $(BLK)/rcx/$$k.spef" \
+	    "SDC $(TOP)/block/clksel_bank.sdc" > $$d/inputs.txt; \
 	  grep '^rcx.tcl: corner' $(BLK)/rcx/$$k.log >> $$d/inputs.txt || true; \
-	  rc=0; ( cd $$d && LIB=$(BLOCK_LIB_DIR)/$$lib.lib NETLIST=$(BLK)/$(BLOCK_DESIGN).v DESIGN=$(BLOCK_DESIGN) \
-	    SPEF=$(BLK)/rcx/$$k.spef SDC=$(TOP)/block/clksel_bank.sdc \
-	    sta -no_init -no_splash -exit $(TOP)/block/sta.tcl > sta.log 2>&1 ) || rc=$$?; echo $$rc > $$d/rc; \
+	  rc=0; ( cd $$d && LIB=$$lib NETLIST=$(BLK)/$(BLOCK_DESIGN).v DESIGN=$(BLOCK_DESIGN) SPEF=$(BLK)/rcx/$$k.spef \
+	    SDC=$(TOP)/block/clksel_bank.sdc sta -no_init -no_splash -exit $(TOP)/block/sta.tcl > sta.log 2>&1 ) || rc=$$?; \
+	  echo $$rc > $$d/rc; \
 	done
 	$(PYTHON) block/ksta.py $(REPORTS)/K-sta.txt $(BLK)/$(BLOCK_DESIGN).v $(foreach k,$(CORNERS),$(k)=$(BLK)/sta/$(k))
 
@@ -137,5 +136,5 @@ K-block-run: $(BLK)/flow.done $(BLK)/$(BLOCK_DESIGN).pg.v block/pins.py block/dr
 	  SETUP=$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl OUT=lvs.out \
 	  netgen -batch source $(TOP)/block/lvs.tcl < /dev/null $(call step,lvs)
 	cd $(SIGNOFF) && $(PYTHON) $(TOP)/block/netlist.py $(TOP)/block/clksel_bank.v $(BLK)/$(BLOCK_DESIGN).all.v \
-	  $(BLOCK_TAP) $(BLOCK_FILL) > netlist.txt 2> netlist.log && echo 0 > netlist.rc || echo $$? > netlist.rc
+	  "$(BLOCK_TAP) $(BLOCK_FILL)" "$(CELLS)" > netlist.txt 2> netlist.log && echo 0 > netlist.rc || echo $$? > netlist.rc
 	$(PYTHON) block/kblock.py $(REPORTS)/K-block.txt $(SIGNOFF) $(BLOCK_DESIGN) $(BLK)/stage_times.txt

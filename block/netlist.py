@@ -4,11 +4,12 @@ Reads the flat gate-level Verilog that block/clksel_bank.v is written in and tha
 writes: one module, port and wire declarations, instances with named connections. Any other statement is
 an error (nothing is skipped).
 
-usage: python3 block/netlist.py SOURCE.v ROUTED.v EXTRA_CELL...
+usage: python3 block/netlist.py SOURCE.v ROUTED.v "EXTRA_CELLS" "RELEASE_CELLS"
   Compares the routed netlist with the source (abtgate specification, section 8.1: the flow must not
   change the netlist): same ports with the same directions, the same instances with the same masters and
-  the same signal connections; the routed netlist may add only instances of the EXTRA_CELLs (tap, fill)
-  with no signal connection. Prints the counts and each difference; exits 1 on any difference.
+  the same signal connections; the routed netlist may add only instances of the EXTRA_CELLS (tap, fill)
+  with no signal connection, and must hold every cell of RELEASE_CELLS (the row cells of the release,
+  section 8.1) at least once. Prints the counts and each difference; exits 1 on any difference.
 """
 import re
 import sys
@@ -71,7 +72,7 @@ def read(path):
     return {"module": module, "ports": ports, "order": port_order, "insts": insts}
 
 
-def compare(src, routed, extra_cells):
+def compare(src, routed, extra_cells, release_cells=()):
     """Return (lines, differences)."""
     diffs, lines = [], []
     if src["module"] != routed["module"]:
@@ -109,18 +110,23 @@ def compare(src, routed, extra_cells):
     for c in extra_cells:
         if extra.get(c, 0) == 0:
             diffs.append(f"no {c} inserted by the flow")
+    used = {m for m, _ in routed["insts"].values()}
+    for c in release_cells:
+        if c not in used:
+            diffs.append(f"release cell {c} not used in the block")
+    lines.append(f"release cells used: {len([c for c in release_cells if c in used])} of {len(release_cells)}")
     return lines, diffs
 
 
 def main():
-    if len(sys.argv) < 3:
+    if len(sys.argv) != 5:
         sys.exit(__doc__)
     try:
         src, routed = read(sys.argv[1]), read(sys.argv[2])
     except (OSError, VerilogError) as e:
         print(f"FAIL netlist: {e}")
         return 1
-    lines, diffs = compare(src, routed, sys.argv[3:])
+    lines, diffs = compare(src, routed, sys.argv[3].split(), sys.argv[4].split())
     for line in lines:
         print(line)
     for d in diffs:

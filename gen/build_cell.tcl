@@ -28,6 +28,7 @@ if {[catch {
     ::abt::apply_hints
     gds write $cell
     lef write $cell
+    ::abt::lef_add_cuts $cell.lef $cell
     save $cell
 } err]} {
     puts stderr "build_cell: $err"

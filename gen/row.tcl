@@ -19,6 +19,7 @@ namespace eval ::abt {
     variable implant_space 0.38    ;# nsd.2 / psd.2
     variable devices {}            ;# diffusions drawn in the current cell: {type x0 y0 x1 y1}
     variable hints_set 0
+    variable cuts {}               ;# mcon cuts drawn in the current cell: {x0 y0 x1 y1}
 }
 
 proc ::abt::i {x} { return [expr {int(round($x / $::abt::grid))}] }
@@ -47,6 +48,7 @@ proc ::abt::row_check {p} {
 proc ::abt::row_draw {p} {
     variable row_h; variable rail_m1_half; variable rail_li_half; variable well_ext
     set w [dict get $p width]
+    set ::abt::cuts {}
     # rails: met1 over li1, joined by mcon at every site centre
     foreach {y} [list 0 $row_h] {
         rect metal1 0 [expr {$y - $rail_m1_half}] $w [expr {$y + $rail_m1_half}]
@@ -55,6 +57,7 @@ proc ::abt::row_draw {p} {
             for {set k 0} {$k < [dict get $p sites]} {incr k} {
                 set xc [expr {($k + 0.5) * $::abt::site_w}]
                 rect viali [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]
+                lappend ::abt::cuts [list [expr {$xc - 0.085}] [expr {$y - 0.085}] [expr {$xc + 0.085}] [expr {$y + 0.085}]]
             }
         }
     }
@@ -174,6 +177,7 @@ proc ::abt::mcon {x y {dir h}} {
     rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
     rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    lappend ::abt::cuts [list [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]]
 }
 proc ::abt::li  {x0 y0 x1 y1} { rect locali $x0 $y0 $x1 $y1 }
 proc ::abt::m1  {x0 y0 x1 y1} { rect metal1 $x0 $y0 $x1 $y1 }
@@ -243,4 +247,23 @@ proc ::abt::drain_join {col side} {
 proc ::abt::gate_join {col {l 0.15}} {
     set x [dict get $col x]
     po [expr {$x - $l / 2.0}] [dict get $col n y1] [expr {$x + $l / 2.0}] [dict get $col p y0]
+}
+
+# The cell's mcon cuts as LEF obstructions, so that the router places no cut of its own partly over
+# one of them (Magic's LEF writer lists li1 and met1 only). Adds them to the OBS section of FILE.
+proc ::abt::lef_add_cuts {file cell} {
+    if {![llength $::abt::cuts]} { return }
+    set f [open $file]; set t [read $f]; close $f
+    set r {}
+    foreach c $::abt::cuts { append r [format "        RECT %.3f %.3f %.3f %.3f ;\n" {*}$c] }
+    if {[regexp {\n  OBS\n} $t]} {
+        set i [string first "\n  OBS\n" $t]
+        set j [string first "\n  END\n" $t $i]
+        set t "[string range $t 0 $j]      LAYER mcon ;\n$r[string range $t [expr {$j + 1}] end]"
+    } else {
+        set j [string first "\nEND $cell\n" $t]
+        if {$j < 0} { error "lef_add_cuts: no END $cell in $file" }
+        set t "[string range $t 0 $j]  OBS\n      LAYER mcon ;\n$r  END\n[string range $t [expr {$j + 1}] end]"
+    }
+    set f [open $file w]; puts -nonewline $f $t; close $f
 }

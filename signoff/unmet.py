@@ -20,7 +20,7 @@ from pathlib import Path
 
 TOP = Path(__file__).resolve().parent.parent
 ID = re.compile(r"\b([CKPGR]-[A-Za-z0-9_]+(?:-[A-Za-z0-9_]+)*)")
-FIGURES = ("G-scap", "G-sE")
+FIGURES = {"G-scap": "fF", "G-sE": "fJ"}
 
 
 def spec_ids(text):
@@ -78,7 +78,8 @@ def build_list(ids, status, figures):
             if f is None:
                 out.append((i, "not measured: no row in the figures report (make figures)"))
             elif f[4] != "met":
-                out.append((i, f"not met: abtgate {f[1]} against the kit's {f[2]} (ratio {f[3]})"))
+                u = FIGURES[i]
+                out.append((i, f"not met: abtgate {f[1]} {u} against the kit's {f[2]} {u} (ratio {f[3]}; section 7 asks for at most 1)"))
             st = status.get(i)
             if st and st[0] == "unmet":
                 out.append((i, st[1]))

@@ -143,23 +143,39 @@ def test_reader_fails_saved_miss(case):
 
 
 # ---------------------------------------------------------------------------- P-wl and P-ports
-def _alone(tree, patch, fault):
+_UNDAMAGED = {}  # check -> exit code on one undamaged copy, made once per test session
+
+
+@pytest.fixture(scope="session")
+def undamaged(tmp_path_factory):
+    """run(check) -> its exit code on an undamaged copy of the tree (one copy, each check run once)."""
+    state = {}
+
+    def run(check):
+        if check not in _UNDAMAGED:
+            if "tree" not in state:
+                state["tree"] = copy_tree(tmp_path_factory.mktemp("undamaged") / "tree")
+            _UNDAMAGED[check] = make(check, cwd=state["tree"]).returncode
+        return _UNDAMAGED[check]
+    return run
+
+
+def _alone(tree, patch, fault, undamaged):
     """Every other check that reads the patched file must pass on the damaged copy; write a record."""
     files = patched_files(patch)
     assert files and all(re.match(r"^cells/[^/]+/abtgate__[^/]+\.spice$", f) for f in files), files
     lines, to_run, problems = readers.assess(tree, TOP, files)
     lines = [f"{fault}: {patch.relative_to(TOP)} (patched: {' '.join(files)})"] + lines
-    failed, clean = [], None
+    failed = []
     for t in to_run:
         r = make(t, cwd=tree)
         lines.append(f"ran {t} on the damaged copy: exit {r.returncode}")
         if r.returncode != 0:
             # the same check on an undamaged copy tells whether the damage or the tree made it fail
-            clean = clean or copy_tree(Path(tree).parent / "undamaged")
-            r0 = make(t, cwd=clean)
-            why = ("it passes on an undamaged copy, so it sees the damage" if r0.returncode == 0 else
-                   f"it fails on an undamaged copy too (exit {r0.returncode}), so its result shows nothing here")
-            lines.append(f"ran {t} on an undamaged copy: exit {r0.returncode}: {why}")
+            rc0 = undamaged(t)
+            why = ("it passes on an undamaged copy, so it sees the damage" if rc0 == 0 else
+                   f"it fails on an undamaged copy too (exit {rc0}), so its result shows nothing here")
+            lines.append(f"ran {t} on an undamaged copy: exit {rc0}: {why}")
             failed.append(f"{t} failed on the damaged copy; {why}:\n{r.stdout[-1200:]}")
     if not to_run:
         lines.append("no other check to run on the damaged copy")
@@ -192,8 +208,8 @@ def test_p_wl_past_tolerance_fails_k_lvs(damaged, patch):
 
 
 @pytest.mark.parametrize("patch", _patches("P-wl", "fail"), ids=lambda p: p.stem)
-def test_p_wl_caught_by_k_lvs_alone(damaged, patch):
-    _alone(damaged(patch), patch, "P-wl")
+def test_p_wl_caught_by_k_lvs_alone(damaged, undamaged, patch):
+    _alone(damaged(patch), patch, "P-wl", undamaged)
 
 
 @pytest.mark.parametrize("patch", _patches("P-wl", "pass"), ids=lambda p: p.stem)
@@ -224,8 +240,8 @@ def test_p_ports_swap_fails_k_lvs(damaged, patch):
 
 
 @pytest.mark.parametrize("patch", _patches("P-ports", "fail"), ids=lambda p: p.stem)
-def test_p_ports_caught_by_k_lvs_alone(damaged, patch):
-    _alone(damaged(patch), patch, "P-ports")
+def test_p_ports_caught_by_k_lvs_alone(damaged, undamaged, patch):
+    _alone(damaged(patch), patch, "P-ports", undamaged)
 
 
 def test_every_schematic_has_a_p_ports_patch():

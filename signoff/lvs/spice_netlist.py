@@ -6,7 +6,6 @@ order, and the device lines inside it. Any line it cannot place (an unknown dire
 .subckt of the same name, a missing .ends, a device line outside the cell) is reported as an error:
 K-lvs never passes a netlist that this reader could not parse in full.
 """
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
