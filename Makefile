@@ -48,7 +48,7 @@ $(B)/cells/%.mag $(B)/cells/%.lef $(B)/cells/%.lvs.spice $(B)/cells/%.pex.spice:
 
 .SECONDEXPANSION:
 $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).gds): cells/$$(call short,$$(notdir $$(@D)))/$$(notdir $$(@D)).tcl
-$(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).json): cells/$$(call short,$$(notdir $$(@D)))/$$(notdir $$(@D)).tcl cells/$$(call short,$$(notdir $$(@D)))/$$(notdir $$(@D)).spice
+$(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).json): cells/$$(call short,$$(notdir $$(@D)))/$$(notdir $$(@D)).tcl
 
 tech: $(B)/tech/abtgate_tech.lef
 

@@ -118,7 +118,7 @@ SIGNOFF := $(BLK)/signoff
 step = > $(1).log 2>&1 && echo 0 > $(1).rc || echo $$? > $(1).rc
 .PHONY: K-block-run
 K-block-run: $(BLK)/flow.done $(BLK)/$(BLOCK_DESIGN).pg.v block/pins.py block/drc_magic.tcl block/extract.tcl \
-             block/lvs.tcl block/netlist.py block/kblock.py $(foreach c,$(LOGIC_CELLS),cells/$(call short,$(c))/$(c).spice)
+             block/lvs.tcl block/netlist.py block/kblock.py $(foreach c,$(LOGIC_CELLS),$(B)/cells/$(c)/$(c).lvs.spice)
 	rm -rf $(SIGNOFF); mkdir -p $(SIGNOFF)/extract
 	cd $(SIGNOFF) && $(PYTHON) $(TOP)/block/pins.py $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DESIGN).gds \
 	  $(BLOCK_DESIGN)_flat.gds $(call step,pins)
@@ -132,7 +132,7 @@ K-block-run: $(BLK)/flow.done $(BLK)/$(BLOCK_DESIGN).pg.v block/pins.py block/dr
 	cd $(SIGNOFF)/extract && GDS=../$(BLOCK_DESIGN).gds CELL=$(BLOCK_DESIGN) OUT=$(SIGNOFF)/$(BLOCK_DESIGN).lvs.spice \
 	  $(MAGIC) $(TOP)/block/extract.tcl < /dev/null $(call step,../extract)
 	cd $(SIGNOFF) && LAYOUT=$(BLOCK_DESIGN).lvs.spice VERILOG=$(BLK)/$(BLOCK_DESIGN).pg.v CELL=$(BLOCK_DESIGN) \
-	  SCHEMATICS="$(foreach c,$(LOGIC_CELLS),$(TOP)/cells/$(call short,$(c))/$(c).spice)" \
+	  SCHEMATICS="$(foreach c,$(LOGIC_CELLS),$(B)/cells/$(c)/$(c).lvs.spice)" \
 	  SETUP=$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl OUT=lvs.out \
 	  netgen -batch source $(TOP)/block/lvs.tcl < /dev/null $(call step,lvs)
 	cd $(SIGNOFF) && $(PYTHON) $(TOP)/block/netlist.py $(TOP)/block/clksel_bank.v $(BLK)/$(BLOCK_DESIGN).all.v \

@@ -1,5 +1,6 @@
 # netgen LVS of the block (abtgate specification, section 6, K-block): the Magic extraction of the merged
-# GDS against the cells' schematics (written as source) and the routed netlist written by
+# GDS against the cells' own extracted netlists (each cell is compared with its schematic by K-lvs;
+# here the block's connectivity is compared, and the schematics stay K-lvs's alone) and the routed netlist written by
 # write_verilog -include_pwr_gnd without the tap and fill cells (toolchain notes, OpenROAD-flow-scripts).
 # env: LAYOUT, SCHEMATICS (list of SPICE files), VERILOG, CELL, SETUP, OUT.
 # usage: netgen -batch source block/lvs.tcl

@@ -1,5 +1,5 @@
 # Write a cell's metadata as JSON (docs/interfaces.md) from its recipe's info and _defaults
-# procedures and its schematic's .subckt line. Runs in plain tclsh (no Magic needed).
+# procedures. Runs in plain tclsh (no Magic needed).
 # usage: tclsh gen/info.tcl <recipe.tcl> <out.json>
 package require json::write
 lassign $argv recipe out
@@ -13,10 +13,11 @@ set info [${ns}::info]
 set p [${ns}::_defaults]
 set sites [dict get $p sites]
 set name [dict get $info name]
-# port order from the schematic written as source
-set sch [file rootname $recipe].spice
-set f [open $sch]; set text [read $f]; close $f
-if {![regexp -line "^\\.subckt\\s+$name\\s+(.*)$" $text -> ports]} { puts stderr "info: no .subckt $name in $sch"; exit 1 }
+# port order from the recipe: signal inputs, the supplies and bodies, outputs (the kit's order).
+# The schematic is not read here: only K-lvs reads the schematic, so a damaged schematic is caught
+# by K-lvs alone (specification, section 9, P-wl and P-ports).
+set supplies [expr {[dict exists $info supplies] ? [dict get $info supplies] : {VGND VNB VPB VPWR}}]
+set ports [concat [dict get $info inputs] $supplies [dict get $info outputs]]
 set fn {}
 foreach {o e} [dict get $info function] { lappend fn $o [json::write string $e] }
 set strs {}

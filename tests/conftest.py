@@ -59,3 +59,20 @@ def damaged(tmp_path):
         apply_patch(tree, CASES / patch if not Path(patch).is_absolute() else patch)
         return tree
     return _make
+
+
+@pytest.fixture(scope="module")
+def built_views():
+    """Tests that copy build/ into a damaged tree bring it up to date first, so that make in the copy
+    rebuilds nothing (a removed input stays removed)."""
+    make("cells", check=True)
+
+
+def case_tree(damaged, tmp_path, case):
+    """A copy of the tree damaged by an edit description of tests/cases/ (signoff/bench/caseedit.py
+    turns it into a patch against the current tree)."""
+    import sys
+    sys.path.insert(0, str(TOP / "signoff" / "bench"))
+    import caseedit
+    patch = caseedit.make_patch(CASES / case, TOP, tmp_path / (Path(case).stem + ".patch"))
+    return damaged(patch)

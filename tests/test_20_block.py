@@ -60,14 +60,20 @@ def test_k_block_fails_when_the_merged_gds_is_missing(tmp_path):
     assert "miss: step pins: exited" in text and "report missing" in text, text
 
 
-def test_k_block_lvs_catches_a_schematic_width(damaged):
-    """A device width in the mux2i_1 schematic past netgen's tolerance: LVS must report a property error."""
-    tree = damaged(CASES / "K-block" / "fail" / "mux2i_width.patch")
+def test_k_block_lvs_catches_a_routed_netlist_that_differs(tmp_path):
+    """The routed netlist that LVS reads gets I0 and I1 of one multiplexer swapped (a deliberate test bug,
+    made by this test in a copy): the layout no longer matches it, and LVS must fail."""
+    tree = copy_tree(tmp_path / "tree")
     reports = with_block(tree)
+    pg = tree / "build" / "block" / "clksel_bank.pg.v"
+    text = pg.read_text()
+    old = " abtgate__mux2i_1 mux0 (.I0(a0),\n    .I1(b0),"
+    assert old in text, "the routed netlist no longer has the line this test edits"
+    pg.write_text(text.replace(old, " abtgate__mux2i_1 mux0 (.I0(b0),\n    .I1(a0),"))
     p = make("K-block", cwd=tree)
     text = report(reports, "K-block")
     assert p.returncode != 0, p.stdout[-3000:]
-    assert "LVS: report says 'property errors'" in text, text
+    assert "miss: LVS" in text and "K-block: FAIL" in text, text
 
 
 def test_k_block_drc_catches_taps_too_far_apart(damaged):

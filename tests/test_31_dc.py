@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, TOP, copy_tree, make
+from conftest import case_tree, CASES, TOP, copy_tree, make
 
 sys.path.insert(0, str(TOP / "signoff" / "bench"))
 import caseedit  # noqa: E402
@@ -15,16 +15,8 @@ REPORT = Path("build/reports/K-dc.txt")
 
 
 
-@pytest.fixture(scope="module", autouse=True)
-def built_views():
-    """The copies made by these tests hold build/: bring it up to date first, so that make in a copy
-    rebuilds nothing (a removed input stays removed)."""
-    make("cells", check=True)
+pytestmark = pytest.mark.usefixtures("built_views")
 
-
-def case_tree(damaged, tmp_path, case):
-    patch = caseedit.make_patch(CASES / case, TOP, tmp_path / (Path(case).stem + ".patch"))
-    return damaged(patch)
 
 
 def test_kdc_real_build_passes():

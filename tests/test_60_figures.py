@@ -13,11 +13,7 @@ import benchlib  # noqa: E402
 
 
 
-@pytest.fixture(scope="module", autouse=True)
-def built_views():
-    """The copies made by these tests hold build/: bring it up to date first, so that make in a copy
-    rebuilds nothing (a removed input stays removed)."""
-    make("cells", check=True)
+pytestmark = pytest.mark.usefixtures("built_views")
 
 
 def test_figures_real_build():

@@ -2,7 +2,7 @@
 # (specification, section 4, C-tap; tap policy in docs/row-template.md).
 namespace eval ::abtgate::tapvpwrvgnd_1 {}
 proc ::abtgate::tapvpwrvgnd_1::info {} {
-    return {name abtgate__tapvpwrvgnd_1 kind tap lefclass {CORE WELLTAP} inputs {} outputs {} function {}}
+    return {name abtgate__tapvpwrvgnd_1 kind tap lefclass {CORE WELLTAP} inputs {} outputs {} function {} supplies {VGND VPWR}}
 }
 proc ::abtgate::tapvpwrvgnd_1::_defaults {} {
     # tap diffusion column (x), p+ tap above the VGND rail and n+ tap below the VPWR rail (y)
