@@ -4,8 +4,12 @@ SHELL      := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 TOP        := $(abspath .)
 B          := $(TOP)/build
-PDK_ROOT   ?= /opt/pdk
-FLOW_HOME  ?= /opt/orfs/flow
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: it names the folder that holds sky130A)
+endif
+ifeq ($(FLOW_HOME),)
+$(error FLOW_HOME is not set: it names OpenROAD-flow-scripts' flow folder)
+endif
 PYTHON     ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -78,7 +82,10 @@ K-build:
 # The tests run every check target, then the planted faults on copies; the list of unmet figures is
 # printed last (specification, section 10).
 check:
-	rc=0; $(PYTHON) -m pytest -p no:cacheprovider -rfE --durations=40 tests || rc=$$?; $(PYTHON) signoff/unmet.py || rc=1; exit $$rc
+	mkdir -p $(B)/reports; rm -f $(B)/reports/pytest.xml $(B)/reports/tally.txt
+	rc=0; $(PYTHON) -m pytest -p no:cacheprovider -rfE --durations=40 --junitxml=$(B)/reports/pytest.xml tests || rc=$$?; \
+	  $(PYTHON) signoff/unmet.py || rc=1; \
+	  $(PYTHON) signoff/tally.py $(B)/reports/pytest.xml $(B)/reports/tally.txt || rc=1; exit $$rc
 
 clean:
 	rm -rf $(B)

@@ -44,7 +44,7 @@ SEARCH_TSTEP = 0.01        # ns: time step of the search transients (their outpu
 POWER_WINDOW = 3.0         # ns: window after an input-pin-power ramp ends
 CAP_TSTEP = 0.001          # ns: time step of the charge-method transients
 LEAK_GMIN = 1e-15          # S: gmin for the leakage operating points
-DEFAULT_GMIN = 1e-12       # S: ngspice's default gmin, restored after each operating point
+NGSPICE_GMIN = 1e-12       # S: ngspice's default gmin, restored after each operating point
 SETTLE = 0.002             # fraction of VDD: an output must be this close to its rail at a window's end
 
 
@@ -300,7 +300,7 @@ class Bench:
         srcs = [f"v{s.lower()}{k}" for s in ("VPWR", "VPB") if s in cell.supplies]
         cmds = self._hold(k, cell, state) + [f"option gmin={LEAK_GMIN:g}", "op",
                                              "print " + " ".join(f"i({s})" for s in srcs), "destroy all",
-                                             f"option gmin={DEFAULT_GMIN:g}"]
+                                             f"option gmin={NGSPICE_GMIN:g}"]
         out = self.sp.cmd(cmds)
         self.sp.ops += 1
         vals = {}
@@ -468,12 +468,14 @@ def main():
     ap.add_argument("--corners", default="tech/corners.tsv")
     ap.add_argument("--run", required=True, help="run folder for ngspice")
     ap.add_argument("--out", required=True, help="Liberty file to write")
-    ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""), help="default: $PDK_ROOT")
     args = ap.parse_args()
 
     top = Path(args.corners).resolve().parent.parent
     corner = read_corners(args.corners)[args.corner]
     cells = [Cell(n, args.cells_dir) for n in args.cells.split()]
+    if not args.pdk_root:
+        sys.exit("PDK_ROOT is not set and --pdk-root not given")
     models = Path(args.pdk_root) / MODELS_REL
     if not models.is_file():
         sys.exit(f"models file {models} missing")

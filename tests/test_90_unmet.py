@@ -57,3 +57,18 @@ def test_unknown_identifier_is_listed(tmp_path):
     s.write_text("# empty\n")
     p = run("--status", str(s), "--out", str(tmp_path / "o.txt"))
     assert "K-build          not built" in p.stdout
+
+
+TALLY = [sys.executable, str(TOP / "signoff" / "tally.py")]
+
+
+def test_tally_counts_and_fails_on_garbled_report(tmp_path):
+    x = tmp_path / "r.xml"
+    x.write_text('<testsuites><testsuite tests="5" failures="1" errors="1" skipped="1"/></testsuites>')
+    p = subprocess.run(TALLY + [str(x), str(tmp_path / "t.txt")], capture_output=True, text=True)
+    assert p.returncode == 0 and p.stdout.strip() == "tests: 2 passed, 2 failed, 1 skipped"
+    x.write_text("<testsuites><testsuite")
+    p = subprocess.run(TALLY + [str(x), str(tmp_path / "t.txt")], capture_output=True, text=True)
+    assert p.returncode == 1
+    p = subprocess.run(TALLY + [str(tmp_path / "none.xml"), str(tmp_path / "t.txt")], capture_output=True, text=True)
+    assert p.returncode == 1

@@ -8,14 +8,17 @@ Every path is relative to the repository top. `build/` is made by `make` and nev
   Logic cells (with signal pins) are `LOGIC_CELLS`; `abtgate__tapvpwrvgnd_1` and `abtgate__fill_1` have none.
 - Source per cell, in `cells/<short>/` (`<short>` is the name after `abtgate__`):
   - `<cell>.tcl`: the recipe (procedures `abtgate::<short>::info`, `_defaults`, `_check`, `_draw`).
-  - `<cell>.spice`: the schematic, written as source. Its `.subckt` line gives the port order:
-    signal inputs, then `VGND VNB VPB VPWR`, then outputs (the kit's order).
-  - `<cell>.lef`, `<cell>.v`: generated views, committed (K-lef, K-verilog compare them).
+  - `<cell>.spice`: the schematic, written as source, read by K-lvs alone. Its `.subckt` line has the
+    port order of the recipe: signal inputs, then `VGND VNB VPB VPWR` (the tap cell: `VGND VPWR`),
+    then outputs (the kit's order).
+  - `<cell>.lef`, `<cell>.v`: generated views, committed (K-lef, K-verilog compare them). The Verilog
+    model always lists the power ports, in the schematic's port order; its logic does not read them.
 - Built per cell, in `build/cells/<cell>/`:
-  - `<cell>.json`: metadata from the recipe's `info` procedure: `name`, `sites`, `width`, `height`
-    (µm), `inputs`, `outputs`, `function` (output -> Liberty expression), `ports` (schematic order).
+  - `<cell>.json`: metadata from the recipe's `info` and `_defaults` procedures: `name`, `sites`,
+    `width`, `height` (µm), `inputs`, `outputs`, `function` (output -> Liberty expression), `select`,
+    `ports` (inputs, supplies, outputs).
   - `<cell>.mag`, `<cell>.gds`: layout (Magic, GDS written by Magic).
-  - `<cell>.lef`: LEF written by Magic.
+  - `<cell>.lef`: LEF written by Magic, with the cell's mcon cuts added as obstructions.
   - `<cell>.lvs.spice`: Magic extraction for LVS (`ext2spice lvs`), devices only.
   - `<cell>.pex.spice`: Magic extraction with parasitic capacitance (`ext2spice lvs; ext2spice cthresh 0`),
     ports in the schematic's order. This is the netlist that characterisation and K-sim/K-arc/K-scap use.
