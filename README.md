@@ -71,5 +71,21 @@ report is parsed). `make check` runs them through the tests in `tests/`, in the 
 
 ## Figures
 
-See `reports/figures.md` (written by `make figures`; each figure names the command and commit of
-the run that made it) and `reports/benchmark.md` (stage times and CI wall time).
+From `reports/figures.md`, written by `make figures` in the CI run of commit 444f8a7 (tt; both cells
+Magic-extracted with parasitic capacitance and measured by the same benches; the kit cell
+`sky130_fd_sc_hd__mux2_1` is extracted from the kit's GDS at run time):
+
+| figure | abtgate__mux2i_1 | sky130_fd_sc_hd__mux2_1 | ratio | |
+|---|---|---|---|---|
+| S capacitance (G-scap, section 7.1) | 4.583 fF | 4.119 fF | 1.113 | not met |
+| S-toggle energy (G-sE, section 7.2) | 10.786 fJ | 8.531 fJ | 1.264 | not met |
+| area | 14.39 µm² (9 sites) | 11.26 µm² | 1.277 | |
+| I0 → output delay, 0.1 ns slew, 0.005 pF | 116.8 ps | 296.0 ps | 0.395 | |
+| S → output delay, same point | 193.7 ps | 356.6 ps | 0.543 | |
+
+Both goal figures are missed and stay on the list of unmet figures. The kit cell's PMOS are
+`pfet_01v8_hvt`; ours are `pfet_01v8`, which is also why our cell is faster and leaks more.
+
+`reports/benchmark.md`: `.ci/run` took 877 s with the process pinned to 2 cores (`taskset -c 0,1`,
+commit 444f8a7; `nproc` 2), and 783 s on all 8 cores (commit efa739c); it lists the slowest test
+steps, the block flow's stage times and the characterisation times.

@@ -1,6 +1,6 @@
 # Figures: abtgate mux cells beside sky130_fd_sc_hd__mux2_1 (tt)
 
-Written by signoff/bench/figures.py; run: `make figures`, uncommitted (tree dirty, HEAD 217c3bb). Corner tt: models `sky130.lib.spice` section tt, 25 C, VDD 1.8 V. Both cells are Magic-extracted layouts with parasitic C (ours: build/cells/<cell>/<cell>.pex.spice; the kit cell: extracted at run time from the kit's GDS with `ext2spice lvs; ext2spice cthresh 0`, 12 devices, 57 capacitors), measured by the same benches in one ngspice run each.
+Written by signoff/bench/figures.py; run: `make figures`, commit 444f8a7. Corner tt: models `sky130.lib.spice` section tt, 25 C, VDD 1.8 V. Both cells are Magic-extracted layouts with parasitic C (ours: build/cells/<cell>/<cell>.pex.spice; the kit cell: extracted at run time from the kit's GDS with `ext2spice lvs; ext2spice cthresh 0`, 12 devices, 57 capacitors), measured by the same benches in one ngspice run each.
 
 Benches: S capacitance, the K-scap charge bench (S ramps 0->VDD and VDD->0 in 100 ps, data held at 00/01/10/11, Q integrated to 2 ns after the ramp, C = |Q|/VDD, largest over states and edges). S-toggle energy (section 7.2): S rises then falls (100 ps ramps, 3 ns apart) with data held both 0 and both 1, energy from the cell's VPWR+VPB source over each edge (ramp start to 2 ns after), the larger state reported; the S source's own energy is not counted. Delays: 50 %-50 %, input ramp 20-80 % 0.1 ns, load 0.005 pF (the block's figures, section 8.2); the kit cell's pins A0, A1, S, X stand for I0, I1, S and our output (ours inverts, the kit's does not).
 
