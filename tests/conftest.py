@@ -76,3 +76,12 @@ def case_tree(damaged, tmp_path, case):
     import caseedit
     patch = caseedit.make_patch(CASES / case, TOP, tmp_path / (Path(case).stem + ".patch"))
     return damaged(patch)
+
+
+@pytest.fixture
+def built_copy(tmp_path):
+    """A copy of the tree with its cells built (make cells), ready to be damaged by a test."""
+    t = copy_tree(tmp_path / "tree")
+    p = make("cells", cwd=t)
+    assert p.returncode == 0, p.stdout[-3000:]
+    return t

@@ -32,11 +32,8 @@ def test_k_xor_passes():
 
 
 @pytest.fixture
-def tree(tmp_path):
-    t = copy_tree(tmp_path / "tree")
-    p = make("cells", cwd=t)
-    assert p.returncode == 0, p.stdout[-3000:]
-    return t
+def tree(built_copy):
+    return built_copy
 
 
 def test_k_xor_finds_a_mirrored_moved_kit_copy(tree):

@@ -45,11 +45,8 @@ def test_p_lefpin_caught_by_k_lef_and_k_lefpin(damaged, patch):
 
 
 @pytest.fixture
-def tree(tmp_path):
-    t = copy_tree(tmp_path / "tree")
-    p = make("cells", cwd=t)
-    assert p.returncode == 0, p.stdout[-3000:]
-    return t
+def tree(built_copy):
+    return built_copy
 
 
 def test_k_lef_fails_on_missing_committed_lef(tree):
