@@ -33,7 +33,8 @@ def main(log, build, commit, out):
     lines += ["", "## Characterisation, one ngspice process per corner", ""]
     for corner in ("tt", "ss"):
         f = Path(build) / "run" / "char" / corner / "summary.txt"
-        lines.append(f"- {corner}: " + (f.read_text().splitlines()[0] if f.exists() else "(no summary)"))
+        first = f.read_text().splitlines()[0] if f.exists() else "(no summary)"
+        lines.append(f"- {corner}: " + re.sub(r"; wrote \S+", "", first))
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n")
     return 0

@@ -17,7 +17,7 @@ from pathlib import Path
 
 TOP = Path(os.environ.get("TOP", Path(__file__).resolve().parents[2]))
 B = Path(os.environ.get("B", TOP / "build"))
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))  # unset: every kit path is missing and the check fails
 MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 RUN = B / "run" / "bench"
 REPORTS = B / "reports"

@@ -87,5 +87,5 @@ Both goal figures are missed and stay on the list of unmet figures. The kit cell
 `pfet_01v8_hvt`; ours are `pfet_01v8`, which is also why our cell is faster and leaks more.
 
 `reports/benchmark.md`: `.ci/run` took 877 s with the process pinned to 2 cores (`taskset -c 0,1`,
-commit 444f8a7; `nproc` 2), and 783 s on all 8 cores (commit efa739c); it lists the slowest test
+commit 444f8a7; `nproc` 2), and 783 s and 880 s on all 8 cores (commits efa739c, 49aa039); it lists the slowest test
 steps, the block flow's stage times and the characterisation times.

@@ -3,7 +3,7 @@
 One run of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` (the process pinned to 2 of this machine's 8 cores, so `nproc` gives 2) on a fresh clone of commit 444f8a7 (2 cores). Times are wall-clock seconds of that one run; nothing here is a limit.
 
 - CI wall time: 877 s (14.6 min) on 2 cores
-- the same script on all 8 cores, one commit earlier (efa739c, before the closing-line change): 783 s
+- the same script on all 8 cores: 783 s (commit efa739c) and 880 s (commit 49aa039)
 - taskset limits the cores only; memory was the machine's 24 GiB
 - pytest's closing line: tests: 196 passed, 0 failed
 
@@ -65,5 +65,5 @@ total                            15.0
 
 ## Characterisation, one ngspice process per corner
 
-- tt: characterised 4 cells at tt: 208 transients, 12 operating points, 80.3 s wall time; wrote /work/ci3/build/lib/abtgate__tt_025C_1v80.lib.tmp
-- ss: characterised 4 cells at ss: 208 transients, 12 operating points, 87.0 s wall time; wrote /work/ci3/build/lib/abtgate__ss_100C_1v60.lib.tmp
+- tt: characterised 4 cells at tt: 208 transients, 12 operating points, 80.3 s wall time
+- ss: characterised 4 cells at ss: 208 transients, 12 operating points, 87.0 s wall time
