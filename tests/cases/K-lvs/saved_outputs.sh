@@ -7,7 +7,7 @@
 set -eu -o pipefail
 TOP=$(pwd)
 HERE=$TOP/tests/cases/K-lvs
-SETUP=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/netgen/sky130A_setup.tcl
+SETUP=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/netgen/sky130A_setup.tcl
 WORK=$TOP/build/run/lvs-cases
 rm -rf "$WORK"; mkdir -p "$WORK"
 BUF=$TOP/cells/buf_1/abtgate__buf_1.spice
@@ -61,7 +61,10 @@ sed 's/^Final result: Circuits match uniquely\.$/Warning: a line K-lvs does not 
 for kind in pass fail; do
   for d in "$WORK/$kind"/*/; do
     n=$(basename "$d"); mkdir -p "$HERE/$kind/$n"; rm -f "$HERE/$kind/$n"/run.*
-    for f in run.txt run.stdout run.json top; do [ -f "$d/$f" ] && cp "$d/$f" "$HERE/$kind/$n/$f"; done
+    # the kit's folder is written as $PDK_ROOT, so that no saved output names this machine's paths
+    for f in run.txt run.stdout run.json top; do
+      [ -f "$d/$f" ] && sed "s|$PDK_ROOT/|\$PDK_ROOT/|g" "$d/$f" > "$HERE/$kind/$n/$f"
+    done
   done
 done
 echo "saved: $(ls "$HERE/pass" | wc -l) pass cases, $(ls "$HERE/fail" | wc -l) fail cases"
