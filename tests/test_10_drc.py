@@ -118,7 +118,7 @@ def test_k_drc_klayout_fails_when_groups_are_off(placed, tmp_path):
     run = tmp_path / "nogroups"
     run.mkdir()
     n = "place_mux2i_1"
-    deck = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+    deck = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
     with open(run / f"{n}.klayout.log", "w") as log:
         subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={placed / 'build' / 'placements' / (n + '.gds')}",
                         "-rd", f"top_cell={n}", "-rd", f"report={run / (n + '.lyrdb')}", "-rd", "thr=1"],

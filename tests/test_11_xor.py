@@ -13,7 +13,7 @@ import pytest
 
 from conftest import TOP, copy_tree, make
 
-HS_GDS = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"
+HS_GDS = Path(os.environ["FLOW_HOME"]) / "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"
 
 
 def report(tree):

@@ -28,7 +28,7 @@ from conftest import CASES, TOP, copy_tree, make
 sys.path.insert(0, str(TOP / "signoff" / "lvs"))
 import readers  # noqa: E402
 
-SETUP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+SETUP = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
 REPORT = Path("build/reports/K-lvs.txt")
 RECORDS = TOP / "build" / "run" / "lvs-faults"
 
