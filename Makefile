@@ -16,7 +16,7 @@ MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 export PDK_ROOT FLOW_HOME TOP B PYTHON
 
 # The cells of this release (specification, section 4). Central cells first (section 6).
-LOGIC_CELLS := abtgate__mux2i_1 abtgate__buf_1
+LOGIC_CELLS := abtgate__mux2i_1 abtgate__mux2_1 abtgate__buf_1
 ROW_CELLS   := abtgate__tapvpwrvgnd_1 abtgate__fill_1
 CELLS       := $(LOGIC_CELLS) $(ROW_CELLS)
 CORNERS     := tt ss
@@ -36,14 +36,16 @@ $(B)/tech/abtgate_tech.lef: tech/abtgate_site.lef tech/techlef.tcl
 	mkdir -p $(@D)
 	tclsh tech/techlef.tcl $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef tech/abtgate_site.lef $@
 
-$(B)/cells/%.json: gen/info.tcl gen/row.tcl
+$(B)/cells/%.json: gen/info.tcl gen/row.tcl gen/tgmux.tcl
 	mkdir -p $(@D)
 	tclsh gen/info.tcl cells/$(call short,$(notdir $(*D)))/$(notdir $(*D)).tcl $@
 
-# one Magic process generates and saves; a fresh one extracts (toolchain notes)
-$(B)/cells/%.gds: gen/row.tcl gen/build_cell.tcl gen/extract_cell.tcl gen/check_build.py
+# one Magic process generates and saves; gen/implants.py adds the implant bands to the GDS; a fresh
+# Magic process extracts (toolchain notes)
+$(B)/cells/%.gds: gen/row.tcl gen/tgmux.tcl gen/build_cell.tcl gen/implants.py gen/extract_cell.tcl gen/check_build.py
 	mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) $(TOP)/gen/build_cell.tcl $(TOP)/cells/$(call short,$(notdir $(*D)))/$(notdir $(*D)).tcl $(notdir $(*D)) </dev/null > build.log 2>&1 || { tail -30 build.log; exit 1; }
+	$(PYTHON) gen/implants.py $(@D) $(notdir $(*D)) >> $(@D)/build.log
 	cd $(@D) && $(MAGIC) $(TOP)/gen/extract_cell.tcl $(notdir $(*D)) </dev/null > extract.log 2>&1 || { tail -30 extract.log; exit 1; }
 	$(PYTHON) gen/check_build.py $(@D) $(notdir $(*D))
 

@@ -2,7 +2,8 @@
 # usage (in the cell's build folder):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #         build_cell.tcl <recipe.tcl> <cell>
-# Writes <cell>.mag, <cell>.gds, <cell>.lef. Magic exits 0 after a Tcl error, so errors exit 1 here.
+# Writes <cell>.mag, <cell>.gds, <cell>.lef and <cell>.implants (the implant bands that gen/implants.py
+# adds to the GDS). Magic exits 0 after a Tcl error, so errors exit 1 here.
 if {[catch {
     set here [file dirname [file normalize [info script]]]
     lassign [lrange $argv end-1 end] recipe cell
@@ -24,8 +25,8 @@ if {[catch {
     property LEFsite abtgate_site
     property LEFsymmetry "X Y"
     select top cell
-    # GDS before save: saving the cell in Magic 8.3.629 empties its MASKHINTS properties
-    ::abt::apply_hints
+    # the implant bands go into the GDS by gen/implants.py (row.tcl, write_implants, says why)
+    ::abt::write_implants $cell.implants
     gds write $cell
     lef write $cell
     ::abt::lef_add_cuts $cell.lef $cell

@@ -13,8 +13,12 @@ namespace eval ::abt {
     variable well_ext 0.19
     variable nsdm_y1  0.845        ;# nsdm band [-0.19, 0.845] (ndiff 0.30..0.72 + 0.125)
     variable psdm_y0  2.485        ;# psdm band [2.485, row_h + 0.19] (pdiff 2.61..3.03 - 0.125)
-    variable ndiff_y0 0.30         ;# bottom of every NMOS diffusion
-    variable pdiff_y1 3.03         ;# top of every PMOS diffusion
+    variable ndiff_y0 0.30         ;# bottom of every NMOS diffusion of the outer rows
+    variable pdiff_y1 3.03         ;# top of every PMOS diffusion of the outer rows
+    variable ndiff_in_y1 1.30      ;# top of an inner-row NMOS (difftap.9: 0.34 or more below the nwell edge)
+    variable pdiff_in_y0 1.90      ;# bottom of an inner-row PMOS (difftap.8; its psdm, diff - 0.125, keeps
+                                   ;# licon.9's 0.11 from a gate contact at y 1.49..1.66)
+    variable sc_wmin 0.36          ;# NMOS inside areaid.sc (specification, section 2.5)
     variable implant_enc 0.125     ;# Magic writes nsdm/psdm as diffusion + 0.125
     variable implant_space 0.38    ;# nsd.2 / psd.2
     variable devices {}            ;# diffusions drawn in the current cell: {type x0 y0 x1 y1}
@@ -74,9 +78,16 @@ proc ::abt::row_draw {p} {
 # such an implant ends closer than the implant spacing (0.38) to a side of the cell, it is carried
 # to the side, so that two abutted cells' implants either touch or keep 0.38 apart.
 proc ::abt::row_finish {p} {
-    variable implant_enc; variable implant_space
+    variable implant_enc; variable implant_space; variable well_ext; variable row_h
     if {$::abt::hints_set || ![dict get $p wells]} { return }
     set w [dict get $p width]
+    # Magic's pfet generator draws an nwell around each PMOS; under an inner-row PMOS it reaches below
+    # the row's nwell edge (difftap.9 to the inner NMOS). The wells are the row template's alone: the
+    # nwell is cut back to its edge, the body region below it repainted, and the nwell above it
+    # repainted too (an erase may have notched it where the generator's well reached past the sides).
+    unpaint nwell [expr {-$well_ext - 1}] [expr {-$well_ext - 1}] [expr {$w + $well_ext + 1}] $::abt::nwell_y0
+    rect pwell [expr {-$well_ext}] [expr {-$well_ext}] [expr {$w + $well_ext}] $::abt::nwell_y0
+    rect nwell [expr {-$well_ext}] $::abt::nwell_y0 [expr {$w + $well_ext}] [expr {$row_h + $well_ext}]
     set nx {}; set px {}
     foreach d $::abt::devices {
         lassign $d t x0 y0 x1 y1
@@ -99,8 +110,8 @@ proc ::abt::hint_list {um} {
     foreach {x0 y0 x1 y1} $um { lappend rects [list [i $x0] [i $y0] [i $x1] [i $y1]] }
     return [join [lsort -integer -decreasing -index 1 $rects]]
 }
-# Full-width implant bands kept in the GDS as drawn (Magic's MASKHINTS): every cell has the same
-# band edges at its sides, so any two cells abut without implant spacing faults.
+# Full-width implant bands added to the GDS as drawn (gen/implants.py): every cell has the same band
+# edges at its sides, so any two cells abut without implant spacing faults.
 proc ::abt::implant_hints {w {nsdm {}} {psdm {}}} {
     variable row_h; variable well_ext
     if {$nsdm eq {}} { set nsdm [list 0 [expr {-$well_ext}] $w $::abt::nsdm_y1] }
@@ -111,40 +122,66 @@ proc ::abt::implant_hints {w {nsdm {}} {psdm {}}} {
     set ::abt::hint_psdm $q
     set ::abt::hints_set 1
 }
-# Set the mask-hint properties; build_cell.tcl calls this just before it writes the GDS: hints set
-# earlier in the run (before the cell's other properties) lost rectangles in the GDS that Magic
-# 8.3.629 wrote.
-proc ::abt::apply_hints {} {
-    if {!$::abt::hints_set} { return }
-    if {[llength $::abt::hint_nsdm]} { property MASKHINTS_NSDM [join $::abt::hint_nsdm] }
-    if {[llength $::abt::hint_psdm]} { property MASKHINTS_PSDM [join $::abt::hint_psdm] }
+# The implant rectangles (um), one per line "nsdm|psdm x0 y0 x1 y1", for gen/implants.py to add to
+# the GDS. Magic's MASKHINTS properties are not used: in Magic 8.3.629 the GDS kept the rectangles of
+# one of the two properties and lost the other's, depending on the order in which the cell's
+# properties were set (seen on abtgate__mux2_1 and abtgate__mux2i_1; the abutment DRC showed it).
+proc ::abt::write_implants {file} {
+    set f [open $file w]
+    if {$::abt::hints_set} {
+        foreach {layer rects} [list nsdm $::abt::hint_nsdm psdm $::abt::hint_psdm] {
+            foreach {x0 y0 x1 y1} $rects {
+                puts $f [format "%s %.3f %.3f %.3f %.3f" $layer [expr {$x0 * $::abt::grid}] \
+                    [expr {$y0 * $::abt::grid}] [expr {$x1 * $::abt::grid}] [expr {$y1 * $::abt::grid}]]
+            }
+        }
+    }
+    close $f
 }
 
 # ---------------------------------------------------------------- devices (Magic's sky130 generators)
-# fet: {type n|p w W l L x X} -> a flat copy of sky130_fd_pr__nfet_01v8 / pfet_01v8 with its gate
-# centred on x; NMOS diffusion starts at ndiff_y0, PMOS diffusion ends at pdiff_y1. No gate contacts
+# fet: {type n|p w W l L x X row outer|inner} -> a flat copy of sky130_fd_pr__nfet_01v8 /
+# pfet_01v8 with its gate centred on x. Outer row: NMOS diffusion starts at ndiff_y0, PMOS diffusion
+# ends at pdiff_y1 (docs/row-template.md). Inner row (the select stack, docs/select-structure.md):
+# NMOS diffusion ends at ndiff_in_y1, PMOS diffusion starts at pdiff_in_y0. An NMOS narrower than
+# 0.42 um is drawn with the standard-cell gate type scnfet (0.36 um minimum inside areaid.sc,
+# specification section 2.5; Magic extracts it as sky130_fd_pr__special_nfet_01v8). No gate contacts
 # (the cell draws its own poly wiring); source and drain contacts with li1 from the generator.
 proc ::abt::fet_defaults {} {
-    return [dict create type n w 0.42 l 0.15 x 0.0]
+    return [dict create type n w 0.42 l 0.15 x 0.0 row outer]
 }
 proc ::abt::fet_check {p} {
     set t [dict get $p type]
+    set w [dict get $p w]
     if {$t ni {n p}} { error "fet: type must be n or p" }
-    if {[dict get $p w] < 0.42} { error "fet: w [dict get $p w] below the kit minimum 0.42" }
+    if {[dict get $p row] ni {outer inner}} { error "fet: row must be outer or inner" }
+    if {$t eq "p" && $w < 0.42 - 1e-9} { error "fet: PMOS w $w below 0.42 (no pfet_01v8 model bin below it)" }
+    if {$t eq "n" && $w < $::abt::sc_wmin - 1e-9} { error "fet: NMOS w $w below the standard-cell minimum $::abt::sc_wmin" }
     if {[dict get $p l] < 0.15} { error "fet: l [dict get $p l] below 0.15" }
     dict set p model [expr {$t eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    dict set p gate_type [expr {$t eq "n" && $w < 0.42 - 1e-9 ? "scnfet" : ""}]
     return $p
 }
 proc ::abt::fet_draw {p} {
     set m [dict get $p model]
     set gp [dict merge [sky130::${m}_defaults] [dict create w [dict get $p w] l [dict get $p l] nf 1 \
         guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0]]
+    if {[dict get $p gate_type] ne ""} {
+        # _check clamps w to the type's wmin; gencell_makecell with the sc gate type draws it as asked
+        dict set gp wmin $::abt::sc_wmin
+        dict set gp gate_type [dict get $p gate_type]
+    }
     set gp [sky130::${m}_check $gp]
     set top [cellname list self]
     set scratch [magic::gencell_makecell sky130::$m {*}$gp]
     # the device cell is centred on its own origin: diffusion from -w/2 to +w/2
     set w [dict get $p w]
-    set dy [expr {[dict get $p type] eq "n" ? $::abt::ndiff_y0 + $w / 2.0 : $::abt::pdiff_y1 - $w / 2.0}]
+    set t [dict get $p type]
+    if {[dict get $p row] eq "outer"} {
+        set dy [expr {$t eq "n" ? $::abt::ndiff_y0 + $w / 2.0 : $::abt::pdiff_y1 - $w / 2.0}]
+    } else {
+        set dy [expr {$t eq "n" ? $::abt::ndiff_in_y1 - $w / 2.0 : $::abt::pdiff_in_y0 + $w / 2.0}]
+    }
     # dump puts the scratch cell's lower-left corner at the box: offset by its own bounding box
     load $scratch
     select top cell
@@ -153,9 +190,13 @@ proc ::abt::fet_draw {p} {
     set ox [expr {[i [dict get $p x]] + $bx0}]
     set oy [expr {[i $dy] + $by0}]
     box values $ox $oy $ox $oy
+    # the standard-cell gate types are locked: dump drops an sc gate without a word unless they are
+    # unlocked around it (docs/sc-devices.md)
+    tech unlock *
     dump $scratch
+    tech revert
     set x [dict get $p x]
-    lappend ::abt::devices [list [dict get $p type] [expr {$x - [dict get $p l] / 2.0 - 0.29}] \
+    lappend ::abt::devices [list $t [expr {$x - [dict get $p l] / 2.0 - 0.29}] \
         [expr {$dy - $w / 2.0}] [expr {$x + [dict get $p l] / 2.0 + 0.29}] [expr {$dy + $w / 2.0}]]
     return [dict create y0 [expr {$dy - $w / 2.0}] y1 [expr {$dy + $w / 2.0}]]
 }
@@ -267,3 +308,7 @@ proc ::abt::lef_add_cuts {file cell} {
     }
     set f [open $file w]; puts -nonewline $f $t; close $f
 }
+
+# ---------------------------------------------------------------- shared structures
+# the TG multiplexers' select structure (mux2i_1, mux2_1)
+source [file join [file dirname [file normalize [info script]]] tgmux.tcl]
