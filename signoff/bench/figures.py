@@ -1,14 +1,41 @@
 #!/usr/bin/env python3
-"""Figures (abtgate specification, sections 7.1, 7.2 and 5.3) at tt: S capacitance, S-toggle energy,
-area and delays of each mux cell beside sky130_fd_sc_hd__mux2_1, both measured by the same benches on
+"""Figures (abtgate specification, sections 5.3, 7.1 and 7.2) at tt: S capacitance, S-toggle energy,
+area and delays of each mux cell beside the kit cells, all measured by the same benches on
 Magic-extracted layouts. Writes reports/figures.md (short, committed) and build/reports/figures.tsv
-(id, ours, kit, ratio, verdict) for the list of unmet figures (section 10).
+(one row per figure and mux cell: id, ours, kit, ratio, verdict, cell) for the list of unmet figures
+(section 10).
 
-The kit cell is extracted at run time by Magic from the kit's GDS
+The mux cells are the cells of LOGIC_CELLS with inputs I0, I1, S and one output, whatever its name;
+the JSON's function says whether the output is X = S ? I1 : I0 or its inverse. Each is set beside:
+  - the kit cell of the same function (section 5.3): sky130_fd_sc_hd__mux2_1 (A0, A1, S -> X) for a
+    non-inverting cell, sky130_fd_sc_hd__mux2i_1 (A0, A1, S -> Y) for an inverting one;
+  - sky130_fd_sc_hd__mux2_1 as well, since G-scap (7.1) and G-sE (7.2) are judged against it for every
+    multiplexer cell. figures.tsv holds those two verdicts: met when ours <= the kit's.
+
+Each kit cell is extracted at run time by Magic from the kit's GDS
 ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds: gds read, load, extract,
-`ext2spice lvs; ext2spice cthresh 0`) into build/run/bench/kit/; its area is the LEF SIZE of the
-kit's LEF. Nothing of the kit is written into the repository.
+`ext2spice lvs; ext2spice cthresh 0`) into build/run/bench/kit/<cell>/; its area is the LEF SIZE of
+the kit's LEF. Nothing of the kit is written into the repository. A kit cell that is not in the GDS,
+a port that is missing, or an output that moves against the cell's function fails the run.
+
+Figures per cell: S capacitance (the K-scap charge bench, largest over data states and edges);
+S-toggle energy (section 7.2, the larger of data both 0 and both 1); area; data->out delay (I0 and
+I1 edges) and S->out delay, each the largest over its edges at 0.1 ns input slew (20-80 %) and
+0.005 pF (section 8.2); and the per-edge delay list, each edge of ours beside the same input edge of
+the kit cells.
+
+Design target of the abtgate__mux2i_1 redraw. A project decision, reported in figures.md and never
+judged as a gate: it changes no verdict and no exit status. Ratios are ours / sky130_fd_sc_hd__mux2_1's,
+measured as above at tt.
+
+| term | limit |
+|---|---|
+| S capacitance | at most 0.80 of sky130_fd_sc_hd__mux2_1's |
+| S-toggle energy | at most 0.90 of sky130_fd_sc_hd__mux2_1's |
+| data->Y and S->Y delay (0.1 ns, 0.005 pF) | below sky130_fd_sc_hd__mux2_1's |
+| width | at most 8 sites |
 """
+import itertools
 import os
 import re
 import subprocess
@@ -21,55 +48,189 @@ import benchlib as bl  # noqa: E402
 import measure as ms  # noqa: E402
 from kscap import measure_caps, select_pins  # noqa: E402
 
-KIT = "sky130_fd_sc_hd__mux2_1"
 KIT_GDS = bl.PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
 KIT_LEF = bl.PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
-KIT_ROLE = {"I0": "A0", "I1": "A1", "S": "S"}          # our pin -> the kit cell's pin
-KIT_OUT = "X"
+# the kit cells: our role -> the kit cell's pin, and whether the output is the inverse of S ? I1 : I0
+KITS = {
+    "sky130_fd_sc_hd__mux2_1": {"role": {"I0": "A0", "I1": "A1", "S": "S", "out": "X"}, "inverts": False},
+    "sky130_fd_sc_hd__mux2i_1": {"role": {"I0": "A0", "I1": "A1", "S": "S", "out": "Y"}, "inverts": True},
+}
+REF_KIT = "sky130_fd_sc_hd__mux2_1"      # G-scap and G-sE of every multiplexer cell (sections 7.1, 7.2)
+SAME_FUNCTION = {False: "sky130_fd_sc_hd__mux2_1", True: "sky130_fd_sc_hd__mux2i_1"}   # section 5.3
+GOALS = (("G-scap", "scap", "7.1"), ("G-sE", "energy", "7.2"))
 SLEW = 0.1e-9        # delays at input transition 0.1 ns (section 8.2), 20-80 %
 LOAD = 0.005e-12     # and output load 0.005 pF (section 8.2)
 T_GAP = 3e-9         # S rise at T0, S fall at T0 + T_GAP (energy bench)
+SITE_W = 0.48        # section 2.1
 COMMAND = "make figures"
 
+# design target of the abtgate__mux2i_1 redraw (the docstring's table): (key, term, limit, strict)
+TARGET_CELL = "abtgate__mux2i_1"
+TARGET = (("scap", "S capacitance", 0.80, False),
+          ("energy", "S-toggle energy", 0.90, False),
+          ("data", "data->Y delay", 1.0, True),
+          ("select", "S->Y delay", 1.0, True))
+TARGET_SITES = 8
 
-# ------------------------------------------------------------------ kit cell
-def extract_kit():
-    folder = bl.RUN / "kit"
+
+# ------------------------------------------------------------------ verdicts and "largest"
+def verdict(ours, kit):
+    """G-scap, G-sE (sections 7.1, 7.2): met when ours is at or below the kit's."""
+    return "met" if ours <= kit else "unmet"
+
+
+def reached(value, limit, strict):
+    """A design-target term: value below the limit (strict) or at most the limit."""
+    return value < limit if strict else value <= limit
+
+
+def target_rows(ours, ref, sites):
+    """[(term, value text, limit text, reached)] of the design target; ours/ref: figure dicts with the
+    keys scap, energy, data, select; sites: our cell's width in sites."""
+    rows = []
+    units = {"scap": (1e15, "fF", 3), "energy": (1e15, "fJ", 3), "data": (1e12, "ps", 1), "select": (1e12, "ps", 1)}
+    for key, term, limit, strict in TARGET:
+        r = ours[key] / ref[key]
+        k, u, n = units[key]
+        rows.append((f"{term} / {REF_KIT}'s", f"{r:.3f} ({ours[key] * k:.{n}f} {u} against {ref[key] * k:.{n}f} {u})",
+                     f"{'below' if strict else 'at most'} {limit:.2f}", reached(r, limit, strict)))
+    rows.append(("width", f"{sites} sites", f"at most {TARGET_SITES} sites", reached(sites, TARGET_SITES, False)))
+    return rows
+
+
+def energy_figure(per_state):
+    """S-toggle energy (section 7.2): the larger of data both 0 and both 1."""
+    if set(per_state) != {0, 1}:
+        raise bl.BenchError(f"S-toggle energy needs data states 0 and 1, got {sorted(per_state)}")
+    return bl.largest(per_state.values())
+
+
+def largest_delay(edges, kind):
+    """The largest delay over the edges of one kind ('data' or 'select')."""
+    return bl.largest(e["delay"] for e in edges if e["kind"] == kind)
+
+
+# ------------------------------------------------------------------ cells and their sense
+def mux_value(state):
+    return state["I1"] if state["S"] else state["I0"]
+
+
+def mux_sense(meta):
+    """(output, inverts) of a 2-input mux cell from its JSON: inputs I0, I1, S, one output whose
+    function is S ? I1 : I0 (inverts False) or its inverse (inverts True); None when the cell is not one."""
+    if set(meta["inputs"]) != {"I0", "I1", "S"} or len(meta["outputs"]) != 1 or select_pins(meta) != ["S"]:
+        return None
+    out = meta["outputs"][0]
+    fn = meta.get("function", {})
+    if not isinstance(fn, dict) or out not in fn:
+        raise bl.BenchError(f"{meta['name']}: the JSON has no function of {out}")
+    vals = []
+    for bits in itertools.product((0, 1), repeat=3):
+        st = dict(zip(("I0", "I1", "S"), bits))
+        vals.append((bl.bool_eval(fn[out], st), mux_value(st)))
+    if all(f == m for f, m in vals):
+        return out, False
+    if all(f != m for f, m in vals):
+        return out, True
+    raise bl.BenchError(f"{meta['name']}: {out} = {fn[out]} is neither S ? I1 : I0 nor its inverse")
+
+
+def kits_for(inverts):
+    """The kit cells set beside a mux cell: the one of the same function, then sky130_fd_sc_hd__mux2_1
+    (the reference of G-scap and G-sE) when that is another."""
+    same = SAME_FUNCTION[inverts]
+    return [same] + ([REF_KIT] if same != REF_KIT else [])
+
+
+def expected_out(inverts, state):
+    v = mux_value(state)
+    return 1 - v if inverts else v
+
+
+def our_mux_cells():
+    """{cell: bench entry} of the 2-input mux cells among LOGIC_CELLS, in that order."""
+    out = {}
+    for c in bl.env_list("LOGIC_CELLS"):
+        meta = bl.cell_json(c)
+        sense = mux_sense(meta)
+        if sense is None:
+            continue
+        ports, meta, _ = bl.cell_ports(c)
+        o, inv = sense
+        sites = meta.get("sites")
+        if not isinstance(sites, int) or abs(float(meta["width"]) - sites * SITE_W) > 1e-6:
+            raise bl.BenchError(f"{c}: JSON sites {sites!r} do not make its width {meta['width']}")
+        out[c] = {"ports": ports, "path": bl.pex_path(c), "role": {"I0": "I0", "I1": "I1", "S": "S", "out": o},
+                  "inverts": inv, "area": float(meta["width"]) * float(meta["height"]), "sites": sites,
+                  "size": (float(meta["width"]), float(meta["height"]))}
+    return out
+
+
+# ------------------------------------------------------------------ kit cells
+def extract_kit(cell, run=None):
+    """Magic-extract one kit cell from the kit's GDS with parasitic C into <run>/kit/<cell>/; returns
+    its bench entry. A cell that is not in the GDS, or a netlist without the expected ports, raises."""
+    if cell not in KITS:
+        raise bl.BenchError(f"{cell} is not a kit cell of the figures (KITS)")
+    if not re.fullmatch(r"[A-Za-z0-9_]+", cell):
+        raise bl.BenchError(f"unusable kit cell name {cell!r}")
+    folder = Path(run or bl.RUN) / "kit" / cell
     folder.mkdir(parents=True, exist_ok=True)
-    out = folder / f"{KIT}.pex.spice"
+    out = folder / f"{cell}.pex.spice"
     if out.exists():
         out.unlink()
+    if not KIT_GDS.is_file():
+        raise bl.BenchError(f"missing kit GDS {KIT_GDS}")
     rc = bl.PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     try:
         p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc),
-                            str(Path(__file__).resolve().parent / "kit_extract.tcl"), str(KIT_GDS), KIT, out.name],
+                            str(Path(__file__).resolve().parent / "kit_extract.tcl"), str(KIT_GDS), cell, out.name],
                            cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                            text=True)
     except FileNotFoundError:
         raise bl.BenchError("magic is not on PATH")
     (folder / "extract.log").write_text(p.stdout)
-    if p.returncode != 0 or f"KIT_EXTRACT_DONE {KIT}" not in p.stdout or not out.is_file():
-        raise bl.BenchError(f"Magic extraction of {KIT} failed: "
-                            + " ".join(l for l in p.stdout.splitlines() if "KIT_EXTRACT_ERROR" in l)[:500])
-    ports, devs, caps, _ = bl.parse_subckt(out, KIT)
+    if p.returncode != 0 or f"KIT_EXTRACT_DONE {cell}" not in p.stdout or not out.is_file():
+        raise bl.BenchError(f"Magic extraction of {cell} failed: "
+                            + (" ".join(l for l in p.stdout.splitlines() if "KIT_EXTRACT_ERROR" in l)[:500]
+                               or f"exit {p.returncode}, no KIT_EXTRACT_DONE"))
+    ports, devs, caps, _ = bl.parse_subckt(out, cell)
     if not devs or not caps:
-        raise bl.BenchError(f"extracted {KIT} has {len(devs)} devices and {len(caps)} capacitors")
-    for p_ in list(KIT_ROLE.values()) + [KIT_OUT] + list(bl.SUPPLIES):
-        if p_ not in ports:
-            raise bl.BenchError(f"extracted {KIT} has no port {p_} (ports {ports})")
-    return out, ports, len(devs), len(caps)
+        raise bl.BenchError(f"extracted {cell} has {len(devs)} devices and {len(caps)} capacitors")
+    role = KITS[cell]["role"]
+    want = set(role.values()) | set(bl.SUPPLIES)
+    if set(ports) != want or len(ports) != len(want):
+        raise bl.BenchError(f"extracted {cell} has ports {ports}, expected {sorted(want)}")
+    w, h = kit_size(cell)
+    return {"ports": ports, "path": out, "role": dict(role), "inverts": KITS[cell]["inverts"], "area": w * h,
+            "size": (w, h), "devices": len(devs), "caps": len(caps)}
 
 
-def kit_area():
+def extract_kits(cells, run=None):
+    """Extract every kit cell (at most BENCH_JOBS Magic runs at once); any failure fails the whole."""
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("BENCH_JOBS", "2"))) as ex:
+        fut = {c: ex.submit(extract_kit, c, run) for c in cells}
+        errors, out = [], {}
+        for c, f in fut.items():
+            try:
+                out[c] = f.result()
+            except bl.BenchError as e:
+                errors.append(str(e))
+    if errors:
+        raise bl.BenchError("; ".join(errors))
+    return out
+
+
+def kit_size(cell):
     if not KIT_LEF.is_file():
         raise bl.BenchError(f"missing kit LEF {KIT_LEF}")
     txt = KIT_LEF.read_text()
-    m = re.search(r"^MACRO\s+" + re.escape(KIT) + r"\s*$(.*?)^END\s+" + re.escape(KIT), txt, re.M | re.S)
+    m = re.search(r"^MACRO\s+" + re.escape(cell) + r"\s*$(.*?)^END\s+" + re.escape(cell), txt, re.M | re.S)
     if not m:
-        raise bl.BenchError(f"no MACRO {KIT} in {KIT_LEF}")
+        raise bl.BenchError(f"no MACRO {cell} in {KIT_LEF}")
     s = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", m.group(1))
     if not s:
-        raise bl.BenchError(f"MACRO {KIT}: no SIZE")
+        raise bl.BenchError(f"MACRO {cell}: no SIZE")
     return float(s.group(1)), float(s.group(2))
 
 
@@ -96,8 +257,8 @@ class EnergyInst:
                 conn.append(s)
             elif p in (self.role["I0"], self.role["I1"]):
                 conn.append("vpwr" if self.lvl else "vgnd")
-            elif p == self.role["Y"]:
-                conn.append(f"{self.tag}_y")
+            elif p == self.role["out"]:
+                conn.append(f"{self.tag}_out")
             else:
                 raise bl.BenchError(f"{self.cell}: port {p} has no role in the energy bench")
         return L + [f"X{self.tag} {' '.join(conn)} {self.cell}"]
@@ -106,76 +267,123 @@ class EnergyInst:
         return f"i(v{self.tag}_vdd)"
 
 
-def delay_insts(prefix, cell, ports, role):
-    """data -> out: I0 rising and falling with S=0, I1=0; S -> out: S rising and falling with
-    (I0,I1) = (0,1) and (1,0)."""
-    full = ms.ramp_full(SLEW, 20, 80)
+def delay_cases():
+    """(kind, label, pin, state before, rising) of the delay bench: I0 edges with S=0 I1=0 and I1 edges
+    with S=1 I0=0 (data -> out); S edges with (I0, I1) = (0, 1) and (1, 0) (S -> out)."""
     cases = []
-    for r in (True, False):
-        cases.append(("data", f"I0 {'rise' if r else 'fall'}, S=0 I1=0", "I0",
-                      {role["S"]: 0, role["I1"]: 0, role["I0"]: ("ramp", r, full)}, r))
+    for pin, st in (("I0", {"S": 0, "I1": 0}), ("I1", {"S": 1, "I0": 0})):
+        for r in (True, False):
+            other = " ".join(f"{k}={v}" for k, v in st.items())
+            cases.append(("data", f"{pin} {'rise' if r else 'fall'}, {other}", pin, {**st, pin: 0 if r else 1}, r))
     for a, b in ((0, 1), (1, 0)):
         for r in (True, False):
             cases.append(("select", f"S {'rise' if r else 'fall'}, I0={a} I1={b}", "S",
-                          {role["I0"]: a, role["I1"]: b, role["S"]: ("ramp", r, full)}, r))
+                          {"I0": a, "I1": b, "S": 0 if r else 1}, r))
+    return cases
+
+
+def delay_insts(prefix, cell, ports, role):
+    full = ms.ramp_full(SLEW, 20, 80)
     out = []
-    for k, (kind, label, pin, drives, r) in enumerate(cases):
-        out.append((kind, label, role[pin], r, ms.Inst(f"{prefix}d{k}", cell, ports, drives, loads={role["Y"]: LOAD})))
+    for k, (kind, label, pin, before, r) in enumerate(delay_cases()):
+        drives = {role[p]: v for p, v in before.items() if p != pin}
+        drives[role[pin]] = ("ramp", r, full)
+        after = {**before, pin: 1 if r else 0}
+        out.append((kind, label, pin, before, after, r,
+                    ms.Inst(f"{prefix}d{k}", cell, ports, drives, loads={role["out"]: LOAD})))
     return out
 
 
-def run_tt(corner, ours, kit_path, kit_ports):
-    """One ngspice process: energy and delay instances of every mux cell and of the kit cell."""
+def run_tt(corner, cells, tag="figures"):
+    """One ngspice process: energy and delay instances of the cells given (ours or the kit's).
+    cells: {cell: bench entry (ports, path, role, inverts)}."""
     vdd = corner["vdd"]
     t_end = ms.T0 + T_GAP + ms.T_RAMP_Q + ms.T_AFTER_Q + 0.2e-9
-    cells = dict(ours)
-    cells[KIT] = (kit_ports, None, kit_path)
     energy, delays = {}, {}
-    for ci, (cell, (ports, meta, path)) in enumerate(cells.items()):
-        role = {"I0": "I0", "I1": "I1", "S": "S", "Y": meta["outputs"][0]} if meta else {**KIT_ROLE, "Y": KIT_OUT}
-        energy[cell] = (role, [(lvl, EnergyInst(f"c{ci}e{lvl}", cell, ports, role, lvl)) for lvl in (0, 1)])
-        delays[cell] = (role, delay_insts(f"c{ci}", cell, ports, role))
+    for ci, (cell, e) in enumerate(cells.items()):
+        energy[cell] = [(lvl, EnergyInst(f"c{ci}e{lvl}", cell, e["ports"], e["role"], lvl)) for lvl in (0, 1)]
+        delays[cell] = delay_insts(f"c{ci}", cell, e["ports"], e["role"])
     L = [bl.deck_head("figures: energy and delay benches", corner)]
-    L += [f".include {p}" for (_, _, p) in cells.values()]
+    L += [f".include {e['path']}" for e in cells.values()]
     L += [f"VPWR vpwr 0 {vdd}", "VGND vgnd 0 0"]
     vecs = []
-    for cell, (role, e) in energy.items():
-        for lvl, inst in e:
+    for cell in cells:
+        for lvl, inst in energy[cell]:
             L += inst.lines(vdd, t_end)
             vecs.append(inst.isup())
-    for cell, (role, d) in delays.items():
-        for kind, label, pin, r, inst in d:
+        role = cells[cell]["role"]
+        for kind, label, pin, before, after, r, inst in delays[cell]:
             L += inst.lines(vdd, t_end)
-            vecs += [inst.vnode(pin), inst.vnode(role["Y"])]
+            vecs += [inst.vnode(role[pin]), inst.vnode(role["out"])]
     L += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.5p {t_end:.6g} 0 1p",
           "wrdata tran.txt " + " ".join(vecs), "echo BENCH_DONE", ".endc", ".end", ""]
-    folder = bl.RUN / "figures" / corner["corner"]
+    folder = bl.RUN / tag / corner["corner"]
     bl.run_ngspice(folder, "\n".join(L))
     data = bl.read_wrdata(folder / "tran.txt")
+    for v in vecs:
+        if v.lower() not in data:
+            raise bl.BenchError(f"ngspice wrote no vector {v} in {folder}")
     t = data["time"]
+    w1 = (ms.T0, ms.T0 + ms.T_RAMP_Q + ms.T_AFTER_Q)
+    w2 = (ms.T0 + T_GAP, ms.T0 + T_GAP + ms.T_RAMP_Q + ms.T_AFTER_Q)
     res = {}
-    for cell, (role, e) in energy.items():
+    for cell, e in cells.items():
         per = {}
-        for lvl, inst in e:
-            i = data[inst.isup()]
-            w1 = (ms.T0, ms.T0 + ms.T_RAMP_Q + ms.T_AFTER_Q)
-            w2 = (ms.T0 + T_GAP, ms.T0 + T_GAP + ms.T_RAMP_Q + ms.T_AFTER_Q)
+        for lvl, inst in energy[cell]:
+            i = data[inst.isup().lower()]
             # energy drawn from the instance's VPWR+VPB source: -VDD * integral of i (ngspice's sign)
             per[lvl] = -vdd * (bl.integrate(t, i, *w1) + bl.integrate(t, i, *w2))
-        res.setdefault(cell, {})["energy_states"] = per
-        res[cell]["energy"] = bl.largest(per.values())
-    for cell, (role, d) in delays.items():
-        rows = []
-        for kind, label, pin, r, inst in d:
-            vin, vout = data[inst.vnode(pin)], data[inst.vnode(role["Y"])]
-            # output direction: the settled output after the edge against before it
-            out_rising = vout[-1] > vout[0]
-            if abs(vout[-1] - vout[0]) < 0.5 * vdd:
-                raise bl.BenchError(f"{cell} {label}: the output did not switch")
+        edges = []
+        for kind, label, pin, before, after, r, inst in delays[cell]:
+            vin, vout = data[inst.vnode(e["role"][pin])], data[inst.vnode(e["role"]["out"])]
+            want_before, want_after = expected_out(e["inverts"], before), expected_out(e["inverts"], after)
+            if want_before == want_after:
+                raise bl.BenchError(f"{cell} {label}: this edge does not switch the output")
+            out_rising = want_after == 1
+            # the sense must be the cell's: settled output before and after the edge at the expected rails
+            if abs(vout[0] - want_before * vdd) > 0.1 * vdd or abs(vout[-1] - want_after * vdd) > 0.1 * vdd:
+                raise bl.BenchError(f"{cell} {label}: output {vout[0]:.3f} V -> {vout[-1]:.3f} V, expected "
+                                    f"{want_before * vdd:g} V -> {want_after * vdd:g} V "
+                                    f"({'inverting' if e['inverts'] else 'non-inverting'})")
             dly, tr = ms.arc_measure(t, vin, vout, vdd, r, out_rising, ms.THR_5050_2080)
-            rows.append((kind, label, out_rising, dly, tr))
-        res[cell]["delays"] = rows
+            edges.append({"kind": kind, "label": label, "out_rising": out_rising, "delay": dly, "slew": tr})
+        res[cell] = {"energy_states": per, "energy": energy_figure(per), "edges": edges,
+                     "data": largest_delay(edges, "data"), "select": largest_delay(edges, "select")}
     return res
+
+
+# ------------------------------------------------------------------ report
+def tsv_row(fid, cell, ours, kit):
+    """One row of figures.tsv: id, ours, kit (fF or fJ), ratio, verdict, cell."""
+    return f"{fid}\t{ours * 1e15:.4f}\t{kit * 1e15:.4f}\t{ours / kit:.4f}\t{verdict(ours, kit)}\t{cell}"
+
+
+def pair_table(c, o, k, kit):
+    """The table of one cell beside one kit cell."""
+    ref = kit == REF_KIT
+    goal = {"scap": "G-scap (7.1): ", "energy": "G-sE (7.2): "} if ref else {"scap": "", "energy": ""}
+
+    def judged(key, ov, kv):
+        if ref:
+            return "met" if verdict(ov, kv) == "met" else "not met"
+        return "reported"
+
+    ne = {kind: sum(1 for e in o["edges"] if e["kind"] == kind) for kind in ("data", "select")}
+    rows = [f"| figure | {c} | {kit} | ratio | verdict |", "|---|---|---|---|---|",
+            f"| {goal['scap']}S capacitance (rise / fall) | {o['scap'] * 1e15:.3f} fF ({o['scap_rise'] * 1e15:.3f} / "
+            f"{o['scap_fall'] * 1e15:.3f}) | {k['scap'] * 1e15:.3f} fF ({k['scap_rise'] * 1e15:.3f} / "
+            f"{k['scap_fall'] * 1e15:.3f}) | {o['scap'] / k['scap']:.3f} | {judged('scap', o['scap'], k['scap'])} |",
+            f"| {goal['energy']}S-toggle energy (data both 0 / both 1) | {o['energy'] * 1e15:.3f} fJ "
+            f"({o['energy_states'][0] * 1e15:.3f} / {o['energy_states'][1] * 1e15:.3f}) | {k['energy'] * 1e15:.3f} fJ "
+            f"({k['energy_states'][0] * 1e15:.3f} / {k['energy_states'][1] * 1e15:.3f}) | "
+            f"{o['energy'] / k['energy']:.3f} | {judged('energy', o['energy'], k['energy'])} |",
+            f"| area (width x height) | {o['area']:.3f} um2 ({o['size'][0]:g} x {o['size'][1]:g}, {o['sites']} sites) | "
+            f"{k['area']:.3f} um2 ({k['size'][0]:g} x {k['size'][1]:g}) | {o['area'] / k['area']:.3f} | reported |",
+            f"| delay I0->out, I1->out (data), largest of {ne['data']} edges | {o['data'] * 1e12:.1f} ps | "
+            f"{k['data'] * 1e12:.1f} ps | {o['data'] / k['data']:.3f} | reported |",
+            f"| delay S->out, largest of {ne['select']} edges | {o['select'] * 1e12:.1f} ps | {k['select'] * 1e12:.1f} ps | "
+            f"{o['select'] / k['select']:.3f} | reported |"]
+    return rows
 
 
 def body():
@@ -185,79 +393,72 @@ def body():
         stale.unlink()
     cn = "tt"
     corner = bl.corners([cn])[cn]
-    ours = {}
-    for c in bl.env_list("LOGIC_CELLS"):
-        ports, meta, _ = bl.cell_ports(c)
-        if select_pins(meta) == ["S"] and {"I0", "I1"} <= set(meta["inputs"]) and len(meta["outputs"]) == 1:
-            ours[c] = (ports, meta, bl.pex_path(c))
+    ours = our_mux_cells()
     if not ours:
-        raise bl.BenchError("no 2-input mux cell (inputs I0, I1, S) among LOGIC_CELLS")
-    kit_path, kit_ports, kdev, kcap = extract_kit()
-    kw, kh = kit_area()
+        raise bl.BenchError("no 2-input mux cell (inputs I0, I1, S, one output) among LOGIC_CELLS")
+    pairs = {c: kits_for(e["inverts"]) for c, e in ours.items()}
+    need = [k for k in KITS if any(k in p for p in pairs.values())]
+    kits = extract_kits(need)
+    cells = {**ours, **kits}
+    # two ngspice processes (the model library alone takes seconds to load): the charge bench of every
+    # cell, and the energy and delay benches of every cell
     with ThreadPoolExecutor(max_workers=int(os.environ.get("BENCH_JOBS", "2"))) as ex:
         fcaps = ex.submit(measure_caps, "figures_scap", corner,
-                          {**{c: (p, m["inputs"], pp) for c, (p, m, pp) in ours.items()},
-                           KIT: (kit_ports, list(KIT_ROLE.values()), kit_path)},
-                          {**{c: ["S"] for c in ours}, KIT: ["S"]})
-        fsim = ex.submit(run_tt, corner, ours, kit_path, kit_ports)
+                          {c: (e["ports"], [e["role"][p] for p in ("I0", "I1", "S")], e["path"]) for c, e in cells.items()},
+                          {c: [e["role"]["S"]] for c, e in cells.items()})
+        fsim = ex.submit(run_tt, corner, cells)
         caps, sim = fcaps.result(), fsim.result()
+    fig = {}
+    for c, e in cells.items():
+        d = caps[(c, e["role"]["S"])]
+        fig[c] = {**sim[c], "scap": d["capacitance"], "scap_rise": d["rise_capacitance"],
+                  "scap_fall": d["fall_capacitance"], "area": e["area"], "size": e["size"], "sites": e.get("sites")}
     rid = bl.run_id(COMMAND)
-    kcap_s = caps[(KIT, "S")]["capacitance"]
-    ke = sim[KIT]["energy"]
-    md = ["# Figures: abtgate mux cells beside sky130_fd_sc_hd__mux2_1 (tt)", "",
-          f"Written by signoff/bench/figures.py; run: {rid}. Corner tt: models "
-          f"`sky130.lib.spice` section tt, {corner['temp_c']:g} C, VDD {corner['vdd']:g} V. Both cells are "
-          "Magic-extracted layouts with parasitic C (ours: build/cells/<cell>/<cell>.pex.spice; the kit cell: "
-          "extracted at run time from the kit's GDS with `ext2spice lvs; ext2spice cthresh 0`, "
-          f"{kdev} devices, {kcap} capacitors), measured by the same benches in one ngspice run each.", "",
-          "Benches: S capacitance, the K-scap charge bench (S ramps 0->VDD and VDD->0 in 100 ps, data held at "
-          "00/01/10/11, Q integrated to 2 ns after the ramp, C = |Q|/VDD, largest over states and edges). "
-          "S-toggle energy (section 7.2): S rises then falls (100 ps ramps, 3 ns apart) with data held both 0 "
-          "and both 1, energy from the cell's VPWR+VPB source over each edge (ramp start to 2 ns after), the "
-          "larger state reported; the S source's own energy is not counted. Delays: 50 %-50 %, input ramp "
-          f"20-80 % {SLEW * 1e9:g} ns, load {LOAD * 1e12:g} pF (the block's figures, section 8.2); the kit "
-          "cell's pins A0, A1, S, X stand for I0, I1, S and our output (ours inverts, the kit's does not).", "",
-          "| figure | cell | ours | sky130_fd_sc_hd__mux2_1 | ours/kit | verdict |", "|---|---|---|---|---|---|"]
-    # one row per figure (signoff/unmet.py keys on the id): the cell with the largest ratio; met only
-    # when every mux cell meets it; the sixth column names that cell
+    md = ["# Figures: abtgate mux cells beside the kit cells (tt)", "",
+          f"run: {rid}. Written by signoff/bench/figures.py (specification, sections 5.3, 7.1, 7.2). Corner tt: "
+          f"models `sky130.lib.spice` section tt, {corner['temp_c']:g} C, VDD {corner['vdd']:g} V. Every cell is a "
+          "Magic-extracted layout with parasitic C, measured by the same benches in the same ngspice runs: ours from "
+          "build/cells/<cell>/<cell>.pex.spice; the kit cells extracted at run time from the kit's GDS ("
+          + "; ".join(f"{k}: {e['devices']} devices, {e['caps']} capacitors" for k, e in kits.items()) + ").", "",
+          "Benches: S capacitance by the K-scap charge bench (100 ps ramps of S, data held at 00/01/10/11, C = |Q|/VDD, "
+          "largest over states and edges); S-toggle energy (section 7.2): S rises then falls with data both 0 and "
+          "both 1, energy from the cell's VPWR+VPB source, the larger state; delays 50 %-50 % at input slew "
+          f"{SLEW * 1e9:g} ns (20-80 %) and {LOAD * 1e12:g} pF, largest over the edges. The kit's A0, A1, S stand for "
+          "I0, I1, S; sky130_fd_sc_hd__mux2_1 does not invert, sky130_fd_sc_hd__mux2i_1 does. G-scap and G-sE are "
+          "judged against sky130_fd_sc_hd__mux2_1 for every mux cell: met when ours <= kit.", ""]
+    skipped = [c for c in bl.env_list("LOGIC_CELLS") if c.split("__")[-1].startswith("mux") and c not in ours]
+    if skipped:
+        md += [f"Not measured here (not a 2-input mux with I0, I1, S and one output): {', '.join(skipped)}.", ""]
     tsv = ["id\tours\tkit\tratio\tverdict\tcell"]
-    worst = {}
-    for c, (ports, meta, _) in ours.items():
-        cs = caps[(c, "S")]["capacitance"]
-        e = sim[c]["energy"]
-        g1 = "met" if cs <= kcap_s else "unmet"
-        g2 = "met" if e <= ke else "unmet"
-        area = float(meta["width"]) * float(meta["height"])
-        md.append(f"| G-scap (7.1): S capacitance | {c} | {cs * 1e15:.3f} fF | {kcap_s * 1e15:.3f} fF | "
-                  f"{cs / kcap_s:.3f} | {g1} (goal: ours <= kit) |")
-        md.append(f"| G-sE (7.2): S-toggle energy | {c} | {e * 1e15:.3f} fJ | {ke * 1e15:.3f} fJ | "
-                  f"{e / ke:.3f} | {g2} (goal: ours <= kit) |")
-        md.append(f"| area (JSON width x height; kit LEF SIZE) | {c} | {area:.4f} um2 ({float(meta['width']):g} x "
-                  f"{float(meta['height']):g}) | {kw * kh:.4f} um2 ({kw:g} x {kh:g}) | {area / (kw * kh):.3f} | reported |")
-        for kind, name in (("data", "I0->out (A0->X)"), ("select", "S->out")):
-            o = [r for r in sim[c]["delays"] if r[0] == kind]
-            k = [r for r in sim[KIT]["delays"] if r[0] == kind]
-            om, km = max(r[3] for r in o), max(r[3] for r in k)
-            md.append(f"| delay {name}, largest of {len(o)} edges | {c} | {om * 1e12:.1f} ps | {km * 1e12:.1f} ps | "
-                      f"{om / km:.3f} | reported |")
-        md.append(f"| S-toggle energy per data state (both 0 / both 1) | {c} | "
-                  f"{sim[c]['energy_states'][0] * 1e15:.3f} / {sim[c]['energy_states'][1] * 1e15:.3f} fJ | "
-                  f"{sim[KIT]['energy_states'][0] * 1e15:.3f} / {sim[KIT]['energy_states'][1] * 1e15:.3f} fJ | | reported |")
-        md.append(f"| S rise / fall capacitance | {c} | {caps[(c, 'S')]['rise_capacitance'] * 1e15:.3f} / "
-                  f"{caps[(c, 'S')]['fall_capacitance'] * 1e15:.3f} fF | {caps[(KIT, 'S')]['rise_capacitance'] * 1e15:.3f} / "
-                  f"{caps[(KIT, 'S')]['fall_capacitance'] * 1e15:.3f} fF | | reported |")
-        for fid, o, k in (("G-scap", cs, kcap_s), ("G-sE", e, ke)):
-            if fid not in worst or o / k > worst[fid][0] / worst[fid][1]:
-                worst[fid] = (o, k, c)
-    for fid, (o, k, c) in worst.items():
-        tsv.append(f"{fid}\t{o * 1e15:.4f}\t{k * 1e15:.4f}\t{o / k:.4f}\t{'met' if o <= k else 'unmet'}\t{c}")
-    md += ["", "Delay edges (ours | kit):", ""]
     for c in ours:
-        for (kind, label, orise, d, tr), (_, _, korise, kd, ktr) in zip(sim[c]["delays"], sim[KIT]["delays"]):
-            md.append(f"- {c} {label}: out {'rise' if orise else 'fall'} {d * 1e12:.1f} ps, slew {tr * 1e12:.1f} ps | "
-                      f"kit out {'rise' if korise else 'fall'} {kd * 1e12:.1f} ps, slew {ktr * 1e12:.1f} ps")
-    md += ["", "build/reports/figures.tsv: one row per figure (id, ours, kit, ratio, verdict, cell), the mux cell with "
-           "the largest ratio; fF for G-scap, fJ for G-sE; ratio = ours/kit; verdict met when ours <= kit.", ""]
+        for kit in pairs[c]:
+            why = [w for w, on in (("same function", kit == SAME_FUNCTION[ours[c]["inverts"]]),
+                                   ("the reference of G-scap and G-sE", kit == REF_KIT)) if on]
+            md += [f"## {c} beside {kit} ({', '.join(why)})", ""] + pair_table(c, fig[c], fig[kit], kit) + [""]
+        for fid, key, _ in GOALS:
+            tsv.append(tsv_row(fid, c, fig[c][key], fig[REF_KIT][key]))
+    md += ["## Delay edges", "", "Each input edge: output edge, delay, 20-80 % slew; ours, then the kit cells.", ""]
+    for c in ours:
+        for i, e in enumerate(fig[c]["edges"]):
+            parts = [f"{c} {'rise' if e['out_rising'] else 'fall'} {e['delay'] * 1e12:.1f} ps / {e['slew'] * 1e12:.1f} ps"]
+            for kit in pairs[c]:
+                ke = fig[kit]["edges"][i]
+                if ke["label"] != e["label"]:
+                    raise bl.BenchError(f"edge lists of {c} and {kit} differ at {i}")
+                parts.append(f"{kit.split('__')[1]} {'rise' if ke['out_rising'] else 'fall'} {ke['delay'] * 1e12:.1f} ps / "
+                             f"{ke['slew'] * 1e12:.1f} ps")
+            md.append(f"- {e['label']}: " + "; ".join(parts))
+        md.append("")
+    if TARGET_CELL in ours:
+        md += [f"## Design target of the {TARGET_CELL} redraw", "",
+               "A project decision (signoff/bench/figures.py), reported here and never judged as a gate: it changes "
+               "no verdict and no exit status.", "",
+               "| term | value | limit | |", "|---|---|---|---|"]
+        for term, val, lim, ok in target_rows(fig[TARGET_CELL], fig[REF_KIT], fig[TARGET_CELL]["sites"]):
+            md.append(f"| {term} | {val} | {lim} | {'reached' if ok else 'not reached'} |")
+        md.append("")
+    md += ["build/reports/figures.tsv: one row per figure and mux cell (id, ours, kit, ratio, verdict, cell); kit is "
+           "sky130_fd_sc_hd__mux2_1; fF for G-scap, fJ for G-sE; ratio = ours/kit; verdict met when ours <= kit.", ""]
     out_md = bl.TOP / "reports" / "figures.md"
     out_md.parent.mkdir(parents=True, exist_ok=True)
     out_md.write_text("\n".join(md))
