@@ -3,13 +3,20 @@
 
 Every identifier of the specification's tables (cells C-*, checks K-*, figures G-*/R-*, faults P-*)
 and the corners of section 3 is listed unless signoff/status.tsv marks it `built` with the evidence
-that shows it. Figures G-scap and G-sE are read from the measured report build/reports/figures.tsv
-(written by `make figures`): a figure whose row is missing is listed as not measured. Rows marked
-`unmet` in status.tsv are listed with their reason. The list is empty only when every identifier is
-built and every figure met.
+that shows it. Rows marked `unmet` in status.tsv are listed with their reason. The list is empty only
+when every identifier is built and every figure met.
+
+Figures G-scap and G-sE (sections 7.1, 7.2) hold for each multiplexer cell. They are read from the
+measured report build/reports/figures.tsv (written by `make figures`; one row per figure and cell:
+id, ours, kit, ratio, verdict, cell). The multiplexer cells are those of LOGIC_CELLS (the environment
+variable that the top Makefile exports, else the Makefile's own `LOGIC_CELLS :=` line) whose name
+after `abtgate__` begins with `mux`, together with every cell named in the figures report. The cell
+list does not come from the report alone, so a cell that the report leaves out is never read as met:
+each figure is listed once per multiplexer cell that misses it, and once per multiplexer cell that has
+no row ("not measured"); with no multiplexer cell at all, each figure is listed as not measured.
 
 Exit status: 0 when the list was printed (whatever it holds); 1 when it could not be made (the
-specification, status.tsv or the figures report is unreadable or has an unparsed line).
+specification, status.tsv, the figures report or the cell list is unreadable, or a line is unparsed).
 usage: unmet.py [--spec PATH] [--status PATH] [--figures PATH] [--out PATH]
 """
 import argparse
@@ -20,7 +27,8 @@ from pathlib import Path
 
 TOP = Path(__file__).resolve().parent.parent
 ID = re.compile(r"\b([CKPGR]-[A-Za-z0-9_]+(?:-[A-Za-z0-9_]+)*)")
-FIGURES = {"G-scap": "fF", "G-sE": "fJ"}
+FIGURES = {"G-scap": ("fF", "7.1"), "G-sE": ("fJ", "7.2")}   # id -> (unit, section)
+HEADER = ["id", "ours", "kit", "ratio", "verdict", "cell"]
 
 
 def spec_ids(text):
@@ -54,32 +62,81 @@ def read_status(path):
 
 
 def read_figures(path):
-    """figures.tsv: id, ours, kit, ratio, verdict (met|unmet), one row per figure."""
+    """figures.tsv: {(id, cell): (ours, kit, ratio text, verdict)}. A missing file gives no rows (every
+    figure then reads as not measured); a line that is not a full row of a known figure is an error."""
     rows = {}
     p = Path(path)
     if not p.exists():
         return rows
-    lines = p.read_text().splitlines()
-    for n, line in enumerate(lines, 1):
-        if not line.strip() or line.startswith("#") or line.startswith("id\t"):
+    for n, line in enumerate(p.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
             continue
         parts = line.split("\t")
-        if len(parts) < 5 or parts[4] not in ("met", "unmet"):
+        if parts == HEADER:
+            continue
+        if len(parts) != 6 or parts[0] not in FIGURES or parts[4] not in ("met", "unmet") \
+                or not re.fullmatch(r"abtgate__\w+", parts[5]):
             raise ValueError(f"{path}:{n}: unparsed line: {line!r}")
-        rows[parts[0]] = parts
+        try:
+            ours, kit, ratio = float(parts[1]), float(parts[2]), float(parts[3])
+        except ValueError:
+            raise ValueError(f"{path}:{n}: unparsed number in {line!r}")
+        # rounding keeps order, so a met row never shows ours above kit, nor an unmet one below it
+        if (parts[4] == "met" and (ours > kit or ratio > 1)) or (parts[4] == "unmet" and (ours < kit or ratio < 1)):
+            raise ValueError(f"{path}:{n}: verdict {parts[4]} contradicts its numbers: {line!r}")
+        key = (parts[0], parts[5])
+        if key in rows:
+            raise ValueError(f"{path}:{n}: {parts[0]} of {parts[5]} listed twice")
+        rows[key] = (ours, kit, parts[3], parts[4])
     return rows
 
 
-def build_list(ids, status, figures):
+def logic_cells(makefile=TOP / "Makefile"):
+    """LOGIC_CELLS from the environment (exported by the top Makefile), else from the Makefile's line."""
+    env = os.environ.get("LOGIC_CELLS", "").split()
+    if env:
+        return env
+    m = re.findall(r"^LOGIC_CELLS\s*:?=\s*(.*?)\s*$", Path(makefile).read_text(), re.M)
+    if len(m) != 1 or not m[0].split():
+        raise ValueError(f"{makefile}: no single LOGIC_CELLS line, and LOGIC_CELLS is not set")
+    return m[0].split()
+
+
+def mux_cells(logic, figures):
+    """The multiplexer cells: those of LOGIC_CELLS named abtgate__mux*, then any other cell of the report."""
+    out = [c for c in logic if c.split("__", 1)[-1].startswith("mux")]
+    for _, c in figures:
+        if c not in out:
+            out.append(c)
+    return out
+
+
+def ratio_text(ratio, text):
+    r = f"{ratio:.3f}"
+    return text if r == "1.000" else r
+
+
+def figure_rows(i, cells, figures):
+    unit, sec = FIGURES[i]
+    if not cells:
+        return [(i, "not measured: no multiplexer cell among LOGIC_CELLS")]
+    out = []
+    for c in cells:
+        f = figures.get((i, c))
+        if f is None:
+            out.append((i, f"not measured: no row for {c} in the figures report (make figures)"))
+        elif f[3] != "met":
+            ours, kit, rt, _ = f
+            out.append((i, f"not met: {c} {ours:.3f} {unit} against the kit's mux2_1 {kit:.3f} {unit} "
+                           f"(ratio {ratio_text(float(rt), rt)}; section {sec} asks for at most 1)"))
+    return out
+
+
+def build_list(ids, status, figures, cells):
     out = []
     for i in ids:
         if i in FIGURES:
-            f = figures.get(i)
-            if f is None:
-                out.append((i, "not measured: no row in the figures report (make figures)"))
-            elif f[4] != "met":
-                u = FIGURES[i]
-                out.append((i, f"not met: abtgate {f[1]} {u} against the kit's {f[2]} {u} (ratio {f[3]}; section 7 asks for at most 1)"))
+            out += figure_rows(i, cells, figures)
             st = status.get(i)
             if st and st[0] == "unmet":
                 out.append((i, st[1]))
@@ -106,7 +163,8 @@ def main():
         ids = spec_ids(Path(a.spec).read_text())
         if not ids:
             raise ValueError(f"{a.spec}: no identifiers found")
-        rows = build_list(ids, read_status(a.status), read_figures(a.figures))
+        figures = read_figures(a.figures)
+        rows = build_list(ids, read_status(a.status), figures, mux_cells(logic_cells(), figures))
     except (OSError, ValueError, IndexError) as e:
         print(f"K-unmet: cannot make the list of unmet figures: {e}")
         return 1
