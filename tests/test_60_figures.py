@@ -1,6 +1,11 @@
 """Figures (abtgate specification, sections 7.1, 7.2, 5.3): `make figures` writes reports/figures.md and
-build/reports/figures.tsv with G-scap and G-sE beside sky130_fd_sc_hd__mux2_1. It runs on the real
-build; a missing input or a kit that is not there fails it."""
+build/reports/figures.tsv with each mux cell beside the kit cell of the same function and beside
+sky130_fd_sc_hd__mux2_1 (the reference of G-scap and G-sE). It runs on the real build; a missing input,
+a kit that is not there or a kit cell that is not in the kit's GDS fails it."""
+import json
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,8 +15,12 @@ from conftest import TOP, copy_tree, make
 
 sys.path.insert(0, str(TOP / "signoff" / "bench"))
 import benchlib  # noqa: E402
+import figures  # noqa: E402
+import measure  # noqa: E402
 
-
+MUX2 = "sky130_fd_sc_hd__mux2_1"
+MUX2I = "sky130_fd_sc_hd__mux2i_1"
+COPY = "abtgate__muxcopy_1"    # a test-time copy of mux2i_1's netlist, output renamed; never committed
 
 pytestmark = pytest.mark.usefixtures("built_views")
 
@@ -25,6 +34,7 @@ def test_figures_real_build():
     rows = (TOP / "build/reports/figures.tsv").read_text().splitlines()
     assert rows[0].split("\t") == ["id", "ours", "kit", "ratio", "verdict", "cell"]
     ids = set()
+    pairs = set()
     for r in rows[1:]:
         f = r.split("\t")
         assert len(f) == 6, r
@@ -32,7 +42,17 @@ def test_figures_real_build():
         assert f[4] in ("met", "unmet")
         assert (f[4] == "met") == (float(f[1]) <= float(f[2]))
         ids.add(f[0])
+        pairs.add((f[0], f[5]))
     assert ids == {"G-scap", "G-sE"}
+    # one row per figure and mux cell; both kit cells beside today's mux2i_1; the design target reported
+    assert pairs == {("G-scap", "abtgate__mux2i_1"), ("G-sE", "abtgate__mux2i_1")}
+    assert f"## abtgate__mux2i_1 beside {MUX2I} (same function)" in md
+    assert f"## abtgate__mux2i_1 beside {MUX2} (the reference of G-scap and G-sE)" in md
+    assert "## Design target of the abtgate__mux2i_1 redraw" in md
+    target = [l for l in md.splitlines() if l.endswith("| reached |") or l.endswith("| not reached |")]
+    assert len(target) == 5, target
+    assert len([l for l in md.splitlines() if l.startswith("- I0 ") or l.startswith("- I1 ")
+                or l.startswith("- S ")]) == 8
 
 
 def test_figures_missing_netlist_fails(tmp_path):
@@ -54,3 +74,187 @@ def test_figures_missing_kit_fails(tmp_path):
 def test_energy_is_larger_of_the_two_data_states(values):
     # figures.py reports the S-toggle energy as benchlib.largest over the data states 00 and 11
     assert benchlib.largest({0: values[0], 1: values[1]}.values()) == 3.1e-15
+
+
+# ------------------------------------------------------------------ kit cells from the kit's GDS
+@pytest.mark.parametrize("order", [[MUX2, "nokit__mux2_1"], ["nokit__mux2_1", MUX2]])
+def test_kit_extraction_unknown_cell_fails(tmp_path, monkeypatch, order):
+    monkeypatch.setitem(figures.KITS, "nokit__mux2_1", figures.KITS[MUX2])
+    with pytest.raises(benchlib.BenchError) as e:
+        figures.extract_kits(order, run=tmp_path)
+    assert "nokit__mux2_1 not in" in str(e.value)
+    assert MUX2 not in str(e.value)          # the cell that is in the GDS extracted without error
+
+
+def test_kit_extraction_both_cells(tmp_path):
+    kits = figures.extract_kits([MUX2, MUX2I], run=tmp_path)
+    assert kits[MUX2]["role"]["out"] == "X" and not kits[MUX2]["inverts"]
+    assert kits[MUX2I]["role"]["out"] == "Y" and kits[MUX2I]["inverts"]
+    for k, e in kits.items():
+        assert e["devices"] > 0 and e["caps"] > 0 and e["area"] > 0
+        assert Path(e["path"]).is_file() and tmp_path in Path(e["path"]).parents
+    tracked = subprocess.run(["git", "ls-files"], cwd=TOP, capture_output=True, text=True, check=True).stdout
+    assert "sky130_fd_sc_hd__" not in tracked, "a kit file in the repository"
+
+
+def test_figures_kit_cell_not_in_gds_fails(tmp_path):
+    tree = copy_tree(tmp_path / "tree")
+    f = tree / "signoff/bench/figures.py"
+    f.write_text(f.read_text().replace(MUX2I, "nokit__mux2i_1"))
+    p = make("figures", cwd=tree)
+    assert p.returncode != 0
+    assert "nokit__mux2i_1 not in" in (tree / "build/reports/figures.txt").read_text()
+    assert not (tree / "build/reports/figures.tsv").exists()
+
+
+# ------------------------------------------------------------------ two mux cells
+def add_copy_cell(tree):
+    """A copy of mux2i_1's JSON and extracted netlist as COPY, output Y renamed X, in a test tree only."""
+    src = tree / "build/cells/abtgate__mux2i_1"
+    dst = tree / "build/cells" / COPY
+    dst.mkdir(parents=True)
+    meta = json.loads((src / "abtgate__mux2i_1.json").read_text())
+    meta["name"] = COPY
+    meta["outputs"] = ["X"]
+    meta["function"] = {"X": meta["function"]["Y"]}
+    meta["ports"] = ["X" if p == "Y" else p for p in meta["ports"]]
+    (dst / f"{COPY}.json").write_text(json.dumps(meta))
+    net = (src / "abtgate__mux2i_1.pex.spice").read_text().replace("abtgate__mux2i_1", COPY)
+    (dst / f"{COPY}.pex.spice").write_text(re.sub(r"\bY\b", "X", net))
+
+
+def test_figures_two_mux_cells(tmp_path):
+    tree = copy_tree(tmp_path / "tree")
+    add_copy_cell(tree)
+    cells = f"abtgate__mux2i_1 abtgate__buf_1 {COPY}"
+    env = dict(os.environ, TOP=str(tree), B=str(tree / "build"), LOGIC_CELLS=cells, BENCH_JOBS="2")
+    p = subprocess.run([sys.executable, str(tree / "signoff/bench/figures.py")], cwd=tree, env=env,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert p.returncode == 0, p.stdout[-4000:]
+    rows = [r.split("\t") for r in (tree / "build/reports/figures.tsv").read_text().splitlines()]
+    assert rows[0] == ["id", "ours", "kit", "ratio", "verdict", "cell"]
+    got = {(r[0], r[5]): r for r in rows[1:]}
+    assert len(rows) == 5 and set(got) == {(i, c) for i in ("G-scap", "G-sE") for c in ("abtgate__mux2i_1", COPY)}
+    for i in ("G-scap", "G-sE"):
+        a, b = got[(i, "abtgate__mux2i_1")], got[(i, COPY)]
+        assert a[2] == b[2]                                   # the same kit figure for both
+        assert float(a[1]) == pytest.approx(float(b[1]), rel=1e-3)   # the same netlist
+    md = (tree / "reports/figures.md").read_text()
+    for c in ("abtgate__mux2i_1", COPY):
+        assert f"## {c} beside {MUX2I} (same function)" in md
+        assert f"## {c} beside {MUX2} (the reference of G-scap and G-sE)" in md
+    assert md.count("## Design target of") == 1
+    # the list of unmet figures names each cell whose verdict is unmet, and only those
+    out = subprocess.run([sys.executable, str(TOP / "signoff/unmet.py"), "--figures",
+                          str(tree / "build/reports/figures.tsv"), "--out", str(tmp_path / "o.txt")],
+                         env=dict(os.environ, LOGIC_CELLS=cells), capture_output=True, text=True)
+    assert out.returncode == 0, out.stdout
+    for (i, c), r in got.items():
+        listed = [l for l in out.stdout.splitlines()[1:] if l.split()[0] == i and f"not met: {c} " in l]
+        assert len(listed) == (r[4] == "unmet"), (i, c, out.stdout)
+    assert "not measured" not in "".join(l for l in out.stdout.splitlines() if l.split()[0] in ("G-scap", "G-sE"))
+
+
+# ------------------------------------------------------------------ sense and pairing
+def test_mux_sense_and_kit_pairs():
+    base = {"name": "abtgate__x", "inputs": ["I0", "I1", "S"], "select": "S"}
+    assert figures.mux_sense({**base, "outputs": ["Y"], "function": {"Y": "!((S&I1)|(!S&I0))"}}) == ("Y", True)
+    assert figures.mux_sense({**base, "outputs": ["X"], "function": {"X": "(S&I1)|(!S&I0)"}}) == ("X", False)
+    assert figures.mux_sense({**base, "outputs": ["Q"], "function": {"Q": "(S I1) | (S' I0)"}}) == ("Q", False)
+    with pytest.raises(benchlib.BenchError):
+        figures.mux_sense({**base, "outputs": ["X"], "function": {"X": "(S&I0)|(!S&I1)"}})   # I0 and I1 swapped
+    with pytest.raises(benchlib.BenchError):
+        figures.mux_sense({**base, "outputs": ["X"], "function": {}})
+    assert figures.mux_sense({"name": "abtgate__buf_1", "inputs": ["A"], "outputs": ["X"],
+                              "function": {"X": "A"}}) is None
+    assert figures.kits_for(True) == [MUX2I, MUX2]
+    assert figures.kits_for(False) == [MUX2]
+    assert figures.KITS[MUX2]["inverts"] is False and figures.KITS[MUX2I]["inverts"] is True
+    # every delay edge switches the output, in the direction of the cell's function
+    for kind, label, pin, before, r in figures.delay_cases():
+        after = {**before, pin: 1 if r else 0}
+        assert before[pin] == (0 if r else 1)
+        for inv in (False, True):
+            assert figures.expected_out(inv, before) != figures.expected_out(inv, after), label
+    assert figures.expected_out(False, {"S": 1, "I0": 0, "I1": 1}) == 1
+    assert figures.expected_out(True, {"S": 1, "I0": 0, "I1": 1}) == 0
+
+
+# ------------------------------------------------------------------ each "largest"
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("rise_larger", [True, False])
+def test_scap_is_largest_over_states_and_edges(order, rise_larger):
+    a = [1.0e-15, 3.0e-15, 2.0e-15, 1.5e-15]
+    b = [2.5e-15, 0.5e-15, 2.8e-15, 1.0e-15]
+    rise, fall = (a, b) if rise_larger else (b, a)
+    per = [({"k": i}, True, v) for i, v in enumerate(rise)] + [({"k": i}, False, v) for i, v in enumerate(fall)]
+    d = measure.summarise_cap(per[::order])
+    assert d["rise_capacitance"] == max(rise)
+    assert d["fall_capacitance"] == max(fall)
+    assert d["capacitance"] == 3.0e-15
+
+
+@pytest.mark.parametrize("values", [(9.0e-15, 11.0e-15), (11.0e-15, 9.0e-15)])
+def test_energy_figure_is_larger_data_state(values):
+    assert figures.energy_figure({0: values[0], 1: values[1]}) == 11.0e-15
+    assert figures.energy_figure({1: values[1], 0: values[0]}) == 11.0e-15
+    with pytest.raises(benchlib.BenchError):
+        figures.energy_figure({0: values[0]})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_delay_is_largest_over_edges(order):
+    edges = [{"kind": "data", "delay": d} for d in (110e-12, 150e-12, 90e-12, 120e-12)]
+    edges += [{"kind": "select", "delay": d} for d in (200e-12, 160e-12, 240e-12, 180e-12)]
+    edges = edges[::order]
+    assert figures.largest_delay(edges, "data") == 150e-12
+    assert figures.largest_delay(edges, "select") == 240e-12
+
+
+# ------------------------------------------------------------------ verdicts at their limits
+REF = {"scap": 2.0 ** -48, "energy": 2.0 ** -46, "data": 2.0 ** -32, "select": 2.0 ** -31}   # exact ratios
+
+
+def target(key, ratio, sites=8):
+    ours = {k: v / 2 for k, v in REF.items()}      # every other term well inside its limit
+    ours[key] = REF[key] * ratio
+    return {term: ok for term, _, _, ok in figures.target_rows(ours, REF, sites)}
+
+
+@pytest.mark.parametrize("key,limit,strict", [("scap", 0.80, False), ("energy", 0.90, False),
+                                              ("data", 1.0, True), ("select", 1.0, True)])
+def test_target_flips_at_its_limit(key, limit, strict):
+    term = {k: t for k, t, _, _ in figures.TARGET}[key] + f" / {MUX2}'s"
+    below, above = target(key, limit * (1 - 1e-9)), target(key, limit * (1 + 1e-9))
+    assert below[term] is True and above[term] is False
+    assert target(key, limit)[term] is (not strict)       # at the limit: "at most" holds, "below" does not
+    for t in below:
+        if t != term:
+            assert below[t] and above[t], t
+
+
+def test_target_width_flips_at_8_sites():
+    assert target("scap", 0.5, sites=7)["width"] is True
+    assert target("scap", 0.5, sites=8)["width"] is True
+    assert target("scap", 0.5, sites=9)["width"] is False
+
+
+@pytest.mark.parametrize("fid", ["G-scap", "G-sE"])
+def test_goal_verdict_at_ratio_one(tmp_path, fid):
+    kit = 4.119e-15
+    above, below = kit * (1 + 1e-9), kit * (1 - 1e-9)
+    assert figures.verdict(above, kit) == "unmet"
+    assert figures.verdict(below, kit) == "met"
+    assert figures.verdict(kit, kit) == "met"
+    # and as the list of unmet figures reads the row
+    for ours, listed in ((above, True), (below, False)):
+        f = tmp_path / "figures.tsv"
+        f.write_text("id\tours\tkit\tratio\tverdict\tcell\n" + figures.tsv_row(fid, "abtgate__mux2i_1", ours, kit) + "\n")
+        p = subprocess.run([sys.executable, str(TOP / "signoff/unmet.py"), "--figures", str(f),
+                            "--out", str(tmp_path / "o.txt")],
+                           env=dict(os.environ, LOGIC_CELLS="abtgate__mux2i_1"), capture_output=True, text=True)
+        assert p.returncode == 0, p.stdout
+        rows = [l for l in p.stdout.splitlines()[1:] if l.split()[0] == fid]
+        assert bool(rows) == listed, p.stdout
+        if listed:
+            assert "not met: abtgate__mux2i_1" in rows[0]
