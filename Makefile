@@ -79,6 +79,7 @@ K-build:
 -include signoff/lvs.mk
 -include signoff/bench.mk
 -include block/block.mk
+-include char/explore/explore.mk
 
 # ---------------------------------------------------------------- sign-off
 # The tests run every check target, then the planted faults on copies; the list of unmet figures is
