@@ -11,6 +11,10 @@ PHYS_GDS     = $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).gds)
 PHYS_JSON    = $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).json)
 KLAYOUT     ?= klayout
 PHYS_DECK   := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+PHYS_LYDRC  := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A.lydrc
+# the one line of sky130A.lydrc that switches its front-end rules (the kit ships it false)
+PHYS_FEOL_OFF := ^FEOL *= *false\b
+PHYS_FEOL_ON  := ^FEOL *= *true\b
 PHYS_KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds \
                 $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
 
@@ -41,14 +45,33 @@ K-drc-magic: $(PHYS_PL)/placements.txt
 	$(PYTHON) signoff/drc/drc_report.py magic $(PHYS_PL) $(B)/cells $(PHYS_RUN)/drc-magic $(B)/reports/K-drc-magic.txt
 
 # ---------------------------------------------------------------- K-drc-klayout
+# two kit decks on every placement, one KLayout process per placement and deck, outputs in
+# build/run/phys/drc-klayout/{mr,lydrc}/<placement>.{lyrdb,klayout.log}:
+#   1. sky130A_mr.drc with its front-end, back-end and off-grid groups switched on (-rd switches);
+#   2. sky130A.lydrc, which has no run-time switch and ships with `FEOL = false`: it runs from a copy
+#      made here under build/ (never committed) with that line set to true. The copy is refused unless
+#      the line is found exactly once in the kit's file. This deck takes the layout's top cell.
 K-drc-klayout: $(PHYS_PL)/placements.txt
-	test -f $(PHYS_DECK) || { echo "missing $(PHYS_DECK)"; exit 1; }
-	rm -rf $(PHYS_RUN)/drc-klayout && mkdir -p $(PHYS_RUN)/drc-klayout $(B)/reports
+	rm -rf $(PHYS_RUN)/drc-klayout $(B)/reports/K-drc-klayout.txt
+	mkdir -p $(PHYS_RUN)/drc-klayout/mr $(PHYS_RUN)/drc-klayout/lydrc $(B)/reports
+	for f in $(PHYS_DECK) $(PHYS_LYDRC); do test -f $$f || { echo "K-drc-klayout: missing $$f"; exit 1; }; done
+	n=$$(grep -c '$(PHYS_FEOL_OFF)' $(PHYS_LYDRC) || true); [ "$$n" = 1 ] || { \
+	  echo "K-drc-klayout: cannot switch the front-end rules of $(PHYS_LYDRC) on: the line" \
+	       "'$(PHYS_FEOL_OFF)' is there $$n times, not once"; exit 1; }
+	sed 's/$(PHYS_FEOL_OFF)/FEOL = true/' $(PHYS_LYDRC) > $(PHYS_RUN)/drc-klayout/sky130A_feol.lydrc
+	n=$$(grep -c '$(PHYS_FEOL_ON)' $(PHYS_RUN)/drc-klayout/sky130A_feol.lydrc || true); [ "$$n" = 1 ] || { \
+	  echo "K-drc-klayout: the copy of sky130A.lydrc has 'FEOL = true' $$n times, not once"; exit 1; }
 	for p in $(PHYS_NAMES); do \
 	  $(KLAYOUT) -b -r $(PHYS_DECK) -rd input=$(PHYS_PL)/$$p.gds -rd top_cell=$$p \
-	    -rd report=$(PHYS_RUN)/drc-klayout/$$p.lyrdb -rd feol=true -rd beol=true -rd offgrid=true -rd thr=1 \
-	    > $(PHYS_RUN)/drc-klayout/$$p.klayout.log 2>&1 \
-	    || { echo "klayout exit status $$?" >> $(PHYS_RUN)/drc-klayout/$$p.klayout.log; rm -f $(PHYS_RUN)/drc-klayout/$$p.lyrdb; }; \
+	    -rd report=$(PHYS_RUN)/drc-klayout/mr/$$p.lyrdb -rd feol=true -rd beol=true -rd offgrid=true -rd thr=1 \
+	    > $(PHYS_RUN)/drc-klayout/mr/$$p.klayout.log 2>&1 \
+	    || { echo "klayout exit status $$?" >> $(PHYS_RUN)/drc-klayout/mr/$$p.klayout.log; rm -f $(PHYS_RUN)/drc-klayout/mr/$$p.lyrdb; }; \
+	done
+	for p in $(PHYS_NAMES); do \
+	  $(KLAYOUT) -b -r $(PHYS_RUN)/drc-klayout/sky130A_feol.lydrc -rd input=$(PHYS_PL)/$$p.gds \
+	    -rd report=$(PHYS_RUN)/drc-klayout/lydrc/$$p.lyrdb \
+	    > $(PHYS_RUN)/drc-klayout/lydrc/$$p.klayout.log 2>&1 \
+	    || { echo "klayout exit status $$?" >> $(PHYS_RUN)/drc-klayout/lydrc/$$p.klayout.log; rm -f $(PHYS_RUN)/drc-klayout/lydrc/$$p.lyrdb; }; \
 	done
 	$(PYTHON) signoff/drc/drc_report.py klayout $(PHYS_PL) $(B)/cells $(PHYS_RUN)/drc-klayout $(B)/reports/K-drc-klayout.txt
 

@@ -1,13 +1,16 @@
 """K-drc-magic and K-drc-klayout (abtgate specification, sections 2.3 and 6) and P-space (section 9).
 
 The checks run on the placements of signoff/drc/placements.tcl: each cell between two tap cells, and
-two abutment arrays (R0/MX rows; and with every cell also mirrored, MY/R180). The failing cases garble
-an input in a copy of the tree, or run the checks on a copy where tests/cases/P-space/fail/*.patch cut
-a spacing of abtgate__mux2i_1 below its rule; each asserts the reason in the report, not only the exit
-status.
+two abutment arrays (R0/MX rows; and with every cell also mirrored, MY/R180). K-drc-klayout runs two kit
+decks on each: sky130A_mr.drc, and a run-time copy of sky130A.lydrc with its front-end rules on. The
+failing cases garble an input in a copy of the tree or a copy of K-drc-klayout's outputs, run the checks
+or on a copy where tests/cases/P-space/fail/*.patch cut a spacing of abtgate__mux2i_1 below its rule;
+each asserts the reason in the report, not only the exit status.
 """
+import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,10 +26,17 @@ def report(tree, ident):
     return f.read_text()
 
 
-def placement_errors(text, name):
-    m = re.search(rf"^{name}: (\d+) errors", text, re.M)
-    assert m, f"no line for {name} in the report"
+def placement_errors(text, name, deck=None):
+    """errors of one placement in a DRC report; for K-drc-klayout, of one deck (sky130A_mr.drc or
+    sky130A.lydrc)"""
+    pat = rf"^{name}: (\d+) errors" if deck is None else rf"^{name}: .*?\b{re.escape(deck)} (\d+) errors"
+    m = re.search(pat, text, re.M)
+    assert m, f"no line for {name} {deck or ''} in the report"
     return int(m.group(1))
+
+
+DECKS = ("sky130A_mr.drc", "sky130A.lydrc")
+KLAYOUT_RUN = Path("build") / "run" / "phys" / "drc-klayout"
 
 
 def test_placements():
@@ -43,10 +53,27 @@ def test_k_drc_magic_passes():
     assert "RESULT: PASS" in report(TOP, "K-drc-magic")
 
 
-def test_k_drc_klayout_passes():
-    p = make("K-drc-klayout")
-    assert p.returncode == 0, p.stdout[-3000:]
-    assert "RESULT: PASS" in report(TOP, "K-drc-klayout")
+@pytest.fixture(scope="module")
+def klayout_top():
+    """K-drc-klayout run once on the tree; its outputs are copied and garbled by the failing cases"""
+    return make("K-drc-klayout")
+
+
+def test_k_drc_klayout_passes(klayout_top):
+    """both decks run on every placement and report 0 errors"""
+    assert klayout_top.returncode == 0, klayout_top.stdout[-3000:]
+    txt = report(TOP, "K-drc-klayout")
+    assert "RESULT: PASS" in txt
+    names = [p["name"] for p in json.loads((TOP / "build" / "placements" / "placements.json").read_text())["placements"]]
+    assert len(names) >= 6
+    for n in names:
+        for d in DECKS:
+            assert placement_errors(txt, n, d) == 0
+    # the run-time copy has the front-end rules on, the kit's file is left as shipped
+    copy = (TOP / KLAYOUT_RUN / "sky130A_feol.lydrc").read_text()
+    kit = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/drc/sky130A.lydrc").read_text()
+    assert len(re.findall(r"^FEOL *= *true\b", copy, re.M)) == 1 and not re.search(r"^FEOL *= *false", copy, re.M)
+    assert len(re.findall(r"^FEOL *= *false\b", kit, re.M)) == 1
 
 
 @pytest.fixture
@@ -87,7 +114,8 @@ def test_k_drc_klayout_fails_on_garbled_gds(placed):
     f.write_bytes(f.read_bytes()[:200])
     p = make("K-drc-klayout", cwd=placed)
     assert p.returncode != 0
-    assert "place_mux2i_1: NOT CHECKED" in report(placed, "K-drc-klayout")
+    assert re.search(r"^place_mux2i_1: sky130A_mr\.drc NOT CHECKED .*; sky130A\.lydrc NOT CHECKED ",
+                     report(placed, "K-drc-klayout"), re.M)
 
 
 def drc_report(placed, run, rep):
@@ -97,36 +125,59 @@ def drc_report(placed, run, rep):
                            str(rep)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
-def test_k_drc_klayout_fails_on_truncated_or_missing_lyrdb(placed):
-    """KLayout's output with one lyrdb truncated and one removed: the report reader fails on both"""
-    make("K-drc-klayout", cwd=placed)
-    run = placed / "build" / "run" / "phys" / "drc-klayout"
-    f = run / "place_buf_1.lyrdb"
-    assert f.is_file(), "K-drc-klayout wrote no lyrdb"
-    f.write_text(f.read_text()[:1500])
-    (run / "place_fill_1.lyrdb").unlink()
-    rep = placed / "build" / "reports" / "garbled.txt"
-    r = drc_report(placed, run, rep)
+@pytest.fixture
+def klayout_outputs(klayout_top, tmp_path):
+    """a copy of the tree's K-drc-klayout outputs (both decks), ready to be garbled"""
+    src = TOP / KLAYOUT_RUN
+    assert (src / "lydrc" / "place_buf_1.lyrdb").is_file(), "K-drc-klayout wrote no lyrdb"
+    run = tmp_path / "drc-klayout"
+    shutil.copytree(src, run)
+    return run
+
+
+def test_k_drc_klayout_outputs_copy_pass(klayout_outputs, tmp_path):
+    """the reader passes the copied outputs untouched (the garbled cases below start from them)"""
+    r = drc_report(TOP, klayout_outputs, tmp_path / "copy.txt")
+    assert r.returncode == 0, r.stdout[-3000:]
+
+
+def test_k_drc_klayout_fails_on_truncated_or_missing_lyrdb(klayout_outputs, tmp_path):
+    """one lyrdb truncated and one removed in each deck: the report reader fails on each"""
+    run = klayout_outputs
+    for deck, cut, gone in (("mr", "place_buf_1", "place_fill_1"), ("lydrc", "place_mux2i_1", "array_r0mx")):
+        f = run / deck / f"{cut}.lyrdb"
+        f.write_text(f.read_text()[:1500])
+        (run / deck / f"{gone}.lyrdb").unlink()
+    rep = tmp_path / "garbled.txt"
+    r = drc_report(TOP, run, rep)
     assert r.returncode != 0
     txt = rep.read_text()
-    assert re.search(r"^place_buf_1: NOT CHECKED: .*does not parse", txt, re.M)
-    assert re.search(r"^place_fill_1: NOT CHECKED: .*missing", txt, re.M)
+    assert re.search(r"^place_buf_1: sky130A_mr\.drc NOT CHECKED \(.*does not parse", txt, re.M)
+    assert re.search(r"^place_fill_1: sky130A_mr\.drc NOT CHECKED \(.*missing", txt, re.M)
+    assert re.search(r"^place_mux2i_1: .*; sky130A\.lydrc NOT CHECKED \(.*does not parse", txt, re.M)
+    assert re.search(r"^array_r0mx: .*; sky130A\.lydrc NOT CHECKED \(.*missing", txt, re.M)
+    assert "RESULT: FAIL (check did not run to the end: 4 problem(s))" in txt
 
 
-def test_k_drc_klayout_fails_when_groups_are_off(placed, tmp_path):
-    """the deck run without feol, beol and offgrid writes none of their rule categories: not a pass"""
-    run = tmp_path / "nogroups"
-    run.mkdir()
+def run_deck(deck, gds, run, name, extra=()):
+    """one KLayout run of a deck on a placement's GDS, written as K-drc-klayout writes it"""
+    run.mkdir(parents=True, exist_ok=True)
+    with open(run / f"{name}.klayout.log", "w") as log:
+        subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}",
+                        "-rd", f"report={run / (name + '.lyrdb')}", *extra],
+                       stdout=log, stderr=subprocess.STDOUT, check=False)
+
+
+def test_k_drc_klayout_fails_when_groups_are_off(klayout_outputs, tmp_path):
+    """sky130A_mr.drc run without feol, beol and offgrid writes none of their rule categories: not a pass"""
     n = "place_mux2i_1"
     deck = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
-    with open(run / f"{n}.klayout.log", "w") as log:
-        subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={placed / 'build' / 'placements' / (n + '.gds')}",
-                        "-rd", f"top_cell={n}", "-rd", f"report={run / (n + '.lyrdb')}", "-rd", "thr=1"],
-                       stdout=log, stderr=subprocess.STDOUT, check=False)
+    run_deck(deck, TOP / "build" / "placements" / f"{n}.gds", klayout_outputs / "mr", n,
+             ["-rd", f"top_cell={n}", "-rd", "thr=1"])
     rep = tmp_path / "nogroups.txt"
-    r = drc_report(placed, run, rep)
+    r = drc_report(TOP, klayout_outputs, rep)
     assert r.returncode != 0
-    assert re.search(rf"^{n}: NOT CHECKED: .*group not switched on", rep.read_text(), re.M)
+    assert re.search(rf"^{n}: sky130A_mr\.drc NOT CHECKED \(.*group not switched on", rep.read_text(), re.M)
 
 
 @pytest.mark.parametrize("patch", sorted(p.name for p in (CASES / "P-space" / "fail").glob("*.patch")))
@@ -139,4 +190,7 @@ def test_p_space_caught_by_both_drc_checks(damaged, patch):
     rm, rk = report(tree, "K-drc-magic"), report(tree, "K-drc-klayout")
     # the cut spacing itself is reported, in the placement of the damaged cell
     assert placement_errors(rm, "place_mux2i_1") > 0 and "(li.3)" in rm
-    assert placement_errors(rk, "place_mux2i_1") > 0 and re.search(r"^  li\.3 .*abtgate__mux2i_1", rk, re.M)
+    assert placement_errors(rk, "place_mux2i_1", "sky130A_mr.drc") > 0
+    assert placement_errors(rk, "place_mux2i_1", "sky130A.lydrc") > 0
+    assert re.search(r"^  sky130A_mr\.drc: \[li\.3\] .*abtgate__mux2i_1", rk, re.M)
+    assert re.search(r"^  sky130A\.lydrc: \[li\.3\] .*abtgate__mux2i_1", rk, re.M)

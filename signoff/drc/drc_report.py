@@ -8,14 +8,21 @@ magic:   reads RUN_DIR/<name>.magic.txt (magic_drc.tcl) and <name>.magic.log of 
          a bounding box that holds the instance's abutment box, count one error per box of
          `drc listall why`, and end with `done`; the log must say that each cell used was read (Magic
          makes an empty cell for a view it cannot read and goes on, and DRC then finds nothing in it).
-klayout: reads RUN_DIR/<name>.lyrdb and <name>.klayout.log of every placement. The lyrdb must
-         parse, name the placement as top cell and hold the categories of the front-end (poly.1a,
-         difftap.1), back-end (li.1, m1.1) and off-grid (m1_OFFGRID) groups (the deck writes no
-         category of a group that is off); the log must end with the deck's closing `release` line.
-         Every <item> is an error.
-Writes REPORT with every error (rule text and coordinates in um, and the instances under it); exits 1
-on any error and on any missing, truncated or unparsable input.
+klayout: reads, for each placement and each of the two kit decks, RUN_DIR/<deck>/<name>.lyrdb and
+         <name>.klayout.log, deck `mr` (sky130A_mr.drc with -rd feol, beol, offgrid true) and deck
+         `lydrc` (the run-time copy of sky130A.lydrc with FEOL = true, named sky130A_feol.lydrc).
+         For each deck the lyrdb must parse, be written by that deck's script, name the placement as
+         top cell and hold the categories of each rule group the check switches on: a deck writes no
+         category of a group that is off, so the categories show that the group ran (measured with
+         the kit's decks: sky130A.lydrc as shipped writes none of difftap.2, licon.11, licon.11a,
+         poly.1a, hvi.1, rfdiode.2). The log must end as the deck ends a full run (sky130A_mr.drc:
+         its closing `release` line; sky130A.lydrc: `Writing report database: .../<name>.lyrdb ..`
+         and then `Total elapsed: ...`) and hold no error. Every <item> is an error. The report has
+         one line per placement with each deck's count.
+Writes REPORT with every error (rule and its text as the deck's script gives it, coordinates in um, and
+the instances under it); exits 1 on any error and on any missing, truncated or unparsable input.
 """
+import html
 import json
 import re
 import sys
@@ -23,7 +30,16 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 UM = 0.005  # Magic internal unit in um (sky130A)
-REQUIRED_CATEGORIES = {"FEOL": ("poly.1a", "difftap.1"), "BEOL": ("li.1", "m1.1"), "OFFGRID": ("m1_OFFGRID",)}
+# the two decks of K-drc-klayout: run sub-folder -> what the reader asks of its outputs
+DECKS = {
+    "mr": {"label": "sky130A_mr.drc", "script": "sky130A_mr.drc",
+           "groups": {"FEOL": ("poly.1a", "difftap.1"), "BEOL": ("li.1", "m1.1"), "OFFGRID": ("m1_OFFGRID",)}},
+    "lydrc": {"label": "sky130A.lydrc", "script": "sky130A_feol.lydrc",
+              # difftap.2 (W >= 0.42, 0.36 inside areaid.sc) and licon.11/11a come from the first FEOL
+              # block of the deck, hvi.1 and rfdiode.2 from its second
+              "groups": {"FEOL": ("difftap.2", "licon.11", "licon.11a", "poly.1a", "hvi.1", "rfdiode.2"),
+                         "BEOL": ("li.1", "m1.1"), "OFFGRID": ("m1_OFFGRID",)}},
+}
 
 
 class Bad(Exception):
@@ -116,17 +132,50 @@ def check_magic(p, rdir, size):
 EDGE_NUM = re.compile(r"-?\d+(?:\.\d+)?")
 
 
-def check_klayout(p, rdir, size):
+def klayout_log_end(deck, name, log, f, lines):
+    """the log ends as the deck ends a full run"""
+    if deck == "mr":
+        if not lines or not lines[-1].startswith("release "):
+            raise Bad(f"{name}: {log} does not end with the deck's 'release' line (the run did not finish)")
+        return
+    if len(lines) < 2 or not lines[-1].startswith("Total elapsed:") \
+            or not lines[-2].startswith("Writing report database: "):
+        raise Bad(f"{name}: {log} does not end with 'Writing report database: ..' and 'Total elapsed:' "
+                  f"(the run did not finish)")
+    written = lines[-2][len("Writing report database: "):].rsplit(" ..", 1)[0].strip()
+    if Path(written).name != f.name:
+        raise Bad(f"{name}: {log} says the report went to {written}, not to a {f.name}")
+
+
+OUTPUT_CALL = re.compile(r"""\.output\(\s*"([^"]+)"\s*,\s*"([^"]*)"\s*\)""")
+
+
+def deck_descriptions(script):
+    """rule name -> every description the deck gives it. The lyrdb keeps one description per category,
+    the last one written: sky130A.lydrc writes its 0.42 um width rule and its 0.36 um one inside
+    areaid.sc both as difftap.2, and the lyrdb then names the 0.36 um rule for either."""
+    try:
+        text = html.unescape(Path(script).read_text(errors="replace"))
+    except OSError:
+        return {}
+    out = {}
+    for n, d in OUTPUT_CALL.findall(text):
+        if d not in out.setdefault(n, []):
+            out[n].append(d)
+    return out
+
+
+def check_klayout(p, rdir, size, deck):
+    spec = DECKS[deck]
     name = p["name"]
-    f = rdir / f"{name}.lyrdb"
-    log = rdir / f"{name}.klayout.log"
+    f = rdir / deck / f"{name}.lyrdb"
+    log = rdir / deck / f"{name}.klayout.log"
     if not log.is_file():
         raise Bad(f"{name}: missing {log} (KLayout did not run)")
-    tail = [ln.strip() for ln in log.read_text(errors="replace").splitlines() if ln.strip()]
-    if not tail or not tail[-1].startswith("release "):
-        raise Bad(f"{name}: {log} does not end with the deck's 'release' line (the run did not finish)")
-    if re.search(r"^ERROR|\bERROR:", "\n".join(tail), re.M):
+    lines = [ln.strip() for ln in log.read_text(errors="replace").splitlines() if ln.strip()]
+    if re.search(r"^ERROR|\bERROR:", "\n".join(lines), re.M):
         raise Bad(f"{name}: {log} reports an error")
+    klayout_log_end(deck, name, log, f, lines)
     if not f.is_file():
         raise Bad(f"{name}: missing {f}")
     try:
@@ -135,6 +184,9 @@ def check_klayout(p, rdir, size):
         raise Bad(f"{name}: {f} does not parse: {e}") from e
     if root.tag != "report-database":
         raise Bad(f"{name}: {f} is not a report database")
+    gen = root.findtext("generator") or ""
+    if not re.fullmatch(rf"drc: script='(?:.*/)?{re.escape(spec['script'])}'", gen.strip()):
+        raise Bad(f"{name}: {f} was written by {gen!r}, not by the deck {spec['script']}")
     top = root.findtext("top-cell")
     if top != name:
         raise Bad(f"{name}: {f} top cell is {top!r}")
@@ -143,10 +195,16 @@ def check_klayout(p, rdir, size):
     if cats is None or items is None:
         raise Bad(f"{name}: {f} has no categories or items section")
     names = {c.findtext("name") for c in cats.findall("category")}
-    for grp, need in REQUIRED_CATEGORIES.items():
-        if not all(n in names for n in need):
-            raise Bad(f"{name}: {f} lacks the {grp} rule categories {need} (group not switched on?)")
+    for grp, need in spec["groups"].items():
+        missing = [n for n in need if n not in names]
+        if missing:
+            raise Bad(f"{name}: {f} lacks the {grp} rule categories {', '.join(missing)} "
+                      f"(group not switched on?)")
     desc = {c.findtext("name"): c.findtext("description") for c in cats.findall("category")}
+    script = re.fullmatch(r"drc: script='(.*)'", gen.strip()).group(1)
+    for n, ds in deck_descriptions(script if Path(script).is_absolute() else rdir / script).items():
+        if len(ds) > 1:
+            desc[n] = " or ".join(ds) + f" (the deck writes these {len(ds)} rules as one category)"
     out = []
     n = 0
     for it in items.findall("item"):
@@ -159,7 +217,7 @@ def check_klayout(p, rdir, size):
             xs, ys = nums[0::2], nums[1::2]
             b = (min(xs) / UM, min(ys) / UM, max(xs) / UM, max(ys) / UM)
             where = f"; under {', '.join(under(p['instances'], size, b)) or 'no instance'}"
-        out.append(f"  {desc.get(cat, cat)}: {'; '.join(vals)}{where}")
+        out.append(f"  {spec['label']}: [{cat}] {desc.get(cat) or cat}: {'; '.join(vals)}{where}")
     if n != len(list(root.iter("item"))):
         raise Bad(f"{name}: {f} has items outside the items section")
     return n, out, f"{len(names)} rule categories"
@@ -171,12 +229,18 @@ def main():
         sys.exit(2)
     tool, pdir, cdir, rdir, rep = sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3]), Path(sys.argv[4]), Path(sys.argv[5])
     ident = {"magic": "K-drc-magic", "klayout": "K-drc-klayout"}[tool]
-    head = {"magic": "Magic 8.3 DRC, style drc(full), one fresh process per placement; count = boxes of "
-                     "`drc listall why`",
-            "klayout": "KLayout, the kit's sky130A_mr.drc with feol, beol and offgrid on; count = <item> "
-                       "elements of the lyrdb"}[tool]
-    lines = [f"{ident}: {head}", "limit: 0 errors per placement (specification, section 6)", ""]
+    head = {"magic": ["Magic 8.3 DRC, style drc(full), one fresh process per placement; count = boxes of "
+                      "`drc listall why`"],
+            "klayout": ["KLayout, the kit's two decks, one process per placement and deck; count = <item> "
+                        "elements of the lyrdb",
+                        "- sky130A_mr.drc: groups feol, beol and offgrid switched on",
+                        "- sky130A.lydrc: a run-time copy with FEOL = true (the kit ships it false); back-end "
+                        "and off-grid on as shipped"]}[tool]
+    lines = [f"{ident}: {head[0]}", *head[1:],
+             f"limit: 0 errors per placement{' in each deck' if tool == 'klayout' else ''} "
+             f"(specification, section 6)", ""]
     total, bad = 0, []
+    per_deck = {spec["label"]: 0 for spec in DECKS.values()}
     try:
         man, size = load_manifest(pdir, cdir)
     except (Bad, OSError, ValueError, KeyError) as e:
@@ -185,23 +249,42 @@ def main():
     if not man["placements"]:
         bad.append("no placements")
     for p in man["placements"]:
-        try:
-            n, errs, note = (check_magic if tool == "magic" else check_klayout)(p, rdir, size)
-        except (Bad, OSError, ValueError) as e:
-            bad.append(str(e))
-            lines.append(f"{p['name']}: NOT CHECKED: {e}")
+        if tool == "magic":
+            try:
+                n, errs, note = check_magic(p, rdir, size)
+            except (Bad, OSError, ValueError) as e:
+                bad.append(str(e))
+                lines.append(f"{p['name']}: NOT CHECKED: {e}")
+                continue
+            total += n
+            lines.append(f"{p['name']}: {n} errors ({note})")
+            lines.extend(errs)
             continue
-        total += n
-        lines.append(f"{p['name']}: {n} errors ({note})")
+        # klayout: one line per placement with each deck's count, then every error of both decks
+        parts, errs = [], []
+        for deck, spec in DECKS.items():
+            try:
+                n, found, note = check_klayout(p, rdir, size, deck)
+            except (Bad, OSError, ValueError) as e:
+                bad.append(f"{spec['label']}: {e}")
+                parts.append(f"{spec['label']} NOT CHECKED ({e})")
+                continue
+            total += n
+            per_deck[spec["label"]] += n
+            parts.append(f"{spec['label']} {n} errors ({note})")
+            errs.extend(found)
+        lines.append(f"{p['name']}: {'; '.join(parts)}")
         lines.extend(errs)
     lines.append("")
     if bad:
         lines.append(f"RESULT: FAIL (check did not run to the end: {len(bad)} problem(s))")
         lines.extend(f"  {b}" for b in bad)
     elif total:
-        lines.append(f"RESULT: FAIL ({total} errors)")
+        by_deck = ", ".join(f"{k} {v}" for k, v in per_deck.items()) if tool == "klayout" else ""
+        lines.append(f"RESULT: FAIL ({total} errors{': ' + by_deck if by_deck else ''})")
     else:
-        lines.append(f"RESULT: PASS (0 errors on {len(man['placements'])} placements)")
+        lines.append(f"RESULT: PASS (0 errors on {len(man['placements'])} placements"
+                     f"{' in each deck' if tool == 'klayout' else ''})")
     rep.parent.mkdir(parents=True, exist_ok=True)
     rep.write_text("\n".join(lines) + "\n")
     shown = [ln for ln in lines if not ln.startswith("  ")]
