@@ -4,8 +4,9 @@ The checks run on the placements of signoff/drc/placements.tcl: each cell betwee
 two abutment arrays (R0/MX rows; and with every cell also mirrored, MY/R180). K-drc-klayout runs two kit
 decks on each: sky130A_mr.drc, and a run-time copy of sky130A.lydrc with its front-end rules on. The
 failing cases garble an input in a copy of the tree or a copy of K-drc-klayout's outputs, run the checks
-or on a copy where tests/cases/P-space/fail/*.patch cut a spacing of abtgate__mux2i_1 below its rule;
-each asserts the reason in the report, not only the exit status.
+on a copy where tests/cases/P-space/fail/*.patch cut a spacing of abtgate__mux2i_1 below its rule, or on
+a copy with a test cell of tests/cases/K-drc-klayout/ (an NMOS 0.36 um wide, plain or standard-cell
+gate); each asserts the reason in the report, not only the exit status.
 """
 import json
 import os
@@ -159,6 +160,22 @@ def test_k_drc_klayout_fails_on_truncated_or_missing_lyrdb(klayout_outputs, tmp_
     assert "RESULT: FAIL (check did not run to the end: 4 problem(s))" in txt
 
 
+def test_k_drc_klayout_fails_on_log_cut_short(klayout_outputs, tmp_path):
+    """a log without the deck's normal end (the run stopped early), in each deck: not a pass"""
+    run = klayout_outputs
+    for deck, name in (("mr", "place_tapvpwrvgnd_1"), ("lydrc", "array_mirror")):
+        log = run / deck / f"{name}.klayout.log"
+        lines = log.read_text().splitlines()
+        log.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    rep = tmp_path / "cut.txt"
+    r = drc_report(TOP, run, rep)
+    assert r.returncode != 0
+    txt = rep.read_text()
+    assert re.search(r"^place_tapvpwrvgnd_1: sky130A_mr\.drc NOT CHECKED \(.*'release' line", txt, re.M)
+    assert re.search(r"^array_mirror: .*; sky130A\.lydrc NOT CHECKED \(.*does not end with 'Writing report "
+                     r"database", txt, re.M)
+
+
 def run_deck(deck, gds, run, name, extra=()):
     """one KLayout run of a deck on a placement's GDS, written as K-drc-klayout writes it"""
     run.mkdir(parents=True, exist_ok=True)
@@ -178,6 +195,105 @@ def test_k_drc_klayout_fails_when_groups_are_off(klayout_outputs, tmp_path):
     r = drc_report(TOP, klayout_outputs, rep)
     assert r.returncode != 0
     assert re.search(rf"^{n}: sky130A_mr\.drc NOT CHECKED \(.*group not switched on", rep.read_text(), re.M)
+
+
+def test_k_drc_klayout_fails_when_lydrc_feol_is_off(klayout_outputs, tmp_path):
+    """sky130A.lydrc as the kit ships it (FEOL = false), under the run-time copy's name: its lyrdb has
+    no front-end category (no difftap.2), so the placement is not checked and the check fails"""
+    n = "place_buf_1"
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/drc/sky130A.lydrc"
+    deck = tmp_path / "sky130A_feol.lydrc"
+    shutil.copy(kit, deck)
+    run_deck(deck, TOP / "build" / "placements" / f"{n}.gds", klayout_outputs / "lydrc", n)
+    rep = tmp_path / "feol_off.txt"
+    r = drc_report(TOP, klayout_outputs, rep)
+    assert r.returncode != 0
+    txt = rep.read_text()
+    assert re.search(rf"^{n}: sky130A_mr\.drc 0 errors .*; sky130A\.lydrc NOT CHECKED \(.*lacks the FEOL rule "
+                     r"categories difftap\.2, .*group not switched on", txt, re.M)
+
+
+@pytest.mark.parametrize("edit", ["line_missing", "line_twice"])
+def test_k_drc_klayout_refuses_lydrc_without_one_feol_line(placed, tmp_path, edit):
+    """the run-time copy is made only when the kit's file has the FEOL line exactly once"""
+    kit = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/drc/sky130A.lydrc").read_text()
+    line = re.search(r"^FEOL *= *false\b.*$", kit, re.M).group(0)
+    text = kit.replace(line, "# " + line) if edit == "line_missing" else kit.replace(line, line + "\n" + line)
+    deck = tmp_path / "sky130A.lydrc"
+    deck.write_text(text)
+    p = make(["K-drc-klayout", f"PHYS_LYDRC={deck}"], cwd=placed)
+    assert p.returncode != 0
+    n = 0 if edit == "line_missing" else 2
+    assert f"cannot switch the front-end rules of {deck} on" in p.stdout and f"is there {n} times, not once" in p.stdout
+    assert not (placed / "build" / "reports" / "K-drc-klayout.txt").exists()
+    assert not list((placed / KLAYOUT_RUN).glob("*/*.lyrdb")), "KLayout ran without the deck copy"
+
+
+def gate_and_sc(gds):
+    """the gates (diff and poly, um boxes) of a cell's GDS and its areaid.sc (81/4) region"""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+
+    def reg(layer, datatype):
+        r = db.Region()             # a copy of the shapes, not a view of the layout (gone on return)
+        r.insert(top.begin_shapes_rec(ly.layer(layer, datatype)))
+        return r
+
+    gates = [g.bbox() for g in (reg(65, 20) & reg(66, 20)).each()]
+    return [(b.width() * ly.dbu, b.height() * ly.dbu) for b in gates], reg(81, 4), (reg(65, 20) & reg(66, 20))
+
+
+def probe_tree(tmp_path, case):
+    """a copy of the tree with the test cell of a K-drc-klayout case as cells/probe_1/abtgate__probe_1.tcl"""
+    tree = copy_tree(tmp_path / "tree")
+    (tree / "cells" / "probe_1").mkdir()
+    shutil.copy(CASES / "K-drc-klayout" / case, tree / "cells" / "probe_1" / "abtgate__probe_1.tcl")
+    return tree
+
+
+PROBE_CELLS = "CELLS=abtgate__tapvpwrvgnd_1 abtgate__probe_1"
+
+
+def test_k_drc_klayout_nfet_w036_plain_caught_by_lydrc_alone(tmp_path):
+    """an NMOS 0.36 um wide drawn as a plain nfet, no areaid.sc: sky130A_mr.drc has no transistor-width
+    rule and reports 0; the lydrc copy reports difftap.2 on the gate, and the check fails"""
+    tree = probe_tree(tmp_path, "fail/probe_nfet_w036_plain.tcl")
+    p = make(["K-drc-klayout", PROBE_CELLS], cwd=tree)
+    gates, sc, _ = gate_and_sc(tree / "build" / "cells" / "abtgate__probe_1" / "abtgate__probe_1.gds")
+    assert gates == [(pytest.approx(0.15), pytest.approx(0.36))] and sc.is_empty(), "the test cell is not as described"
+    assert p.returncode != 0, "K-drc-klayout passed a 0.36 um plain nfet"
+    txt = report(tree, "K-drc-klayout")
+    for n in ("place_probe_1", "array_r0mx", "array_mirror"):
+        assert placement_errors(txt, n, "sky130A_mr.drc") == 0
+        assert placement_errors(txt, n, "sky130A.lydrc") > 0
+    assert placement_errors(txt, "place_tapvpwrvgnd_1", "sky130A.lydrc") == 0
+    items = [ln for ln in txt.splitlines() if ln.startswith("  ")]
+    assert items and all(ln.startswith("  sky130A.lydrc: [difftap.2] ") and "abtgate__probe_1_" in ln for ln in items)
+    # in place_probe_1: the gate's two diffusion edges, 0.36 um long, in the test cell (x 0.48 .. 1.92 um)
+    block = txt.split("\nplace_probe_1: ", 1)[1].split("\n")[1:]
+    block = block[: next(i for i, ln in enumerate(block) if not ln.startswith("  "))]
+    edges = [re.search(r"edge: \(([-\d.]+),([-\d.]+);([-\d.]+),([-\d.]+)\); under abtgate__probe_1_0\(R0\)$", ln)
+             for ln in block]
+    assert len(edges) == 2 and all(edges), block
+    for x1, y1, x2, y2 in (tuple(map(float, e.groups())) for e in edges):
+        assert x1 == x2 and abs(abs(y2 - y1) - 0.36) < 1e-6 and 0.48 < x1 < 1.92
+    assert re.search(r"^RESULT: FAIL \(\d+ errors: sky130A_mr\.drc 0, sky130A\.lydrc \d+\)$", txt, re.M)
+
+
+def test_k_drc_klayout_nfet_w036_sc_passes(tmp_path):
+    """the same NMOS, 0.36 um, drawn with the standard-cell gate type inside areaid.sc: at the limit of
+    difftap.2b, both decks pass it"""
+    tree = probe_tree(tmp_path, "pass/probe_nfet_w036_sc.tcl")
+    p = make(["K-drc-klayout", PROBE_CELLS], cwd=tree)
+    gates, sc, gate_reg = gate_and_sc(tree / "build" / "cells" / "abtgate__probe_1" / "abtgate__probe_1.gds")
+    assert gates == [(pytest.approx(0.15), pytest.approx(0.36))], "the test cell is not as described"
+    assert (gate_reg - sc).is_empty(), "the gate is not inside areaid.sc"
+    assert p.returncode == 0, p.stdout[-3000:]
+    txt = report(tree, "K-drc-klayout")
+    assert placement_errors(txt, "place_probe_1", "sky130A.lydrc") == 0
+    assert "RESULT: PASS (0 errors on 4 placements in each deck)" in txt
 
 
 @pytest.mark.parametrize("patch", sorted(p.name for p in (CASES / "P-space" / "fail").glob("*.patch")))
