@@ -46,7 +46,7 @@ Every other cell of section 4 is on the list of unmet figures, which `make check
 | `signoff/` | the checks: DRC, LVS, XOR, LEF, benches, the list of unmet figures (`unmet.py`, `status.tsv`) |
 | `block/` | the routed block: gate-level netlist, SDC, the run-time adaptation of the sky130hs platform |
 | `tests/` | pytest tests; `tests/cases/<check>/pass` and `fail` hold the inputs and planted-fault patches |
-| `docs/` | `row-template.md` (section 2.2), `interfaces.md` (file names shared by the parts) |
+| `docs/` | `row-template.md` (section 2.2), `interfaces.md` (file names shared by the parts), `klayout-drc.md` (the kit's two KLayout decks as K-drc-klayout runs them) |
 
 ## The checks (section 6)
 
@@ -58,7 +58,7 @@ report is parsed). `make check` runs them through the tests in `tests/`, in the 
 |---|---|
 | `K-build` | regenerates every cell from its recipe into a fresh folder and reads back each view |
 | `K-drc-magic` | Magic DRC, style `drc(full)`, on each cell between two tap cells and on an abutment array in R0 and MX rows |
-| `K-drc-klayout` | the kit's `sky130A_mr.drc` with front-end, back-end and off-grid groups, same placements |
+| `K-drc-klayout` | the kit's `sky130A_mr.drc` with front-end, back-end and off-grid groups, and `sky130A.lydrc` from a run-time copy with its front-end rules on (transistor width, difftap.2 and difftap.2b), same placements |
 | `K-lvs` | netgen with the kit's set-up, extracted layout against the schematic; property errors fail; pin order compared |
 | `K-sim` | ngspice on the extracted netlist, every input combination and single-input transition at tt and ss, against the Verilog model |
 | `K-dc` | tap and fill: DC rail-to-rail current |
