@@ -11,7 +11,7 @@ from pathlib import Path
 def main(folder, cell):
     d = Path(folder)
     bad = []
-    for ext in ("mag", "gds", "lef", "lvs.spice", "pex.spice"):
+    for ext in ("mag", "gds", "lef", "implants", "lvs.spice", "pex.spice"):
         f = d / f"{cell}.{ext}"
         if not f.is_file() or f.stat().st_size == 0:
             bad.append(f"{f.name}: missing or empty")
@@ -26,6 +26,8 @@ def main(folder, cell):
         log = (d / "build.log").read_text(errors="replace") if (d / "build.log").exists() else ""
         if "build_cell:" in log:
             bad.append("build.log reports a generator error")
+        if not re.search(rf"^implants\.py: \d+ implant rectangles added to {re.escape(cell)}\.gds$", log, re.M):
+            bad.append("build.log does not show gen/implants.py adding the implant bands to the GDS")
     for b in bad:
         print(f"K-build {cell}: {b}")
     return 1 if bad else 0

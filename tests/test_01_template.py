@@ -9,7 +9,7 @@ from conftest import TOP, make
 
 
 def tcl_vars():
-    script = f'source {TOP}/gen/row.tcl; foreach v {{row_h site_w rail_m1_half rail_li_half nwell_y0 well_ext nsdm_y1 psdm_y0 ndiff_y0 pdiff_y1}} {{ puts "$v [set ::abt::$v]" }}'
+    script = f'source {TOP}/gen/row.tcl; foreach v {{row_h site_w rail_m1_half rail_li_half nwell_y0 well_ext nsdm_y1 psdm_y0 ndiff_y0 pdiff_y1 ndiff_in_y1 pdiff_in_y0}} {{ puts "$v [set ::abt::$v]" }}'
     out = subprocess.run(["tclsh"], input=script, text=True, capture_output=True, check=True).stdout
     return {k: float(v) for k, v in (l.split() for l in out.splitlines())}
 
@@ -29,16 +29,24 @@ def test_page_matches_generator():
     assert f"{-v['rail_m1_half']:g} … {v['rail_m1_half']:g}" in row["VGND rail/met1"]
     assert f"{h - v['rail_m1_half']:.2f} … {h + v['rail_m1_half']:.2f}" in row["VPWR rail/met1"]
     assert f"{v['nwell_y0']:g} … {h + v['well_ext']:.2f}" in row["nwell/nwell"]
-    assert f"… {v['nsdm_y1']:g}" in row["nsdm band/nsdm (mask hint)"]
-    assert f"{v['psdm_y0']:g} …" in row["psdm band/psdm (mask hint)"]
+    assert f"… {v['nsdm_y1']:g}" in row["nsdm band/nsdm (gen/implants.py)"]
+    assert f"{v['psdm_y0']:g} …" in row["psdm band/psdm (gen/implants.py)"]
     assert f"from {v['ndiff_y0']:.2f}" in row["NMOS diffusion/diff"]
     assert f"down to {v['pdiff_y1']:.2f}" in row["PMOS diffusion/diff"]
+    assert f"up to {v['ndiff_in_y1']:.2f}" in row["inner-row NMOS diffusion/diff"]
+    assert f"from {v['pdiff_in_y0']:.2f}" in row["inner-row PMOS diffusion/diff"]
 
 
 def test_cells_are_whole_sites():
     make("cells", check=True)
     import os
-    for c in os.environ.get("CELLS", "abtgate__mux2i_1 abtgate__buf_1 abtgate__tapvpwrvgnd_1 abtgate__fill_1").split():
+    cells = os.environ.get("CELLS", "").split()
+    if not cells:  # run outside make: the cell list of the top Makefile
+        m = re.search(r"^LOGIC_CELLS\s*:=(.*)$", (TOP / "Makefile").read_text(), re.M)
+        r = re.search(r"^ROW_CELLS\s*:=(.*)$", (TOP / "Makefile").read_text(), re.M)
+        cells = m.group(1).split() + r.group(1).split()
+    assert "abtgate__mux2_1" in cells and "abtgate__mux2i_1" in cells
+    for c in cells:
         j = json.loads((TOP / "build" / "cells" / c / f"{c}.json").read_text())
         lef = (TOP / "build" / "cells" / c / f"{c}.lef").read_text()
         m = re.search(r"SIZE ([0-9.]+) BY ([0-9.]+) ;", lef)
