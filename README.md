@@ -27,26 +27,32 @@ LEF, Liberty and Verilog views over the committed ones (committed views are gene
 
 | cell | function | sites | status |
 |---|---|---|---|
-| `abtgate__mux2i_1` | Y = !(S ? I1 : I0), CMOS transmission gates and an output inverter | 9 | built |
+| `abtgate__mux2i_1` | Y = !(S ? I1 : I0), CMOS transmission gates and an output inverter | 7 | built |
+| `abtgate__mux2_1` | X = S ? I1 : I0, CMOS transmission gates and two output inverters | 9 | built |
 | `abtgate__buf_1` | X = A | 5 | built |
 | `abtgate__tapvpwrvgnd_1` | p+ tap to VGND, n+ tap to VPWR | 1 | built |
 | `abtgate__fill_1` | rails, wells and implants only | 1 | built |
 
 Every other cell of section 4 is on the list of unmet figures, which `make check` prints last.
 
+The two multiplexers share one select structure (`gen/tgmux.tcl`, `docs/select-structure.md`): the
+select inverter in the inner rows of its own column, the switches in the outer rows with the data on
+the outside, S and SB never side by side, 0.36 µm NMOS (`sky130_fd_pr__special_nfet_01v8`, section 2.5).
+`make select-study` measures the variants that led to it (`reports/select-study.md`).
+
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | `tech/` | the SITE and well layers of the technology LEF (`abtgate_site.lef`, `techlef.tcl`), the corners of section 3 (`corners.tsv`) |
-| `gen/` | the generator: `row.tcl` (row template, device placement via Magic's generators, wiring and pin procedures), `build_cell.tcl`, `extract_cell.tcl`, `info.tcl` |
+| `gen/` | the generator: `row.tcl` (row template, device placement via Magic's generators, wiring and pin procedures), `tgmux.tcl` (the TG multiplexers' select structure), `build_cell.tcl`, `implants.py` (implant bands into the GDS), `extract_cell.tcl`, `info.tcl` |
 | `cells/<name>/` | per cell: the recipe (`<cell>.tcl`, procedures `info`, `_defaults`, `_check`, `_draw`), the schematic written as source (`<cell>.spice`), and the generated, committed LEF and Verilog model |
-| `char/` | ngspice characterisation and the Liberty writer |
+| `char/` | ngspice characterisation and the Liberty writer; `char/explore/` the select study (`make select-study`) |
 | `lib/` | committed Liberty, one file per corner |
 | `signoff/` | the checks: DRC, LVS, XOR, LEF, benches, the list of unmet figures (`unmet.py`, `status.tsv`) |
 | `block/` | the routed block: gate-level netlist, SDC, the run-time adaptation of the sky130hs platform |
 | `tests/` | pytest tests; `tests/cases/<check>/pass` and `fail` hold the inputs and planted-fault patches |
-| `docs/` | `row-template.md` (section 2.2), `interfaces.md` (file names shared by the parts), `klayout-drc.md` (the kit's two KLayout decks as K-drc-klayout runs them) |
+| `docs/` | `row-template.md` (section 2.2), `select-structure.md` (the multiplexers' select structure), `sc-devices.md` (Magic's standard-cell FETs, measured), `interfaces.md` (file names shared by the parts), `klayout-drc.md` (the kit's two KLayout decks as K-drc-klayout runs them) |
 
 ## The checks (section 6)
 

@@ -17,7 +17,9 @@ Every path is relative to the repository top. `build/` is made by `make` and nev
   - `<cell>.json`: metadata from the recipe's `info` and `_defaults` procedures: `name`, `sites`,
     `width`, `height` (µm), `inputs`, `outputs`, `function` (output -> Liberty expression), `select`,
     `ports` (inputs, supplies, outputs).
-  - `<cell>.mag`, `<cell>.gds`: layout (Magic, GDS written by Magic).
+  - `<cell>.mag`, `<cell>.gds`: layout (Magic; the GDS written by Magic, then the implant bands of
+    `<cell>.implants` added by `gen/implants.py`).
+  - `<cell>.implants`: the cell's nsdm and psdm rectangles (um), written by the generator.
   - `<cell>.lef`: LEF written by Magic, with the cell's mcon cuts added as obstructions.
   - `<cell>.lvs.spice`: Magic extraction for LVS (`ext2spice lvs`), devices only.
   - `<cell>.pex.spice`: Magic extraction with parasitic capacitance (`ext2spice lvs; ext2spice cthresh 0`),
