@@ -76,6 +76,25 @@ def test_k_block_lvs_catches_a_routed_netlist_that_differs(tmp_path):
     assert "miss: LVS" in text and "K-block: FAIL" in text, text
 
 
+def test_k_block_lvs_catches_a_mux2_1_select_on_the_wrong_net(tmp_path):
+    """The routed netlist that LVS reads gets the select of one non-inverting multiplexer (abtgate__mux2_1
+    mux4, bits 4-7 select on sb1) moved to the other bank's select net sb0 (a deliberate test bug, made by
+    this test in a copy): the layout no longer matches it, and LVS must fail while the netlist comparison,
+    which reads the untouched routed netlist, still passes."""
+    tree = copy_tree(tmp_path / "tree")
+    reports = with_block(tree)
+    pg = tree / "build" / "block" / "clksel_bank.pg.v"
+    text = pg.read_text()
+    old = " abtgate__mux2_1 mux4 (.I0(a4),\n    .I1(b4),\n    .S(sb1),"
+    assert text.count(old) == 1, "the routed netlist no longer has the lines this test edits"
+    pg.write_text(text.replace(old, " abtgate__mux2_1 mux4 (.I0(a4),\n    .I1(b4),\n    .S(sb0),"))
+    p = make("K-block", cwd=tree)
+    text = report(reports, "K-block")
+    assert p.returncode != 0, p.stdout[-3000:]
+    assert "miss: LVS" in text and "K-block: FAIL" in text, text
+    assert "PASS netlist: 0 differences" in text, text
+
+
 def test_k_block_drc_catches_taps_too_far_apart(damaged):
     """Taps every 2 x 40 um instead of 2 x 14 um: Magic's latch-up rules (LU.2/LU.3) in context must fail."""
     tree = damaged(CASES / "K-block" / "fail" / "tap_distance_40.patch")
