@@ -27,6 +27,14 @@ def make(target, cwd=TOP, env=None, check=False):
     return p
 
 
+def make_var(name, cwd=TOP):
+    """The value of a variable of the top Makefile (e.g. CELLS) as make expands it in cwd."""
+    p = make(["-s", f"--eval=abtgate-print-var: ; @echo '{name}=$({name})'", "abtgate-print-var"], cwd=cwd)
+    m = [ln for ln in p.stdout.splitlines() if ln.startswith(f"{name}=")]
+    assert p.returncode == 0 and len(m) == 1, f"make printed no {name}:\n{p.stdout[-2000:]}"
+    return m[0][len(name) + 1:]
+
+
 def copy_tree(dest, with_build=True):
     """Copy the working tree (tracked and untracked, not ignored files) to dest; optionally the built views."""
     dest = Path(dest)
