@@ -18,7 +18,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, TOP, copy_tree, make
+from conftest import CASES, TOP, copy_tree, make, make_var
 
 
 def report(tree, ident):
@@ -296,17 +296,57 @@ def test_k_drc_klayout_nfet_w036_sc_passes(tmp_path):
     assert "RESULT: PASS (0 errors on 4 placements in each deck)" in txt
 
 
-@pytest.mark.parametrize("patch", sorted(p.name for p in (CASES / "P-space" / "fail").glob("*.patch")))
+P_SPACE = sorted(p.name for p in (CASES / "P-space" / "fail").glob("*.patch"))
+
+
+def p_space_cell(patch):
+    """the cell a P-space patch damages: the short name that starts the patch's name (mux2i_1_...)"""
+    m = re.match(r"^([a-z0-9]+_\d+)_", patch)
+    assert m, f"P-space patch {patch} does not start with a cell's short name"
+    return m.group(1)
+
+
+def placement_block(text, name):
+    """the lines of one placement in a DRC report: its count line and the error lines under it"""
+    lines = text.split("\n")
+    i = next((k for k, ln in enumerate(lines) if ln.startswith(f"{name}: ")), None)
+    assert i is not None, f"no line for {name} in the report"
+    block = [lines[i]]
+    for ln in lines[i + 1:]:
+        if not ln.startswith("  "):
+            break
+        block.append(ln)
+    return "\n".join(block)
+
+
+def test_every_tg_mux_has_a_p_space_patch():
+    """section 9: each fault runs on every cell it applies to; P-space on each mux cell of CELLS"""
+    muxes = [c for c in make_var("CELLS").split() if re.match(r"abtgate__mux", c)]
+    assert muxes, "no mux cell in CELLS"
+    have = {f"abtgate__{p_space_cell(p)}" for p in P_SPACE}
+    assert not [c for c in muxes if c not in have], f"no P-space patch for {[c for c in muxes if c not in have]}"
+
+
+@pytest.mark.parametrize("patch", P_SPACE)
 def test_p_space_caught_by_both_drc_checks(damaged, patch):
+    short = p_space_cell(patch)
+    cell, name = f"abtgate__{short}", f"place_{short}"
     tree = damaged(f"P-space/fail/{patch}")
-    pm = make("K-drc-magic", cwd=tree)       # regenerates abtgate__mux2i_1 from the patched recipe
+    pm = make("K-drc-magic", cwd=tree)       # regenerates the cell from the patched recipe
     pk = make("K-drc-klayout", cwd=tree)
     assert pm.returncode != 0, "K-drc-magic missed P-space"
     assert pk.returncode != 0, "K-drc-klayout missed P-space"
     rm, rk = report(tree, "K-drc-magic"), report(tree, "K-drc-klayout")
     # the cut spacing itself is reported, in the placement of the damaged cell
-    assert placement_errors(rm, "place_mux2i_1") > 0 and "(li.3)" in rm
-    assert placement_errors(rk, "place_mux2i_1", "sky130A_mr.drc") > 0
-    assert placement_errors(rk, "place_mux2i_1", "sky130A.lydrc") > 0
-    assert re.search(r"^  sky130A_mr\.drc: \[li\.3\] .*abtgate__mux2i_1", rk, re.M)
-    assert re.search(r"^  sky130A\.lydrc: \[li\.3\] .*abtgate__mux2i_1", rk, re.M)
+    assert placement_errors(rm, name) > 0 and "(li.3)" in placement_block(rm, name)
+    assert placement_errors(rk, name, "sky130A_mr.drc") > 0
+    assert placement_errors(rk, name, "sky130A.lydrc") > 0
+    bk = placement_block(rk, name)
+    assert re.search(rf"^  sky130A_mr\.drc: \[li\.3\] .*{cell}", bk, re.M), bk
+    assert re.search(rf"^  sky130A\.lydrc: \[li\.3\] .*{cell}", bk, re.M), bk
+    # the other cells' own placements stay clean: the patch damages one cell
+    for c in make_var("CELLS").split():
+        if c != cell:
+            n = "place_" + c[len("abtgate__"):]
+            assert placement_errors(rm, n) == 0, placement_block(rm, n)
+            assert placement_errors(rk, n, "sky130A_mr.drc") == 0 and placement_errors(rk, n, "sky130A.lydrc") == 0
