@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from conftest import CASES, TOP, copy_tree, make
+from conftest import CASES, TOP, copy_tree, make, make_var
 
 LEF = ("cells", "mux2i_1", "abtgate__mux2i_1.lef")
 
@@ -33,15 +33,38 @@ def test_k_lefpin_passes():
     assert "NOT CHECKED" not in txt
 
 
-@pytest.mark.parametrize("patch", sorted(p.name for p in (CASES / "K-lefpin" / "fail").glob("*.patch")))
+P_LEFPIN = sorted(p.name for p in (CASES / "K-lefpin" / "fail").glob("*.patch"))
+
+
+def lefpin_case(patch):
+    """(cell, pin) of a P-lefpin patch, from its name: <short>_<PIN>_moved.patch"""
+    m = re.match(r"^([a-z0-9]+_\d+)_([A-Z][A-Z0-9]*)_moved\.patch$", patch)
+    assert m, f"P-lefpin patch {patch} is not named <short>_<PIN>_moved.patch"
+    return f"abtgate__{m.group(1)}", m.group(2)
+
+
+def test_every_mux_has_a_p_lefpin_patch():
+    """section 9: each fault runs on every cell it applies to; P-lefpin on each mux cell of CELLS"""
+    muxes = [c for c in make_var("CELLS").split() if c.startswith("abtgate__mux")]
+    assert muxes, "no mux cell in CELLS"
+    have = {lefpin_case(p)[0] for p in P_LEFPIN}
+    assert not [c for c in muxes if c not in have], f"no P-lefpin patch for {[c for c in muxes if c not in have]}"
+
+
+@pytest.mark.parametrize("patch", P_LEFPIN)
 def test_p_lefpin_caught_by_k_lef_and_k_lefpin(damaged, patch):
+    cell, pin = lefpin_case(patch)
     tree = damaged(f"K-lefpin/fail/{patch}")
     p1 = make("K-lef", cwd=tree)
     p2 = make("K-lefpin", cwd=tree)
     assert p1.returncode != 0, "K-lef missed P-lefpin"
     assert p2.returncode != 0, "K-lefpin missed P-lefpin"
-    assert "abtgate__mux2i_1: FAIL, differs" in report(tree, "K-lef")
-    assert re.search(r"^  LEF PIN S li1 shape .* is off the S net", report(tree, "K-lefpin"), re.M)
+    rl, rp = report(tree, "K-lef"), report(tree, "K-lefpin")
+    assert f"{cell}: FAIL, differs" in rl, rl
+    assert re.search(rf"^  LEF PIN {pin} li1 shape .* is off the {pin} net", rp, re.M), rp
+    # only the damaged cell is reported
+    others = [c for c in make_var("CELLS", cwd=tree).split() if c != cell]
+    assert not [c for c in others if f"{c}: FAIL" in rl], rl
 
 
 @pytest.fixture
