@@ -12,7 +12,10 @@ those readers. What is read, and printed:
   3. a text search of the tree's scripts and make fragments (git ls-files; not tests/, docs/ or
      K-lvs's own files) for lines that name a schematic (a `.spice` path that is not `.lvs.spice`,
      `.pex.spice` or `.lib.spice`) or the file itself. A hit is accounted for when it is a make rule
-     line (already in 1) or the script is run by the recipe of a target found in 1.
+     line (already in 1), the script is run by the recipe of a target found in 1, or the script is
+     run only by recipes of targets that are no check: neither a check target (K-*, check) nor a
+     prerequisite of one, directly or through other targets (such a script, whatever it reads,
+     changes no check's result; the select study of char/explore is one).
 A reader that names the file in none of these ways (a path built at run time from other names) is not
 found; 3 narrows that gap, it does not close it.
 
@@ -243,6 +246,36 @@ def _gen_script(tree, recipes, target):
     return None
 
 
+def _check_closure(tree, db):
+    """Every target a check reaches: the check targets (K-*, check) and their prerequisites, directly
+    or through other targets (explicit and pattern rules, the stem carried over)."""
+    _, rules, _, _ = db
+    rules = [([_norm(tree, t) for t in ts], [_norm(tree, q) for q in qs]) for ts, qs in rules]
+    frontier = sorted({t for ts, _ in rules for t in ts if re.match(r"^K-[\w-]+$", t) or t == "check"})
+    seen = set()
+    while frontier:
+        name = frontier.pop()
+        if name in seen:
+            continue
+        seen.add(name)
+        for ts, qs in rules:
+            for t in ts:
+                if "%" not in t:
+                    if t == name:
+                        frontier += qs
+                    continue
+                m = re.match("^" + re.escape(t).replace("%", "(.+)") + "$", name)
+                if m:
+                    frontier += [q.replace("%", m.group(1)) for q in qs]
+    return seen
+
+
+def _all_targets(tree, db):
+    _, rules, recipes, _ = db
+    names = {_norm(tree, t) for ts, _ in rules for t in ts} | {_norm(tree, t) for t in recipes}
+    return sorted(n for n in names if "%" not in n)
+
+
 def assess(tree, reference, files, remake=True):
     """Readers of files in the damaged copy `tree`; `reference` is the undamaged tree (with its build).
 
@@ -305,6 +338,7 @@ def assess(tree, reference, files, remake=True):
         lines.append(f"  {c}: reads it only through {mk[c][1]}, which is byte-identical; inputs unchanged, not re-run")
     # scripts and fragments that name a schematic
     hits = source_readers(tree, files)
+    closure = everyone = None
     lines.append("script and make-fragment lines (outside tests/, docs/, K-lvs's files) naming a schematic:")
     if not hits:
         lines.append("  (none)")
@@ -328,8 +362,18 @@ def assess(tree, reference, files, remake=True):
         elif run_by:
             how = f"run by the recipe of {', '.join(run_by)}"
         else:
-            how = "NOT accounted for by make's database"
-            problems.append(f"{f}:{n} names a schematic and is run by no target found above: {s.strip()[:100]}")
+            if closure is None:
+                closure = _check_closure(tree, db)
+                everyone = _all_targets(tree, db)
+            by = [] if fragment else _run_by(tree, recipes, everyone, f)
+            if by and not any(t in closure for t in by):
+                how = (f"run only by the recipe of {', '.join(by)}, which is no check (K-*, check) and no "
+                       "prerequisite of one")
+            else:
+                how = "NOT accounted for by make's database"
+                problems.append(f"{f}:{n} names a schematic and is run by no target found above"
+                                + (f" (run by {', '.join(by)}, which a check reaches)" if by else "")
+                                + f": {s.strip()[:100]}")
         lines.append(f"  {f}:{n}: {s.strip()[:100]}  [{how}]")
     lines.append("other checks (K-*) in the database that read it: " + (" ".join(checks) or "none")
                  + "; to run on the damaged copy: " + (" ".join(to_run) or "none"))
