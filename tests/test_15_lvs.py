@@ -13,7 +13,10 @@
   read the patched file (make's database), remakes the derived files made from it and compares them
   with the undamaged build, and searches scripts for other readers; every other check (K-*) that may
   see the damage is run on the copy and must pass. A record of each is written to
-  build/run/lvs-faults/<patch>.txt.
+  build/run/lvs-faults/<patch>.txt. A script that names a schematic but is run only by targets that
+  no check reaches (the select study) is recorded as such; one that a check reaches stays a problem.
+- Each P-wl size set just past the tolerance has its pair just inside it; every logic cell has a P-wl
+  patch and every cell a P-ports patch.
 """
 import os
 import re
@@ -187,6 +190,27 @@ def _alone(tree, patch, fault, undamaged):
     assert not problems, f"{patch.name}: readers not shown to pass:\n" + "\n".join(problems)
 
 
+@pytest.mark.parametrize("reached", [False, True], ids=["run_by_no_check", "reached_by_a_check"])
+def test_readers_script_outside_the_checks(tmp_path, reached):
+    """readers.py accounts for a script that names a schematic only when the targets that run it are
+    no check and no check's prerequisite; once a check (K-*) reaches such a target, it is a problem"""
+    tree = copy_tree(tmp_path / "tree", with_build=False)
+    (tree / "signoff" / "probe_reader.py").write_text('open("cells/buf_1/abtgate__buf_1.spice").read()\n')
+    with open(tree / "Makefile", "a") as mk:
+        mk.write("\n.PHONY: probe-study K-probe\nprobe-study:\n\t$(PYTHON) signoff/probe_reader.py\n")
+        if reached:
+            mk.write("K-probe: probe-study\n\ttrue\n")
+    lines, to_run, problems = readers.assess(tree, TOP, ["cells/buf_1/abtgate__buf_1.spice"], remake=False)
+    hit = [ln for ln in lines if ln.strip().startswith("signoff/probe_reader.py:1:")]
+    assert len(hit) == 1, "\n".join(lines)
+    if reached:
+        assert "NOT accounted for" in hit[0], hit[0]
+        assert any("signoff/probe_reader.py:1" in p and "which a check reaches" in p for p in problems), problems
+    else:
+        assert "run only by the recipe of probe-study, which is no check" in hit[0], hit[0]
+        assert not [p for p in problems if "probe_reader" in p], problems
+
+
 def _patches(fault, kind):
     d = CASES / fault / kind
     return sorted(d.glob("*.patch")) if d.is_dir() else []
@@ -249,6 +273,25 @@ def test_every_schematic_has_a_p_ports_patch():
     have = {Path(patched_files(p)[0]).stem for p in _patches("P-ports", "fail")}
     missing = [c for c in cells() if c not in have]
     assert not missing, f"no P-ports patch for {missing}"
+
+
+def _wl_edit(patch):
+    """(schematic, device, property) of the one device line a P-wl patch changes"""
+    minus = [ln[1:] for ln in Path(patch).read_text().split("\n") if ln.startswith("-X")]
+    plus = [ln[1:] for ln in Path(patch).read_text().split("\n") if ln.startswith("+X")]
+    assert len(minus) == 1 and len(plus) == 1, f"{patch.name} changes more than one device line"
+    a, b = minus[0].split(), plus[0].split()
+    assert a[0] == b[0] and a[:6] == b[:6], f"{patch.name} changes more than a size"
+    changed = [x.split("=")[0] for x, y in zip(a[6:], b[6:]) if x != y]
+    assert len(changed) == 1 and changed[0] in ("w", "l"), f"{patch.name}: {changed}"
+    return patched_files(patch)[0], a[0], changed[0]
+
+
+def test_every_p_wl_fault_has_its_inside_tolerance_pair():
+    """each device size set just past the tolerance is also set just inside it (the passing side)"""
+    fails = {_wl_edit(p) for p in _patches("P-wl", "fail")}
+    passes = {_wl_edit(p) for p in _patches("P-wl", "pass")}
+    assert fails and fails == passes, f"past without inside: {fails - passes}; inside without past: {passes - fails}"
 
 
 def test_every_logic_cell_has_a_p_wl_patch():
