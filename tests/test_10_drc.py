@@ -4,9 +4,10 @@ The checks run on the placements of signoff/drc/placements.tcl: each cell betwee
 two abutment arrays (R0/MX rows; and with every cell also mirrored, MY/R180). K-drc-klayout runs two kit
 decks on each: sky130A_mr.drc, and a run-time copy of sky130A.lydrc with its front-end rules on. The
 failing cases garble an input in a copy of the tree or a copy of K-drc-klayout's outputs, run the checks
-on a copy where tests/cases/P-space/fail/*.patch cut a spacing of abtgate__mux2i_1 below its rule, or on
-a copy with a test cell of tests/cases/K-drc-klayout/ (an NMOS 0.36 um wide, plain or standard-cell
-gate); each asserts the reason in the report, not only the exit status.
+on a copy where a patch of tests/cases/P-space/fail/ cuts a spacing of one mux cell below its rule (one
+patch per mux cell of CELLS, named after it), or on a copy with a test cell of tests/cases/K-drc-klayout/
+(an NMOS 0.36 um wide, plain or standard-cell gate); each asserts the reason in the report, not only the
+exit status.
 """
 import json
 import os
