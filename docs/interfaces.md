@@ -44,3 +44,8 @@ section, temperature, VDD, RC rules file, kit Liberty, our Liberty name, release
   `build/reports/<id>.txt` and exits non-zero on any miss, a missing input or an unparsed report.
 - Tests are in `tests/` (pytest). A planted fault is a patch in `tests/cases/<check>/fail/` applied to a
   copy of the tree by the test; passing inputs sit beside it in `tests/cases/<check>/pass/`.
+- Names the tests rely on: P-space patches are `tests/cases/P-space/fail/<short>_*.patch` (one per mux
+  cell); P-lefpin patches `tests/cases/K-lefpin/fail/<short>_<PIN>_moved.patch`; each K-build fail patch
+  has an `Expected in the build log:` line naming the generator's message; each P-wl fail patch has a
+  pass patch for the same device and size (just inside netgen's tolerance). P-swap-io and P-cut-sb are
+  patches to the generator in `tests/cases/P-swap-io/fail/` and `tests/cases/P-cut-sb/fail/`.
