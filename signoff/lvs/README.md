@@ -38,3 +38,7 @@ What was measured on this machine (netgen 1.5.321, Magic 8.3.629), in build/run/
 
 `readers.py` lists which make targets, derived files and scripts read a file; the P-wl and P-ports
 tests use it to show which other checks read the damaged schematic (tests/test_15_lvs.py).
+A script whose text names `.spice` files but that only targets outside every check run (neither a
+K-* target, `check`, nor a prerequisite of one) is counted as accounted for: the select study's
+`char/explore/study.py`, run by `make select-study` alone, writes its own netlists and reads no
+schematic. A test shows that once a check reaches such a script, it is reported again.
