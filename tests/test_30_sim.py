@@ -24,6 +24,10 @@ def misses(text):
     return [ln for ln in text.splitlines() if ln.endswith("-> MISS")]
 
 
+# vectors per corner: 2^n input combinations (DC) and n x 2^n single-input transitions (TR), n inputs
+COUNTS = {"abtgate__mux2i_1": (8, 24), "abtgate__mux2_1": (8, 24), "abtgate__buf_1": (2, 2)}
+
+
 def test_ksim_real_build_passes():
     p = make("K-sim")
     assert p.returncode == 0, p.stdout[-4000:]
@@ -31,9 +35,13 @@ def test_ksim_real_build_passes():
     assert "RESULT K-sim: PASS" in text
     # every combination and every single-input transition of each logic cell, at tt and ss
     for corner in ("tt", "ss"):
-        assert len(re.findall(rf"^{corner} abtgate__mux2i_1 DC ", text, re.M)) == 8
-        assert len(re.findall(rf"^{corner} abtgate__mux2i_1 TR ", text, re.M)) == 24
-        assert len(re.findall(rf"^{corner} abtgate__buf_1 (?:DC|TR) ", text, re.M)) == 4
+        for cell, (ndc, ntr) in COUNTS.items():
+            assert len(re.findall(rf"^{corner} {cell} DC ", text, re.M)) == ndc, (corner, cell)
+            assert len(re.findall(rf"^{corner} {cell} TR ", text, re.M)) == ntr, (corner, cell)
+        total = sum(ndc + ntr for ndc, ntr in COUNTS.values())
+        assert re.search(rf"^corner {corner} \(.*\): {total} vectors, 0 missed$", text, re.M), corner
+    # no cell of the report is left out of COUNTS
+    assert set(re.findall(r"^(?:tt|ss) (\S+) (?:DC|TR) ", text, re.M)) == set(COUNTS)
     assert not misses(text)
 
 
@@ -60,15 +68,17 @@ def test_ksim_garbled_netlist_fails(damaged, tmp_path):
     assert "RESULT K-sim: FAIL" in (tree / REPORT).read_text()
 
 
-def test_ksim_inverted_verilog_model_fails(damaged, tmp_path):
-    tree = case_tree(damaged, tmp_path, "K-sim/fail/inverted_model.json")
+@pytest.mark.parametrize("case,cell", [("inverted_model.json", "abtgate__mux2i_1"),
+                                       ("inverted_model_mux2_1.json", "abtgate__mux2_1")])
+def test_ksim_inverted_verilog_model_fails(damaged, tmp_path, case, cell):
+    tree = case_tree(damaged, tmp_path, f"K-sim/fail/{case}")
     p = make("K-sim", cwd=tree)
     assert p.returncode != 0
     text = (tree / REPORT).read_text()
-    # with the expected values inverted, every mux2i_1 vector misses at both corners
+    # with the expected values inverted, every vector of that cell misses at both corners; no other cell misses
     for corner in ("tt", "ss"):
-        assert len([m for m in misses(text) if m.startswith(f"{corner} abtgate__mux2i_1 ")]) == 32
-        assert not [m for m in misses(text) if m.startswith(f"{corner} abtgate__buf_1 ")]
+        assert len([m for m in misses(text) if m.startswith(f"{corner} {cell} ")]) == sum(COUNTS[cell])
+        assert not [m for m in misses(text) if m.startswith(f"{corner} ") and not m.startswith(f"{corner} {cell} ")]
 
 
 def test_ksim_one_vector_at_ss_fails(damaged, tmp_path):
@@ -80,5 +90,5 @@ def test_ksim_one_vector_at_ss_fails(damaged, tmp_path):
     m = misses(text)
     assert len(m) == 1, m
     assert m[0].startswith("ss abtgate__mux2i_1 TR  I0=0 I1=1 S=1 S fall"), m
-    assert "corner tt (tt, 25 C, 1.8 V): 36 vectors, 0 missed" in text
-    assert "corner ss (ss, 100 C, 1.6 V): 36 vectors, 1 missed" in text
+    assert "corner tt (tt, 25 C, 1.8 V): 68 vectors, 0 missed" in text
+    assert "corner ss (ss, 100 C, 1.6 V): 68 vectors, 1 missed" in text
