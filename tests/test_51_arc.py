@@ -1,6 +1,9 @@
 """K-arc (abtgate specification, section 6): one arc per cell at one table point, within 5 % or 2 ps.
-The real build passes; a removed Liberty fails; a table edited 6 % up or 6 % down fails, and a
-halved delay (P-libdelay, section 9) fails (edit descriptions in tests/cases/K-arc/)."""
+The real build passes; a removed Liberty fails; a table edited just past 5 % up or down fails and just
+inside passes, and a halved delay (P-libdelay, section 9, on every logic cell) fails (edit descriptions in
+tests/cases/K-arc/). A failing case must miss on the edited cell, arc, corner and table only."""
+import json
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +15,9 @@ sys.path.insert(0, str(TOP / "signoff" / "bench"))
 import caseedit  # noqa: E402
 import karc  # noqa: E402
 
+sys.path.insert(0, str(TOP / "signoff" / "lvs"))
+import readers  # noqa: E402
+
 REPORT = Path("build/reports/K-arc.txt")
 
 
@@ -20,13 +26,25 @@ pytestmark = pytest.mark.usefixtures("built_views")
 
 
 
+def logic_cells():
+    v = readers.make_database(TOP)[0]
+    assert "LOGIC_CELLS" in v, "LOGIC_CELLS not in make's database"
+    return v["LOGIC_CELLS"].split()
+
+
+def test_every_logic_cell_has_its_arc():
+    """Section 6, K-arc: one arc per cell; each logic cell names its arc in ARCS."""
+    assert set(karc.ARCS) == set(logic_cells())
+
+
 def test_karc_real_build_passes():
     p = make("K-arc")
     assert p.returncode == 0, p.stdout[-4000:]
     text = (TOP / REPORT).read_text()
     assert "RESULT K-arc: PASS" in text
+    assert "?->?" not in text
     for corner in ("tt", "ss"):
-        for cell, arc in (("abtgate__mux2i_1", "I0->Y"), ("abtgate__buf_1", "A->X")):
+        for cell, arc in (("abtgate__mux2i_1", "I0->Y"), ("abtgate__mux2_1", "I1->X"), ("abtgate__buf_1", "A->X")):
             for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 assert any(ln.startswith(f"  {corner} {cell} {arc} ") and f") {table}[2][2] " in ln
                            for ln in text.splitlines()), (corner, cell, table)
@@ -40,12 +58,41 @@ def test_karc_missing_liberty_fails(tmp_path):
     assert "missing Liberty file" in (tree / REPORT).read_text()
 
 
+def expected_misses(case_file):
+    """(corner, cell, arc, table) of each table a case edits."""
+    out = set()
+    for e in json.loads(case_file.read_text())["edits"]:
+        assert e["op"] == "lib_table_scale", e
+        corner = re.match(r"lib/abtgate__(tt|ss)_", e["file"]).group(1)
+        for t in e["tables"]:
+            out.add((corner, e["cell"], f"{e['related_pin']}->{e['pin']}", t))
+    return out
+
+
 @pytest.mark.parametrize("case", sorted(p.name for p in (CASES / "K-arc" / "fail").glob("*.json")))
 def test_karc_edited_table_fails(damaged, tmp_path, case):
     tree = case_tree(damaged, tmp_path, f"K-arc/fail/{case}")
     p = make("K-arc", cwd=tree)
     assert p.returncode != 0
-    assert "RESULT K-arc: FAIL" in (tree / REPORT).read_text()
+    text = (tree / REPORT).read_text()
+    assert "RESULT K-arc: FAIL" in text
+    want = expected_misses(CASES / "K-arc" / "fail" / case)
+    got = set()
+    for ln in text.splitlines():
+        if ln.endswith("-> MISS"):
+            m = re.match(r"^  (\S+) (\S+) (\S+) \(.*\) (\w+)\[\d\]\[\d\] ", ln)
+            assert m, ln
+            got.add(m.groups())
+    # every edited table misses, and nothing else does
+    assert got == want, (got, want)
+
+
+def test_every_logic_cell_has_a_p_libdelay_case():
+    """Section 9: P-libdelay runs on every cell it applies to (every cell with a timing arc)."""
+    have = set()
+    for f in (CASES / "K-arc" / "fail").glob("P-libdelay_*.json"):
+        have |= {c for _, c, _, _ in expected_misses(f)}
+    assert set(logic_cells()) <= have, have
 
 
 @pytest.mark.parametrize("case", sorted(p.name for p in (CASES / "K-arc" / "pass").glob("*.json")))

@@ -27,7 +27,7 @@ import benchlib as bl  # noqa: E402
 import measure as ms  # noqa: E402
 
 # (output, related input) of the one arc re-simulated per cell
-ARCS = {"abtgate__mux2i_1": ("Y", "I0"), "abtgate__buf_1": ("X", "A")}
+ARCS = {"abtgate__mux2i_1": ("Y", "I0"), "abtgate__mux2_1": ("X", "I1"), "abtgate__buf_1": ("X", "A")}
 REL, ABS = 0.05, 2e-12   # section 6, K-arc: within 5 % or 2 ps, whichever is larger
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
