@@ -1,7 +1,10 @@
 """K-scap (abtgate specification, section 6): Liberty S capacitance against the charge bench, within
 5 %. The real build passes; a removed or garbled Liberty fails; the Liberty values edited by +-5.5 %
-fail and by +-4.5 % pass, at each corner (edit descriptions in tests/cases/K-scap/). Unit tests for
+fail and by +-4.5 % pass, for each mux cell (mux2i_1, mux2_1) at each corner (edit descriptions in
+tests/cases/K-scap/); a failing case misses on the edited cell, corner and figures only. Unit tests for
 each "largest over the states" the bench computes."""
+import json
+import re
 import sys
 from pathlib import Path
 
@@ -21,6 +24,9 @@ pytestmark = pytest.mark.usefixtures("built_views")
 
 
 
+MUX_CELLS = ("abtgate__mux2i_1", "abtgate__mux2_1")
+
+
 def test_kscap_real_build_passes():
     p = make("K-scap")
     assert p.returncode == 0, p.stdout[-4000:]
@@ -28,10 +34,14 @@ def test_kscap_real_build_passes():
     assert "RESULT K-scap: PASS" in text
     for corner in ("tt", "ss"):
         assert f"corner {corner}:" in text
-    # three figures per corner, each against the Liberty
-    assert text.count("abtgate__mux2i_1 S capacitance: Liberty") == 2
-    assert text.count("abtgate__mux2i_1 S rise_capacitance: Liberty") == 2
-    assert text.count("abtgate__mux2i_1 S fall_capacitance: Liberty") == 2
+    # three figures per corner and mux cell, each against the Liberty; 4 data states x 2 edges measured
+    for cell in MUX_CELLS:
+        assert text.count(f"{cell} S capacitance: Liberty") == 2, cell
+        assert text.count(f"{cell} S rise_capacitance: Liberty") == 2, cell
+        assert text.count(f"{cell} S fall_capacitance: Liberty") == 2, cell
+        assert len(re.findall(rf"^  {cell} S (?:rise|fall) I0=[01] I1=[01]: ", text, re.M)) == 16, cell
+    # the cells measured are the mux cells, no other
+    assert set(re.findall(r"^  (\S+) S capacitance: ", text, re.M)) == set(MUX_CELLS)
 
 
 def test_kscap_missing_liberty_fails(tmp_path):
@@ -49,12 +59,47 @@ def test_kscap_garbled_liberty_value_fails(damaged, tmp_path):
     assert "is not a number" in (tree / REPORT).read_text()
 
 
+def report_misses(text):
+    """(corner, cell, pin, figure) of each MISS line of a K-scap report."""
+    out, corner = set(), None
+    for ln in text.splitlines():
+        m = re.match(r"^corner (\S+): ", ln)
+        if m:
+            corner = m.group(1)
+        if ln.endswith("-> MISS"):
+            m = re.match(r"^  (\S+) (\S+) (\w+): Liberty ", ln)
+            assert m and corner, ln
+            out.add((corner,) + m.groups())
+    return out
+
+
+def edited(case_file):
+    out = set()
+    for e in json.loads(case_file.read_text())["edits"]:
+        corner = re.match(r"lib/abtgate__(tt|ss)_", e["file"]).group(1)
+        out |= {(corner, e["cell"], e["pin"], a) for a in e["attrs"]}
+    return out
+
+
 @pytest.mark.parametrize("case", sorted(p.name for p in (CASES / "K-scap" / "fail").glob("S_cap_*.json")))
 def test_kscap_past_limit_fails(damaged, tmp_path, case):
     tree = case_tree(damaged, tmp_path, f"K-scap/fail/{case}")
     p = make("K-scap", cwd=tree)
     assert p.returncode != 0
-    assert "RESULT K-scap: FAIL" in (tree / REPORT).read_text()
+    text = (tree / REPORT).read_text()
+    assert "RESULT K-scap: FAIL" in text
+    # each edited figure misses, and nothing else does
+    assert report_misses(text) == edited(CASES / "K-scap" / "fail" / case)
+
+
+def test_every_mux_cell_has_cases():
+    """Past and inside the limit, both signs, both corners, for each mux cell."""
+    for kind, pcts in (("fail", (1.055, 0.945)), ("pass", (1.045, 0.955))):
+        have = set()
+        for f in (CASES / "K-scap" / kind).glob("S_cap_*.json"):
+            for e in json.loads(f.read_text())["edits"]:
+                have.add((e["cell"], re.match(r"lib/abtgate__(tt|ss)_", e["file"]).group(1), e["factor"]))
+        assert {(c, k, f) for c in MUX_CELLS for k in ("tt", "ss") for f in pcts} <= have, kind
 
 
 @pytest.mark.parametrize("case", sorted(p.name for p in (CASES / "K-scap" / "pass").glob("S_cap_*.json")))
