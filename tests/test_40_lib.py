@@ -1,11 +1,18 @@
 """K-lib (abtgate specification, section 6: each committed Liberty figure against the regenerated one, within
 1 % or 0.5 ps, whichever is larger) and the worst/least/greatest selections the characteriser writes into the
-Liberty (char/reduce.py), each tested on unequal inputs in both orders."""
+Liberty (char/reduce.py), each tested on unequal inputs in both orders.
+
+Planted faults and limit cases: patches written by char/fault_patches.py for the first mux cell and buf_1
+(tests/cases/K-lib/*/*.patch), and edit descriptions (tests/cases/K-lib/*/*.json, signoff/bench/caseedit.py)
+for mux2_1 and for P-libdelay on every logic cell."""
+import json
+from pathlib import Path
+import re
 import sys
 
 import pytest
 
-from conftest import CASES, TOP, copy_tree, make
+from conftest import CASES, TOP, case_tree, copy_tree, make
 
 sys.path.insert(0, str(TOP / "char"))
 import liberty  # noqa: E402
@@ -59,6 +66,61 @@ def test_klib_passes_inside_limit(damaged, patch):
     p = make("K-lib", cwd=tree)
     assert p.returncode == 0, p.stdout[-3000:]
     assert "K-lib: PASS" in _verdict(tree)
+
+
+JSON_FAIL = sorted((CASES / "K-lib" / "fail").glob("*.json"))
+JSON_PASS = sorted((CASES / "K-lib" / "pass").glob("*.json"))
+
+
+def _edited(case):
+    """(library name, cell) of each edit of a case."""
+    out = set()
+    for e in json.loads(case.read_text())["edits"]:
+        out.add((Path(e["file"]).stem, e["cell"]))
+    return out
+
+
+@pytest.mark.parametrize("case", JSON_FAIL, ids=lambda p: p.stem)
+def test_klib_fails_on_described_edit(damaged, tmp_path, case):
+    tree = case_tree(damaged, tmp_path, f"K-lib/fail/{case.name}")
+    p = make("K-lib", cwd=tree)
+    assert p.returncode != 0, p.stdout[-3000:]
+    text = _verdict(tree)
+    assert "K-lib: FAIL" in text
+    # the differences named are in the edited library and cell only; the other library passes
+    diffs = re.findall(r"^  library\(([^)]*)\)/cell\(([^)]*)\)/", text, re.M)
+    assert diffs and set(diffs) == _edited(case), set(diffs)
+    libs = {lib for lib, _ in _edited(case)}
+    for lib in ("abtgate__tt_025C_1v80", "abtgate__ss_100C_1v60"):
+        if lib not in libs:
+            assert re.search(rf"== {lib}\n[^=]*\nPASS: every figure within its limit", text), lib
+
+
+@pytest.mark.parametrize("case", JSON_PASS, ids=lambda p: p.stem)
+def test_klib_passes_described_edit_inside_limit(damaged, tmp_path, case):
+    tree = case_tree(damaged, tmp_path, f"K-lib/pass/{case.name}")
+    p = make("K-lib", cwd=tree)
+    assert p.returncode == 0, p.stdout[-3000:]
+    assert "K-lib: PASS" in _verdict(tree)
+
+
+def test_p_libdelay_on_every_logic_cell():
+    """Section 9: P-libdelay runs on every cell it applies to (every logic cell has timing arcs)."""
+    sys.path.insert(0, str(TOP / "signoff" / "lvs"))
+    import readers
+    logic = readers.make_database(TOP)[0]["LOGIC_CELLS"].split()
+    have = set()
+    for c in JSON_FAIL:
+        if c.stem.startswith("P-libdelay"):
+            have |= {cell for _, cell in _edited(c)}
+    # the generated patch names its cell in its header
+    have |= set(re.findall(r"abtgate__\w+", (CASES / "K-lib" / "fail" / "P-libdelay.patch").read_text().split("---")[0]))
+    assert set(logic) <= have, have
+
+
+def test_json_cases_say_what_they_are():
+    for c in JSON_FAIL + JSON_PASS:
+        assert json.loads(c.read_text())["comment"][0].startswith("Deliberate test"), c
 
 
 def test_klib_fails_with_committed_lib_removed(tmp_path):
