@@ -32,7 +32,7 @@ def test_list_is_printed():
     assert p.returncode == 0, p.stdout + p.stderr
     assert p.stdout.startswith("The list of unmet figures")
     # cells of release 0.1 not built stay listed
-    assert "C-inv_1" in p.stdout and "C-mux2_1" in p.stdout
+    assert "C-inv_1" in p.stdout and "C-einvp_1" in p.stdout
 
 
 def test_missing_specification_fails(tmp_path):

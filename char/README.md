@@ -37,9 +37,12 @@ K-lib's limit, unit-tested in `tests/test_40_lib.py`), `klib.py`, `kverilog.py`,
   wrong port order or function).
 - Leakage: `op` per input state with `gmin` lowered to 1e-15 S for the operating point (the default
   1e-12 S adds pA of its own at every junction), then restored.
-- Counts on this machine (2 logic + 2 row cells): 208 transients and 12 operating points per corner,
-  about 60 s wall time per corner (tt 59.8 s, ss 59.3 s run side by side with `make -j2 lib`).
-  Two runs of the tt corner gave byte-identical Liberty apart from the commit line.
+- Counts on this machine (3 logic + 2 row cells: mux2i_1, mux2_1, buf_1, tap, fill): 382 transients and
+  20 operating points per corner; tt took 291 s and ss 293 s of wall time, run side by side by
+  `make -j3 update-views` (the run that made the views of commit f048d22) while other jobs shared the machine (with 2 logic
+  cells it was 208 transients, about 60 s per corner). Every cell sits in the one deck, so each added
+  cell slows every transient (see "Limits of this version").
+  Two runs of the tt corner gave byte-identical Liberty apart from the commit line (2 logic cells).
 
 ## What the Liberty holds and how each figure is measured
 

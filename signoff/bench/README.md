@@ -14,7 +14,7 @@ section, temperature and VDD from `tech/corners.tsv`. Netlists: `build/cells/<ce
 | `K-sim` | per corner: `op` of one instance per input combination; a transient of one instance per single-input transition (ideal ramp, 20-80 % 0.1 ns, 0.005 pF per output: the block's figures of section 8.2; edge at 1 ns, end at 11 ns). Expected values: the committed Verilog model in iverilog over the same vectors | before the edge and at every computed point from 5 ns after the ramp start to 11 ns: logic 1 >= 0.9 VDD, logic 0 <= 0.1 VDD; `x`/`z` expected fails |
 | `K-dc` | per corner: `op` of each row cell (ROW_CELLS) with VPWR+VPB on one source at VDD, VGND+VNB on one at 0 V; the netlist is parsed line by line first | abs(I) <= 1 nA |
 | `K-scap` | per corner: each select pin of each mux cell ramped 0->VDD and VDD->0 in 100 ps, other inputs held in every state; Q = integral of the source current from ramp start to 2 ns after its end; C = abs(Q)/VDD | capacitance, rise_capacitance, fall_capacitance of the committed Liberty within 5 % of the bench |
-| `K-arc` | per corner: arc I0->Y of mux2i_1 and A->X of buf_1 at the middle table point (index_1[n//2], index_2[n//2]); linear input ramp whose slew-threshold time is index_1 x slew_derate_from_library; every sensitising state of the other inputs | cell_rise, cell_fall, rise_transition, fall_transition within 5 % or 2 ps, whichever is larger; timing_sense agrees with the edges |
+| `K-arc` | per corner: arc I0->Y of mux2i_1, I1->X of mux2_1 and A->X of buf_1 at the middle table point (index_1[n//2], index_2[n//2]); linear input ramp whose slew-threshold time is index_1 x slew_derate_from_library; every sensitising state of the other inputs | cell_rise, cell_fall, rise_transition, fall_transition within 5 % or 2 ps, whichever is larger; timing_sense agrees with the edges |
 | `figures` | tt: each mux cell of LOGIC_CELLS (inputs I0, I1, S, one output) beside the kit cell of the same function (sky130_fd_sc_hd__mux2_1 or sky130_fd_sc_hd__mux2i_1) and beside sky130_fd_sc_hd__mux2_1 (section 5.3); Magic extracts each kit cell from the kit's GDS into `build/run/bench/kit/<cell>/`; the K-scap bench, the S-toggle energy bench and a delay bench (I0, I1 and S edges; each output edge checked against the cell's function) run on every cell | writes `reports/figures.md` (a table per cell and kit cell, the delay edges, the design target of mux2i_1, reported only) and `build/reports/figures.tsv` (one row per figure and mux cell: id, ours, kit, ratio, verdict, cell; fF and fJ); G-scap and G-sE met when ours <= sky130_fd_sc_hd__mux2_1's. Fails only when it cannot run |
 
 S-toggle energy (section 7.2): S rises at 0.2 ns and falls at 3.2 ns (100 ps ramps) with both data inputs
