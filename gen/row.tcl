@@ -284,6 +284,21 @@ proc ::abt::drain_join {col side} {
     li {*}$r
     return $r
 }
+# An inverter in one column x: NMOS (wn) under PMOS (wp) in the outer rows, one gate, the sources to
+# the rails on the left, a gate contact at height y, the drains joined on the right. Returns the
+# drain join's rectangle (the output net's li1).
+proc ::abt::inverter {x wn wp y} {
+    set k [column $x $wn $wp]
+    gate_join $k
+    strip_to_rail $k -1 n
+    strip_to_rail $k -1 p
+    polycontact $x $y
+    return [drain_join $k 1]
+}
+# a li1 run 0.17 tall centred on y, from x0 to x1 (a net carried to a gate contact at x1)
+proc ::abt::li_run {x0 x1 y} {
+    li $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+}
 # straight poly joining the NMOS and PMOS gates of a column (same gate net)
 proc ::abt::gate_join {col {l 0.15}} {
     set x [dict get $col x]

@@ -20,23 +20,14 @@ proc ::abtgate::buf_1::_check {p} {
 proc ::abtgate::buf_1::_draw {p} {
     ::abt::row_draw $p
     dict with p {
-        set k1 [::abt::column $c1 $wn1 $wp1]
-        set k2 [::abt::column $c2 $wn2 $wp2]
-        foreach k [list $k1 $k2] {
-            ::abt::gate_join $k
-            ::abt::strip_to_rail $k -1 n
-            ::abt::strip_to_rail $k -1 p
-        }
-        # input A: gate contact on c1 and a li1 bar as the pin
-        ::abt::polycontact $c1 $y_pad
+        # inverter A -> AB, then inverter AB -> X
+        ::abt::inverter $c1 $wn1 $wp1 $y_pad
+        set x [::abt::inverter $c2 $wn2 $wp2 $y_pad]
+        # input A: a li1 bar through the first gate contact, as the pin
         set a [list [expr {$c1 - 0.085}] 0.91 [expr {$c1 + 0.085}] 2.20]
         ::abt::li {*}$a
-        # AB: drains of c1 to the gate of c2 in li1
-        ::abt::drain_join $k1 1
-        ::abt::polycontact $c2 $y_pad
-        ::abt::li [expr {$c1 + 0.255}] [expr {$y_pad - 0.085}] $c2 [expr {$y_pad + 0.085}]
-        # output X
-        set x [::abt::drain_join $k2 1]
+        # AB: drains of c1 to the gate contact of c2
+        ::abt::li_run [expr {$c1 + 0.255}] $c2 $y_pad
         ::abt::pin A locali {*}$a 1 input signal
         ::abt::supply_pins $width 2
         ::abt::pin X locali {*}$x 6 output signal

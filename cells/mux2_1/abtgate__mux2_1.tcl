@@ -30,20 +30,11 @@ proc ::abtgate::mux2_1::_draw {p} {
     ::abt::row_draw $p
     set t [::abt::tgmux_draw $p]
     dict with p {
-        # inverter M -> MB, then inverter MB -> X
-        set k1 [::abt::column $co $wn_mid $wp_mid]
-        set k2 [::abt::column $cx $wn_out $wp_out]
-        foreach k [list $k1 $k2] {
-            ::abt::gate_join $k
-            ::abt::strip_to_rail $k -1 n
-            ::abt::strip_to_rail $k -1 p
-        }
-        ::abt::polycontact $co $y_m
-        ::abt::li [dict get $t m_x0] [expr {$y_m - 0.085}] $co [expr {$y_m + 0.085}]
-        ::abt::drain_join $k1 1
-        ::abt::polycontact $cx $y_m
-        ::abt::li [expr {$co + 0.255}] [expr {$y_m - 0.085}] $cx [expr {$y_m + 0.085}]
-        set x [::abt::drain_join $k2 1]
+        # inverter M -> MB, then inverter MB -> X; M's run and MB's run to their gate contacts
+        ::abt::inverter $co $wn_mid $wp_mid $y_m
+        set x [::abt::inverter $cx $wn_out $wp_out $y_m]
+        ::abt::li_run [dict get $t m_x0] $co $y_m
+        ::abt::li_run [expr {$co + 0.255}] $cx $y_m
 
         ::abt::pin I0 locali {*}[dict get $t i0] 1 input signal
         ::abt::pin I1 locali {*}[dict get $t i1] 2 input signal

@@ -27,14 +27,9 @@ proc ::abtgate::mux2i_1::_draw {p} {
     ::abt::row_draw $p
     set t [::abt::tgmux_draw $p]
     dict with p {
-        # output inverter, gate M
-        set k [::abt::column $co $wn_out $wp_out]
-        ::abt::gate_join $k
-        ::abt::strip_to_rail $k -1 n
-        ::abt::strip_to_rail $k -1 p
-        ::abt::polycontact $co $y_m
-        ::abt::li [dict get $t m_x0] [expr {$y_m - 0.085}] $co [expr {$y_m + 0.085}]
-        set y [::abt::drain_join $k 1]
+        # output inverter M -> Y; M's run from the switches to its gate contact
+        set y [::abt::inverter $co $wn_out $wp_out $y_m]
+        ::abt::li_run [dict get $t m_x0] $co $y_m
 
         ::abt::pin I0 locali {*}[dict get $t i0] 1 input signal
         ::abt::pin I1 locali {*}[dict get $t i1] 2 input signal
