@@ -1,6 +1,6 @@
 # Select study: the select structure of the TG multiplexers
 
-Written by char/explore/report.py from the results of `make select-study` (char/explore/study.py). Schematic rows: run `make select-study`, uncommitted (tree dirty, HEAD c11dd93). Layout rows: run `make select-study`, uncommitted (tree dirty, HEAD c11dd93). Breakdown: run `make select-study`, uncommitted (tree dirty, HEAD c11dd93).
+Written by char/explore/report.py from the results of `make select-study` (char/explore/study.py). Schematic rows: run `make select-study`, commit 14b7006. Layout rows: run `make select-study`, commit 14b7006. Breakdown: run `make select-study`, commit 14b7006.
 
 Benches (the project's own, signoff/bench): S capacitance by K-scap's charge method (S ramps 0->VDD and VDD->0 in 100 ps, data held at 00/01/10/11, C = |Q|/VDD, the largest); S-toggle energy of section 7.2 (S rises and falls with the data both 0 and both 1, energy from VPWR and VPB, the larger); data->out and S->out delay, the largest over their edges, 0.1 ns input slew, 0.005 pF; tt, 25 C, 1.8 V. sky130_fd_sc_hd__mux2_1 is extracted from the kit's GDS by Magic and measured in the same runs: 4.119 fF, 8.531 fJ, 301.9 ps, 356.6 ps.
 
