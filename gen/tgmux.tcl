@@ -13,7 +13,8 @@
 # joins the upper half of x1 and the lower half of x2. SB is li1: the inverter's drain join, a run at
 # y 0.85..1.02 to the contact on the lower half of x1 and a run at y 2.205..2.375 to the contact on
 # the upper half of x2. The two select nets cross each other three times (li1 over poly) and run side
-# by side nowhere. M, I0 and I1 each join their two rows by a met1 strap; M leaves in li1 at y_m.
+# by side only where the inverter's drain join passes its own gate column between the inner rows.
+# M, I0 and I1 each join their two rows by a met1 strap; M leaves in li1 at y_m.
 namespace eval ::abt {}
 
 proc ::abt::tgmux_defaults {} {

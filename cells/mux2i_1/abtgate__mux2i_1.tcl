@@ -2,8 +2,9 @@
 # (specification, section 4, C-mux2i_1; Chapter 16: Advanced MOS and Bipolar Logic Circuits, 16.4).
 #
 # The select structure (select inverter in the inner rows, the two switches in the outer rows, data
-# on the outside, S and SB never side by side) is gen/tgmux.tcl, shared with mux2_1; its reasons are in
-# docs/select-structure.md. This recipe adds the output inverter M -> Y in column co.
+# on the outside, S and SB side by side only along the select inverter's drain join) is
+# gen/tgmux.tcl, shared with mux2_1; its reasons are in docs/select-structure.md. This recipe adds
+# the output inverter M -> Y in column co.
 namespace eval ::abtgate::mux2i_1 {}
 proc ::abtgate::mux2i_1::info {} {
     return {name abtgate__mux2i_1 kind logic inputs {I0 I1 S} outputs {Y} function {Y "!((S&I1)|(!S&I0))"} select S}

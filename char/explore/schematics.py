@@ -101,7 +101,7 @@ TODAY_COUPLE = {("S", "SB"): {"li1": 2.0, "poly": 2.0, "met1": 2.0}, ("S", "M"):
 # The structure drawn for this study (docs/select-structure.md): S is two straight gate columns joined by
 # one poly bridge, with one contact and its li1 pad; SB is the select inverter's drain strip, a li1
 # run to one straight gate column; M is shared diffusion between the switches. S and SB cross twice
-# (li1 over poly) and run side by side nowhere.
+# (li1 over poly) and run side by side only along the inverter's drain join (0.56 um).
 APART_WIRE = {"S": {"poly": 4.9, "li1": 0.33}, "SB": {"poly": 2.2, "li1": 3.0, "met1": 0.9},
               "M": {"li1": 1.0, "met1": 2.6}}
 APART_COUPLE = {("S", "SB"): {"li1": 0.2}, ("S", "M"): {"poly": 1.0}}

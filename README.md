@@ -37,7 +37,7 @@ Every other cell of section 4 is on the list of unmet figures, which `make check
 
 The two multiplexers share one select structure (`gen/tgmux.tcl`, `docs/select-structure.md`): the
 select inverter in the inner rows of its own column, the switches in the outer rows with the data on
-the outside, S and SB never side by side, 0.36 µm NMOS (`sky130_fd_pr__special_nfet_01v8`, section 2.5).
+the outside, S and SB side by side only along the select inverter's own drain join, 0.36 µm NMOS (`sky130_fd_pr__special_nfet_01v8`, section 2.5).
 `make select-study` measures the variants that led to it (`reports/select-study.md`).
 
 ## Layout of the repository

@@ -21,8 +21,10 @@ measured in `reports/select-study.md` (`make select-study`).
   pin), and a bridge at `y_s` to the upper half of `x1` and the lower half of `x2`.
 - **SB** is li1 and two short poly stubs: the inverter's drains joined on its right, one run at the
   height of the lower SB contact (on `x1` below the bridge) and one at the height of the upper SB
-  contact (on `x2` above the bridge). S and SB run side by side nowhere; they cross where the two SB
-  runs pass over S poly and where the bridge passes under the drain join.
+  contact (on `x2` above the bridge). S and SB run side by side only where the select inverter's drain join
+  passes its own gate column between the inner rows (0.56 um, as in any inverter); they cross where
+  the two SB runs pass over S poly and where the bridge passes under the drain join. The extracted
+  S-SB capacitance is in `reports/select-study.md`.
 - NMOS of the select inverter and the switches are **0.36 um** (section 2.5; Magic's `scnfet`,
   extracted as `sky130_fd_pr__special_nfet_01v8`, docs/sc-devices.md); PMOS are 0.42 um. The inner-row
   inverter fits beside the switch columns only with 0.36 um NMOS (difftap.3 between the rows).
