@@ -75,11 +75,16 @@ def schematic():
         p.write_text(sch.mux2i_netlist(cell, v))
         paths[cell] = p
         rows.append({"name": name, "text": text, "cell": cell, "sites": v.get("sites")})
-    res = measure("schematic", paths)
-    doc = {"run": bl.run_id("make select-study"), "kit": res[KIT], "rows": []}
-    for r in rows:
-        doc["rows"].append({**r, **res[r["cell"]]})
-    (OUT / "schematic.json").write_text(json.dumps(doc, indent=1))
+    return record("schematic", paths, rows)
+
+
+def record(tag, paths, rows):
+    """Measure the variants of one table and write build/explore/<tag>.json: the run, the kit cell's
+    figures and one row per variant."""
+    res = measure(tag, paths)
+    doc = {"run": bl.run_id("make select-study"), "kit": res[KIT],
+           "rows": [{**r, **res[r["cell"]]} for r in rows]}
+    (OUT / f"{tag}.json").write_text(json.dumps(doc, indent=1))
     return doc
 
 
@@ -110,12 +115,7 @@ def layout(specs):
         paths[cell] = p
         rows.append({"name": name, "text": meta["text"], "cell": cell, "sites": meta["sites"],
                      "devices": ndev, "caps": ncap})
-    res = measure("layout", paths)
-    doc = {"run": bl.run_id("make select-study"), "kit": res[KIT], "rows": []}
-    for r in rows:
-        doc["rows"].append({**r, **res[r["cell"]]})
-    (OUT / "layout.json").write_text(json.dumps(doc, indent=1))
-    return doc
+    return record("layout", paths, rows)
 
 
 # ------------------------------------------------------------------ S capacitance breakdown
