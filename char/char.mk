@@ -50,7 +50,7 @@ update-views:: lib verilog
 # the checks regenerate their inputs themselves, so that a failed regeneration still writes a FAIL report
 K-lib:
 	mkdir -p $(B)/reports && rm -f $(B)/reports/K-lib.txt
-	$(MAKE) --no-print-directory lib || { echo "K-lib: FAIL (the Liberty could not be regenerated: make lib)" \
+	$(MAKE) --no-print-directory -j$(words $(CORNERS)) lib || { echo "K-lib: FAIL (the Liberty could not be regenerated: make lib)" \
 	  > $(B)/reports/K-lib.txt; exit 1; }
 	$(PYTHON) char/klib.py --committed lib --regen $(B)/lib --corners $(CHAR_CORNERS_TSV) \
 	  --corner-list "$(CORNERS)" --run $(B)/run/char/K-lib --report $(B)/reports/K-lib.txt

@@ -4,8 +4,10 @@
 usage: characterise.py --corner tt --cells "abtgate__mux2i_1 ..." --cells-dir build/cells \
                        --run build/run/char/tt --out build/lib/abtgate__tt_025C_1v80.lib
 
-ngspice runs in pipe mode (`ngspice -p deck.cir`): the deck loads the models and every cell's Magic-extracted
-netlist once; this script then sends `alter`, `tran`, `meas` and `op` commands and reads the answers. The
+ngspice runs in pipe mode (`ngspice -p deck_0.cir`), one process per corner: each cell is a circuit of its
+own (deck_<k>.cir: the models and that cell's Magic-extracted netlist), loaded once with `source`; this
+script selects a cell's circuit with `setcirc`, then sends `alter`, `tran`, `meas` and `op` commands and reads
+the answers. A transient then solves one cell, not every cell of the library. The
 commands sent are kept in <run>/session.cmd and ngspice's answers in <run>/session.out. The method is
 described in char/README.md.
 """
@@ -162,33 +164,58 @@ class Bench:
         self.rundir.mkdir(parents=True, exist_ok=True)
         (self.rundir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
         self.models = str(Path(pdk_root) / MODELS_REL)
-        self.deck = self.rundir / "deck.cir"
-        self.deck.write_text(self._deck())
+        self.decks = []
+        for k, cell in enumerate(cells):
+            d = self.rundir / f"deck_{k}.cir"
+            d.write_text(self._deck(k, cell))
+            self.decks.append(d)
         self.sp = None
+        self.circ = {}
 
     # ---------------------------------------------------------------- netlist
-    def _deck(self):
+    def title(self, k, cell):
+        return f"* abtgate characterisation deck, corner {self.c['corner']}, cell {k}: {cell.name}"
+
+    def _deck(self, k, cell):
+        """The circuit of cell k: models, its extracted netlist, one instance with its own supplies, one
+        source per input and one capacitor per output."""
         c, vdd = self.c, self.vdd
-        lines = [f"* abtgate characterisation deck, corner {c['corner']} ({c['temp']:g} C, {vdd:g} V)",
-                 f".lib {self.models} {c['section']}"]
-        for cell in self.cells:
-            lines.append(f".include {cell.pex_path.resolve()}")
-        lines += [f".temp {c['temp']:g}", ".option klu"]
-        for k, cell in enumerate(self.cells):
-            lines.append(f"* cell {k}: {cell.name}")
-            volts = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
-            for s in cell.supplies:
-                lines.append(f"v{s.lower()}{k} c{k}_{s.lower()} 0 {volts[s]:g}")
-            for p in cell.inputs:
-                lines.append(f"vin{k}_{p.lower()} c{k}_{p.lower()} 0 pwl(0 0 1 0)")
-            for o in cell.outputs:
-                lines.append(f"cl{k}_{o.lower()} c{k}_{o.lower()} 0 1e-18")
-            lines.append(f"x{k} " + " ".join(f"c{k}_{p.lower()}" for p in cell.ports) + f" {cell.name}")
+        lines = [self.title(k, cell) + f" ({c['temp']:g} C, {vdd:g} V)",
+                 f".lib {self.models} {c['section']}", f".include {cell.pex_path.resolve()}",
+                 f".temp {c['temp']:g}", ".option klu"]
+        volts = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+        for s in cell.supplies:
+            lines.append(f"v{s.lower()}{k} c{k}_{s.lower()} 0 {volts[s]:g}")
+        for p in cell.inputs:
+            lines.append(f"vin{k}_{p.lower()} c{k}_{p.lower()} 0 pwl(0 0 1 0)")
+        for o in cell.outputs:
+            lines.append(f"cl{k}_{o.lower()} c{k}_{o.lower()} 0 1e-18")
+        lines.append(f"x{k} " + " ".join(f"c{k}_{p.lower()}" for p in cell.ports) + f" {cell.name}")
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
     def start(self):
-        self.sp = Ngspice(self.deck, self.rundir)
+        """One ngspice process; every cell's circuit loaded; their numbers read from `setcirc`'s list."""
+        self.sp = Ngspice(self.decks[0], self.rundir)
+        for d in self.decks[1:]:
+            self.sp.cmd([f"source {d.name}"])
+        listing = self.sp.cmd(["setcirc"])
+        for k, cell in enumerate(self.cells):
+            title = self.title(k, cell)
+            hits = [re.match(r"^\s*(?:Current)?\s*(\d+)\s+(.*)$", ln) for ln in listing if title in ln]
+            hits = [h for h in hits if h]
+            if len(hits) != 1:
+                raise SpiceError(f"ngspice's circuit list names cell {k} ({cell.name}) {len(hits)} times: "
+                                 + " | ".join(ln.strip() for ln in listing))
+            self.circ[k] = int(hits[0].group(1))
+        if sorted(self.circ.values()) != list(range(1, len(self.cells) + 1)):
+            raise SpiceError(f"ngspice's circuit numbers {self.circ} are not 1..{len(self.cells)}")
+
+    def select(self, k):
+        """Make cell k's circuit the current one; the answer must name it."""
+        out = self.sp.cmd([f"setcirc {self.circ[k]}"])
+        if not any(self.title(k, self.cells[k]) in ln for ln in out):
+            raise SpiceError(f"setcirc {self.circ[k]} did not select cell {k}: " + " | ".join(ln.strip() for ln in out))
 
     # ---------------------------------------------------------------- helpers
     def _hold(self, k, cell, state, skip=None):
@@ -361,6 +388,7 @@ class Bench:
         return cmax, {"points": pts, "slope": slope, "intercept": f1 - slope * c1}
 
     def characterise_cell(self, k, cell, log):
+        self.select(k)
         vdd = self.vdd
         res = {"name": cell.name, "area": cell.area, "inputs": cell.inputs, "outputs": cell.outputs,
                "functions": {o: cell.meta["function"][o] for o in cell.outputs}, "devices": cell.devices,

@@ -10,6 +10,7 @@ PHYS_NAMES   = $(foreach c,$(CELLS),place_$(call short,$(c))) array_r0mx array_m
 PHYS_GDS     = $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).gds)
 PHYS_JSON    = $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).json)
 KLAYOUT     ?= klayout
+PHYS_JOBS   ?= $(shell nproc)
 PHYS_DECK   := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 PHYS_LYDRC  := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A.lydrc
 # the one line of sky130A.lydrc that switches its front-end rules (the kit ships it false)
@@ -45,7 +46,8 @@ K-drc-magic: $(PHYS_PL)/placements.txt
 	$(PYTHON) signoff/drc/drc_report.py magic $(PHYS_PL) $(B)/cells $(PHYS_RUN)/drc-magic $(B)/reports/K-drc-magic.txt
 
 # ---------------------------------------------------------------- K-drc-klayout
-# two kit decks on every placement, one KLayout process per placement and deck, outputs in
+# two kit decks on every placement, one KLayout process per placement and deck (PHYS_JOBS at a time,
+# signoff/drc/klayout_deck.sh), outputs in
 # build/run/phys/drc-klayout/{mr,lydrc}/<placement>.{lyrdb,klayout.log}:
 #   1. sky130A_mr.drc with its front-end, back-end and off-grid groups switched on (-rd switches);
 #   2. sky130A.lydrc, which has no run-time switch and ships with `FEOL = false`: it runs from a copy
@@ -61,18 +63,9 @@ K-drc-klayout: $(PHYS_PL)/placements.txt
 	sed 's/$(PHYS_FEOL_OFF)/FEOL = true/' $(PHYS_LYDRC) > $(PHYS_RUN)/drc-klayout/sky130A_feol.lydrc
 	n=$$(grep -c '$(PHYS_FEOL_ON)' $(PHYS_RUN)/drc-klayout/sky130A_feol.lydrc || true); [ "$$n" = 1 ] || { \
 	  echo "K-drc-klayout: the copy of sky130A.lydrc has 'FEOL = true' $$n times, not once"; exit 1; }
-	for p in $(PHYS_NAMES); do \
-	  $(KLAYOUT) -b -r $(PHYS_DECK) -rd input=$(PHYS_PL)/$$p.gds -rd top_cell=$$p \
-	    -rd report=$(PHYS_RUN)/drc-klayout/mr/$$p.lyrdb -rd feol=true -rd beol=true -rd offgrid=true -rd thr=1 \
-	    > $(PHYS_RUN)/drc-klayout/mr/$$p.klayout.log 2>&1 \
-	    || { echo "klayout exit status $$?" >> $(PHYS_RUN)/drc-klayout/mr/$$p.klayout.log; rm -f $(PHYS_RUN)/drc-klayout/mr/$$p.lyrdb; }; \
-	done
-	for p in $(PHYS_NAMES); do \
-	  $(KLAYOUT) -b -r $(PHYS_RUN)/drc-klayout/sky130A_feol.lydrc -rd input=$(PHYS_PL)/$$p.gds \
-	    -rd report=$(PHYS_RUN)/drc-klayout/lydrc/$$p.lyrdb \
-	    > $(PHYS_RUN)/drc-klayout/lydrc/$$p.klayout.log 2>&1 \
-	    || { echo "klayout exit status $$?" >> $(PHYS_RUN)/drc-klayout/lydrc/$$p.klayout.log; rm -f $(PHYS_RUN)/drc-klayout/lydrc/$$p.lyrdb; }; \
-	done
+	for p in $(PHYS_NAMES); do echo mr $$p; echo lydrc $$p; done | \
+	  KLAYOUT=$(KLAYOUT) PHYS_PL=$(PHYS_PL) PHYS_RUN_KL=$(PHYS_RUN)/drc-klayout PHYS_DECK=$(PHYS_DECK) \
+	  xargs -P $(PHYS_JOBS) -n 2 signoff/drc/klayout_deck.sh
 	$(PYTHON) signoff/drc/drc_report.py klayout $(PHYS_PL) $(B)/cells $(PHYS_RUN)/drc-klayout $(B)/reports/K-drc-klayout.txt
 
 # ---------------------------------------------------------------- K-xor

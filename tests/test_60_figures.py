@@ -2,7 +2,6 @@
 build/reports/figures.tsv with each mux cell beside the kit cell of the same function and beside
 sky130_fd_sc_hd__mux2_1 (the reference of G-scap and G-sE). It runs on the real build; a missing input,
 a kit that is not there or a kit cell that is not in the kit's GDS fails it."""
-import json
 import os
 import re
 import subprocess
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import TOP, copy_tree, make
+from conftest import TOP, copy_tree, make, make_var
 
 sys.path.insert(0, str(TOP / "signoff" / "bench"))
 import benchlib  # noqa: E402
@@ -20,7 +19,6 @@ import measure  # noqa: E402
 
 MUX2 = "sky130_fd_sc_hd__mux2_1"
 MUX2I = "sky130_fd_sc_hd__mux2i_1"
-COPY = "abtgate__muxcopy_1"    # a test-time copy of mux2i_1's netlist, output renamed; never committed
 
 pytestmark = pytest.mark.usefixtures("built_views")
 
@@ -44,15 +42,31 @@ def test_figures_real_build():
         ids.add(f[0])
         pairs.add((f[0], f[5]))
     assert ids == {"G-scap", "G-sE"}
-    # one row per figure and mux cell; both kit cells beside today's mux2i_1; the design target reported
-    assert pairs == {("G-scap", "abtgate__mux2i_1"), ("G-sE", "abtgate__mux2i_1")}
+    # one row per figure and mux cell: the release has an inverting (mux2i_1) and a non-inverting (mux2_1)
+    # mux; each beside the kit cell of its function, and mux2i_1 also beside mux2_1 (the reference of
+    # G-scap and G-sE); the design target of the mux2i_1 redraw reported
+    muxes = [c for c in make_var("LOGIC_CELLS").split() if c.startswith("abtgate__mux")]
+    assert sorted(muxes) == ["abtgate__mux2_1", "abtgate__mux2i_1"], muxes
+    assert pairs == {(i, c) for i in ("G-scap", "G-sE") for c in muxes}
     assert f"## abtgate__mux2i_1 beside {MUX2I} (same function)" in md
     assert f"## abtgate__mux2i_1 beside {MUX2} (the reference of G-scap and G-sE)" in md
-    assert "## Design target of the abtgate__mux2i_1 redraw" in md
+    assert f"## abtgate__mux2_1 beside {MUX2} (same function, the reference of G-scap and G-sE)" in md
+    assert f"## abtgate__mux2_1 beside {MUX2I}" not in md
+    assert md.count("## Design target of") == 1 and "## Design target of the abtgate__mux2i_1 redraw" in md
     target = [l for l in md.splitlines() if l.endswith("| reached |") or l.endswith("| not reached |")]
     assert len(target) == 5, target
     assert len([l for l in md.splitlines() if l.startswith("- I0 ") or l.startswith("- I1 ")
-                or l.startswith("- S ")]) == 8
+                or l.startswith("- S ")]) == 8 * len(muxes)
+    # the list of unmet figures names each mux cell whose verdict is unmet, and only those
+    out = subprocess.run([sys.executable, str(TOP / "signoff/unmet.py"), "--figures",
+                          str(TOP / "build/reports/figures.tsv"), "--out", str(TOP / "build/reports/K-unmet.check.txt")],
+                         capture_output=True, text=True)
+    assert out.returncode == 0, out.stdout
+    for r in rows[1:]:
+        f = r.split("\t")
+        listed = [l for l in out.stdout.splitlines()[1:] if l.split()[0] == f[0] and f"not met: {f[5]} " in l]
+        assert len(listed) == (f[4] == "unmet"), (f, out.stdout)
+    assert "not measured" not in "".join(l for l in out.stdout.splitlines()[1:] if l.split()[0] in ("G-scap", "G-sE"))
 
 
 def test_figures_missing_netlist_fails(tmp_path):
@@ -108,53 +122,6 @@ def test_figures_kit_cell_not_in_gds_fails(tmp_path):
 
 
 # ------------------------------------------------------------------ two mux cells
-def add_copy_cell(tree):
-    """A copy of mux2i_1's JSON and extracted netlist as COPY, output Y renamed X, in a test tree only."""
-    src = tree / "build/cells/abtgate__mux2i_1"
-    dst = tree / "build/cells" / COPY
-    dst.mkdir(parents=True)
-    meta = json.loads((src / "abtgate__mux2i_1.json").read_text())
-    meta["name"] = COPY
-    meta["outputs"] = ["X"]
-    meta["function"] = {"X": meta["function"]["Y"]}
-    meta["ports"] = ["X" if p == "Y" else p for p in meta["ports"]]
-    (dst / f"{COPY}.json").write_text(json.dumps(meta))
-    net = (src / "abtgate__mux2i_1.pex.spice").read_text().replace("abtgate__mux2i_1", COPY)
-    (dst / f"{COPY}.pex.spice").write_text(re.sub(r"\bY\b", "X", net))
-
-
-def test_figures_two_mux_cells(tmp_path):
-    tree = copy_tree(tmp_path / "tree")
-    add_copy_cell(tree)
-    cells = f"abtgate__mux2i_1 abtgate__buf_1 {COPY}"
-    env = dict(os.environ, TOP=str(tree), B=str(tree / "build"), LOGIC_CELLS=cells, BENCH_JOBS="2")
-    p = subprocess.run([sys.executable, str(tree / "signoff/bench/figures.py")], cwd=tree, env=env,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    assert p.returncode == 0, p.stdout[-4000:]
-    rows = [r.split("\t") for r in (tree / "build/reports/figures.tsv").read_text().splitlines()]
-    assert rows[0] == ["id", "ours", "kit", "ratio", "verdict", "cell"]
-    got = {(r[0], r[5]): r for r in rows[1:]}
-    assert len(rows) == 5 and set(got) == {(i, c) for i in ("G-scap", "G-sE") for c in ("abtgate__mux2i_1", COPY)}
-    for i in ("G-scap", "G-sE"):
-        a, b = got[(i, "abtgate__mux2i_1")], got[(i, COPY)]
-        assert a[2] == b[2]                                   # the same kit figure for both
-        assert float(a[1]) == pytest.approx(float(b[1]), rel=1e-3)   # the same netlist
-    md = (tree / "reports/figures.md").read_text()
-    for c in ("abtgate__mux2i_1", COPY):
-        assert f"## {c} beside {MUX2I} (same function)" in md
-        assert f"## {c} beside {MUX2} (the reference of G-scap and G-sE)" in md
-    assert md.count("## Design target of") == 1
-    # the list of unmet figures names each cell whose verdict is unmet, and only those
-    out = subprocess.run([sys.executable, str(TOP / "signoff/unmet.py"), "--figures",
-                          str(tree / "build/reports/figures.tsv"), "--out", str(tmp_path / "o.txt")],
-                         env=dict(os.environ, LOGIC_CELLS=cells), capture_output=True, text=True)
-    assert out.returncode == 0, out.stdout
-    for (i, c), r in got.items():
-        listed = [l for l in out.stdout.splitlines()[1:] if l.split()[0] == i and f"not met: {c} " in l]
-        assert len(listed) == (r[4] == "unmet"), (i, c, out.stdout)
-    assert "not measured" not in "".join(l for l in out.stdout.splitlines() if l.split()[0] in ("G-scap", "G-sE"))
-
-
 # ------------------------------------------------------------------ sense and pairing
 def test_mux_sense_and_kit_pairs():
     base = {"name": "abtgate__x", "inputs": ["I0", "I1", "S"], "select": "S"}

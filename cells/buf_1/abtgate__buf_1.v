@@ -12,7 +12,7 @@ module abtgate__buf_1 (A, VGND, VNB, VPB, VPWR, X);
     output X;
     assign X = A;
     specify
-        (A +=> X) = (0.1422017000, 0.1473159000);
+        (A +=> X) = (0.1422017000, 0.1473162000);
     endspecify
 endmodule
 `endcelldefine

@@ -18,15 +18,19 @@ K-lib's limit, unit-tested in `tests/test_40_lib.py`), `klib.py`, `kverilog.py`,
 
 ## The characterisation run
 
-- One deck per corner (`build/run/char/<corner>/deck.cir`): `.lib <literal path>/sky130A/libs.tech/combined/sky130.lib.spice <section>`,
-  `.temp`, every cell's `.pex.spice` included once and instantiated once with its own supply sources
-  (VPWR, VPB at VDD; VGND, VNB at 0; a cell without VPB/VNB ports, like the tap cell, gets only the
-  others), one PWL source per input and one capacitor per output. `.spiceinit`: `ngbehavior=hsa`,
-  `ng_nomodcheck`, `num_threads=1`; `OMP_NUM_THREADS=1`.
-- ngspice runs in pipe mode (`ngspice -p deck.cir`): the models load once (about 4 s), then
-  `characterise.py` sends `alter` (sources, loads), `tran`, `meas`, `op` and reads the answers. Every
-  command is logged in `session.cmd`, every answer in `session.out`. Any `Error`, any failed `meas`, a
-  missing answer or an early end of ngspice stops the run with a non-zero exit.
+- One ngspice process per corner, with one circuit per cell (`build/run/char/<corner>/deck_<k>.cir`):
+  `.lib <literal path>/sky130A/libs.tech/combined/sky130.lib.spice <section>`, `.temp`, the cell's
+  `.pex.spice` included and instantiated once with its own supply sources (VPWR, VPB at VDD; VGND, VNB
+  at 0; a cell without VPB/VNB ports, like the tap cell, gets only the others), one PWL source per input
+  and one capacitor per output. `.spiceinit`: `ngbehavior=hsa`, `ng_nomodcheck`, `num_threads=1`;
+  `OMP_NUM_THREADS=1`.
+- ngspice runs in pipe mode (`ngspice -p deck_0.cir`); the other circuits are loaded with `source`, each
+  loading the models (about 4 s). `characterise.py` reads the circuit numbers from `setcirc`'s list (by
+  each deck's title), selects a cell's circuit with `setcirc` before measuring it (the answer must name
+  that cell), then sends `alter` (sources, loads), `tran`, `meas`, `op` and reads the answers. A transient
+  solves the selected cell alone. Every command is logged in `session.cmd`, every answer in
+  `session.out`. Any `Error`, any failed `meas`, a missing answer or an early end of ngspice stops the run
+  with a non-zero exit.
 - Each transient is an edge pair: the pin ramps 0 -> VDD at 0.1 ns and back after a settle window. The ramp
   is linear, full swing, `slew / 0.6` long (the table's input transition is the 20-80 % time, slew_derate 1),
   written as 10 PWL segments (breakpoints). Maximum time step: output transition estimate / 50, within
@@ -38,11 +42,13 @@ K-lib's limit, unit-tested in `tests/test_40_lib.py`), `klib.py`, `kverilog.py`,
 - Leakage: `op` per input state with `gmin` lowered to 1e-15 S for the operating point (the default
   1e-12 S adds pA of its own at every junction), then restored.
 - Counts on this machine (3 logic + 2 row cells: mux2i_1, mux2_1, buf_1, tap, fill): 382 transients and
-  20 operating points per corner; tt took 291 s and ss 293 s of wall time, run side by side by
-  `make -j3 update-views` (the run that made the views of commit f048d22) while other jobs shared the machine (with 2 logic
-  cells it was 208 transients, about 60 s per corner). Every cell sits in the one deck, so each added
-  cell slows every transient (see "Limits of this version").
-  Two runs of the tt corner gave byte-identical Liberty apart from the commit line (2 logic cells).
+  20 operating points per corner. tt on one core (`taskset -c 2`, commit 2f0b9a1 of the characteriser
+  with one circuit per cell): 395 s; the same corner at the same time on another core with the earlier
+  characteriser, all cells in one circuit: 451 s. The two Liberty files differ by at most 0.82 % (an
+  internal-power entry); the committed ones are the per-cell circuits'. `make K-lib` runs the two
+  corners side by side (`-j` the number of corners).
+  Two runs of the tt corner gave byte-identical Liberty apart from the commit line (2 logic cells, one
+  circuit).
 
 ## What the Liberty holds and how each figure is measured
 
@@ -134,7 +140,4 @@ supply ports only.
 
 ## Limits of this version
 
-- The deck instantiates every cell at once; cells not under test sit idle but are still evaluated at every
-  time step (a probe: 8 idle buffers made one transient 4.7 times slower). Fine for 2 logic cells; a larger
-  release should split the cells into groups per process or per `source`d circuit.
 - No three_state arcs: no tri-state cell is in `LOGIC_CELLS` yet.
