@@ -42,9 +42,9 @@ K-lib's limit, unit-tested in `tests/test_40_lib.py`), `klib.py`, `kverilog.py`,
 - Leakage: `op` per input state with `gmin` lowered to 1e-15 S for the operating point (the default
   1e-12 S adds pA of its own at every junction), then restored.
 - Counts on this machine (3 logic + 2 row cells: mux2i_1, mux2_1, buf_1, tap, fill): 382 transients and
-  20 operating points per corner. tt on one core (`taskset -c 2`, commit 2f0b9a1 of the characteriser
-  with one circuit per cell): 395 s; the same corner at the same time on another core with the earlier
-  characteriser, all cells in one circuit: 451 s. The two Liberty files differ by at most 0.82 % (an
+  20 operating points per corner. tt on one core (`taskset -c 2 python3 char/characterise.py --corner tt ...`, the characteriser of
+  commit d53a2c0, one circuit per cell): 395 s; the same corner at the same time on another core with the
+  characteriser of its parent, all cells in one circuit: 451 s. The two Liberty files differ by at most 0.82 % (an
   internal-power entry); the committed ones are the per-cell circuits'. `make K-lib` runs the two
   corners side by side (`-j` the number of corners).
   Two runs of the tt corner gave byte-identical Liberty apart from the commit line (2 logic cells, one
