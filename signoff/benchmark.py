@@ -2,13 +2,15 @@
 """Write reports/benchmark.md: the wall time of one `.ci/run`, the time of each test (pytest's
 --durations list in the CI log), the block flow's stage times and the characterisation times, all
 read from one CI run's log and build folder. Speed is reported here, never asserted by a test.
-usage: benchmark.py <ci log> <build folder of that run> <commit> <out.md>"""
+usage: benchmark.py <ci log> <build folder of that run> <commit> <out.md> [command [note]]
+command: the command line of the run as it was typed (default `HOME=$(mktemp -d) bash .ci/run`);
+note: a sentence on what else ran on the machine at the same time."""
 import re
 import sys
 from pathlib import Path
 
 
-def main(log, build, commit, out):
+def main(log, build, commit, out, command="HOME=$(mktemp -d) bash .ci/run", note=""):
     text = Path(log).read_text(errors="replace")
     m = re.search(r"^CI: wall time (\d+) s on (\d+) cores", text, re.M)
     if not m:
@@ -17,8 +19,9 @@ def main(log, build, commit, out):
     closing = [l for l in text.splitlines() if re.search(r"\d+ passed", l)]
     durations = re.findall(r"^([0-9.]+)s (call|setup|teardown)\s+(\S+)", text, re.M)
     lines = ["# Benchmark", "",
-             f"One run of `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit {commit}, on this machine "
-             f"({cores} cores). Times are wall-clock seconds of that one run; nothing here is a limit.", "",
+             f"One run of `{command}` on a fresh clone of commit {commit}, on this machine "
+             f"({cores} cores). Times are wall-clock seconds of that one run; nothing here is a limit."
+             + (f" {note}" if note else ""), "",
              f"- CI wall time: {wall} s ({wall / 60:.1f} min) on {cores} cores",
              f"- pytest's closing line: {closing[-1].strip('= ') if closing else '(not found)'}", "",
              "## Slowest test steps (pytest --durations)", "", "| s | step | test |", "|---:|---|---|"]
@@ -41,6 +44,6 @@ def main(log, build, commit, out):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
+    if not 5 <= len(sys.argv) <= 7:
         sys.exit(__doc__)
     sys.exit(main(*sys.argv[1:]))

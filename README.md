@@ -77,21 +77,26 @@ report is parsed). `make check` runs them through the tests in `tests/`, in the 
 
 ## Figures
 
-From `reports/figures.md`, written by `make figures` in the CI run of commit 444f8a7 (tt; both cells
-Magic-extracted with parasitic capacitance and measured by the same benches; the kit cell
-`sky130_fd_sc_hd__mux2_1` is extracted from the kit's GDS at run time):
+From `reports/figures.md`, written by `make figures` in the CI run of commit e2c074c (tt; every cell
+Magic-extracted with parasitic capacitance and measured by the same benches in the same runs; the kit
+cells are extracted from the kit's GDS at run time). G-scap and G-sE (sections 7.1, 7.2) are judged
+against `sky130_fd_sc_hd__mux2_1` for both cells:
 
-| figure | abtgate__mux2i_1 | sky130_fd_sc_hd__mux2_1 | ratio | |
+| figure | abtgate__mux2i_1 | abtgate__mux2_1 | sky130_fd_sc_hd__mux2_1 | sky130_fd_sc_hd__mux2i_1 |
 |---|---|---|---|---|
-| S capacitance (G-scap, section 7.1) | 4.583 fF | 4.119 fF | 1.113 | not met |
-| S-toggle energy (G-sE, section 7.2) | 10.786 fJ | 8.531 fJ | 1.264 | not met |
-| area | 14.39 µm² (9 sites) | 11.26 µm² | 1.277 | |
-| I0 → output delay, 0.1 ns slew, 0.005 pF | 116.8 ps | 296.0 ps | 0.395 | |
-| S → output delay, same point | 193.7 ps | 356.6 ps | 0.543 | |
+| S capacitance (G-scap) | 3.118 fF (0.757 of mux2_1: met) | 3.122 fF (0.758: met) | 4.119 fF | 4.958 fF |
+| S-toggle energy (G-sE) | 7.303 fJ (0.856 of mux2_1: met) | 7.281 fJ (0.853: met) | 8.531 fJ | 13.704 fJ |
+| area | 11.19 µm² (7 sites) | 14.39 µm² (9 sites) | 11.26 µm² | 10.01 µm² |
+| data → output delay, largest edge, 0.1 ns slew, 0.005 pF | 108.5 ps | 167.1 ps | 301.9 ps | 157.8 ps |
+| S → output delay, same point | 166.6 ps | 224.3 ps | 356.6 ps | 217.3 ps |
 
-Both goal figures are missed and stay on the list of unmet figures. The kit cell's PMOS are
-`pfet_01v8_hvt`; ours are `pfet_01v8`, which is also why our cell is faster and leaks more.
+The design target of the mux2i_1 redraw (S capacitance at most 0.80 and S-toggle energy at most 0.90 of
+the kit's mux2_1, both delays below it, at most 8 sites) is reached on every term (`reports/figures.md`).
+The kit cells' PMOS are `pfet_01v8_hvt`; ours are `pfet_01v8`, which is also why our cells are faster
+and leak more. Where the select capacitance goes, and the variants that were measured before this
+structure was chosen, are in `reports/select-study.md` (`make select-study`, commit 14b7006).
 
-`reports/benchmark.md`: `.ci/run` took 877 s with the process pinned to 2 cores (`taskset -c 0,1`,
-commit 444f8a7; `nproc` 2), and 783 s and 880 s on all 8 cores (commits efa739c, 49aa039); it lists the slowest test
-steps, the block flow's stage times and the characterisation times.
+`reports/benchmark.md`: `.ci/run` took 2589 s (43 min) with the process pinned to 2 cores
+(`taskset -c 0,1`, commit e2c074c; `nproc` 2) while a second clone ran on the other six cores
+(2522 s); it lists the slowest test steps, the block flow's stage times and the characterisation
+times. The run of commit 444f8a7 (2 cores) took 877 s for 196 tests; this one ran 309.

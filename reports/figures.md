@@ -1,6 +1,6 @@
 # Figures: abtgate mux cells beside the kit cells (tt)
 
-run: `make figures`, commit 4846ea2. Written by signoff/bench/figures.py (specification, sections 5.3, 7.1, 7.2). Corner tt: models `sky130.lib.spice` section tt, 25 C, VDD 1.8 V. Every cell is a Magic-extracted layout with parasitic C, measured by the same benches in the same ngspice runs: ours from build/cells/<cell>/<cell>.pex.spice; the kit cells extracted at run time from the kit's GDS (sky130_fd_sc_hd__mux2_1: 12 devices, 57 capacitors; sky130_fd_sc_hd__mux2i_1: 10 devices, 71 capacitors).
+run: `make figures`, commit e2c074c. Written by signoff/bench/figures.py (specification, sections 5.3, 7.1, 7.2). Corner tt: models `sky130.lib.spice` section tt, 25 C, VDD 1.8 V. Every cell is a Magic-extracted layout with parasitic C, measured by the same benches in the same ngspice runs: ours from build/cells/<cell>/<cell>.pex.spice; the kit cells extracted at run time from the kit's GDS (sky130_fd_sc_hd__mux2_1: 12 devices, 57 capacitors; sky130_fd_sc_hd__mux2i_1: 10 devices, 71 capacitors).
 
 Benches: S capacitance by the K-scap charge bench (100 ps ramps of S, data held at 00/01/10/11, C = |Q|/VDD, largest over states and edges); S-toggle energy (section 7.2): S rises then falls with data both 0 and both 1, energy from the cell's VPWR+VPB source, the larger state; delays 50 %-50 % at input slew 0.1 ns (20-80 %) and 0.005 pF, largest over the edges. The kit's A0, A1, S stand for I0, I1, S; sky130_fd_sc_hd__mux2_1 does not invert, sky130_fd_sc_hd__mux2i_1 does. G-scap and G-sE are judged against sky130_fd_sc_hd__mux2_1 for every mux cell: met when ours <= kit.
 
@@ -8,34 +8,53 @@ Benches: S capacitance by the K-scap charge bench (100 ps ramps of S, data held 
 
 | figure | abtgate__mux2i_1 | sky130_fd_sc_hd__mux2i_1 | ratio | verdict |
 |---|---|---|---|---|
-| S capacitance (rise / fall) | 4.583 fF (4.583 / 4.583) | 4.958 fF (4.958 / 4.949) | 0.924 | reported |
-| S-toggle energy (data both 0 / both 1) | 10.786 fJ (10.697 / 10.786) | 13.704 fJ (13.565 / 13.704) | 0.787 | reported |
-| area (width x height) | 14.386 um2 (4.32 x 3.33, 9 sites) | 10.010 um2 (3.68 x 2.72) | 1.437 | reported |
-| delay I0->out, I1->out (data), largest of 4 edges | 117.2 ps | 157.8 ps | 0.743 | reported |
-| delay S->out, largest of 4 edges | 193.7 ps | 217.3 ps | 0.892 | reported |
+| S capacitance (rise / fall) | 3.118 fF (3.118 / 3.118) | 4.958 fF (4.958 / 4.949) | 0.629 | reported |
+| S-toggle energy (data both 0 / both 1) | 7.303 fJ (7.132 / 7.303) | 13.704 fJ (13.565 / 13.704) | 0.533 | reported |
+| area (width x height) | 11.189 um2 (3.36 x 3.33, 7 sites) | 10.010 um2 (3.68 x 2.72) | 1.118 | reported |
+| delay I0->out, I1->out (data), largest of 4 edges | 108.5 ps | 157.8 ps | 0.688 | reported |
+| delay S->out, largest of 4 edges | 166.6 ps | 217.3 ps | 0.767 | reported |
 
 ## abtgate__mux2i_1 beside sky130_fd_sc_hd__mux2_1 (the reference of G-scap and G-sE)
 
 | figure | abtgate__mux2i_1 | sky130_fd_sc_hd__mux2_1 | ratio | verdict |
 |---|---|---|---|---|
-| G-scap (7.1): S capacitance (rise / fall) | 4.583 fF (4.583 / 4.583) | 4.119 fF (4.119 / 4.112) | 1.113 | not met |
-| G-sE (7.2): S-toggle energy (data both 0 / both 1) | 10.786 fJ (10.697 / 10.786) | 8.531 fJ (8.458 / 8.531) | 1.264 | not met |
+| G-scap (7.1): S capacitance (rise / fall) | 3.118 fF (3.118 / 3.118) | 4.119 fF (4.119 / 4.112) | 0.757 | met |
+| G-sE (7.2): S-toggle energy (data both 0 / both 1) | 7.303 fJ (7.132 / 7.303) | 8.531 fJ (8.458 / 8.531) | 0.856 | met |
+| area (width x height) | 11.189 um2 (3.36 x 3.33, 7 sites) | 11.261 um2 (4.14 x 2.72) | 0.994 | reported |
+| delay I0->out, I1->out (data), largest of 4 edges | 108.5 ps | 301.9 ps | 0.359 | reported |
+| delay S->out, largest of 4 edges | 166.6 ps | 356.6 ps | 0.467 | reported |
+
+## abtgate__mux2_1 beside sky130_fd_sc_hd__mux2_1 (same function, the reference of G-scap and G-sE)
+
+| figure | abtgate__mux2_1 | sky130_fd_sc_hd__mux2_1 | ratio | verdict |
+|---|---|---|---|---|
+| G-scap (7.1): S capacitance (rise / fall) | 3.122 fF (3.122 / 3.121) | 4.119 fF (4.119 / 4.112) | 0.758 | met |
+| G-sE (7.2): S-toggle energy (data both 0 / both 1) | 7.281 fJ (7.119 / 7.281) | 8.531 fJ (8.458 / 8.531) | 0.853 | met |
 | area (width x height) | 14.386 um2 (4.32 x 3.33, 9 sites) | 11.261 um2 (4.14 x 2.72) | 1.277 | reported |
-| delay I0->out, I1->out (data), largest of 4 edges | 117.2 ps | 301.9 ps | 0.388 | reported |
-| delay S->out, largest of 4 edges | 193.7 ps | 356.6 ps | 0.543 | reported |
+| delay I0->out, I1->out (data), largest of 4 edges | 167.1 ps | 301.9 ps | 0.553 | reported |
+| delay S->out, largest of 4 edges | 224.3 ps | 356.6 ps | 0.629 | reported |
 
 ## Delay edges
 
 Each input edge: output edge, delay, 20-80 % slew; ours, then the kit cells.
 
-- I0 rise, S=0 I1=0: abtgate__mux2i_1 fall 112.7 ps / 48.5 ps; mux2i_1 fall 87.4 ps / 60.7 ps; mux2_1 rise 166.6 ps / 73.5 ps
-- I0 fall, S=0 I1=0: abtgate__mux2i_1 rise 116.8 ps / 56.2 ps; mux2i_1 rise 154.4 ps / 179.5 ps; mux2_1 fall 296.0 ps / 75.4 ps
-- I1 rise, S=1 I0=0: abtgate__mux2i_1 fall 117.2 ps / 47.5 ps; mux2i_1 fall 90.8 ps / 62.7 ps; mux2_1 rise 169.0 ps / 73.6 ps
-- I1 fall, S=1 I0=0: abtgate__mux2i_1 rise 111.6 ps / 56.1 ps; mux2i_1 rise 157.8 ps / 199.3 ps; mux2_1 fall 301.9 ps / 75.6 ps
-- S rise, I0=0 I1=1: abtgate__mux2i_1 fall 156.5 ps / 44.7 ps; mux2i_1 fall 88.7 ps / 60.9 ps; mux2_1 rise 170.2 ps / 73.6 ps
-- S fall, I0=0 I1=1: abtgate__mux2i_1 rise 193.7 ps / 56.4 ps; mux2i_1 rise 203.9 ps / 169.7 ps; mux2_1 fall 356.6 ps / 70.8 ps
-- S rise, I0=1 I1=0: abtgate__mux2i_1 rise 117.5 ps / 55.3 ps; mux2i_1 rise 217.3 ps / 169.4 ps; mux2_1 fall 350.3 ps / 70.9 ps
-- S fall, I0=1 I1=0: abtgate__mux2i_1 fall 162.6 ps / 43.8 ps; mux2i_1 fall 156.5 ps / 58.0 ps; mux2_1 rise 253.9 ps / 73.7 ps
+- I0 rise, S=0 I1=0: abtgate__mux2i_1 fall 105.8 ps / 47.2 ps; mux2i_1 fall 87.4 ps / 60.7 ps; mux2_1 rise 166.6 ps / 73.5 ps
+- I0 fall, S=0 I1=0: abtgate__mux2i_1 rise 108.2 ps / 55.4 ps; mux2i_1 rise 154.4 ps / 179.5 ps; mux2_1 fall 296.0 ps / 75.4 ps
+- I1 rise, S=1 I0=0: abtgate__mux2i_1 fall 108.5 ps / 46.4 ps; mux2i_1 fall 90.8 ps / 62.7 ps; mux2_1 rise 169.0 ps / 73.6 ps
+- I1 fall, S=1 I0=0: abtgate__mux2i_1 rise 105.0 ps / 55.6 ps; mux2i_1 rise 157.8 ps / 199.3 ps; mux2_1 fall 301.9 ps / 75.6 ps
+- S rise, I0=0 I1=1: abtgate__mux2i_1 fall 139.8 ps / 42.5 ps; mux2i_1 fall 88.7 ps / 60.9 ps; mux2_1 rise 170.2 ps / 73.6 ps
+- S fall, I0=0 I1=1: abtgate__mux2i_1 rise 166.6 ps / 54.8 ps; mux2i_1 rise 203.9 ps / 169.7 ps; mux2_1 fall 356.6 ps / 70.8 ps
+- S rise, I0=1 I1=0: abtgate__mux2i_1 rise 108.3 ps / 54.5 ps; mux2i_1 rise 217.3 ps / 169.4 ps; mux2_1 fall 350.3 ps / 70.9 ps
+- S fall, I0=1 I1=0: abtgate__mux2i_1 fall 150.5 ps / 42.1 ps; mux2i_1 fall 156.5 ps / 58.0 ps; mux2_1 rise 253.9 ps / 73.7 ps
+
+- I0 rise, S=0 I1=0: abtgate__mux2_1 rise 148.1 ps / 55.0 ps; mux2_1 rise 166.6 ps / 73.5 ps
+- I0 fall, S=0 I1=0: abtgate__mux2_1 fall 167.1 ps / 40.2 ps; mux2_1 fall 296.0 ps / 75.4 ps
+- I1 rise, S=1 I0=0: abtgate__mux2_1 rise 150.5 ps / 55.0 ps; mux2_1 rise 169.0 ps / 73.6 ps
+- I1 fall, S=1 I0=0: abtgate__mux2_1 fall 164.4 ps / 40.2 ps; mux2_1 fall 301.9 ps / 75.6 ps
+- S rise, I0=0 I1=1: abtgate__mux2_1 rise 179.0 ps / 54.8 ps; mux2_1 rise 170.2 ps / 73.6 ps
+- S fall, I0=0 I1=1: abtgate__mux2_1 fall 224.3 ps / 40.2 ps; mux2_1 fall 356.6 ps / 70.8 ps
+- S rise, I0=1 I1=0: abtgate__mux2_1 fall 163.9 ps / 40.2 ps; mux2_1 fall 350.3 ps / 70.9 ps
+- S fall, I0=1 I1=0: abtgate__mux2_1 rise 183.8 ps / 54.8 ps; mux2_1 rise 253.9 ps / 73.7 ps
 
 ## Design target of the abtgate__mux2i_1 redraw
 
@@ -43,10 +62,10 @@ A project decision (signoff/bench/figures.py), reported here and never judged as
 
 | term | value | limit | |
 |---|---|---|---|
-| S capacitance / sky130_fd_sc_hd__mux2_1's | 1.113 (4.583 fF against 4.119 fF) | at most 0.80 | not reached |
-| S-toggle energy / sky130_fd_sc_hd__mux2_1's | 1.264 (10.786 fJ against 8.531 fJ) | at most 0.90 | not reached |
-| data->Y delay / sky130_fd_sc_hd__mux2_1's | 0.388 (117.2 ps against 301.9 ps) | below 1.00 | reached |
-| S->Y delay / sky130_fd_sc_hd__mux2_1's | 0.543 (193.7 ps against 356.6 ps) | below 1.00 | reached |
-| width | 9 sites | at most 8 sites | not reached |
+| S capacitance / sky130_fd_sc_hd__mux2_1's | 0.757 (3.118 fF against 4.119 fF) | at most 0.80 | reached |
+| S-toggle energy / sky130_fd_sc_hd__mux2_1's | 0.856 (7.303 fJ against 8.531 fJ) | at most 0.90 | reached |
+| data->Y delay / sky130_fd_sc_hd__mux2_1's | 0.359 (108.5 ps against 301.9 ps) | below 1.00 | reached |
+| S->Y delay / sky130_fd_sc_hd__mux2_1's | 0.467 (166.6 ps against 356.6 ps) | below 1.00 | reached |
+| width | 7 sites | at most 8 sites | reached |
 
 build/reports/figures.tsv: one row per figure and mux cell (id, ours, kit, ratio, verdict, cell); kit is sky130_fd_sc_hd__mux2_1; fF for G-scap, fJ for G-sE; ratio = ours/kit; verdict met when ours <= kit.
