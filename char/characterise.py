@@ -511,7 +511,8 @@ def main():
     bench = Bench(corner, cells, args.run, args.pdk_root)
     bench.start()
     log = []
-    results = {"corner": corner, "models": str(models), "cells": []}
+    # the header names the models file by $PDK_ROOT, never by this machine's path (specification, 5.2)
+    results = {"corner": corner, "models": f"$PDK_ROOT/{MODELS_REL}", "cells": []}
     try:
         for k, cell in enumerate(cells):
             results["cells"].append(bench.characterise_cell(k, cell, log))

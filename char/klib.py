@@ -9,11 +9,13 @@ Per corner of the list: both files must exist and parse completely (any unreadab
 entries (every attribute and every table figure, keyed by group path) must be the same set; strings must be
 equal; numbers must be within reduce.allowed_difference of the regenerated value: time figures (ns) within
 max(1 %, 0.5 ps), every other figure (capacitance, energy, leakage, voltages, axes) within 1 %. The header
-comment of the committed file must name the tool, models, corner, netlists and commit. lib/ must hold no
+comment of the committed file must name the tool, models, corner, netlists and commit, and hold no path
+of this machine (the value of $PDK_ROOT or the repository folder). lib/ must hold no
 other Liberty file. OpenSTA (`sta`) and OpenROAD then read each committed file; any warning or error, or a
 cell count other than the file's, fails.
 """
 import argparse
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -134,6 +136,13 @@ def main():
         if liberty.header_comment(ccom) is None:
             ok = False
             lines.append(f"FAIL: {cpath}: no header comment naming {', '.join(liberty.HEADER_FIELDS)}")
+        else:
+            # section 5.2: the header holds no path of the machine that made the file
+            here = [p for p in {os.environ.get("PDK_ROOT", ""), str(Path(cpath).resolve().parent.parent)}
+                    if len(p) > 1 and p in liberty.header_comment(ccom)]
+            if here:
+                ok = False
+                lines.append(f"FAIL: {cpath}: the header comment names this machine's path {here[0]}")
         fails, count, worst = compare(rflat, cflat)
         ncells = len(ctop.find("cell"))
         lines.append(f"entries {len(cflat)} (committed), {len(rflat)} (regenerated); figures compared {count}; "

@@ -6,6 +6,7 @@ Planted faults and limit cases: patches written by char/fault_patches.py for the
 (tests/cases/K-lib/*/*.patch), and edit descriptions (tests/cases/K-lib/*/*.json, signoff/bench/caseedit.py)
 for mux2_1 and for P-libdelay on every logic cell."""
 import json
+import os
 from pathlib import Path
 import re
 import sys
@@ -136,6 +137,22 @@ def test_klib_fails_with_stray_committed_lib(tmp_path):
     (tree / "lib" / "abtgate__nokit_025C_1v80.lib").write_text((tree / TT_LIB).read_text())
     p = make("K-lib", cwd=tree)
     assert p.returncode != 0, p.stdout[-3000:]
+
+
+def test_klib_fails_on_a_machine_path_in_the_header(tmp_path):
+    """section 5.2: the header names no path of the machine; the committed files name the models by
+    $PDK_ROOT, and a header that spells out this machine's $PDK_ROOT fails K-lib"""
+    for f in (TOP / "lib").glob("*.lib"):
+        head = f.read_text().split("*/", 1)[0]
+        assert "models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" in head, f
+    tree = copy_tree(tmp_path / "tree")
+    lib = tree / TT_LIB
+    text = lib.read_text()
+    assert text.count("models: $PDK_ROOT/") == 1
+    lib.write_text(text.replace("models: $PDK_ROOT/", f"models: {os.environ['PDK_ROOT']}/", 1))
+    p = make("K-lib", cwd=tree)
+    assert p.returncode != 0, p.stdout[-3000:]
+    assert "the header comment names this machine's path" in _verdict(tree)
 
 
 # ------------------------------------------------------------------ the parser reads all or nothing

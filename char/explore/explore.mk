@@ -1,5 +1,6 @@
-# The select study (docs/select-structure.md, reports/select-study.md). Not a check: it is run by hand
-# when the select structure changes, and its report is committed with the run that made it named in it.
+# The select study (docs/select-structure.md, reports/select-study.md). Not a check: `make check` does not
+# run it; `make select-study` is run when the select structure changes, and its report is committed
+# with the run that made it named in it.
 #   make select-study   schematic variants (char/explore/schematics.py) and layout variants
 #                       (char/explore/layout_variants.tsv, built by char/explore/build_variants.py),
 #                       measured by the project's benches beside sky130_fd_sc_hd__mux2_1; the chosen

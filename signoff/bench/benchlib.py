@@ -483,7 +483,8 @@ def verilog_ports(vfile, module, rundir):
 
 # ------------------------------------------------------------------ git and reports
 def run_id(command):
-    """'<command> at commit <short>' or 'at uncommitted tree' (the brief's rule for figures)."""
+    """'<command>, commit <short>' or ', uncommitted (...)': a figure names the run (command and commit)
+    that made it."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=TOP, text=True,
                               stdout=subprocess.PIPE, stderr=subprocess.DEVNULL)
