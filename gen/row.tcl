@@ -104,36 +104,29 @@ proc ::abt::row_finish {p} {
     implant_hints $w [concat $nx [list 0 [expr {-$::abt::well_ext}] $w $::abt::nsdm_y1]] \
         [concat $px [list 0 $::abt::psdm_y0 $w [expr {$::abt::row_h + $::abt::well_ext}]]]
 }
-# Rectangles of a mask hint in internal units, highest first.
-proc ::abt::hint_list {um} {
-    set rects {}
-    foreach {x0 y0 x1 y1} $um { lappend rects [list [i $x0] [i $y0] [i $x1] [i $y1]] }
-    return [join [lsort -integer -decreasing -index 1 $rects]]
-}
 # Full-width implant bands added to the GDS as drawn (gen/implants.py): every cell has the same band
-# edges at its sides, so any two cells abut without implant spacing faults.
+# edges at its sides, so any two cells abut without implant spacing faults. nsdm, psdm: flat lists of
+# rectangles x0 y0 x1 y1 (um); by default the two bands of the row template.
 proc ::abt::implant_hints {w {nsdm {}} {psdm {}}} {
     variable row_h; variable well_ext
     if {$nsdm eq {}} { set nsdm [list 0 [expr {-$well_ext}] $w $::abt::nsdm_y1] }
     if {$psdm eq {}} { set psdm [list 0 $::abt::psdm_y0 $w [expr {$row_h + $well_ext}]] }
-    set n [hint_list $nsdm]
-    set q [hint_list $psdm]
-    set ::abt::hint_nsdm $n
-    set ::abt::hint_psdm $q
+    set ::abt::hint_nsdm $nsdm
+    set ::abt::hint_psdm $psdm
     set ::abt::hints_set 1
 }
-# The implant rectangles (um), one per line "nsdm|psdm x0 y0 x1 y1", for gen/implants.py to add to
-# the GDS. Magic's MASKHINTS properties are not used: in Magic 8.3.629 the GDS kept the rectangles of
-# one of the two properties and lost the other's, depending on the order in which the cell's
-# properties were set (seen on abtgate__mux2_1 and abtgate__mux2i_1; the abutment DRC showed it).
+# The implant rectangles, one per line "nsdm|psdm x0 y0 x1 y1" (um, on Magic's grid), for
+# gen/implants.py to add to the GDS. Magic's MASKHINTS properties are not used: in Magic 8.3.629 the
+# GDS kept the rectangles of one of the two properties and lost the other's, depending on the order in
+# which the cell's properties were set (seen on abtgate__mux2_1 and abtgate__mux2i_1; the abutment DRC
+# showed it).
 proc ::abt::write_implants {file} {
     set f [open $file w]
     if {$::abt::hints_set} {
         foreach {layer rects} [list nsdm $::abt::hint_nsdm psdm $::abt::hint_psdm] {
-            foreach {x0 y0 x1 y1} $rects {
-                puts $f [format "%s %.3f %.3f %.3f %.3f" $layer [expr {$x0 * $::abt::grid}] \
-                    [expr {$y0 * $::abt::grid}] [expr {$x1 * $::abt::grid}] [expr {$y1 * $::abt::grid}]]
-            }
+            set g {}
+            foreach v $rects { lappend g [expr {[i $v] * $::abt::grid}] }
+            foreach {x0 y0 x1 y1} $g { puts $f [format "%s %.3f %.3f %.3f %.3f" $layer $x0 $y0 $x1 $y1] }
         }
     }
     close $f
