@@ -73,8 +73,9 @@ proc ::abt::row_draw {p} {
         rect pwell [expr {-$well_ext}] [expr {-$well_ext}] [expr {$w + $well_ext}] $::abt::nwell_y0
     }
 }
-# After a cell is drawn: its implant bands (gen/implants.py puts them into the GDS). The bands of the row template, plus, for each
-# diffusion whose implant (diffusion + 0.125) reaches past its band, that implant as drawn; where
+# After a cell is drawn: its implant bands (gen/implants.py puts them into the GDS). The bands of the
+# row template, plus, for each diffusion whose implant (diffusion + 0.125) reaches past its band, that
+# implant as drawn; where
 # such an implant ends closer than the implant spacing (0.38) to a side of the cell, it is carried
 # to the side, so that two abutted cells' implants either touch or keep 0.38 apart.
 proc ::abt::row_finish {p} {
