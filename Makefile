@@ -14,6 +14,14 @@ PYTHON     ?= python3
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 export PDK_ROOT FLOW_HOME TOP B PYTHON
+# The abtgate specification, read by K-sdc and the list of unmet figures: ../shared/specification.md
+# beside the repository, or, in a clone of a local checkout (`git clone <checkout> <folder>`), beside the
+# checkout it was cloned from. When neither holds it, the path beside the repository is passed on and
+# the checks that read it fail (specification missing).
+SPEC_ORIGIN  := $(shell git -C $(TOP) config --get remote.origin.url 2>/dev/null)
+ABTGATE_SPEC := $(or $(firstword $(wildcard $(TOP)/../shared/specification.md \
+                  $(if $(SPEC_ORIGIN),$(SPEC_ORIGIN)/../shared/specification.md))),$(TOP)/../shared/specification.md)
+export ABTGATE_SPEC
 
 # The cells of this release (specification, section 4). Central cells first (section 6).
 LOGIC_CELLS := abtgate__mux2i_1 abtgate__mux2_1 abtgate__buf_1

@@ -1,19 +1,23 @@
 """K-sdc: the block's SDC, derates, limits and corner-RC pairs against the specification's text
 (abtgate specification, sections 3 and 8.2-8.5).
 
-K-sdc reads the specification at ../shared/specification.md beside the repository top; a damaged copy of
-the tree gets a copy of it at the same place (tmp_path/shared), or none for the missing-specification test.
+K-sdc reads the specification that the top Makefile finds (ABTGATE_SPEC: ../shared/specification.md beside
+the repository top, or beside the checkout a clone was made from); a damaged copy of the tree (a new git
+repository, no origin) gets a copy of it beside its top (tmp_path/shared), or none for the
+missing-specification test.
 Each planted difference changes one value just past the specification's; the rest must still match.
 """
+import os
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from conftest import CASES, TOP, copy_tree, make
 
-SPEC = TOP.parent / "shared" / "specification.md"
+SPEC = Path(os.environ.get("ABTGATE_SPEC") or TOP.parent / "shared" / "specification.md")
 FAIL = CASES / "K-sdc" / "fail"
 
 
