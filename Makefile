@@ -24,8 +24,8 @@ ABTGATE_SPEC := $(or $(firstword $(wildcard $(TOP)/../shared/specification.md \
 export ABTGATE_SPEC
 
 # The cells of this release (specification, section 4). Central cells first (section 6).
-LOGIC_CELLS := abtgate__mux2i_1 abtgate__mux2_1 abtgate__buf_1
-ROW_CELLS   := abtgate__tapvpwrvgnd_1 abtgate__fill_1
+LOGIC_CELLS := abtgate__mux2i_1 abtgate__mux2_1 abtgate__buf_1 abtgate__inv_1 abtgate__einvp_1
+ROW_CELLS   := abtgate__conb_1 abtgate__tapvpwrvgnd_1 abtgate__fill_1 abtgate__fill_2 abtgate__fill_4 abtgate__fill_8
 CELLS       := $(LOGIC_CELLS) $(ROW_CELLS)
 CORNERS     := tt ss
 export LOGIC_CELLS ROW_CELLS CELLS CORNERS
