@@ -20,6 +20,12 @@ set supplies [expr {[dict exists $info supplies] ? [dict get $info supplies] : {
 set ports [concat [dict get $info inputs] $supplies [dict get $info outputs]]
 set fn {}
 foreach {o e} [dict get $info function] { lappend fn $o [json::write string $e] }
+# three_state (tri-state outputs, specification section 5.2): output -> the Liberty expression of the
+# condition under which the output is high-Z; an empty object for other cells
+set ts {}
+if {[dict exists $info three_state]} {
+    foreach {o e} [dict get $info three_state] { lappend ts $o [json::write string $e] }
+}
 set strs {}
 foreach v [dict get $info inputs] { lappend strs [json::write string $v] }
 set outs {}
@@ -35,6 +41,7 @@ set doc [json::write object \
     inputs [json::write array {*}$strs] \
     outputs [json::write array {*}$outs] \
     function [json::write object {*}$fn] \
+    three_state [json::write object {*}$ts] \
     select [json::write string [expr {[dict exists $info select] ? [dict get $info select] : ""}]] \
     ports [json::write array {*}$pl]]
 set f [open $out w]; puts $f $doc; close $f

@@ -5,7 +5,9 @@ Every path is relative to the repository top. `build/` is made by `make` and nev
 
 ## Cells
 - The cell list is `CELLS` in the top `Makefile` (full names, e.g. `abtgate__mux2i_1`).
-  Logic cells (with signal pins) are `LOGIC_CELLS`; `abtgate__tapvpwrvgnd_1` and `abtgate__fill_1` have none.
+  Logic cells (inputs and outputs) are `LOGIC_CELLS`; the cells with no logic (specification, section 6,
+  K-dc: the tie cell `abtgate__conb_1`, the tap cell and the fill cells) are `ROW_CELLS`.
+  `kind` in the JSON: `logic`, `tristate` (einvp_1), `tie`, `tap`, `fill`.
 - Source per cell, in `cells/<short>/` (`<short>` is the name after `abtgate__`):
   - `<cell>.tcl`: the recipe (procedures `abtgate::<short>::info`, `_defaults`, `_check`, `_draw`).
   - `<cell>.spice`: the schematic, written as source, read by K-lvs alone. Its `.subckt` line has the
@@ -16,6 +18,7 @@ Every path is relative to the repository top. `build/` is made by `make` and nev
 - Built per cell, in `build/cells/<cell>/`:
   - `<cell>.json`: metadata from the recipe's `info` and `_defaults` procedures: `name`, `sites`,
     `width`, `height` (µm), `inputs`, `outputs`, `function` (output -> Liberty expression), `select`,
+    `three_state` (tri-state output -> Liberty expression of its high-Z condition; empty otherwise),
     `ports` (inputs, supplies, outputs).
   - `<cell>.mag`, `<cell>.gds`: layout (Magic; the GDS written by Magic, then the implant bands of
     `<cell>.implants` added by `gen/implants.py`).
