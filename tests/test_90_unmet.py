@@ -31,8 +31,8 @@ def test_list_is_printed():
     p = run()
     assert p.returncode == 0, p.stdout + p.stderr
     assert p.stdout.startswith("The list of unmet figures")
-    # cells of release 0.1 not built stay listed
-    assert "C-inv_1" in p.stdout and "C-einvp_1" in p.stdout
+    # cells of a later release, not built, stay listed (section 4: mux4_1 and the diode are release 0.2)
+    assert "C-mux4_1" in p.stdout and "C-diode" in p.stdout
 
 
 def test_missing_specification_fails(tmp_path):
