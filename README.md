@@ -30,8 +30,11 @@ LEF, Liberty and Verilog views over the committed ones (committed views are gene
 | `abtgate__mux2i_1` | Y = !(S ? I1 : I0), CMOS transmission gates and an output inverter | 7 | built |
 | `abtgate__mux2_1` | X = S ? I1 : I0, CMOS transmission gates and two output inverters | 9 | built |
 | `abtgate__buf_1` | X = A | 5 | built |
-| `abtgate__tapvpwrvgnd_1` | p+ tap to VGND, n+ tap to VPWR | 1 | built |
-| `abtgate__fill_1` | rails, wells and implants only | 1 | built |
+| `abtgate__inv_1` | Y = !A | 3 | built |
+| `abtgate__einvp_1` | Z = TE ? !A : high-Z; an enable inverter sharing the stack's rail contacts | 5 | built |
+| `abtgate__conb_1` | HI = 1, LO = 0: each driven by a device whose gate a diode holds at the other rail | 3 | built |
+| `abtgate__tapvpwrvgnd_1` | p+ tap to VGND, n+ tap to VPWR; pins VPWR and VGND | 1 | built |
+| `abtgate__fill_1`, `fill_2`, `fill_4`, `fill_8` | rails, wells and implants only | 1, 2, 4, 8 | built |
 
 Every other cell of section 4 is on the list of unmet figures, which `make check` prints last.
 
