@@ -90,13 +90,27 @@ K-build:
 -include char/explore/explore.mk
 
 # ---------------------------------------------------------------- sign-off
-# The tests run every check target, then the planted faults on copies; the list of unmet figures is
-# printed last (specification, section 10).
+# The order of the checks (specification, section 6), run by signoff/steps.sh: each step is its cells
+# and the test files that run in it; a step with a miss ends the run there. Step 1: the central cells
+# and, for row cells, the routed block (tests/test_20_block.py, test_21_sta.py, test_22_sdc.py); every
+# test file not listed for step 3 runs here, so a check whose test covers every cell in one run runs
+# whole in step 1 (README.md, "The checks"). Step 2: sequential cells with their Liberty arcs; this
+# library has none. Step 3: the other cells (the test files whose members are only those cells) and
+# the checks not yet run. A new cell goes into one of the steps (tests/test_03_order.py).
+STEP1_CELLS := abtgate__mux2i_1 abtgate__mux2_1
+STEP2_CELLS :=
+STEP3_CELLS := abtgate__buf_1 abtgate__inv_1 abtgate__einvp_1 abtgate__conb_1 abtgate__tapvpwrvgnd_1 \
+               abtgate__fill_1 abtgate__fill_2 abtgate__fill_4 abtgate__fill_8
+STEP3_TESTS := tests/test_03_order.py tests/test_31_dc.py
+STEP1_TESTS  = $(filter-out $(STEP3_TESTS),$(sort $(wildcard tests/test_*.py)))
+PYTEST      := $(PYTHON) -m pytest -p no:cacheprovider -rfE --durations=40
+
+# The steps, then the list of unmet figures (printed on every run, section 10) and the closing count
+# over the steps that ran.
 check:
-	mkdir -p $(B)/reports; rm -f $(B)/reports/pytest.xml $(B)/reports/tally.txt
-	rc=0; $(PYTHON) -m pytest -p no:cacheprovider -rfE --durations=40 --junitxml=$(B)/reports/pytest.xml tests || rc=$$?; \
-	  $(PYTHON) signoff/unmet.py || rc=1; \
-	  $(PYTHON) signoff/tally.py $(B)/reports/pytest.xml $(B)/reports/tally.txt || rc=1; exit $$rc
+	mkdir -p $(B)/reports; rm -f $(B)/reports/pytest*.xml $(B)/reports/tally.txt
+	STEP1_CELLS="$(STEP1_CELLS)" STEP1_TESTS="$(STEP1_TESTS)" STEP2_CELLS="$(STEP2_CELLS)" \
+	  STEP3_CELLS="$(STEP3_CELLS)" STEP3_TESTS="$(STEP3_TESTS)" PYTEST="$(PYTEST)" bash signoff/steps.sh
 
 clean:
 	rm -rf $(B)

@@ -1,0 +1,189 @@
+"""The order of the checks (specification, section 6): `make check` runs the steps of the top Makefile
+(STEP<n>_CELLS, STEP<n>_TESTS) through signoff/steps.sh. Step 1: the central cells mux2i_1 and mux2_1
+and the routed block; step 2: sequential cells with their Liberty arcs, none in this library, and the
+run says so; step 3: the other cells. A step with a miss stops the run there; the list of unmet figures
+(section 10) and the closing count over the steps that ran are printed on every run.
+
+The driver is tried on a copy of the tree with fake test files in the steps' places (tests that pass
+or fail on purpose); the steps' real test files are not run here.
+"""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import TOP, copy_tree, make, make_var
+
+CENTRAL = ["abtgate__mux2i_1", "abtgate__mux2_1"]
+BLOCK_TESTS = ["tests/test_20_block.py", "tests/test_21_sta.py", "tests/test_22_sdc.py"]
+STEP2_SAYS = "step 2, sequential cells with their Liberty arcs: no members in this library (specification, section 6)"
+TALLY = [sys.executable, str(TOP / "signoff" / "tally.py")]
+
+
+def steps():
+    return {k: make_var(k).split() for k in ("STEP1_CELLS", "STEP2_CELLS", "STEP3_CELLS",
+                                            "STEP1_TESTS", "STEP3_TESTS", "CELLS")}
+
+
+def test_central_cells_and_block_in_step_1():
+    s = steps()
+    assert s["STEP1_CELLS"] == CENTRAL
+    assert all(t in s["STEP1_TESTS"] for t in BLOCK_TESTS), s["STEP1_TESTS"]
+
+
+def test_step_2_is_empty():
+    assert steps()["STEP2_CELLS"] == []
+
+
+def test_every_cell_in_one_step():
+    s = steps()
+    listed = s["STEP1_CELLS"] + s["STEP2_CELLS"] + s["STEP3_CELLS"]
+    assert sorted(listed) == sorted(set(listed)), "a cell listed in two steps"
+    assert set(s["CELLS"]) <= set(listed), f"not in any step: {set(s['CELLS']) - set(listed)}"
+    assert set(listed) <= set(s["CELLS"]), f"not a cell of CELLS: {set(listed) - set(s['CELLS'])}"
+
+
+def test_every_test_file_in_one_step():
+    s = steps()
+    files = sorted(str(p.relative_to(TOP)) for p in (TOP / "tests").glob("test_*.py"))
+    assert not set(s["STEP1_TESTS"]) & set(s["STEP3_TESTS"]), "a test file in two steps"
+    assert sorted(s["STEP1_TESTS"] + s["STEP3_TESTS"]) == files
+    assert all((TOP / t).is_file() for t in s["STEP3_TESTS"]), s["STEP3_TESTS"]
+
+
+def test_no_test_of_a_central_cell_after_step_1():
+    """Every test whose name or parameter names a central cell is collected in step 1."""
+    later = steps()["STEP3_TESTS"]
+    p = subprocess.run([sys.executable, "-m", "pytest", "-p", "no:cacheprovider", "--collect-only", "-q", *later],
+                       cwd=TOP, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert p.returncode == 0, p.stdout[-3000:]
+    ids = [ln for ln in p.stdout.splitlines() if "::" in ln]
+    assert ids, p.stdout[-3000:]
+    short = [c[len("abtgate__"):] for c in CENTRAL]
+    assert not [i for i in ids if any(re.search(rf"(?<![A-Za-z0-9]){c}(?![0-9])", i) for c in short)]
+
+
+# ------------------------------------------------------------------ the driver, on a copy with fake tests
+PASS = 'def test_passes():\n    """deliberate fake test of the step driver: passes"""\n'
+FAIL = 'def test_fails():\n    """deliberate fake test of the step driver: fails"""\n    assert False\n'
+MARK = ('from pathlib import Path\n\n\ndef test_step_3_ran():\n    """deliberate fake test of the step driver:'
+        ' leaves a mark that step 3 ran"""\n    Path(__file__).with_suffix(".ran").write_text("ran\\n")\n')
+
+
+@pytest.fixture(scope="module")
+def tree(tmp_path_factory):
+    t = copy_tree(tmp_path_factory.mktemp("order") / "tree", with_build=False)
+    for name, text in (("fake_pass.py", PASS), ("fake_fail.py", FAIL), ("fake_step3.py", MARK)):
+        (t / "tests" / name).write_text(text)
+    return t
+
+
+def run(tree, step1, step3="tests/fake_step3.py", *extra):
+    (tree / "tests" / "fake_step3.ran").unlink(missing_ok=True)
+    # the copy lies outside the checkout, so it is given the specification the real tree reads
+    p = make(["check", f"STEP1_TESTS={step1}", f"STEP3_TESTS={step3}", f"ABTGATE_SPEC={make_var('ABTGATE_SPEC')}",
+              *extra], cwd=tree)
+    return p, p.stdout, (tree / "tests" / "fake_step3.ran").exists()
+
+
+def tally_line(out):
+    m = re.findall(r"^tests: \d+ passed, \d+ failed.*$", out, re.M)
+    assert len(m) == 1, out[-3000:]
+    return m[0]
+
+
+def test_driver_all_steps_pass(tree):
+    p, out, ran3 = run(tree, "tests/fake_pass.py")
+    assert p.returncode == 0, out[-3000:]
+    lines = out.splitlines()
+    i1 = next(i for i, ln in enumerate(lines) if ln.startswith("step 1, the central cells (mux2i_1 mux2_1)"))
+    i2 = lines.index(STEP2_SAYS)
+    i3 = next(i for i, ln in enumerate(lines) if ln.startswith("step 3, the other cells (buf_1 "))
+    assert i1 < i2 < i3
+    assert ran3 and "not run" not in out
+    assert "The list of unmet figures" in out
+    assert tally_line(out) == "tests: 2 passed, 0 failed"
+    assert (tree / "build" / "reports" / "tally.txt").read_text() == "tests: 2 passed, 0 failed\n"
+
+
+def test_driver_step_1_miss_stops_the_run(tree):
+    p, out, ran3 = run(tree, "tests/fake_fail.py")
+    assert p.returncode != 0
+    assert not ran3, "step 3 ran after a miss in step 1"
+    assert not (tree / "build" / "reports" / "pytest-step3.xml").exists()
+    assert re.search(r"^step 1, the central cells .*: FAILED \(pytest exit status 1\)$", out, re.M), out[-3000:]
+    assert re.search(r"^not run: step 2, sequential cells with their Liberty arcs, and step 3, the other cells "
+                     r"\(.*\) and the checks not yet run, because step 1 failed \(specification, section 6: "
+                     r"more cells after these pass\)$", out, re.M), out[-3000:]
+    assert STEP2_SAYS not in out and not re.search(r"^step 3, ", out, re.M)
+    # printed on every run: the list of unmet figures and the count of the steps that ran
+    assert "The list of unmet figures" in out
+    assert tally_line(out) == "tests: 0 passed, 1 failed"
+
+
+def test_driver_step_1_that_runs_no_test_stops_the_run(tree):
+    (tree / "tests" / "fake_empty.py").write_text('"""deliberate fake test file of the step driver: no test"""\n')
+    p, out, ran3 = run(tree, "tests/fake_empty.py")
+    assert p.returncode != 0 and not ran3
+    assert re.search(r"^step 1, .*: FAILED \(pytest exit status 5\)$", out, re.M), out[-3000:]
+
+
+def test_driver_step_with_no_test_file_fails(tree):
+    p, out, ran3 = run(tree, "tests/fake_pass.py", " ")
+    assert p.returncode != 0 and not ran3
+    assert re.search(r"^step 3, .*: FAILED \(no test file listed\)$", out, re.M), out[-3000:]
+    # no report from step 3: the count holds step 1 alone
+    assert tally_line(out) == "tests: 1 passed, 0 failed"
+
+
+def test_driver_step_1_with_no_test_file_fails(tree):
+    p, out, ran3 = run(tree, " ")
+    assert p.returncode != 0 and not ran3
+    assert re.search(r"^step 1, .*: FAILED \(no test file listed\)$", out, re.M), out[-3000:]
+    assert "The list of unmet figures" in out
+    assert "tally: no step ran a test, nothing to count" in out and not re.search(r"^tests: ", out, re.M)
+
+
+def test_driver_step_3_miss_fails_the_run(tree):
+    p, out, _ = run(tree, "tests/fake_pass.py", "tests/fake_fail.py")
+    assert p.returncode != 0
+    assert STEP2_SAYS in out
+    assert re.search(r"^step 3, the other cells .*: FAILED \(pytest exit status 1\)$", out, re.M), out[-3000:]
+    assert tally_line(out) == "tests: 1 passed, 1 failed"
+
+
+def test_driver_step_2_with_a_member_fails(tree):
+    p, out, ran3 = run(tree, "tests/fake_pass.py", "tests/fake_step3.py", "STEP2_CELLS=abtgate__dfxtp_1")
+    assert p.returncode != 0 and not ran3
+    assert "step 2, sequential cells with their Liberty arcs: dfxtp_1 listed, but no check" in out
+    assert re.search(r"^not run: step 3, .* because step 2 failed", out, re.M), out[-3000:]
+    assert tally_line(out) == "tests: 1 passed, 0 failed"
+
+
+# ------------------------------------------------------------------ the closing count over the steps' reports
+def suite(tests, failures=0, errors=0, skipped=0):
+    return (f'<testsuites><testsuite tests="{tests}" failures="{failures}" errors="{errors}" '
+            f'skipped="{skipped}"/></testsuites>')
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tally_adds_the_steps(tmp_path, order):
+    a, b = tmp_path / "a.xml", tmp_path / "b.xml"
+    a.write_text(suite(5, failures=1, skipped=1))
+    b.write_text(suite(3, errors=2))
+    p = subprocess.run(TALLY + [str(x) for x in [a, b][::order]] + [str(tmp_path / "t.txt")],
+                       capture_output=True, text=True)
+    assert p.returncode == 0 and p.stdout.strip() == "tests: 4 passed, 3 failed, 1 skipped", p.stdout
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tally_fails_when_one_step_report_is_garbled_or_missing(tmp_path, order):
+    good, bad = tmp_path / "good.xml", tmp_path / "bad.xml"
+    good.write_text(suite(2))
+    bad.write_text("<testsuites><testsuite")
+    for other in (bad, tmp_path / "none.xml"):
+        p = subprocess.run(TALLY + [str(x) for x in [good, other][::order]] + [str(tmp_path / "t.txt")],
+                           capture_output=True, text=True)
+        assert p.returncode == 1 and "cannot read" in p.stdout and not (tmp_path / "t.txt").exists()

@@ -58,7 +58,7 @@ the outside, S and SB side by side only along the select inverter's own drain jo
 
 Each is a make target that writes `build/reports/<id>.txt` and exits non-zero on a miss, on a
 missing input or on a report it cannot parse (Magic, KLayout and netgen exit 0 on failure, so every
-report is parsed). `make check` runs them through the tests in `tests/`, in the specification's order.
+report is parsed). `make check` runs them through the tests in `tests/`, in the order below.
 
 | target | what it runs |
 |---|---|
@@ -74,6 +74,30 @@ report is parsed). `make check` runs them through the tests in `tests/`, in the 
 | `K-xor` | KLayout XOR of diff, tap, poly, li1 and met1 against every cell of sky130_fd_sc_hd and the high-speed library's GDS |
 | `K-block`, `K-sta`, `K-sdc` | the routed block: merged-GDS DRC and LVS; OpenSTA at tt and ss; SDC, derates, limits and corner–RC pairs against section 8 |
 | `K-unmet` | prints the list of unmet figures (section 10) |
+
+### The order of the run (section 6)
+
+`make check` (and so `.ci/run`) runs the checks in three steps, defined in the top `Makefile`
+(`STEP1_CELLS`, `STEP2_CELLS`, `STEP3_CELLS`, `STEP3_TESTS`; `STEP1_TESTS` is every other test file)
+and run by `signoff/steps.sh`. Each step is one pytest process with its own report
+`build/reports/pytest-step<n>.xml`; each test file runs in one step only. A step with a miss ends
+the run there, and the run prints which later steps did not run and why. The list of unmet figures
+(`signoff/unmet.py`, K-unmet) and the closing line `tests: N passed, N failed` (`signoff/tally.py`,
+counted over the reports of the steps that ran) are printed after the steps on every run.
+
+| step | cells | test files | checks |
+|---|---|---|---|
+| 1 | the central cells mux2i_1, mux2_1 and, for row cells, the routed block | `test_00_build`, `test_01_template`, `test_02_select_page`, `test_10_drc`, `test_11_xor`, `test_12_lef`, `test_15_lvs`, `test_16_select_faults`, `test_20_block`, `test_21_sta`, `test_22_sdc`, `test_30_sim`, `test_40_lib`, `test_41_verilog`, `test_50_scap`, `test_51_arc`, `test_60_figures`, `test_90_unmet` | K-block, K-sta, K-sdc; K-scap and the figures (the mux cells only); P-space, P-lefpin, P-swap-io, P-cut-sb; and, whole, the checks below |
+| 2 | sequential cells with their Liberty arcs | none | none: the library has no sequential cell, and the run prints `step 2, sequential cells with their Liberty arcs: no members in this library (specification, section 6)` |
+| 3 | buf_1, inv_1, einvp_1, conb_1, tapvpwrvgnd_1, fill_1, fill_2, fill_4, fill_8 | `test_03_order`, `test_31_dc` | K-dc (tie, tap and fill cells); the order of the run itself |
+
+Checks that run whole in step 1, other cells included: K-drc-magic and K-drc-klayout (one set of
+placements with the arrays of all cells), K-xor, K-lib (whole Liberty files) and the template
+(`test_01_template`), and also K-build, K-lef, K-lefpin, K-lvs (with P-wl and P-ports), K-sim,
+K-verilog and K-arc, whose tests cover every cell of `CELLS` or `LOGIC_CELLS` in one run. A miss of
+buf_1 in one of these therefore stops the run at step 1. A test file that is not listed in
+`STEP3_TESTS` runs in step 1; a cell added to `CELLS` is put into one of the steps
+(`tests/test_03_order.py` fails otherwise).
 
 ## Figures
 
