@@ -1,11 +1,23 @@
-"""K-lvs (specification, section 6) and its planted faults P-wl and P-ports (section 9).
+"""K-lvs (specification, section 6) and its planted faults P-wl, P-ports and P-contact (section 9).
 
-- K-lvs on the real build passes, cell by cell.
+- K-lvs on the real build passes, cell by cell; each cell with no devices (tap, fill) is decided by the
+  nets of its ports and bodies as well: the tap's layout joins VPB (n-well) to VPWR and VNB
+  (p-substrate/p-well) to VGND, each fill keeps its four nets apart, and the schematics say the same.
 - K-lvs fails when an input is removed or garbled: an extracted netlist deleted, an extracted netlist
-  cut short, a schematic cut short (tests/cases/K-lvs/fail/*.patch).
+  cut short, a schematic cut short (tests/cases/K-lvs/fail/*.patch); the tap's .ext deleted, cut short
+  or holding a record K-lvs does not read; Magic's tech file missing, or one whose resistance classes
+  are not those of the .ext.
 - The netgen-output reader decides saved outputs (tests/cases/K-lvs/{pass,fail}/<case>/, remade by
   tests/cases/K-lvs/saved_outputs.sh): each pass case reads as a match, each fail case does not
   (among them a report whose final line is missing).
+- Nets of ports and bodies, damaged on each side (tests/cases/K-lvs/fail/*.patch with an `Expected in
+  the K-lvs report:` line): a fill cell with an added n+ tap (VPB joined to VPWR) or p+ tap (VNB joined
+  to VGND); the tap's schematic without its `*.net` lines, with its bodies swapped, with a misspelt
+  name; a `*.net` line in a cell with devices. Each fails K-lvs with the reason its patch names.
+- P-contact: the tap's n+ tap contact, its p+ tap contact, its n+ tap, its p+ tap removed
+  (tests/cases/P-contact/fail/): each fails K-lvs with the reason its patch names, while the tap's port
+  lists and its positional wrapper still agree (the steps that passed such a tap before) and the other
+  body's net still agrees; every other cell passes.
 - P-wl: a device's W or L in the schematic 1.01 % from the layout fails K-lvs; 0.99 % passes.
 - P-ports: two ports swapped on a schematic's .subckt line fail K-lvs, though netgen's own
   comparison (pins by name) still matches.
@@ -15,9 +27,10 @@
   see the damage is run on the copy and must pass. A record of each is written to
   build/run/lvs-faults/<patch>.txt. A script that names a schematic but is run only by targets that
   no check reaches (the select study) is recorded as such; one that a check reaches stays a problem.
-- Each P-wl size set just past the tolerance has its pair just inside it; every logic cell has a P-wl
-  patch and every cell a P-ports patch.
+- Each P-wl size set just past the tolerance has its pair just inside it; every cell with devices has a
+  P-wl patch and every cell a P-ports patch.
 """
+import json
 import os
 import re
 import subprocess
@@ -30,8 +43,11 @@ from conftest import CASES, TOP, copy_tree, make
 
 sys.path.insert(0, str(TOP / "signoff" / "lvs"))
 import readers  # noqa: E402
+import spice_netlist  # noqa: E402
 
 SETUP = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+MAGIC_TECH = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.tech"
+TAP = "abtgate__tapvpwrvgnd_1"
 REPORT = Path("build/reports/K-lvs.txt")
 RECORDS = TOP / "build" / "run" / "lvs-faults"
 
@@ -66,6 +82,11 @@ def patched_files(patch):
             if ln.startswith("+++ b/")]
 
 
+def _patches(fault, kind):
+    d = CASES / fault / kind
+    return sorted(d.glob("*.patch")) if d.is_dir() else []
+
+
 # ---------------------------------------------------------------------------- K-lvs on the real build
 def test_k_lvs_real_build():
     r = make("K-lvs")
@@ -77,6 +98,21 @@ def test_k_lvs_real_build():
         assert "port lists (text): equal" in sec, sec
         assert "netgen positional wrapper" in sec and "Circuits match uniquely." in sec, sec
     assert text.rstrip().endswith("K-lvs: PASS")
+    # cells with no devices: the nets of their ports and bodies, read from the layout and the schematic
+    kinds = {c: json.loads((TOP / "build/cells" / c / f"{c}.json").read_text())["kind"] for c in cells()}
+    free = sorted(c for c in cells() if re.search(r"^  extracted: .*: 0 devices", section(text, c)[1], re.M))
+    assert free == sorted(c for c, k in kinds.items() if k in ("tap", "fill")) and TAP in free, (free, kinds)
+    for c in free:
+        sec = section(text, c)[1]
+        assert "nets of ports and bodies: equal" in sec, sec
+        lay = re.search(r"^  nets of ports and bodies \(VPB the n-well, VNB the p-substrate/p-well\), "
+                        r"layout \(build/cells/.*\.ext\): (.*)$", sec, re.M)
+        assert lay, sec
+        nets = re.findall(r"\{([^}]*)\}", lay.group(1))
+        want = ["VGND VNB", "VPB VPWR"] if kinds[c] == "tap" else ["VGND", "VNB", "VPB", "VPWR"]
+        assert sorted(nets) == want, sec
+    for c in set(cells()) - set(free):
+        assert "nets of ports and bodies" not in section(text, c)[1]
 
 
 # ---------------------------------------------------------------------------- removed or garbled inputs
@@ -112,6 +148,137 @@ def test_k_lvs_fails_on_truncated_schematic(damaged):
     assert r.returncode != 0, r.stdout[-3000:]
     verdict, sec = section(report(tree), "abtgate__buf_1")
     assert verdict == "FAIL" and "has no .ends" in sec, sec
+
+
+def _tap_ext_damaged(tmp_path, edit):
+    """K-lvs on a copy whose tap .ext file is edited by edit(path) after the views are up to date
+    (the .ext is no make target: K-lvs's sub-make does not remake it); returns the tap's section."""
+    tree = copy_tree(tmp_path / "tree")
+    views_up_to_date(tree)
+    f = tree / "build" / "cells" / TAP / f"{TAP}.ext"
+    assert f.is_file()
+    edit(f)
+    r = make("K-lvs", cwd=tree)
+    assert r.returncode != 0, r.stdout[-3000:]
+    text = report(tree)
+    verdict, sec = section(text, TAP)
+    assert verdict == "FAIL", sec
+    for c in cells(tree):
+        if c != TAP:
+            assert section(text, c)[0] == "PASS", section(text, c)[1]
+    return sec
+
+
+def test_k_lvs_fails_on_removed_ext(tmp_path):
+    sec = _tap_ext_damaged(tmp_path, lambda f: f.unlink())
+    assert "nets of ports and bodies: layout: build/cells/" in sec and ".ext: file missing or empty" in sec, sec
+
+
+def test_k_lvs_fails_on_cut_ext(tmp_path):
+    def cut(f):
+        text = f.read_text()
+        f.write_text(text[: text.index("\nsubstrate ")])  # cut before its last record, the substrate
+    sec = _tap_ext_damaged(tmp_path, cut)
+    assert "no substrate record (file cut short?)" in sec, sec
+
+
+def test_k_lvs_fails_on_unknown_ext_record(tmp_path):
+    def add(f):
+        f.write_text(f.read_text() + 'killnode "VPWR"\n')
+    sec = _tap_ext_damaged(tmp_path, add)
+    assert "record K-lvs does not read" in sec and "killnode" in sec, sec
+
+
+def _k_lvs_with_tech(tmp_path, tech):
+    tree = copy_tree(tmp_path / "tree")
+    views_up_to_date(tree)
+    r = make(["K-lvs", f"LVS_MAGIC_TECH={tech}"], cwd=tree)
+    assert r.returncode != 0, r.stdout[-3000:]
+    return report(tree)
+
+
+def test_k_lvs_fails_without_magic_tech(tmp_path):
+    missing = tmp_path / "none" / "sky130A.tech"
+    text = _k_lvs_with_tech(tmp_path, missing)
+    assert f"FAIL: Magic tech file {missing} missing" in text, text[-2000:]
+    verdict, sec = section(text, TAP)
+    assert verdict == "FAIL" and f"Magic tech file {missing} missing" in sec, sec
+
+
+def test_k_lvs_fails_on_other_resist_classes(tmp_path):
+    """a tech file whose n-well resistance differs from the .ext's classes: the class order is not known"""
+    src = MAGIC_TECH.read_text()
+    old = re.search(r"^\s*resist \(nwell\)/well\s+950000\s*$", src, re.M)
+    assert old, "the kit's tech file has no `resist (nwell)/well 950000` line"
+    (tmp_path / "tech").mkdir()
+    tech = tmp_path / "tech" / "sky130A.tech"
+    tech.write_text(src[:old.start()] + " resist (nwell)/well 950001" + src[old.end():])
+    text = _k_lvs_with_tech(tmp_path, tech)
+    verdict, sec = section(text, TAP)
+    assert verdict == "FAIL" and "are not the 24 resist lines of style ngspice()" in sec, sec
+
+
+# ---------------------------------------------------------------------------- nets of ports and bodies
+def expected(patch):
+    """the text that a patch's `Expected in the K-lvs report:` line names"""
+    m = re.findall(r"^Expected in the K-lvs report: (.+)$", Path(patch).read_text(), re.M)
+    assert len(m) == 1, f"{patch.name}: no single `Expected in the K-lvs report:` line"
+    return m[0].strip()
+
+
+def _nets_patches(fault):
+    return [p for p in _patches(fault, "fail") if "Expected in the K-lvs report:" in p.read_text()]
+
+
+def _k_lvs_damaged(damaged, patch):
+    tree = damaged(patch)
+    cell = Path(patched_files(patch)[0]).stem
+    r = make("K-lvs", cwd=tree)
+    text = report(tree)
+    assert r.returncode != 0, text
+    verdict, sec = section(text, cell)
+    assert verdict == "FAIL", sec
+    assert expected(patch) in sec, f"{patch.name}: {expected(patch)!r} not in\n{sec}"
+    for c in cells(tree):
+        if c != cell:
+            assert section(text, c)[0] == "PASS", section(text, c)[1]
+    return sec
+
+
+@pytest.mark.parametrize("patch", _nets_patches("K-lvs"), ids=lambda p: p.stem)
+def test_k_lvs_fails_on_damaged_nets(damaged, patch):
+    _k_lvs_damaged(damaged, patch)
+
+
+def test_nets_cases_on_each_side():
+    """the layout joins what the schematic keeps apart (fill + tap), on each body; the schematic says
+    nothing, says it wrong, or names what is no net"""
+    names = {p.stem for p in _nets_patches("K-lvs")}
+    assert {"fill_1_ntap_VPB_VPWR", "fill_1_ptap_VNB_VGND", "tapvpwrvgnd_1_no_net_lines",
+            "tapvpwrvgnd_1_net_bodies_swapped", "tapvpwrvgnd_1_net_unknown_name", "buf_1_net_line"} <= names, names
+
+
+@pytest.mark.parametrize("patch", _patches("P-contact", "fail"), ids=lambda p: p.stem)
+def test_p_contact_fails_k_lvs(damaged, patch):
+    sec = _k_lvs_damaged(damaged, patch)
+    # the steps that passed such a tap before still agree: the damage is seen by the nets alone
+    assert "port lists (text): equal" in sec, sec
+    assert re.search(r"netgen positional wrapper \(.*\): verdict match", sec), sec
+    # one body is cut off; the other body's net still agrees
+    pair = "VPB VPWR" if "VPB VPWR" in expected(patch) else "VGND VNB"
+    other = {"VPB VPWR": "VGND VNB", "VGND VNB": "VPB VPWR"}[pair]
+    assert pair in expected(patch) and f"joins {other} " not in sec, sec
+    assert re.search(r"layout \(build/cells/.*\.ext\): .*\{" + other + r"\}", sec), sec
+
+
+def test_p_contact_covers_both_taps():
+    """P-contact on the tap cell: each tap's contact and each tap removed (section 9; section 6, K-lvs:
+    a tap whose well or substrate tap is missing fails)"""
+    got = {p.stem: expected(p) for p in _patches("P-contact", "fail")}
+    want = {"tapvpwrvgnd_1_ntap_contact": "VPB VPWR", "tapvpwrvgnd_1_ntap": "VPB VPWR",
+            "tapvpwrvgnd_1_ptap_contact": "VGND VNB", "tapvpwrvgnd_1_ptap": "VGND VNB"}
+    for name, pair in want.items():
+        assert name in got and f"the schematic joins {pair} into one net" in got[name], (name, got)
 
 
 # ---------------------------------------------------------------------------- the netgen-output reader
@@ -211,11 +378,6 @@ def test_readers_script_outside_the_checks(tmp_path, reached):
         assert not [p for p in problems if "probe_reader" in p], problems
 
 
-def _patches(fault, kind):
-    d = CASES / fault / kind
-    return sorted(d.glob("*.patch")) if d.is_dir() else []
-
-
 @pytest.mark.parametrize("patch", _patches("P-wl", "fail"), ids=lambda p: p.stem)
 def test_p_wl_past_tolerance_fails_k_lvs(damaged, patch):
     tree = damaged(patch)
@@ -294,9 +456,13 @@ def test_every_p_wl_fault_has_its_inside_tolerance_pair():
     assert fails and fails == passes, f"past without inside: {fails - passes}; inside without past: {passes - fails}"
 
 
-def test_every_logic_cell_has_a_p_wl_patch():
-    """Section 9: P-wl applies to every cell with devices (LOGIC_CELLS)."""
+def test_every_cell_with_devices_has_a_p_wl_patch():
+    """Section 9: P-wl applies to every cell with devices: every logic cell (LOGIC_CELLS) and every
+    other cell whose schematic has device lines (the tie cell)."""
     v = readers.make_database(TOP)[0]
+    with_devices = [c for c in cells() if spice_netlist.read(
+        TOP / "cells" / c[len("abtgate__"):] / f"{c}.spice", c).devices]
+    assert set(v["LOGIC_CELLS"].split()) <= set(with_devices), with_devices
     have = {Path(patched_files(p)[0]).stem for p in _patches("P-wl", "fail")}
-    missing = [c for c in v["LOGIC_CELLS"].split() if c not in have]
+    missing = [c for c in with_devices if c not in have]
     assert not missing, f"no P-wl patch for {missing}"

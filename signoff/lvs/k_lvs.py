@@ -1,16 +1,21 @@
 """K-lvs: netgen LVS of each cell, Magic's extracted netlist against the schematic written as source.
 
 Specification, section 6, row K-lvs: "circuits match uniquely with no property errors; pins match by
-name and by order". For each cell this script runs, and reports:
+name and by order"; "for a cell with no devices (tap, fill), the ports that its extracted layout joins
+into one net are compared with the schematic's"; "a tap whose well or substrate tap is missing fails".
+For each cell this script runs, and reports:
   1. its own strict read of both netlists (spice_netlist.py): the .subckt port lists and device lines;
   2. a text comparison of the two port lists, name by name and position by position;
   3. netgen -batch lvs with the kit's set-up, extracted against schematic (pins matched by name);
   4. netgen -batch lvs of two positional wrappers, `.subckt lvswrap p1..pN` / `X p1..pN CELL`, one
      around each netlist, so that a port swapped on either .subckt line fails the wrapper's pin matching
-     (netgen alone matches pins by name: toolchain notes, "netgen LVS").
-A cell passes only if all four pass. netgen's outputs are read by netgen_report.py (netgen exits 0 on a
-mismatch). A cell with no devices on either side (fill) is reported by netgen as "Not checked"; such a
-cell is decided by steps 1, 2 and 4, which still give a definite verdict, and the report says so.
+     (netgen alone matches pins by name: toolchain notes, "netgen LVS");
+  5. for a cell with no devices on either side: the nets of its ports and bodies (VPB the n-well, VNB
+     the p-substrate/p-well) that Magic's .ext file of the same extraction shows, against the nets that
+     the schematic states on its `*.net` lines (body_nets.py).
+A cell passes only if all of them pass. netgen's outputs are read by netgen_report.py (netgen exits 0 on
+a mismatch). A cell with no devices on either side (tap, fill) is reported by netgen as "Not checked";
+such a cell is decided by steps 1, 2, 4 and 5, which give a definite verdict, and the report says so.
 """
 import argparse
 import os
@@ -20,6 +25,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import body_nets  # noqa: E402
 import netgen_report  # noqa: E402
 import spice_netlist  # noqa: E402
 
@@ -62,7 +68,7 @@ def fmt_run(run, limit=12):
     return out
 
 
-def check_cell(cell, top, build, setup, run_root):
+def check_cell(cell, top, build, setup, run_root, magic_tech):
     t0 = time.monotonic()
     short = cell[len("abtgate__"):] if cell.startswith("abtgate__") else cell
     ext = build / "cells" / cell / f"{cell}.lvs.spice"
@@ -112,7 +118,8 @@ def check_cell(cell, top, build, setup, run_root):
             if e.found and s.found and not e.devices and not s.devices \
                     and a.counts.get((1, cell)) == 0 and a.counts.get((2, cell)) == 0:
                 lines.append("    (no devices on either side, read by this check and by netgen; netgen "
-                             "does not decide such a cell, so the port lists and the wrapper decide it)")
+                             "does not decide such a cell, so the port lists, the wrapper and the nets of "
+                             "its ports and bodies decide it)")
             else:
                 fails.append("netgen by name: 'Not checked' but the netlists do not both have zero devices")
         else:
@@ -150,8 +157,55 @@ def check_cell(cell, top, build, setup, run_root):
         for tag, p in (("extracted netlist", ext), ("schematic", sch)):
             if not p.is_file():
                 fails.append(f"{tag} {rel(p)} missing: netgen not run")
+    # 5. a cell with no devices: the nets of its ports and bodies
+    if s.found and s.nets and (s.devices or (e.found and e.devices)):
+        fails.append("the schematic has *.net lines, which K-lvs reads only for a cell with no devices")
+    if e.found and s.found and not e.devices and not s.devices and not e.errors and not s.errors:
+        lines_b, fails_b = body_check(cell, ext, e, s, magic_tech, rel)
+        lines += lines_b
+        fails += fails_b
     dt = time.monotonic() - t0
     return (not fails), lines, fails, version, dt
+
+
+def body_check(cell, ext_spice, e, s, magic_tech, rel):
+    """Step 5: the nets of the ports and bodies of a cell with no devices, layout against schematic."""
+    lines, fails = [], []
+    ext = ext_spice.parent / f"{cell}.ext"
+    lay = body_nets.read_ext(ext, magic_tech)
+    sch_nets, sch_err = body_nets.schematic_nets(s)
+    for err in lay.errors:
+        fails.append(f"nets of ports and bodies: layout: {err.replace(str(ext), rel(ext))}")
+    for err in sch_err:
+        fails.append(f"nets of ports and bodies: schematic: {err}")
+    if lay.errors:
+        lines.append(f"  nets of ports and bodies: {rel(ext)} not read")
+        return lines, fails
+    # the .ext is the extraction that wrote the .lvs.spice: Magic keeps one port name per net there
+    for names, node in lay.nets:
+        kept = [q for q in e.ports if q in names]
+        held = [q for q in lay.ports if q in names]
+        if held and len(kept) != 1:
+            fails.append(f"nets of ports and bodies: the .ext's net {body_nets.fmt([names])} (Magic node "
+                         f"{node}) has {len(kept)} ports on the .lvs.spice line [{' '.join(e.ports)}], "
+                         "not 1: the two files are not one extraction")
+    if not set(e.ports) <= set(lay.ports):
+        fails.append(f"nets of ports and bodies: .lvs.spice ports {' '.join(sorted(set(e.ports) - set(lay.ports)))} "
+                     f"are not ports of {rel(ext)}: the two files are not one extraction")
+    lines.append(f"  nets of ports and bodies (VPB the n-well, VNB the p-substrate/p-well), layout "
+                 f"({rel(ext)}): " + "; ".join(f"{body_nets.fmt([n])} (Magic node {m})" for n, m in
+                                                sorted(lay.nets, key=lambda t: sorted(t[0])))
+                 + (f"; {lay.unnamed} nodes with no port and no body not compared" if lay.unnamed else ""))
+    lines.append(f"  nets of ports and bodies, schematic (ports, bodies, *.net lines): {body_nets.fmt(sch_nets)}")
+    if sch_err:
+        return lines, fails
+    diff = body_nets.compare(lay.nets, sch_nets)
+    if diff:
+        lines.append("  nets of ports and bodies: differ")
+        fails += [f"nets of ports and bodies: {d}" for d in diff]
+    else:
+        lines.append(f"  nets of ports and bodies: equal, {len(sch_nets)} nets")
+    return lines, fails
 
 
 def main(argv=None):
@@ -160,6 +214,7 @@ def main(argv=None):
     ap.add_argument("--top", required=True, type=Path)
     ap.add_argument("--build", required=True, type=Path)
     ap.add_argument("--setup", required=True, type=Path)
+    ap.add_argument("--magic-tech", required=True, type=Path)
     ap.add_argument("--run", required=True, type=Path)
     ap.add_argument("--report", required=True, type=Path)
     ap.add_argument("--views-rc", type=int, default=0)
@@ -169,19 +224,23 @@ def main(argv=None):
     cells = a.cells.split()
     out = ["K-lvs: netgen LVS, Magic extraction (ext2spice lvs) against the schematic written as source",
            "limit (specification, section 6, K-lvs): circuits match uniquely with no property errors; "
-           "pins match by name and by order",
+           "pins match by name and by order; a tap whose well or substrate tap is missing fails",
+           "a cell with no devices (tap, fill): the nets that its layout makes of its ports and bodies "
+           "(Magic's .ext) are compared with the schematic's (ports, bodies VPB VNB, *.net lines)",
            f"set-up: {a.setup}"]
     overall = []
     if not cells:
         overall.append("no cells given (CELLS is empty)")
     if not a.setup.is_file():
         overall.append(f"kit set-up {a.setup} missing")
+    if not a.magic_tech.is_file():
+        overall.append(f"Magic tech file {a.magic_tech} missing")
     if a.views_rc != 0:
         overall.append(f"building the cell views failed (make exit {a.views_rc}; log {a.views_log})")
     results, versions = [], set()
     a.run.mkdir(parents=True, exist_ok=True)
     for cell in cells:
-        ok, lines, fails, version, dt = check_cell(cell, a.top, a.build, a.setup, a.run)
+        ok, lines, fails, version, dt = check_cell(cell, a.top, a.build, a.setup, a.run, a.magic_tech)
         if version:
             versions.add(version)
         results.append((cell, ok))

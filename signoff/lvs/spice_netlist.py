@@ -2,9 +2,11 @@
 
 It reads the schematic written as source (cells/<short>/<cell>.spice) and Magic's `ext2spice lvs`
 output (build/cells/<cell>/<cell>.lvs.spice). It returns the port list of the cell's .subckt line, in
-order, and the device lines inside it. Any line it cannot place (an unknown directive, a second
-.subckt of the same name, a missing .ends, a device line outside the cell) is reported as an error:
-K-lvs never passes a netlist that this reader could not parse in full.
+order, the device lines inside it, and the `*.net` lines inside it (a comment to SPICE readers; K-lvs
+reads them for a cell with no devices: signoff/lvs/body_nets.py). Any line it cannot place (an unknown
+directive, a second .subckt of the same name, a missing .ends, a device line outside the cell, a `*.net`
+line outside the cell) is reported as an error: K-lvs never passes a netlist that this reader could not
+parse in full.
 """
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -31,6 +33,7 @@ class Netlist:
     devices: list = field(default_factory=list)
     errors: list = field(default_factory=list)
     other_subckts: list = field(default_factory=list)
+    nets: list = field(default_factory=list)  # [(line, [names])] of the cell's `*.net` lines
     found: bool = False
 
     def models(self):
@@ -74,6 +77,18 @@ def read(path, cell):
     ended = False
     for n, line in _logical_lines(text):
         s = line.strip()
+        if s.split()[:1] == ["*.net"]:
+            # a device-free cell's statement of its nets (signoff/lvs/body_nets.py); a comment elsewhere
+            names = s.split()[1:]
+            if inside != cell or ended:
+                nl.errors.append(f"{path}:{n}: *.net line outside .subckt {cell}")
+            elif not names:
+                nl.errors.append(f"{path}:{n}: *.net line without names")
+            elif len(set(names)) != len(names):
+                nl.errors.append(f"{path}:{n}: a name appears twice on a *.net line: {s[:60]!r}")
+            else:
+                nl.nets.append((n, names))
+            continue
         if not s or s.startswith("*"):
             continue
         if s.startswith("+"):

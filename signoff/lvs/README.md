@@ -6,13 +6,39 @@
 and by order"). Report: `build/reports/K-lvs.txt`, one section per cell; netgen's files per cell in
 `build/run/lvs/<cell>/`.
 
-Per cell, all four must pass:
-1. `spice_netlist.py` reads both netlists itself: one `.subckt <cell>`, its `.ends`, device lines only;
+Per cell, all of these must pass:
+1. `spice_netlist.py` reads both netlists itself: one `.subckt <cell>`, its `.ends`, device lines and the cell's `*.net` lines only;
    anything else (cut file, unknown directive, second subcircuit) fails.
 2. The two `.subckt` port lists compared as text, name by name and position by position.
 3. `netgen -batch lvs` with `$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl` (pins by name).
 4. `netgen -batch lvs` of positional wrappers `.subckt lvswrap p1..pN` / `Xlvswrap p1..pN <cell>`
    around each netlist: a port swapped on either `.subckt` line fails the wrapper's pin matching.
+5. A cell with no devices on either side (tap, fill): the nets of its ports and bodies
+   (`body_nets.py`; specification, section 6, K-lvs: "for a cell with no devices (tap, fill), the ports
+   that its extracted layout joins into one net are compared with the schematic's"; "a tap whose well
+   or substrate tap is missing fails"). See "Cells with no devices" below.
+
+## Cells with no devices
+
+Layout: Magic's `build/cells/<cell>/<cell>.ext`, written by the extraction (`gen/extract_cell.tcl`,
+`extract all`) whose `ext2spice lvs` is `<cell>.lvs.spice`. Its `port`, `node`, `substrate` and
+`equiv` records give the nets. The bodies are named as in section 4 of the specification: `VPB` is
+every node with area in the n-well resistance class, `VNB` the substrate node (the p-substrate and
+p-well) and every node with area in the p-well class. The classes are the `resist` lines of Magic's tech
+file (`$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, `LVS_MAGIC_TECH`) for the .ext's style and
+variant, `ngspice()`: 24 classes, n-well the third; they must equal the .ext's `resistclasses` line.
+The .ext and the .lvs.spice must be one extraction: each .ext net that holds ports has exactly one of
+them on the .lvs.spice `.subckt` line (Magic keeps one name per net).
+
+Schematic: the `.subckt` ports, the bodies `VPB` and `VNB`, and the cell's `*.net NAME NAME ...` lines
+inside its `.subckt` (a comment to every other SPICE reader, netgen included): each lists names that
+are one net; a name on no such line is a net by itself. The tap cell's schematic says
+`*.net VGND VNB` and `*.net VPWR VPB`; a fill cell's has no such line (four separate nets). A name that
+is no port and no body, a name on two lines, or a `*.net` line in a cell with devices fails.
+
+The two partitions must be equal; a body in no net of the layout (no n-well) or in two nets (a split
+well) fails. Every .ext record must be one the reader knows (`timestamp version tech style scale
+resistclasses port node substrate equiv cap`); any other record fails the cell.
 
 `netgen_report.py` decides each netgen run from its report, its `-json` file and its standard output;
 every line must be one it knows, the report must end with `Final result: Circuits match uniquely.` and
@@ -24,7 +50,19 @@ What was measured on this machine (netgen 1.5.321, Magic 8.3.629), in build/run/
   `Final result: Circuits match uniquely.`, then `Property errors were found.`.
 - A cell with no devices on either side (fill, tap): netgen's final result is `Verify:  cell ... has no
   elements and/or nodes.  Not checked.`, which is not a verdict. K-lvs then decides the cell by steps
-  1, 2 and 4 (the wrapper holds one instance, so netgen does decide it) and says so in the report.
+  1, 2, 4 (the wrapper holds one instance, so netgen does decide it) and 5, and says so in the report.
+- Steps 1, 2 and 4 alone passed a tap cell without its n+ tap: Magic `ext2spice lvs` wrote the same
+  `.subckt abtgate__tapvpwrvgnd_1 VGND VPWR` / `.ends` for the clean tap and for copies of its recipe
+  with the n+ tap's contact, the p+ tap's contact, the n+ tap or the p+ tap removed (build/run/lvs-dev).
+  The .ext files of those copies differ: the clean tap has `node "VPWR"` holding the n-well area and
+  `substrate "VGND"`; without the n+ tap contact or the n+ tap, the n-well is a node of its own,
+  `node "w_n38_332#"` (type nw), and `VPWR` holds no n-well area; without the p+ tap contact the
+  substrate record is `substrate "a_31_64#"` (the floating p+ tap), without the p+ tap
+  `substrate "VSUBS"`. A fill_1 copy with the tap's n+ tap added has `equiv "VPWR" "VPB"` and node
+  `VPWR` holding the n-well area; its .lvs.spice drops VPWR from the port list (`VGND VNB VPB`); with
+  the p+ tap added, `substrate "VNB"` and `equiv "VNB" "VGND"`. The planted faults
+  (tests/cases/P-contact/fail) and damaged fills (tests/cases/K-lvs/fail/fill_1_*.patch) are these
+  copies.
 - netgen prints `Cell pin lists are equivalent.` even when a pin table holds `(no matching pin)` rows,
   and its JSON then shows equal pin lists; K-lvs reads the rows and compares the port lists as text.
 - Magic `ext2spice lvs` of a cell without devices writes `.subckt <cell> <ports>` and `.ends`. Ports
