@@ -58,7 +58,7 @@ $(B)/cells/%.gds: gen/row.tcl gen/tgmux.tcl gen/build_cell.tcl gen/implants.py g
 	$(PYTHON) gen/check_build.py $(@D) $(notdir $(*D))
 
 # the other views come from the same two Magic runs
-$(B)/cells/%.mag $(B)/cells/%.lef $(B)/cells/%.lvs.spice $(B)/cells/%.pex.spice: $(B)/cells/%.gds ;
+$(B)/cells/%.mag $(B)/cells/%.ext $(B)/cells/%.lef $(B)/cells/%.lvs.spice $(B)/cells/%.pex.spice: $(B)/cells/%.gds ;
 
 .SECONDEXPANSION:
 $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).gds): cells/$$(call short,$$(notdir $$(@D)))/$$(notdir $$(@D)).tcl

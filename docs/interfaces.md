@@ -12,7 +12,9 @@ Every path is relative to the repository top. `build/` is made by `make` and nev
   - `<cell>.tcl`: the recipe (procedures `abtgate::<short>::info`, `_defaults`, `_check`, `_draw`).
   - `<cell>.spice`: the schematic, written as source, read by K-lvs alone. Its `.subckt` line has the
     port order of the recipe: signal inputs, then `VGND VNB VPB VPWR` (the tap cell: `VGND VPWR`),
-    then outputs (the kit's order).
+    then outputs (the kit's order). A cell with no devices states which of its ports and bodies are one
+    net by `*.net NAME NAME ...` comment lines inside its `.subckt` (the tap: `*.net VGND VNB`,
+    `*.net VPWR VPB`); netgen reads them as comments.
   - `<cell>.lef`, `<cell>.v`: generated views, committed (K-lef, K-verilog compare them). The Verilog
     model always lists the power ports, in the schematic's port order; its logic does not read them.
 - Built per cell, in `build/cells/<cell>/`:
@@ -24,6 +26,8 @@ Every path is relative to the repository top. `build/` is made by `make` and nev
     `<cell>.implants` added by `gen/implants.py`).
   - `<cell>.implants`: the cell's nsdm and psdm rectangles (um), written by the generator.
   - `<cell>.lef`: LEF written by Magic, with the cell's mcon cuts added as obstructions.
+  - `<cell>.ext`: Magic's extraction record of the same run; K-lvs reads it for the cells with no
+    devices (which nets the ports, the nwell and the substrate fall into, signoff/lvs/body_nets.py).
   - `<cell>.lvs.spice`: Magic extraction for LVS (`ext2spice lvs`), devices only.
   - `<cell>.pex.spice`: Magic extraction with parasitic capacitance (`ext2spice lvs; ext2spice cthresh 0`),
     ports in the schematic's order. This is the netlist that characterisation and K-sim/K-arc/K-scap use.
