@@ -143,15 +143,20 @@ def verilog_cond(state, order):
     return "(" + " & ".join(("" if state[n] else "!") + n for n in order if n in state) + ")"
 
 
-def arc_analysis(expr, inputs, pin):
+def arc_analysis(expr, inputs, pin, hiz=None):
     """For output expression `expr` and input `pin`: the states of the other inputs that sensitise the arc,
     split by sense. Returns dict(positive=[states], negative=[states], blocked=[states]).
 
     A state is positive when the output follows the pin, negative when it follows the inverse, blocked when the
-    output does not change as the pin toggles."""
+    output does not change as the pin toggles. For a tri-state output (`hiz`, the expression of its high-Z
+    condition), a state in which the output is high-Z at either value of the pin is blocked: that edge is a
+    three_state arc (tristate_analysis), not a combinational one."""
     others = [n for n in inputs if n != pin]
     res = {"positive": [], "negative": [], "blocked": []}
     for st in states(others):
+        if hiz is not None and (hiz.eval({**st, pin: 0}) or hiz.eval({**st, pin: 1})):
+            res["blocked"].append(st)
+            continue
         lo = expr.eval({**st, pin: 0})
         hi = expr.eval({**st, pin: 1})
         if lo == hi:
@@ -161,6 +166,21 @@ def arc_analysis(expr, inputs, pin):
         else:
             res["negative"].append(st)
     return res
+
+
+def tristate_analysis(expr, hiz, inputs, pin):
+    """For a tri-state output (function `expr`, high-Z condition `hiz`) and input `pin`: the states of the other
+    inputs in which toggling the pin switches the output between high-Z and driven. Returns a list of
+    dict(state, enable=<pin value that drives the output>, value=<the driven value, 0 or 1>)."""
+    others = [n for n in inputs if n != pin]
+    out = []
+    for st in states(others):
+        z0, z1 = hiz.eval({**st, pin: 0}), hiz.eval({**st, pin: 1})
+        if z0 == z1:
+            continue
+        en = 0 if z1 else 1
+        out.append({"state": st, "enable": en, "value": expr.eval({**st, pin: en})})
+    return out
 
 
 def timing_sense(analysis):

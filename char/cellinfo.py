@@ -8,6 +8,8 @@ from pathlib import Path
 from boolexpr import Expr
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+# `kind` in the JSON (docs/interfaces.md)
+KINDS = ("logic", "tristate", "tie", "tap", "fill")
 
 
 def read_corners(path):
@@ -70,10 +72,24 @@ class Cell:
         self.outputs = list(meta.get("outputs", []))
         self.ports = list(meta["ports"])
         self.functions = {o: Expr(meta["function"][o]) for o in self.outputs}
-        for o, e in self.functions.items():
+        self.kind = meta.get("kind")
+        if self.kind not in KINDS:
+            raise ValueError(f"{self.json_path}: kind {self.kind!r} is not one of {', '.join(KINDS)}")
+        # three_state: tri-state output -> the expression of its high-Z condition (empty for the others)
+        ts = meta.get("three_state") or {}
+        unknown_ts = sorted(set(ts) - set(self.outputs))
+        if unknown_ts:
+            raise ValueError(f"{self.json_path}: three_state names {unknown_ts}, not outputs")
+        self.three_state = {o: Expr(ts[o]) for o in self.outputs if o in ts}
+        if (self.kind == "tristate") != bool(self.three_state):
+            raise ValueError(f"{self.json_path}: kind {self.kind!r} with three_state {ts!r}: a tri-state cell, "
+                             f"and only one, has a three_state expression")
+        if self.kind == "tie" and (self.inputs or any(e.names() for e in self.functions.values())):
+            raise ValueError(f"{self.json_path}: a tie cell has no inputs and constant outputs")
+        for o, e in list(self.functions.items()) + list(self.three_state.items()):
             extra = set(e.names()) - set(self.inputs)
             if extra:
-                raise ValueError(f"{name}: function of {o} names {sorted(extra)}, not inputs")
+                raise ValueError(f"{name}: function or three_state of {o} names {sorted(extra)}, not inputs")
         pex_ports = subckt_ports(self.pex_path, name)
         if pex_ports != self.ports:
             raise ValueError(f"{self.pex_path}: ports {pex_ports} differ from the JSON's {self.ports}")
@@ -95,4 +111,12 @@ class Cell:
 
     @property
     def is_logic(self):
-        return bool(self.outputs)
+        """A cell with inputs and outputs (logic and tri-state cells): timing arcs, pin capacitance."""
+        return bool(self.outputs) and bool(self.inputs)
+
+    def out_value(self, o, state):
+        """The value of output o with the inputs at `state`: 0, 1, or "z" (high-Z)."""
+        ts = self.three_state.get(o)
+        if ts is not None and ts.eval(state):
+            return "z"
+        return self.functions[o].eval(state)

@@ -53,14 +53,16 @@ class Lines:
         p = self.find(rf'^\s*pin \("{pin}"\) \{{', a, b)
         return p, self.group_end(p)
 
-    def timing_table(self, cell, out, related, table):
-        """Index of the `values (` line of table `table` in the first timing group of cell/out from `related`."""
+    def timing_table(self, cell, out, related, table, timing_type="combinational"):
+        """Index of the `values (` line of table `table` in the first timing group of cell/out from `related`
+        with that timing_type."""
         a, b = self.pin(cell, out)
         i = a
         while True:
             t = self.find(r"^\s*timing \(\) \{", i, b)
             e = self.group_end(t)
-            if any(f'related_pin : "{related}";' in ln for ln in self.lines[t:e]):
+            if any(f'related_pin : "{related}";' in ln for ln in self.lines[t:e]) and \
+                    any(f'timing_type : "{timing_type}";' in ln for ln in self.lines[t:e]):
                 tab = self.find(rf"^\s*{table} \(", t, e)
                 return self.find(r"^\s*values \(", tab, e)
             i = e
@@ -129,8 +131,9 @@ def lib_patches(tt_lib, cells):
               [f"Deliberate test change: {mux} {what if 'leak' in what else sel + ' ' + what} of the tt Liberty",
                f"multiplied by {factor} ({pct:+.1f} %): {a} -> {b}. K-lib {verdict}."], rel, src, new)
 
-    # a time figure below 50 ps (1 % of it is below 0.5 ps): the smallest value of the timing tables of
-    # the logic cells (rise_transition and fall_transition at index_1[0], index_2[0] are the smallest)
+    # a time figure below 50 ps (1 % of it is below 0.5 ps): the smallest transition of the timing tables of
+    # the logic cells (rise_transition and fall_transition at index_1[0], index_2[0]; a delay can lie near
+    # zero, and a three_state_disable arc's transitions are the kit's scalar 0, not a measured figure)
     best = None
     for cell in cells:
         c0, c1 = L.cell(cell)
@@ -141,7 +144,10 @@ def lib_patches(tt_lib, cells):
             except LookupError:
                 break
             e = L.group_end(t)
-            for tab in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            if any('timing_type : "three_state_disable";' in ln for ln in src[t:e]):
+                i = e
+                continue
+            for tab in ("rise_transition", "fall_transition"):
                 vl = L.find(rf"^\s*values \(", L.find(rf"^\s*{tab} \(", t, e), e)
                 for r in range(5):
                     for col, x in enumerate(float(y) for y in re.findall(NUM, src[vl + r])):
@@ -196,6 +202,141 @@ def lib_patches(tt_lib, cells):
            "regenerated Liberty does not have. K-lib must fail."], rel, src, new)
 
 
+def cell_lib_patches(tt_lib, cells, covered):
+    """Per-cell K-lib patches of the logic cells: P-libdelay (section 9) on every logic cell that has no
+    P-libdelay case yet (`covered`: the first mux cell's P-libdelay.patch and the edit
+    descriptions P-libdelay-<short>.json), on its first combinational arc; for a tri-state cell also on its
+    three_state_enable and three_state_disable arcs, its three_state expression changed, and its output
+    capacitance in the Z state just past and just inside 1 %; for a tie cell, an output's function changed."""
+    rel = tt_lib.resolve().relative_to(TOP)
+    text = tt_lib.read_text()
+    L = Lines(text)
+    src = L.lines
+    base = TOP / "tests" / "cases" / "K-lib"
+    top, _ = liberty.parse(text, str(tt_lib))
+
+    def edited(index, col, fn):
+        new = list(src)
+        new[index], a, b = replace_value(src[index], col, fn)
+        return new, a, b
+
+    def halve(cell, out, related, table, timing_type, col, dest, what):
+        v = L.timing_table(cell, out, related, table, timing_type)
+        row = 2 if col is not None else 0
+        new, a, b = edited(v + row, 2, lambda x: x / 2)
+        write(base / "fail" / dest,
+              ["Deliberate test bug (planted fault P-libdelay, abtgate specification section 9): one Liberty",
+               f"delay halved: {cell} {related}->{out} {what} {table} at index_1[2]"
+               + (", index_2[2]" if col is not None else "") + " of the tt Liberty,",
+               f"{a} ns -> {b} ns. K-lib must fail."], rel, src, new)
+
+    for cell in cells:
+        short = cell.split("__", 1)[1]
+        g = top.find("cell", cell)[0]
+        outs = [p for p in g.find("pin") if p.attr("direction") == "output"]
+        if cell not in covered:
+            for o in outs:
+                comb = [t for t in o.find("timing") if t.attr("timing_type") == "combinational"]
+                if comb:
+                    halve(cell, o.args[0], comb[0].attr("related_pin"), "cell_rise", "combinational", 2,
+                          f"P-libdelay-{short}.patch", "(combinational)")
+                    break
+            else:
+                raise ValueError(f"{cell}: no combinational arc for P-libdelay")
+        for o in outs:
+            z = o.args[0]
+            ts = o.attr("three_state")
+            if ts is None:
+                continue
+            tri = [t for t in o.find("timing") if t.attr("timing_type") == "three_state_enable"]
+            if not tri:
+                raise ValueError(f"{cell}: tri-state output {z} has no three_state_enable arc")
+            te = tri[0].attr("related_pin")
+            halve(cell, z, te, "cell_fall", "three_state_enable", 2, f"P-libdelay-{short}-enable.patch",
+                  "three_state_enable")
+            halve(cell, z, te, "cell_fall", "three_state_disable", None, f"P-libdelay-{short}-disable.patch",
+                  "three_state_disable (1 -> Z)")
+            p0, p1 = L.pin(cell, z)
+            i = L.find(r'^\s*three_state : "', p0, p1)
+            new = list(src)
+            new[i] = src[i].replace(f'"{ts}"', f'"!({ts})"')
+            write(base / "fail" / f"{short}-three_state-inverted.patch",
+                  [f"Deliberate test bug: the three_state expression of {cell} {z} inverted in the tt Liberty",
+                   f'("{ts}" -> "!({ts})"). K-lib must fail (strings must be equal).'], rel, src, new)
+            cap = L.find(r"^\s*capacitance :", p0, p1)
+            for sub, factor in (("fail", 1.012), ("pass", 1.008)):
+                new, a, b = edited(cap, 0, lambda x, f=factor: x * f)
+                pct = (factor - 1) * 100
+                verdict = "must fail (past 1 %)" if sub == "fail" else "must pass (inside 1 %)"
+                write(base / sub / f"{short}-{z}-capacitance-plus-{pct:.1f}pct.patch",
+                      [f"Deliberate test change: {cell} {z} capacitance (in the Z state) of the tt Liberty",
+                       f"multiplied by {factor} ({pct:+.1f} %): {a} -> {b}. K-lib {verdict}."], rel, src, new)
+
+
+def tie_lib_patches(tt_lib, ties):
+    """A tie cell's output function changed (K-lib: strings must be equal)."""
+    rel = tt_lib.resolve().relative_to(TOP)
+    L = Lines(tt_lib.read_text())
+    src = L.lines
+    for cell in ties:
+        short = cell.split("__", 1)[1]
+        a, b = L.cell(cell)
+        i = L.find(r'^\s*function : "[01]";', a, b)
+        m = re.search(r'function : "([01])";', src[i])
+        new = list(src)
+        new[i] = src[i].replace(f'"{m.group(1)}"', f'"{1 - int(m.group(1))}"')
+        write(TOP / "tests" / "cases" / "K-lib" / "fail" / f"{short}-function-inverted.patch",
+              [f"Deliberate test bug: the first output function of the tie cell {cell} in the tt Liberty changed",
+               f'from "{m.group(1)}" to "{1 - int(m.group(1))}". K-lib must fail (strings must be equal).'],
+              rel, src, new)
+
+
+def cell_verilog_patches(cells):
+    """Per-cell K-verilog patches: every delay of every specify path of each logic cell of `cells` 1 ps longer, one
+    patch each (`<short>-<src>-<dst>-<delay>-plus-1ps.patch`; a conditional path's patch name adds its index)."""
+    base = TOP / "tests" / "cases" / "K-verilog" / "fail"
+    for cell in cells:
+        short = cell.split("__", 1)[1]
+        rel = Path("cells") / short / f"{cell}.v"
+        src = (TOP / rel).read_text().splitlines(keepends=True)
+        paths = [i for i, ln in enumerate(src) if "=>" in ln]
+        if not paths:
+            raise ValueError(f"{rel}: no specify path")
+        seen = {}
+        for i in paths:
+            m = re.search(r"\((\w+) [+-]?=> (\w+)\) = \(([^)]*)\);", src[i])
+            n = len(m.group(3).split(","))
+            names = ["rise", "fall"] if n == 2 else ["t01", "t10", "t0Z", "tZ1", "t1Z", "tZ0"]
+            pair = f"{m.group(1)}-{m.group(2)}"
+            seen[pair] = seen.get(pair, 0) + 1
+            tag = pair + (f"-if{seen[pair]}" if src[i].strip().startswith("if") else "")
+            for col in range(n):
+                new = list(src)
+                # NUM needs a decimal point: a condition's 1'b0 is not one of the line's numbers
+                new[i], a, b = replace_value(src[i], col, lambda x: x + 0.001)
+                write(base / f"{short}-{tag}-{names[col]}-plus-1ps.patch",
+                      [f"Deliberate test bug: delay {names[col]} of the specify path {m.group(1)} -> {m.group(2)} of "
+                       f"{cell} 1 ps longer than the", f"Liberty's ({a} -> {b} ns). K-verilog must fail."],
+                      rel, src, new)
+
+
+def tie_verilog_patches(ties):
+    """A tie cell's model with an output's constant changed: the committed model then differs from the
+    regenerated one."""
+    base = TOP / "tests" / "cases" / "K-verilog" / "fail"
+    for cell in ties:
+        short = cell.split("__", 1)[1]
+        rel = Path("cells") / short / f"{cell}.v"
+        src = (TOP / rel).read_text().splitlines(keepends=True)
+        i = next(i for i, ln in enumerate(src) if re.search(r"assign \w+ = 1'b[01];", ln))
+        m = re.search(r"1'b([01])", src[i])
+        new = list(src)
+        new[i] = src[i].replace(f"1'b{m.group(1)}", f"1'b{1 - int(m.group(1))}")
+        write(base / f"{short}-constant-inverted.patch",
+              [f"Deliberate test bug: {src[i].strip()} of the tie cell {cell} written as {new[i].strip()}.",
+               "K-verilog must fail (the model differs from the one regenerated from the Liberty)."], rel, src, new)
+
+
 def verilog_patches(cells):
     base = TOP / "tests" / "cases" / "K-verilog" / "fail"
     mux = next((c for c in cells if "mux" in c), cells[0])
@@ -224,8 +365,26 @@ def main():
     ap.add_argument("--cells", required=True, help="logic cells")
     args = ap.parse_args()
     cells = args.cells.split()
+    liberty.parse_file(args.tt_lib)
+    # every .patch of these folders is written here: old ones go first, so none is left from an earlier view
+    for sub in ("K-lib/fail", "K-lib/pass", "K-verilog/fail"):
+        for old in (TOP / "tests" / "cases" / sub).glob("*.patch"):
+            old.unlink()
     lib_patches(Path(args.tt_lib), cells)
     verilog_patches(cells)
+    # P-libdelay is covered for the first mux cell by P-libdelay.patch and for others by edit descriptions
+    described = {p.stem.split("-", 2)[2] for p in (TOP / "tests" / "cases" / "K-lib" / "fail").glob("P-libdelay-*.json")}
+    mux = next((c for c in cells if "mux" in c), cells[0])
+    covered = {mux} | {c for c in cells if c.split("__", 1)[1] in described}
+    cell_lib_patches(Path(args.tt_lib), cells, covered)
+    cell_verilog_patches(cells)
+    # tie cells: the cells of the Liberty with output pins and no input pin
+    top, _ = liberty.parse_file(args.tt_lib)
+    ties = [g.args[0] for g in top.find("cell")
+            if any(p.attr("direction") == "output" for p in g.find("pin"))
+            and not any(p.attr("direction") == "input" for p in g.find("pin"))]
+    tie_lib_patches(Path(args.tt_lib), ties)
+    tie_verilog_patches(ties)
 
 
 if __name__ == "__main__":

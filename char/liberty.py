@@ -9,6 +9,7 @@ from pathlib import Path
 
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
+DISABLE_TEMPLATE = "del_1_5"
 HEADER_FIELDS = ("tool:", "models:", "corner:", "netlists:", "commit:")
 PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
            ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB"))
@@ -127,6 +128,13 @@ def write(results):
     w(d + 1, f'index_1 ("{idx}");')
     w(d + 1, f'index_2 ("{idx}");')
     w(d, "}")
+    if any(a.get("disable") for cell in results["cells"] for oc in cell.get("out", {}).values()
+           for a in oc.get("tristate", [])):
+        # three_state_disable tables: the output is held by a source, so they have no load axis (char/README.md)
+        w(d, f'lu_table_template ("{DISABLE_TEMPLATE}") {{')
+        w(d + 1, 'variable_1 : "input_net_transition";')
+        w(d + 1, f'index_1 ("{idx}");')
+        w(d, "}")
     w(d, 'power_lut_template ("power_outputs_1") {')
     w(d + 1, 'variable_1 : "input_transition_time";')
     w(d + 1, 'variable_2 : "total_output_net_capacitance";')
@@ -189,7 +197,12 @@ def _cell(w, d, cell, slews):
         w(e, f'pin ("{o}") {{')
         f = e + 1
         w(f, 'direction : "output";')
+        if oc.get("capacitance") is not None:
+            # a tri-state output's capacitance in the Z state
+            w(f, f"capacitance : {num(oc['capacitance'])};")
         w(f, f'function : "{cell["functions"][o]}";')
+        if o in cell.get("three_state", {}):
+            w(f, f'three_state : "{cell["three_state"][o]}";')
         if oc["max_capacitance"] is not None:
             w(f, f"max_capacitance : {num(oc['max_capacitance'])};")
         w(f, "max_transition : 1.5000000000;")
@@ -204,6 +217,14 @@ def _cell(w, d, cell, slews):
             w.table(f + 1, "rise_power", "power_outputs_1", slews, a["rise_power"], oc["loads"])
             w.table(f + 1, "fall_power", "power_outputs_1", slews, a["fall_power"], oc["loads"])
             w(f, "}")
+        for a in oc.get("tristate", []):
+            for g in a["power"]:
+                w(f, "internal_power () {")
+                w(f + 1, f'related_pin : "{a["pin"]}";')
+                w(f + 1, f'when : "{g["when"]}";')
+                w.table(f + 1, "rise_power", "power_outputs_1", slews, g["rise_power"], oc["loads"])
+                w.table(f + 1, "fall_power", "power_outputs_1", slews, g["fall_power"], oc["loads"])
+                w(f, "}")
         for a in oc["arcs"]:
             w(f, "timing () {")
             w(f + 1, f'related_pin : "{a["pin"]}";')
@@ -215,6 +236,27 @@ def _cell(w, d, cell, slews):
             for t in TIME_TABLES:
                 w.table(f + 1, t, "del_1_5_5", slews, a[t], oc["loads"])
             w(f, "}")
+        for a in oc.get("tristate", []):
+            # three_state_enable: cell_rise Z -> 1, cell_fall Z -> 0; three_state_disable: cell_rise 0 -> Z,
+            # cell_fall 1 -> Z, and transitions scalar 0 as the kit's einvp_1 writes them (the arc leaves the output
+            # floating: it makes no transition of its own; OpenSTA warns on a disable arc without them)
+            for kind in ("enable", "disable"):
+                g = a[kind]
+                w(f, "timing () {")
+                w(f + 1, f'related_pin : "{a["pin"]}";')
+                w(f + 1, f'timing_sense : "{g["sense"]}";')
+                w(f + 1, f'timing_type : "three_state_{kind}";')
+                if kind == "enable":
+                    for t in TIME_TABLES:
+                        w.table(f + 1, t, "del_1_5_5", slews, g[t], oc["loads"])
+                else:
+                    for t in ("cell_rise", "cell_fall"):
+                        w.table(f + 1, t, DISABLE_TEMPLATE, slews, g[t])
+                    for t in ("rise_transition", "fall_transition"):
+                        w(f + 1, f'{t} ("scalar") {{')
+                        w(f + 2, f'values ("{num(0)}");')
+                        w(f + 1, "}")
+                w(f, "}")
         w(e, "}")
     w(d, "}")
 
@@ -379,10 +421,15 @@ def numbers(text):
 
 
 def table(group):
-    """(index_1, index_2 or None, values as rows) of a table group."""
+    """(index_1, index_2 or None, values as rows) of a table group; a table of the built-in template "scalar" has
+    one value and no index: ([], None, [[value]])."""
     i1 = group.attr("index_1")
     i2 = group.attr("index_2")
     vals = group.attr("values")
+    if group.args == ["scalar"] and i1 is None and i2 is None and vals is not None:
+        if len(vals) != 1 or len(numbers(vals[0])) != 1:
+            raise LibertyError(f"scalar table {group.type} at line {group.line} does not hold one value")
+        return [], None, [numbers(vals[0])]
     if i1 is None or vals is None:
         raise LibertyError(f"table {group.type} at line {group.line} lacks index_1 or values")
     index_1 = numbers(i1[0])
@@ -470,7 +517,8 @@ def flatten(top):
         if g.attr("values") is not None:
             i1, i2, rows = table(g)
             tpl = g.args[0] if g.args else ""
-            put(f"{path}/index_1", ("num", i1, axis_kind(tpl, 1)))
+            if i1:
+                put(f"{path}/index_1", ("num", i1, axis_kind(tpl, 1)))
             if i2 is not None:
                 put(f"{path}/index_2", ("num", i2, axis_kind(tpl, 2)))
             flat = [v for r in rows for v in r]

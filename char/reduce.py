@@ -14,6 +14,17 @@ def largest(values):
     return key, values[key]
 
 
+def worst_table(tables):
+    """A table of an arc without `when` (specification, 5.2): at each point the largest value over the tables of
+    the side-input states that sensitise the arc (tables as lists of rows, all of one shape)."""
+    if not tables:
+        raise ValueError("worst_table() of nothing")
+    shape = [len(r) for r in tables[0]]
+    if any([len(r) for r in t] != shape for t in tables):
+        raise ValueError("worst_table() of tables of different shapes")
+    return [[max(t[i][j] for t in tables) for j in range(shape[i])] for i in range(len(shape))]
+
+
 def pin_capacitance(rise_cap, fall_cap):
     """Liberty `capacitance` of an input pin: the larger of rise_capacitance and fall_capacitance
     (specification, section 6, K-scap)."""

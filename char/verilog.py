@@ -5,10 +5,12 @@ for K-verilog.
 usage: verilog.py --liberty build/lib/abtgate__tt_025C_1v80.lib --json build/cells/<cell>/<cell>.json
                   --out build/cells/<cell>/<cell>.v
 
-Each logic cell's model is functional (`assign` from the Liberty function) with a `specify` block: one path
-per Liberty timing arc, (rise, fall) = (cell_rise, cell_fall) at the table point SPECIFY_POINT, polarity +=>
-for positive_unate, -=> for negative_unate, => for non_unate; a conditional arc (when/sdf_cond) becomes
-`if (<sdf_cond>) (...)`. Power ports VPWR, VGND, VPB, VNB (those the cell has) are always in the port list,
+Each logic cell's model is functional (`assign` from the Liberty function; a tri-state output is
+`assign Z = <three_state> ? 1'bz : <function>`) with a `specify` block: one path per Liberty combinational arc,
+(rise, fall) = (cell_rise, cell_fall) at the table point SPECIFY_POINT, polarity +=> for positive_unate, -=> for
+negative_unate, => for non_unate; a conditional arc (when/sdf_cond) becomes `if (<sdf_cond>) (...)`. The
+three_state_enable and three_state_disable arcs of a pin become one path (pin => out) with six delays
+(expected_paths). A tie cell (outputs, no input) has constant assigns and no specify block. Power ports VPWR, VGND, VPB, VNB (those the cell has) are always in the port list,
 in the schematic's order; the logic does not read them.
 """
 import argparse
@@ -40,8 +42,9 @@ def verilog_expr(tree):
 
 
 def arcs_from_liberty(top, cell_name):
-    """[(related_pin, output, timing_sense, sdf_cond or None, cell_rise, cell_fall, slew, load)] at
-    SPECIFY_POINT for one cell of a parsed Liberty."""
+    """The timing arcs of one cell of a parsed Liberty with their (cell_rise, cell_fall) at SPECIFY_POINT:
+    a list of dict(rel, out, type (timing_type), sense, cond (sdf_cond or None), rise, fall, slew, load). A
+    table with no load axis (three_state_disable) is read at index_1[SPECIFY_POINT[0]]; its load is None."""
     cells = top.find("cell", cell_name)
     if len(cells) != 1:
         raise liberty.LibertyError(f"cell {cell_name}: {len(cells)} entries in the Liberty")
@@ -58,52 +61,113 @@ def arcs_from_liberty(top, cell_name):
                     raise liberty.LibertyError(f"{cell_name}/{pin.args[0]}: timing from {t.attr('related_pin')} "
                                                f"has {len(g)} {kind} tables")
                 i1, i2, rows = liberty.table(g[0])
-                if i2 is None or i >= len(i1) or j >= len(i2):
+                if i >= len(i1) or (i2 is not None and j >= len(i2)):
                     raise liberty.LibertyError(f"{cell_name}: {kind} table smaller than the specify point")
-                vals[kind] = (rows[i][j], i1[i], i2[j])
-            out.append((t.attr("related_pin"), pin.args[0], t.attr("timing_sense"), t.attr("sdf_cond"),
-                        vals["cell_rise"][0], vals["cell_fall"][0], vals["cell_rise"][1], vals["cell_rise"][2]))
+                if i2 is None:
+                    if len(rows) != 1:
+                        raise liberty.LibertyError(f"{cell_name}: {kind} table with one axis and {len(rows)} rows")
+                    vals[kind] = (rows[0][i], i1[i], None)
+                else:
+                    vals[kind] = (rows[i][j], i1[i], i2[j])
+            out.append({"rel": t.attr("related_pin"), "out": pin.args[0],
+                        "type": t.attr("timing_type", "combinational"), "sense": t.attr("timing_sense"),
+                        "cond": t.attr("sdf_cond"), "rise": vals["cell_rise"][0], "fall": vals["cell_fall"][0],
+                        "slew": vals["cell_rise"][1], "load": vals["cell_rise"][2]})
     return out
 
 
 POLARITY = {"positive_unate": "+", "negative_unate": "-", "non_unate": ""}
+TRISTATE_ORDER = "(t01, t10, t0Z, tZ1, t1Z, tZ0)"
+
+
+def expected_paths(arcs, name):
+    """The specify paths the Liberty arcs ask for: dict (src, dst, polarity, cond) -> tuple of delays.
+    A combinational arc gives one path (pin +=> out), (pin -=> out) or (pin => out), conditional when it has an
+    sdf_cond, with (cell_rise, cell_fall). The three_state_enable and three_state_disable arcs of one pin
+    (neither conditional) give one path (pin => out) with the six delays (t01, t10, t0Z, tZ1, t1Z, tZ0):
+    tZ1, tZ0 = the enable's cell_rise, cell_fall; t0Z, t1Z = the disable's cell_rise (0 -> Z), cell_fall (1 -> Z);
+    t01, t10 repeat tZ1, tZ0 (the pin enables and disables the output; it never switches it between 0 and 1
+    itself). Raises on an arc it cannot write."""
+    paths, tri = {}, {}
+    for a in arcs:
+        if a["type"] == "combinational":
+            if a["sense"] not in POLARITY:
+                raise liberty.LibertyError(f"{name}: timing_sense {a['sense']!r} from {a['rel']}")
+            key = (a["rel"], a["out"], POLARITY[a["sense"]], a["cond"])
+            if key in paths:
+                raise liberty.LibertyError(f"{name}: two Liberty arcs {key}")
+            paths[key] = (a["rise"], a["fall"])
+        elif a["type"] in ("three_state_enable", "three_state_disable"):
+            if a["cond"]:
+                raise liberty.LibertyError(f"{name}: conditional {a['type']} arc from {a['rel']}")
+            kind = a["type"].rsplit("_", 1)[1]
+            if kind in tri.setdefault((a["rel"], a["out"]), {}):
+                raise liberty.LibertyError(f"{name}: two {a['type']} arcs from {a['rel']} to {a['out']}")
+            tri[(a["rel"], a["out"])][kind] = a
+        else:
+            raise liberty.LibertyError(f"{name}: timing_type {a['type']!r} from {a['rel']}")
+    for (rel, o), g in tri.items():
+        if set(g) != {"enable", "disable"}:
+            raise liberty.LibertyError(f"{name}: {rel} -> {o} has a three_state_{next(iter(g))} arc and not the other")
+        en, dis = g["enable"], g["disable"]
+        key = (rel, o, "", None)
+        if key in paths:
+            raise liberty.LibertyError(f"{name}: two Liberty arcs {key}")
+        paths[key] = (en["rise"], en["fall"], dis["rise"], en["rise"], dis["fall"], en["fall"])
+    return paths
 
 
 def write_model(meta, top, libname):
     name = meta["name"]
     ports = list(meta["ports"])
     inputs, outputs = list(meta.get("inputs", [])), list(meta.get("outputs", []))
+    three_state = meta.get("three_state") or {}
     lines = [f"// {name}: Verilog model, generated by char/verilog.py (`make verilog`); never edited.",
              "// Power ports are always in the port list (no USE_POWER_PINS switch); the logic does not read them."]
-    arcs = []
+    paths = {}
     if outputs:
         arcs = arcs_from_liberty(top, name)
-        if not arcs:
+        if inputs and not arcs:
             raise liberty.LibertyError(f"{name}: no timing arcs in the Liberty")
-        i, j = SPECIFY_POINT
-        lines.append(f"// specify delays: cell_rise, cell_fall of {libname} at index_1[{i}] = "
-                     f"{liberty.num(arcs[0][6])} ns input transition, index_2[{j}] = {liberty.num(arcs[0][7])} pF "
-                     f"load (0-based).")
+        if not inputs and arcs:
+            raise liberty.LibertyError(f"{name}: timing arcs in the Liberty of a cell with no input")
+        paths = expected_paths(arcs, name)
+        if arcs:
+            i, j = SPECIFY_POINT
+            loaded = next(a for a in arcs if a["load"] is not None)
+            lines.append(f"// specify delays: cell_rise, cell_fall of {libname} at index_1[{i}] = "
+                         f"{liberty.num(loaded['slew'])} ns input transition, index_2[{j}] = "
+                         f"{liberty.num(loaded['load'])} pF load (0-based).")
+        if any(a["type"] != "combinational" for a in arcs):
+            lines += [f"// tri-state paths (pin => out) = {TRISTATE_ORDER}: tZ1, tZ0 = three_state_enable cell_rise, "
+                      "cell_fall at that point;",
+                      f"// t0Z, t1Z = three_state_disable cell_rise (0 -> Z), cell_fall (1 -> Z) at index_1[{i}] "
+                      "(that table has no load axis);",
+                      "// t01, t10 repeat tZ1, tZ0: the pin enables and disables the output, it never switches it "
+                      "between 0 and 1."]
     lines += ["`timescale 1ns/1ps", "`celldefine", f"module {name} ({', '.join(ports)});"]
     for p in ports:
         d = "output" if p in outputs else "input"
         lines.append(f"    {d} {p};")
     for o in outputs:
-        lines.append(f"    assign {o} = {verilog_expr(Expr(meta['function'][o]).tree)};")
-    if arcs:
+        f = verilog_expr(Expr(meta["function"][o]).tree)
+        if o in three_state:
+            lines.append(f"    assign {o} = {verilog_expr(Expr(three_state[o]).tree)} ? 1'bz : {f};")
+        else:
+            lines.append(f"    assign {o} = {f};")
+    if paths:
         lines.append("    specify")
-        for rel, o, sense, cond, rise, fall, _, _ in arcs:
-            if sense not in POLARITY:
-                raise liberty.LibertyError(f"{name}: timing_sense {sense!r} from {rel}")
-            path = f"({rel} {POLARITY[sense]}=> {o}) = ({liberty.num(rise)}, {liberty.num(fall)});"
+        for (rel, o, pol, cond), delays in paths.items():
+            path = f"({rel} {pol}=> {o}) = ({', '.join(liberty.num(x) for x in delays)});"
             lines.append(f"        if ({cond}) {path}" if cond else f"        {path}")
         lines.append("    endspecify")
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 
-_PATH = re.compile(r"^(?:if \((?P<cond>[^()]*)\) )?\((?P<src>\w+) (?P<pol>[+-]?)=> (?P<dst>\w+)\) = "
-                   r"\((?P<rise>[-+0-9.eE]+), (?P<fall>[-+0-9.eE]+)\);$")
+_NUM = r"[-+0-9.eE]+"
+_PATH = re.compile(rf"^(?:if \((?P<cond>[^()]*)\) )?\((?P<src>\w+) (?P<pol>[+-]?)=> (?P<dst>\w+)\) = "
+                   rf"\((?P<vals>{_NUM}(?:, {_NUM})*)\);$")
 
 
 class ModelError(ValueError):
@@ -111,8 +175,8 @@ class ModelError(ValueError):
 
 
 def parse_specify(text, name="<model>"):
-    """Specify paths of a model: list of dict(src, dst, pol, cond, rise, fall). Every line inside the
-    specify block must be a path this module writes; anything else raises."""
+    """Specify paths of a model: list of dict(src, dst, pol, cond, delays (tuple of 2 or 6 numbers)). Every
+    line inside the specify block must be a path this module writes; anything else raises."""
     lines = [ln.strip() for ln in text.splitlines()]
     if lines.count("specify") > 1:
         raise ModelError(f"{name}: more than one specify block")
@@ -130,11 +194,13 @@ def parse_specify(text, name="<model>"):
         if not m:
             raise ModelError(f"{name}: cannot read specify line {ln!r}")
         try:
-            rise, fall = float(m.group("rise")), float(m.group("fall"))
+            delays = tuple(float(x) for x in m.group("vals").split(", "))
         except ValueError:
             raise ModelError(f"{name}: not a number in {ln!r}") from None
+        if len(delays) not in (2, 6):
+            raise ModelError(f"{name}: {len(delays)} delays in {ln!r} (2 or 6 are written)")
         paths.append({"src": m.group("src"), "dst": m.group("dst"), "pol": m.group("pol"),
-                      "cond": m.group("cond"), "rise": rise, "fall": fall})
+                      "cond": m.group("cond"), "delays": delays})
     return paths
 
 
