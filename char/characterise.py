@@ -4,12 +4,14 @@
 usage: characterise.py --corner tt --cells "abtgate__mux2i_1 ..." --cells-dir build/cells \
                        --run build/run/char/tt --out build/lib/abtgate__tt_025C_1v80.lib
 
-ngspice runs in pipe mode (`ngspice -p deck_0.cir`), one process per corner: each cell is a circuit of its
-own (deck_<k>.cir: the models and that cell's Magic-extracted netlist), loaded once with `source`; this
-script selects a cell's circuit with `setcirc`, then sends `alter`, `tran`, `meas` and `op` commands and reads
-the answers. A transient then solves one cell, not every cell of the library. The
-commands sent are kept in <run>/session.cmd and ngspice's answers in <run>/session.out. The method is
-described in char/README.md.
+Each cell is a circuit of its own (deck_<k>.cir: the models and that cell's Magic-extracted netlist; a
+tri-state cell has a second circuit, its outputs held by sources). ngspice runs in pipe mode, one process per
+cell, one after the other (`ngspice -p deck_<k>.cir`; the held circuit is loaded into the same process with
+`source`): ngspice's `source` takes longer with every deck already sourced into a process (18, 35, 65 and
+100 s for the 2nd to 5th circuit, measured here), so one process per cell keeps each load to one. This script
+selects a circuit with `setcirc`, then sends `alter`, `tran`, `meas` and `op` commands and reads the answers.
+The commands sent are kept in <run>/session_<k>.cmd and ngspice's answers in <run>/session_<k>.out. The
+method is described in char/README.md.
 """
 import argparse
 import json
@@ -74,11 +76,12 @@ class Ngspice:
 
     NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-    def __init__(self, deck, rundir):
+    def __init__(self, deck, rundir, tag=""):
         env = dict(os.environ, OMP_NUM_THREADS="1")
         self.rundir = Path(rundir)
-        self.cmdlog = open(self.rundir / "session.cmd", "w")
-        self.outlog = open(self.rundir / "session.out", "w")
+        self.log = self.rundir / f"session{tag}.out"
+        self.cmdlog = open(self.rundir / f"session{tag}.cmd", "w")
+        self.outlog = open(self.log, "w")
         self.p = subprocess.Popen(["ngspice", "-p", Path(deck).name], cwd=self.rundir, env=env,
                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                   text=True, bufsize=1)
@@ -103,7 +106,7 @@ class Ngspice:
             self.p.stdin.write(text)
             self.p.stdin.flush()
         except BrokenPipeError as e:
-            raise SpiceError(f"ngspice ended early (see {self.rundir}/session.out)") from e
+            raise SpiceError(f"ngspice ended early (see {self.log})") from e
         out = []
         for line in self.p.stdout:
             self.outlog.write(line)
@@ -112,13 +115,13 @@ class Ngspice:
             out.append(line)
         else:
             self.outlog.flush()
-            raise SpiceError(f"ngspice ended early (see {self.rundir}/session.out)")
+            raise SpiceError(f"ngspice ended early (see {self.log})")
         bad = [ln for ln in out if re.match(r"\s*(error|fatal)", ln, re.I) or "failed" in ln.lower()
                or re.search(r"\berror\b", ln, re.I) and "ngspice" not in ln]
         if bad:
             self.outlog.flush()
             raise SpiceError(f"ngspice reported: {bad[0].strip()} (command block {self.n}, "
-                             f"see {self.rundir}/session.out)")
+                             f"see {self.log})")
         return out
 
     def values(self, out, names):
@@ -184,6 +187,9 @@ class Bench:
             self.decks.append(d)
         self.sp = None
         self.circ = {}
+        self.version = None
+        self.transients = 0
+        self.ops = 0
 
     # ---------------------------------------------------------------- netlist
     def title(self, k):
@@ -224,22 +230,51 @@ class Bench:
         lines.append(".end")
         return "\n".join(lines) + "\n"
 
-    def start(self):
-        """One ngspice process; every circuit loaded; their numbers read from `setcirc`'s list."""
-        self.sp = Ngspice(self.decks[0], self.rundir)
-        for d in self.decks[1:]:
-            self.sp.cmd([f"source {d.name}"])
+    def start(self, ks):
+        """One ngspice process for circuits ks (a cell's circuit and its held one): the first loaded at start,
+        the others with `source`; their numbers read from `setcirc`'s list."""
+        self.sp = Ngspice(self.decks[ks[0]], self.rundir, tag=f"_{ks[0]}")
+        if self.version is None:
+            self.version = self.sp.version
+        elif self.sp.version != self.version:
+            raise SpiceError(f"ngspice {self.sp.version} after {self.version}")
+        for k in ks[1:]:
+            self.sp.cmd([f"source {self.decks[k].name}"])
         listing = self.sp.cmd(["setcirc"])
-        for k, (cell, _) in enumerate(self.circuits):
+        self.circ = {}
+        for k in ks:
             title = self.title(k)
             hits = [re.match(r"^\s*(?:Current)?\s*(\d+)\s+(.*)$", ln) for ln in listing if title in ln]
             hits = [h for h in hits if h]
             if len(hits) != 1:
-                raise SpiceError(f"ngspice's circuit list names circuit {k} ({cell.name}) {len(hits)} times: "
-                                 + " | ".join(ln.strip() for ln in listing))
+                raise SpiceError(f"ngspice's circuit list names circuit {k} ({self.circuits[k][0].name}) "
+                                 f"{len(hits)} times: " + " | ".join(ln.strip() for ln in listing))
             self.circ[k] = int(hits[0].group(1))
-        if sorted(self.circ.values()) != list(range(1, len(self.circuits) + 1)):
-            raise SpiceError(f"ngspice's circuit numbers {self.circ} are not 1..{len(self.circuits)}")
+        if sorted(self.circ.values()) != list(range(1, len(ks) + 1)):
+            raise SpiceError(f"ngspice's circuit numbers {self.circ} are not 1..{len(ks)}")
+
+    def stop(self):
+        """End the process of start(); its counts are added to the run's."""
+        sp, self.sp = self.sp, None
+        self.transients += sp.transients
+        self.ops += sp.ops
+        rc = sp.close()
+        if rc != 0:
+            raise SpiceError(f"ngspice exited with {rc} (see {sp.log})")
+
+    def characterise(self, k, cell, log):
+        """Cell k in a process of its own (with its held circuit, if any)."""
+        self.start([k] + ([self.held[k]] if k in self.held else []))
+        try:
+            res = self.characterise_cell(k, cell, log)
+        except BaseException:
+            try:
+                self.stop()
+            except (SpiceError, OSError):
+                pass
+            raise
+        self.stop()
+        return res
 
     def select(self, k):
         """Make circuit k the current one; the answer must name it."""
@@ -819,19 +854,13 @@ def main():
         sys.exit(f"models file {models} missing")
     t0 = time.time()
     bench = Bench(corner, cells, args.run, args.pdk_root)
-    bench.start()
     log = []
     # the header names the models file by $PDK_ROOT, never by this machine's path (specification, 5.2)
     results = {"corner": corner, "models": f"$PDK_ROOT/{MODELS_REL}", "cells": []}
-    try:
-        for k, cell in enumerate(cells):
-            results["cells"].append(bench.characterise_cell(k, cell, log))
-    finally:
-        rc = bench.sp.close()
-    if rc != 0:
-        sys.exit(f"ngspice exited with {rc}")
+    for k, cell in enumerate(cells):
+        results["cells"].append(bench.characterise(k, cell, log))
     wall = time.time() - t0
-    results.update({"ngspice": bench.sp.version, "transients": bench.sp.transients, "operating_points": bench.sp.ops,
+    results.update({"ngspice": bench.version, "transients": bench.transients, "operating_points": bench.ops,
                     "wall_s": round(wall, 1), "commit": git_commit(top), "log": log,
                     "cells_dir": str(Path(args.cells_dir)), "slews": list(SLEWS)})
     run = Path(args.run)
@@ -840,8 +869,8 @@ def main():
     text = liberty.write(results)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
-    summary = (f"characterised {len(cells)} cells at {args.corner}: {bench.sp.transients} transients, "
-               f"{bench.sp.ops} operating points, {wall:.1f} s wall time; wrote {args.out}")
+    summary = (f"characterised {len(cells)} cells at {args.corner}: {bench.transients} transients, "
+               f"{bench.ops} operating points, {wall:.1f} s wall time; wrote {args.out}")
     (run / "summary.txt").write_text(summary + "\n" + "\n".join(log) + "\n")
     print(summary)
     for ln in log:
