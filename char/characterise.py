@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""abtgate characteriser: one ngspice process per corner measures every cell, then the Liberty is written.
+"""abtgate characteriser: one run per corner measures every cell (one ngspice process per cell), then the Liberty is written.
 
 usage: characterise.py --corner tt --cells "abtgate__mux2i_1 ..." --cells-dir build/cells \
                        --run build/run/char/tt --out build/lib/abtgate__tt_025C_1v80.lib
