@@ -1,8 +1,8 @@
 # Characterisation: Liberty per corner, Verilog models, and their checks K-lib and K-verilog
 # (abtgate specification, sections 3, 5.1, 5.2 and 6). The method is written down in char/README.md.
 #
-#   make lib           one ngspice process per corner (tech/corners.tsv, CORNERS) on the Magic-extracted
-#                      netlists with parasitic C -> build/lib/<lib>.lib
+#   make lib           one characterisation run per corner (tech/corners.tsv, CORNERS; one ngspice process per
+#                      cell) on the Magic-extracted netlists with parasitic C -> build/lib/<lib>.lib
 #   make verilog       build/cells/<cell>/<cell>.v from the tt Liberty and the cell's JSON
 #   make update-views  copies build/lib/*.lib -> lib/ and the models -> cells/<short>/, then rewrites the
 #                      planted-fault patches of tests/cases/K-lib and K-verilog for the new views

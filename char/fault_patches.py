@@ -3,8 +3,15 @@
 committed views (run by `make update-views`, after the views are copied).
 
 The patches change committed generated files, so their context lines hold figures of the current views:
-each new characterisation needs new patches, and this script writes them. Every patch starts with lines that
+each new characterisation needs new patches, and this script writes them (every .patch of those folders; the
+old ones are removed first, the edit descriptions *.json are left alone). Every patch starts with lines that
 say it is a deliberate test change and what it changes; `patch` skips those lines.
+
+Written: for the first mux cell and the next logic cell, K-lib's limit cases and damaged files (lib_patches)
+and K-verilog's changed and removed path (verilog_patches); per logic cell, P-libdelay where no case covers
+the cell yet, and for a tri-state cell its enable and disable arcs, three_state and Z-state capacitance
+(cell_lib_patches); every delay of every specify path +1 ps (cell_verilog_patches); for each tie cell of the
+Liberty, its function and its model's constant inverted (tie_lib_patches, tie_verilog_patches).
 
 usage: fault_patches.py --tt-lib lib/abtgate__tt_025C_1v80.lib --cells "abtgate__mux2i_1 abtgate__buf_1"
 """
@@ -74,6 +81,17 @@ def replace_value(line, col, fn):
     m = nums[col]
     new = liberty.num(fn(float(m.group(0))))
     return line[:m.start()] + new + line[m.end():], float(m.group(0)), float(new)
+
+
+def specify_lines(src):
+    """Indices of the specify paths of a model (the lines between `specify` and `endspecify`; a comment line
+    may hold `=>` too)."""
+    stripped = [ln.strip() for ln in src]
+    if "specify" not in stripped:
+        return []
+    a = stripped.index("specify")
+    b = stripped.index("endspecify", a)
+    return [i for i in range(a + 1, b) if "=>" in src[i]]
 
 
 def patch_text(header, path, old, new):
@@ -287,7 +305,8 @@ def tie_lib_patches(tt_lib, ties):
         new[i] = src[i].replace(f'"{m.group(1)}"', f'"{1 - int(m.group(1))}"')
         write(TOP / "tests" / "cases" / "K-lib" / "fail" / f"{short}-function-inverted.patch",
               [f"Deliberate test bug: the first output function of the tie cell {cell} in the tt Liberty changed",
-               f'from "{m.group(1)}" to "{1 - int(m.group(1))}". K-lib must fail (strings must be equal).'],
+               f'from "{m.group(1)}" to "{1 - int(m.group(1))}". K-lib must fail (the parser reads a constant function',
+               "as a number: 0 against 1 is past the 1 % limit)."],
               rel, src, new)
 
 
@@ -299,7 +318,7 @@ def cell_verilog_patches(cells):
         short = cell.split("__", 1)[1]
         rel = Path("cells") / short / f"{cell}.v"
         src = (TOP / rel).read_text().splitlines(keepends=True)
-        paths = [i for i, ln in enumerate(src) if "=>" in ln]
+        paths = specify_lines(src)
         if not paths:
             raise ValueError(f"{rel}: no specify path")
         seen = {}
@@ -343,7 +362,7 @@ def verilog_patches(cells):
     short = mux.split("__", 1)[1]
     rel = Path("cells") / short / f"{mux}.v"
     src = (TOP / rel).read_text().splitlines(keepends=True)
-    paths = [i for i, ln in enumerate(src) if "=>" in ln]
+    paths = specify_lines(src)
     if len(paths) < 2:
         raise ValueError(f"{rel}: fewer than two specify paths")
     new = list(src)
@@ -373,7 +392,8 @@ def main():
     lib_patches(Path(args.tt_lib), cells)
     verilog_patches(cells)
     # P-libdelay is covered for the first mux cell by P-libdelay.patch and for others by edit descriptions
-    described = {p.stem.split("-", 2)[2] for p in (TOP / "tests" / "cases" / "K-lib" / "fail").glob("P-libdelay-*.json")}
+    described = {p.stem.split("-", 2)[2]
+                 for p in (TOP / "tests" / "cases" / "K-lib" / "fail").glob("P-libdelay-*.json")}
     mux = next((c for c in cells if "mux" in c), cells[0])
     covered = {mux} | {c for c in cells if c.split("__", 1)[1] in described}
     cell_lib_patches(Path(args.tt_lib), cells, covered)

@@ -10,8 +10,9 @@ Each logic cell's model is functional (`assign` from the Liberty function; a tri
 (rise, fall) = (cell_rise, cell_fall) at the table point SPECIFY_POINT, polarity +=> for positive_unate, -=> for
 negative_unate, => for non_unate; a conditional arc (when/sdf_cond) becomes `if (<sdf_cond>) (...)`. The
 three_state_enable and three_state_disable arcs of a pin become one path (pin => out) with six delays
-(expected_paths). A tie cell (outputs, no input) has constant assigns and no specify block. Power ports VPWR, VGND, VPB, VNB (those the cell has) are always in the port list,
-in the schematic's order; the logic does not read them.
+(expected_paths). A tie cell (outputs, no input) has constant assigns and no specify block. Power ports VPWR,
+VGND, VPB, VNB (those the cell has) are always in the port list, in the schematic's order; the logic does not
+read them.
 """
 import argparse
 import json

@@ -2,9 +2,10 @@
 1 % or 0.5 ps, whichever is larger) and the worst/least/greatest selections the characteriser writes into the
 Liberty (char/reduce.py), each tested on unequal inputs in both orders.
 
-Planted faults and limit cases: patches written by char/fault_patches.py for the first mux cell and buf_1
-(tests/cases/K-lib/*/*.patch), and edit descriptions (tests/cases/K-lib/*/*.json, signoff/bench/caseedit.py)
-for mux2_1 and for P-libdelay on every logic cell."""
+Planted faults and limit cases: patches written by char/fault_patches.py for the first mux cell and buf_1,
+and per cell for the tri-state and tie cells and P-libdelay (tests/cases/K-lib/*/*.patch), and edit
+descriptions (tests/cases/K-lib/*/*.json, signoff/bench/caseedit.py) for mux2_1 and for P-libdelay on buf_1
+and mux2_1; P-libdelay runs on every logic cell."""
 import json
 import os
 from pathlib import Path
@@ -13,11 +14,12 @@ import sys
 
 import pytest
 
-from conftest import CASES, TOP, case_tree, copy_tree, make
+from conftest import CASES, TOP, case_tree, copy_tree, make, make_var
 
 sys.path.insert(0, str(TOP / "char"))
 import liberty  # noqa: E402
 import reduce  # noqa: E402
+from boolexpr import Expr, arc_analysis, tristate_analysis  # noqa: E402
 
 REPORT = "build/reports/K-lib.txt"
 TT_LIB = "lib/abtgate__tt_025C_1v80.lib"
@@ -49,6 +51,11 @@ def test_cases_present():
     assert {"P-libdelay", "plus-1.2pct", "minus-1.2pct", "time-plus-0.6ps", "time-minus-0.6ps",
             "truncated-table", "unparsed-line", "missing-entry", "extra-entry"} <= names, names
     assert {"plus-0.8pct", "minus-0.8pct", "time-plus-0.4ps", "time-minus-0.4ps"} <= {p.stem for p in PASS}
+    # release 0.1's new logic cells: P-libdelay on each, on every arc kind of the tri-state cell; the tri-state
+    # output's three_state and Z-state capacitance; the tie cell's function
+    assert {"P-libdelay-inv_1", "P-libdelay-einvp_1", "P-libdelay-einvp_1-enable", "P-libdelay-einvp_1-disable",
+            "einvp_1-three_state-inverted", "einvp_1-Z-capacitance-plus-1.2pct", "conb_1-function-inverted"} <= names
+    assert "einvp_1-Z-capacitance-plus-0.8pct" in {p.stem for p in PASS}
     for p in FAIL + PASS:
         assert p.read_text().startswith("Deliberate test"), p
 
@@ -114,8 +121,9 @@ def test_p_libdelay_on_every_logic_cell():
     for c in JSON_FAIL:
         if c.stem.startswith("P-libdelay"):
             have |= {cell for _, cell in _edited(c)}
-    # the generated patch names its cell in its header
-    have |= set(re.findall(r"abtgate__\w+", (CASES / "K-lib" / "fail" / "P-libdelay.patch").read_text().split("---")[0]))
+    # each generated patch names its cell in its header
+    for p in (CASES / "K-lib" / "fail").glob("P-libdelay*.patch"):
+        have |= set(re.findall(r"abtgate__\w+", p.read_text().split("\n---")[0]))
     assert set(logic) <= have, have
 
 
@@ -155,13 +163,88 @@ def test_klib_fails_on_a_machine_path_in_the_header(tmp_path):
     assert "the header comment names this machine's path" in _verdict(tree)
 
 
+# ------------------------------------------------------------------ what the committed Liberty holds
+def _cells(path):
+    top, _ = liberty.parse_file(TOP / path)
+    return {g.args[0]: g for g in top.find("cell")}
+
+
+@pytest.mark.parametrize("lib", ["lib/abtgate__tt_025C_1v80.lib", "lib/abtgate__ss_100C_1v60.lib"])
+def test_every_cell_in_each_liberty(lib):
+    """Section 5.2: one Liberty per corner for the library: every cell of CELLS, no other."""
+    assert set(_cells(lib)) == set(make_var("CELLS").split())
+
+
+@pytest.mark.parametrize("lib", ["lib/abtgate__tt_025C_1v80.lib", "lib/abtgate__ss_100C_1v60.lib"])
+def test_tristate_cell_entries(lib):
+    """Section 5.2 for einvp_1: function and three_state, Z-state capacitance, A -> Z, three_state_enable and
+    three_state_disable from TE (with the kit's senses), TE and A capacitance, the internal power of TE's edges
+    per state of A and of A with Z in high-Z, leakage per input state, max_capacitance on Z."""
+    c = _cells(lib)["abtgate__einvp_1"]
+    pins = {p.args[0]: p for p in c.find("pin")}
+    z = pins["Z"]
+    assert z.attr("direction") == "output" and z.attr("function") == "!A" and z.attr("three_state") == "!TE"
+    assert 0.0005 < float(z.attr("capacitance")) < 0.01
+    assert float(z.attr("max_capacitance")) > 0.0005
+    timing = {(t.attr("related_pin"), t.attr("timing_type")): t for t in z.find("timing")}
+    assert set(timing) == {("A", "combinational"), ("TE", "three_state_enable"), ("TE", "three_state_disable")}
+    assert timing[("A", "combinational")].attr("timing_sense") == "negative_unate"
+    assert timing[("TE", "three_state_enable")].attr("timing_sense") == "positive_unate"
+    assert timing[("TE", "three_state_disable")].attr("timing_sense") == "negative_unate"
+    for t in timing.values():
+        assert t.attr("when") is None
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert len(t.find(kind)) == 1, (t.attr("timing_type"), kind)
+    dis = timing[("TE", "three_state_disable")]
+    for kind in ("cell_rise", "cell_fall"):
+        i1, i2, rows = liberty.table(dis.find(kind)[0])
+        # no load axis; a value may be negative (ss, 0 -> Z at slow TE: the NMOS pair's current has fallen to
+        # 10 % before TE reaches 50 %), as the kit's tables hold negative delays too
+        assert len(i1) == 5 and i2 is None and len(rows) == 1 and all(abs(v) < 1.0 for v in rows[0])
+    # 1 -> Z goes through the enable inverter (TE -> TEB -> PMOS), 0 -> Z does not: the slower one
+    rise = liberty.table(dis.find("cell_rise")[0])[2][0]
+    fall = liberty.table(dis.find("cell_fall")[0])[2][0]
+    assert all(f > r for r, f in zip(rise, fall)), (rise, fall)
+    power = {(g.attr("related_pin"), g.attr("when")) for g in z.find("internal_power")}
+    assert power == {("A", None), ("TE", "!A"), ("TE", "A")}
+    for p in ("A", "TE"):
+        assert pins[p].attr("direction") == "input"
+        for a in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            assert 0.0005 < float(pins[p].attr(a)) < 0.01
+    assert [g.attr("when") for g in pins["A"].find("internal_power")] == ["!TE"]
+    assert pins["TE"].find("internal_power") == []
+    assert sorted(g.attr("when") for g in c.find("leakage_power")) == ["!A&!TE", "!A&TE", "A&!TE", "A&TE"]
+
+
+@pytest.mark.parametrize("lib", ["lib/abtgate__tt_025C_1v80.lib", "lib/abtgate__ss_100C_1v60.lib"])
+def test_tie_and_fill_cells(lib):
+    """conb_1: HI = "1", LO = "0", no input, no timing or internal power, one leakage state, pg_pins, related
+    pins and max_capacitance on each output; fill cells: area, leakage and pg_pins only."""
+    cells = _cells(lib)
+    c = cells["abtgate__conb_1"]
+    pins = {p.args[0]: p for p in c.find("pin")}
+    assert {n: p.attr("function") for n, p in pins.items()} == {"HI": "1", "LO": "0"}
+    for p in pins.values():
+        assert p.attr("direction") == "output" and p.find("timing") == [] and p.find("internal_power") == []
+        assert p.attr("related_power_pin") == "VPWR" and p.attr("related_ground_pin") == "VGND"
+        assert float(p.attr("max_capacitance")) > 0.0005
+    assert c.find("leakage_power") == [] and c.attr("cell_leakage_power") is not None
+    assert {g.args[0] for g in c.find("pg_pin")} == {"VGND", "VNB", "VPB", "VPWR"}
+    for n in ("fill_1", "fill_2", "fill_4", "fill_8"):
+        f = cells[f"abtgate__{n}"]
+        assert f.find("pin") == [] and {g.args[0] for g in f.find("pg_pin")} == {"VGND", "VNB", "VPB", "VPWR"}
+        assert float(f.attr("cell_leakage_power")) == 0.0
+
+
 # ------------------------------------------------------------------ the parser reads all or nothing
 def test_parser_rejects_garbage():
     text = (TOP / TT_LIB).read_text()
     liberty.flatten(liberty.parse(text)[0])
     for bad in (text.replace('values ("', 'values ("x, ', 1), text[:-3],
                 text.replace('delay_model : "table_lookup";', 'delay_model : "table_lookup"', 1),
-                text.replace("cell (", "cell ((", 1)):
+                text.replace("cell (", "cell ((", 1),
+                text.replace('("scalar") {\n                    values ("0.0000000000");',
+                             '("scalar") {\n                    values ("0.0000000000, 0.0000000000");', 1)):
         with pytest.raises(liberty.LibertyError):
             liberty.flatten(liberty.parse(bad)[0])
 
@@ -172,6 +255,33 @@ def test_largest_over_states_both_orders():
     assert reduce.largest({"I0&I1": 0.003, "!I0&!I1": 0.002}) == ("I0&I1", 0.003)
     assert reduce.largest({"!I0&!I1": 0.003, "I0&I1": 0.002}) == ("!I0&!I1", 0.003)
     assert reduce.largest({"I0&I1": 0.002, "!I0&!I1": 0.003}) == ("!I0&!I1", 0.003)
+
+
+def test_worst_table_is_the_largest_per_point_both_orders():
+    """An arc without `when` holds at each point the largest value over its sensitising states (5.2)."""
+    a = [[0.10, 0.30], [0.20, 0.05]]
+    b = [[0.20, 0.10], [0.10, 0.40]]
+    assert reduce.worst_table([a, b]) == [[0.20, 0.30], [0.20, 0.40]]
+    assert reduce.worst_table([b, a]) == [[0.20, 0.30], [0.20, 0.40]]
+    assert reduce.worst_table([a]) == a
+    with pytest.raises(ValueError):
+        reduce.worst_table([a, [[1.0, 2.0]]])
+    with pytest.raises(ValueError):
+        reduce.worst_table([])
+
+
+def test_tristate_analysis_of_einvp():
+    """einvp_1 (Z = !A, high-Z when !TE): A -> Z sensitised by TE = 1 alone; TE enables on its rise, to 1 with
+    A = 0 and to 0 with A = 1; A switches Z between high-Z and driven in no state."""
+    f, hiz = Expr("!A"), Expr("!TE")
+    a = arc_analysis(f, ["A", "TE"], "A", hiz)
+    assert a["negative"] == [{"TE": 1}] and a["positive"] == [] and a["blocked"] == [{"TE": 0}]
+    assert arc_analysis(f, ["A", "TE"], "TE", hiz)["positive"] == []
+    assert tristate_analysis(f, hiz, ["A", "TE"], "TE") == [{"state": {"A": 0}, "enable": 1, "value": 1},
+                                                            {"state": {"A": 1}, "enable": 1, "value": 0}]
+    assert tristate_analysis(f, hiz, ["A", "TE"], "A") == []
+    # an active-low enable (einvn): TE_B enables on its fall
+    assert [t["enable"] for t in tristate_analysis(f, Expr("TE_B"), ["A", "TE_B"], "TE_B")] == [0, 0]
 
 
 def test_pin_capacitance_is_the_larger_both_orders():

@@ -1,13 +1,15 @@
 """K-verilog (abtgate specification, section 6: Verilog specify delays taken from the Liberty file).
 
-The real build passes for every cell; planted changes of a model (patches written by char/fault_patches.py
-for the first mux cell, edit descriptions for mux2_1) and a removed model or Liberty fail it."""
+The real build passes for every cell; planted changes of a model (patches written by char/fault_patches.py:
+every delay of every specify path of every logic cell 1 ps longer, the first mux cell's path removed, the tie
+cell's constant inverted; edit descriptions for mux2_1) and a removed model or Liberty fail it."""
 import re
+import subprocess
 import sys
 
 import pytest
 
-from conftest import CASES, TOP, case_tree, copy_tree, make
+from conftest import CASES, TOP, case_tree, copy_tree, make, make_var
 
 sys.path.insert(0, str(TOP / "char"))
 import verilog  # noqa: E402
@@ -28,20 +30,33 @@ def test_kverilog_real_build():
     assert p.returncode == 0, p.stdout[-4000:]
     text = _verdict(TOP)
     assert "K-verilog: PASS" in text
-    for cell in ("abtgate__mux2i_1", "abtgate__mux2_1", "abtgate__buf_1", "abtgate__tapvpwrvgnd_1", "abtgate__fill_1"):
+    for cell in make_var("CELLS").split():
         assert f"{cell}: committed model equals the regenerated one" in text, cell
     # each mux cell: its four Liberty arcs (I0, I1, and S in its two sensitising states) have equal paths
     for cell in MUX_MODELS:
         assert len(re.findall(rf"^{cell}: .* equal to the Liberty$", text, re.M)) == 4, cell
+    for cell, n in (("abtgate__buf_1", 1), ("abtgate__inv_1", 1), ("abtgate__einvp_1", 2)):
+        assert len(re.findall(rf"^{cell}: .* equal to the Liberty$", text, re.M)) == n, cell
+    # einvp_1: A -> Z, and TE's enable and disable arcs as one six-delay path
+    assert re.search(r"^abtgate__einvp_1: TE => Z: \(t01, t10, t0Z, tZ1, t1Z, tZ0\) = \([^)]*\) ns, equal to the "
+                     r"Liberty$", text, re.M), text
+    assert "abtgate__conb_1: no timing arc in the Liberty and no specify path in the model" in text
 
 
 FAIL = sorted((CASES / "K-verilog" / "fail").glob("*.patch"))
 
 
 def test_cases_present():
-    assert {"delay-changed", "path-removed"} <= {p.stem for p in FAIL}
+    assert {"delay-changed", "path-removed", "conb_1-constant-inverted"} <= {p.stem for p in FAIL}
     for p in FAIL:
         assert p.read_text().startswith("Deliberate test"), p
+    # a +1 ps patch for every delay of every specify path of every logic cell
+    for cell in make_var("LOGIC_CELLS").split():
+        short = cell.split("__", 1)[1]
+        paths = verilog.parse_specify((TOP / "cells" / short / f"{cell}.v").read_text())
+        want = sum(len(p["delays"]) for p in paths)
+        have = [p for p in FAIL if p.stem.startswith(f"{short}-") and p.stem.endswith("-plus-1ps")]
+        assert want > 0 and len(have) == want, (cell, want, [p.stem for p in have])
 
 
 @pytest.mark.parametrize("patch", FAIL, ids=lambda p: p.stem)
@@ -79,6 +94,50 @@ def test_kverilog_fails_with_liberty_removed(tmp_path):
     (tree / "lib" / "abtgate__tt_025C_1v80.lib").unlink()
     p = make("K-verilog", cwd=tree)
     assert p.returncode != 0, p.stdout[-3000:]
+
+
+def test_specify_parser_reads_six_delays_and_no_other_count():
+    text = (TOP / "cells" / "einvp_1" / "abtgate__einvp_1.v").read_text()
+    paths = {(p["src"], p["dst"], p["pol"]): p["delays"] for p in verilog.parse_specify(text)}
+    assert set(paths) == {("A", "Z", "-"), ("TE", "Z", "")}
+    assert len(paths[("A", "Z", "-")]) == 2 and len(paths[("TE", "Z", "")]) == 6
+    d = paths[("TE", "Z", "")]
+    assert d[0] == d[3] and d[1] == d[5], d   # t01, t10 repeat tZ1, tZ0
+    m = re.search(r"\(TE => Z\) = \(([^)]*)\);", text)
+    three = ", ".join(m.group(1).split(", ")[:3])
+    with pytest.raises(verilog.ModelError):
+        verilog.parse_specify(text.replace(m.group(1), three))
+
+
+def test_tristate_and_tie_models_simulate(tmp_path):
+    """The committed einvp_1 and conb_1 models in iverilog with specify delays (-gspecify): Z is z while TE = 0,
+    follows !A after TE rises, returns to z after TE falls, at the delays of the six-delay path; HI = 1, LO = 0."""
+    vdir = TOP / "cells"
+    text = (vdir / "einvp_1" / "abtgate__einvp_1.v").read_text()
+    d = [float(x) for x in re.search(r"\(TE => Z\) = \(([^)]*)\);", text).group(1).split(", ")]
+    tb = tmp_path / "tb.v"
+    tb.write_text("""`timescale 1ns/1ps
+module tb;
+  reg A, TE; wire Z, HI, LO;
+  abtgate__einvp_1 u (.A(A), .TE(TE), .VGND(1'b0), .VNB(1'b0), .VPB(1'b1), .VPWR(1'b1), .Z(Z));
+  abtgate__conb_1 t (.VGND(1'b0), .VNB(1'b0), .VPB(1'b1), .VPWR(1'b1), .HI(HI), .LO(LO));
+  always @(Z) $display("Z %b %0.3f", Z, $realtime);
+  initial begin
+    A = 0; TE = 0; #2; TE = 1; #2; TE = 0; #2; A = 1; #2; TE = 1; #2; TE = 0; #2;
+    $display("HI %b LO %b", HI, LO); $finish;
+  end
+endmodule
+""")
+    exe = tmp_path / "tb"
+    p = subprocess.run(["iverilog", "-gspecify", "-g2012", "-o", str(exe), str(tb),
+                        str(vdir / "einvp_1" / "abtgate__einvp_1.v"), str(vdir / "conb_1" / "abtgate__conb_1.v")],
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert p.returncode == 0, p.stdout
+    out = subprocess.run(["vvp", str(exe)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True).stdout
+    ev = [(v, round(float(t) * 1000)) for v, t in re.findall(r"^Z (\S) ([0-9.]+)$", out, re.M)]
+    ps = [round(x * 1000) for x in d]   # t01, t10, t0Z, tZ1, t1Z, tZ0 in ps
+    assert ev[-4:] == [("1", 2000 + ps[3]), ("z", 4000 + ps[4]), ("0", 8000 + ps[5]), ("z", 10000 + ps[2])], (ev, ps)
+    assert "HI 1 LO 0" in out
 
 
 @pytest.mark.parametrize("cell", sorted(MUX_MODELS))
