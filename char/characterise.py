@@ -633,7 +633,10 @@ class Bench:
             c2 = min(max(c2, 0.002), 5.0)
             pts.append((c2, f(c2)))
         cmax = reduce.round_down(pts[-1][0], 4)
-        (c0, f0), (c1, f1) = pts[-2], pts[-1]
+        # the fit of the last two points at different loads (the secant may land on the same load twice once it
+        # has converged; seen at ss on conb_1)
+        (c1, f1) = pts[-1]
+        c0, f0 = next((c, t) for c, t in reversed(pts[:-1]) if c != c1)
         slope = (f1 - f0) / (c1 - c0)
         log.append(f"{cell.name}.{out}: max_capacitance search " +
                    ", ".join(f"{c:.6g} pF -> {t:.4f} ns" for c, t in pts) + f"; max_capacitance {cmax:.6g} pF")
