@@ -1,4 +1,4 @@
-# Independent benches (abtgate specification, section 6: K-sim, K-dc, K-scap, K-arc) and the figures of
+# Independent benches (abtgate specification, section 6: K-sim, K-dc, K-scap, K-arc, K-hiz) and the figures of
 # sections 5.3, 7.1, 7.2 beside the kit's mux2_1 and mux2i_1. Included by the top Makefile. Each check writes
 # build/reports/<id>.txt and exits non-zero on a miss (signoff/bench/*.py). The benches read the
 # extracted netlists and JSON of `make cells`, the committed Liberty (lib/) and the committed Verilog
@@ -7,8 +7,8 @@ BENCH        := $(TOP)/signoff/bench
 BENCH_VIEWS   = $(foreach c,$(1),$(B)/cells/$(c)/$(c).gds $(B)/cells/$(c)/$(c).json)
 export BENCH_JOBS ?= 2
 
-.PHONY: K-sim K-dc K-scap K-arc figures bench
-bench: K-sim K-dc K-scap K-arc
+.PHONY: K-sim K-dc K-scap K-arc K-hiz figures bench
+bench: K-sim K-dc K-scap K-arc K-hiz
 
 K-sim: $(call BENCH_VIEWS,$(LOGIC_CELLS))
 	$(PYTHON) $(BENCH)/ksim.py
@@ -22,6 +22,11 @@ K-scap: $(call BENCH_VIEWS,$(LOGIC_CELLS))
 K-arc: $(call BENCH_VIEWS,$(LOGIC_CELLS))
 	$(PYTHON) $(BENCH)/karc.py
 
-# writes reports/figures.md (committed) and build/reports/figures.tsv (read by signoff/unmet.py)
+# tri-state cells of LOGIC_CELLS (JSON three_state): enable off, output forced through 10 kOhm to each rail
+K-hiz: $(call BENCH_VIEWS,$(LOGIC_CELLS))
+	$(PYTHON) $(BENCH)/khiz.py
+
+# writes reports/figures.md (committed), build/reports/figures.tsv (read by signoff/unmet.py) and
+# build/reports/figures-reported.tsv (the TE capacitance of each tri-state inverter beside the kit's einvp_1)
 figures: $(call BENCH_VIEWS,$(LOGIC_CELLS))
 	$(PYTHON) $(BENCH)/figures.py

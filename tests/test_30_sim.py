@@ -25,7 +25,12 @@ def misses(text):
 
 
 # vectors per corner: 2^n input combinations (DC) and n x 2^n single-input transitions (TR), n inputs
-COUNTS = {"abtgate__mux2i_1": (8, 24), "abtgate__mux2_1": (8, 24), "abtgate__buf_1": (2, 2)}
+COUNTS = {"abtgate__mux2i_1": (8, 24), "abtgate__mux2_1": (8, 24), "abtgate__buf_1": (2, 2),
+          "abtgate__inv_1": (2, 2), "abtgate__einvp_1": (4, 8)}
+TOTAL = sum(ndc + ntr for ndc, ntr in COUNTS.values())
+# einvp_1 (Z = TE ? !A : high-Z): the vectors that expect z before or after the edge (TE=0 at either end)
+EINVP_Z_VECTORS = ("DC  A=0 TE=0:", "DC  A=1 TE=0:", "TR  A=0 TE=0 A rise:", "TR  A=0 TE=0 TE rise:",
+                   "TR  A=0 TE=1 TE fall:", "TR  A=1 TE=0 A fall:", "TR  A=1 TE=0 TE rise:", "TR  A=1 TE=1 TE fall:")
 
 
 def test_ksim_real_build_passes():
@@ -43,6 +48,14 @@ def test_ksim_real_build_passes():
     # no cell of the report is left out of COUNTS
     assert set(re.findall(r"^(?:tt|ss) (\S+) (?:DC|TR) ", text, re.M)) == set(COUNTS)
     assert not misses(text)
+    # high-Z is measured, never skipped: each vector of einvp_1 that expects z reads the output through
+    # 10 kOhm to each rail; the others are judged on the instance with no resistor
+    for corner in ("tt", "ss"):
+        lines = [ln for ln in text.splitlines() if ln.startswith(f"{corner} abtgate__einvp_1 ")]
+        for ln in lines:
+            zvec = any(v in ln for v in EINVP_Z_VECTORS)
+            assert ("through 10 kOhm to VPWR" in ln and "through 10 kOhm to VGND" in ln) == zvec, ln
+        assert sum(1 for ln in lines if "through 10 kOhm" in ln) == len(EINVP_Z_VECTORS)
 
 
 def test_ksim_missing_netlist_fails(tmp_path):
@@ -90,5 +103,42 @@ def test_ksim_one_vector_at_ss_fails(damaged, tmp_path):
     m = misses(text)
     assert len(m) == 1, m
     assert m[0].startswith("ss abtgate__mux2i_1 TR  I0=0 I1=1 S=1 S fall"), m
-    assert "corner tt (tt, 25 C, 1.8 V): 68 vectors, 0 missed" in text
-    assert "corner ss (ss, 100 C, 1.6 V): 68 vectors, 1 missed" in text
+    assert f"corner tt (tt, 25 C, 1.8 V): {TOTAL} vectors, 0 missed" in text
+    assert f"corner ss (ss, 100 C, 1.6 V): {TOTAL} vectors, 1 missed" in text
+
+
+def einvp_misses(text, corner):
+    return [m for m in misses(text) if m.startswith(f"{corner} abtgate__einvp_1 ")]
+
+
+def test_ksim_einvp_enable_stuck_on_fails(damaged, tmp_path):
+    """The stack's enable NMOS gate tied to VPWR (a copy of einvp_1's extracted netlist): with TE=0 and
+    A=1 the output is pulled down instead of high-Z; the 10 kOhm pull to VPWR catches it on exactly the
+    vectors that expect z with A=1, at both corners, and on nothing else."""
+    tree = case_tree(damaged, tmp_path, "K-sim/fail/einvp_enable_nfet_on.json")
+    p = make("K-sim", cwd=tree)
+    assert p.returncode != 0
+    text = (tree / REPORT).read_text()
+    want = ("DC  A=1 TE=0:", "TR  A=0 TE=0 A rise:", "TR  A=1 TE=0 A fall:", "TR  A=1 TE=0 TE rise:",
+            "TR  A=1 TE=1 TE fall:")
+    for corner in ("tt", "ss"):
+        m = einvp_misses(text, corner)
+        assert sorted(w for w in want if any(w in x for x in m)) == sorted(want), m
+        assert len(m) == len(want), m
+        assert f"corner {corner} " in text and re.search(rf"^corner {corner} \(.*\): {TOTAL} vectors, {len(want)} missed$",
+                                                         text, re.M)
+    assert len(misses(text)) == 2 * len(want)
+
+
+def test_ksim_z_on_an_output_not_declared_tristate_fails(damaged, tmp_path):
+    """A 'z' from the model on an output that the JSON does not declare tri-state is a miss, not a skip:
+    einvp_1's three_state emptied in a copy of its JSON makes every vector that expects z miss."""
+    tree = case_tree(damaged, tmp_path, "K-sim/fail/einvp_three_state_dropped.json")
+    p = make("K-sim", cwd=tree)
+    assert p.returncode != 0
+    text = (tree / REPORT).read_text()
+    for corner in ("tt", "ss"):
+        m = einvp_misses(text, corner)
+        assert len(m) == len(EINVP_Z_VECTORS), m
+        assert all(any(v in x for v in EINVP_Z_VECTORS) for x in m), m
+    assert len(misses(text)) == 2 * len(EINVP_Z_VECTORS)

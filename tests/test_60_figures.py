@@ -19,6 +19,7 @@ import measure  # noqa: E402
 
 MUX2 = "sky130_fd_sc_hd__mux2_1"
 MUX2I = "sky130_fd_sc_hd__mux2i_1"
+EINVP = "sky130_fd_sc_hd__einvp_1"
 
 pytestmark = pytest.mark.usefixtures("built_views")
 
@@ -67,6 +68,21 @@ def test_figures_real_build():
         listed = [l for l in out.stdout.splitlines()[1:] if l.split()[0] == f[0] and f"not met: {f[5]} " in l]
         assert len(listed) == (f[4] == "unmet"), (f, out.stdout)
     assert "not measured" not in "".join(l for l in out.stdout.splitlines()[1:] if l.split()[0] in ("G-scap", "G-sE"))
+    # the tri-state inverter beside the kit's einvp_1 (section 5.3): every figure reported, none a gate
+    assert f"## abtgate__einvp_1 beside {EINVP} (same function)" in md
+    for key in ("| TE capacitance (rise / fall) |", "| TE-toggle energy (A=0 / A=1) |", "| delay A->Z (TE=1), largest of 2 edges |",
+                "| delay TE->Z (enable), largest of 2 edges |"):
+        assert len([l for l in md.splitlines() if l.startswith(key)]) == 1, key
+    assert len([l for l in md.splitlines() if l.startswith("- A ") or l.startswith("- TE ")]) == 4
+    rep = (TOP / "build/reports/figures-reported.tsv").read_text().splitlines()
+    assert rep[0].split("\t") == ["id", "ours", "kit", "ratio", "verdict", "cell"]
+    assert len(rep) == 2, rep
+    f = rep[1].split("\t")
+    assert f[0] == "R-einvp-te-cap" and f[5] == "abtgate__einvp_1", f
+    assert f[4] == ("met" if float(f[1]) <= float(f[2]) else "unmet")
+    assert abs(float(f[3]) - float(f[1]) / float(f[2])) < 1e-3
+    te_row = [l for l in md.splitlines() if l.startswith("| TE capacitance (rise / fall) |")][0]
+    assert f"(R-einvp-te-cap: {f[4]})" in te_row
 
 
 def test_figures_missing_netlist_fails(tmp_path):
@@ -75,6 +91,16 @@ def test_figures_missing_netlist_fails(tmp_path):
     p = make("figures", cwd=tree)
     assert p.returncode != 0
     assert not (tree / "build/reports/figures.tsv").exists()
+
+
+def test_figures_missing_einvp_netlist_fails(tmp_path):
+    tree = copy_tree(tmp_path / "tree")
+    (tree / "build/cells/abtgate__einvp_1/abtgate__einvp_1.pex.spice").unlink()
+    p = make("figures", cwd=tree)
+    assert p.returncode != 0
+    assert "missing extracted netlist" in (tree / "build/reports/figures.txt").read_text()
+    assert not (tree / "build/reports/figures.tsv").exists()
+    assert not (tree / "build/reports/figures-reported.tsv").exists()
 
 
 def test_figures_missing_kit_fails(tmp_path):
@@ -101,9 +127,11 @@ def test_kit_extraction_unknown_cell_fails(tmp_path, monkeypatch, order):
 
 
 def test_kit_extraction_both_cells(tmp_path):
-    kits = figures.extract_kits([MUX2, MUX2I], run=tmp_path)
+    kits = figures.extract_kits([MUX2, MUX2I, EINVP], run=tmp_path)
     assert kits[MUX2]["role"]["out"] == "X" and not kits[MUX2]["inverts"]
     assert kits[MUX2I]["role"]["out"] == "Y" and kits[MUX2I]["inverts"]
+    assert kits[EINVP]["role"] == {"A": "A", "TE": "TE", "out": "Z"}
+    assert sorted(kits[EINVP]["ports"]) == sorted(["A", "TE", "Z", "VGND", "VNB", "VPB", "VPWR"])
     for k, e in kits.items():
         assert e["devices"] > 0 and e["caps"] > 0 and e["area"] > 0
         assert Path(e["path"]).is_file() and tmp_path in Path(e["path"]).parents
@@ -225,3 +253,41 @@ def test_goal_verdict_at_ratio_one(tmp_path, fid):
         assert bool(rows) == listed, p.stdout
         if listed:
             assert "not met: abtgate__mux2i_1" in rows[0]
+
+
+# ------------------------------------------------------------------ the tri-state inverter
+def test_einvp_sense():
+    base = {"name": "abtgate__x", "inputs": ["A", "TE"], "outputs": ["Z"], "function": {"Z": "!A"}}
+    assert figures.einvp_sense({**base, "three_state": {"Z": "!TE"}}) == "Z"
+    assert figures.einvp_sense({**base, "three_state": {"Z": "TE'"}}) == "Z"
+    assert figures.einvp_sense({**base, "three_state": {"Z": "TE"}}) is None          # active-low enable
+    assert figures.einvp_sense({**base, "function": {"Z": "A"}, "three_state": {"Z": "!TE"}}) is None   # a buffer
+    assert figures.einvp_sense({**base, "three_state": {}}) is None                    # not tri-state
+    assert figures.einvp_sense({"name": "abtgate__inv_1", "inputs": ["A"], "outputs": ["Y"],
+                                "function": {"Y": "!A"}, "three_state": {}}) is None
+    with pytest.raises(benchlib.BenchError):
+        figures.einvp_sense({**base, "function": {}, "three_state": {"Z": "!TE"}})
+    # each delay case switches Z to !A of the final A
+    for kind, label, a0, a_rise in figures.einvp_cases():
+        assert a_rise == (a0 == 0), label
+        assert kind in ("data", "enable")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_einvp_delays_are_largest_over_their_edges(order):
+    edges = [{"kind": "data", "delay": d} for d in (80e-12, 134e-12)]
+    edges += [{"kind": "enable", "delay": d} for d in (161e-12, 82e-12)]
+    edges = edges[::order]
+    assert figures.largest_delay(edges, "data") == 134e-12
+    assert figures.largest_delay(edges, "enable") == 161e-12
+
+
+@pytest.mark.parametrize("values", [(7.4e-15, 7.6e-15), (7.6e-15, 7.4e-15)])
+def test_te_toggle_energy_is_larger_a_state(values):
+    assert figures.energy_figure({0: values[0], 1: values[1]}) == 7.6e-15
+
+
+@pytest.mark.parametrize("ours,verdict", [(2.6e-15, "met"), (2.9e-15, "unmet")])
+def test_te_cap_row(ours, verdict):
+    f = figures.tsv_row(figures.TRI_ID, "abtgate__einvp_1", ours, 2.82e-15).split("\t")
+    assert f[0] == "R-einvp-te-cap" and f[4] == verdict and f[5] == "abtgate__einvp_1"

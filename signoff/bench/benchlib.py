@@ -81,6 +81,24 @@ def cell_json(cell):
     return d
 
 
+def tristate_outputs(meta):
+    """Outputs that the JSON declares tri-state: {output: Liberty expression of its high-Z condition} for
+    each non-empty entry of `three_state`. A three_state that is not an object of output -> expression,
+    or that names no output of the cell, raises."""
+    ts = meta.get("three_state", {})
+    if not isinstance(ts, dict):
+        raise BenchError(f"{meta['name']}: JSON three_state is not an object: {ts!r}")
+    out = {}
+    for o, e in ts.items():
+        if o not in meta["outputs"]:
+            raise BenchError(f"{meta['name']}: three_state names {o!r}, not an output")
+        if not isinstance(e, str):
+            raise BenchError(f"{meta['name']}: three_state of {o} is not an expression: {e!r}")
+        if e.strip():
+            out[o] = e.strip()
+    return out
+
+
 def pex_path(cell):
     p = B / "cells" / cell / f"{cell}.pex.spice"
     if not p.is_file():

@@ -24,6 +24,24 @@ I1 edges) and S->out delay, each the largest over its edges at 0.1 ns input slew
 0.005 pF (section 8.2); and the per-edge delay list, each edge of ours beside the same input edge of
 the kit cells.
 
+Tri-state inverters (section 5.3: the kit cell of the same function is sky130_fd_sc_hd__einvp_1): each
+cell of LOGIC_CELLS with inputs A and TE and one output whose JSON function is !A and whose three_state
+is !TE (Z = TE ? !A : high-Z) is set beside sky130_fd_sc_hd__einvp_1, extracted from the kit's GDS in the
+same way. Figures, at tt, by the same benches on both:
+  - TE capacitance: the K-scap charge bench on TE (100 ps ramps, A held at 0 and at 1, C = |Q|/VDD),
+    the largest over the A states and the two edges;
+  - TE-toggle energy: with A held, TE falls at T0 and rises at T0 + T_GAP (100 ps ramps), the output
+    unloaded, so the output is driven to the same level before and after (held by its own capacitance
+    while disabled); energy from the instance's own VPWR+VPB source over both edge windows (ramp start
+    to 2 ns after its end), the TE source excluded; the larger of A = 0 and A = 1;
+  - A->Z delay with TE = 1 (A rise and A fall) and TE->Z enable delay (Z held at !A by its load while
+    TE is low, A changed, then TE rises: Z rises and Z falls), 50 %-50 % at 0.1 ns input slew (20-80 %)
+    and 0.005 pF; each the largest over its two edges;
+  - area (our JSON width x height; the kit's LEF SIZE).
+None of these is a gate. The TE capacitance beside the kit's goes into build/reports/figures-reported.tsv
+(id R-einvp-te-cap; columns as figures.tsv: id, ours, kit, ratio, verdict, cell; verdict met when ours <=
+kit), not into figures.tsv: signoff/unmet.py reads figures.tsv and accepts G-scap and G-sE rows only.
+
 Design target of the abtgate__mux2i_1 redraw. A project decision, reported in figures.md and never
 judged as a gate: it changes no verdict and no exit status. Ratios are ours / sky130_fd_sc_hd__mux2_1's,
 measured as above at tt.
@@ -54,7 +72,11 @@ KIT_LEF = bl.PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sk
 KITS = {
     "sky130_fd_sc_hd__mux2_1": {"role": {"I0": "A0", "I1": "A1", "S": "S", "out": "X"}, "inverts": False},
     "sky130_fd_sc_hd__mux2i_1": {"role": {"I0": "A0", "I1": "A1", "S": "S", "out": "Y"}, "inverts": True},
+    "sky130_fd_sc_hd__einvp_1": {"role": {"A": "A", "TE": "TE", "out": "Z"}, "inverts": True},
 }
+EINVP_KIT = "sky130_fd_sc_hd__einvp_1"   # section 5.3: the kit cell of einvp_1's function
+TRI_ID = "R-einvp-te-cap"                 # the TE capacitance row of figures-reported.tsv
+TRI_TSV = "figures-reported.tsv"
 REF_KIT = "sky130_fd_sc_hd__mux2_1"      # G-scap and G-sE of every multiplexer cell (sections 7.1, 7.2)
 SAME_FUNCTION = {False: "sky130_fd_sc_hd__mux2_1", True: "sky130_fd_sc_hd__mux2i_1"}   # section 5.3
 GOALS = (("G-scap", "scap", "7.1"), ("G-sE", "energy", "7.2"))
@@ -352,6 +374,193 @@ def run_tt(corner, cells, tag="figures"):
     return res
 
 
+# ------------------------------------------------------------------ tri-state inverters (einvp)
+def einvp_sense(meta):
+    """The output of a cell that is Z = TE ? !A : high-Z (inputs A, TE; one output; JSON function !A and
+    three_state !TE, checked over every state); None when the cell is not one."""
+    if set(meta["inputs"]) != {"A", "TE"} or len(meta["outputs"]) != 1:
+        return None
+    out = meta["outputs"][0]
+    tri = bl.tristate_outputs(meta)
+    if out not in tri:
+        return None
+    fn = meta.get("function", {})
+    if not isinstance(fn, dict) or out not in fn:
+        raise bl.BenchError(f"{meta['name']}: the JSON has no function of {out}")
+    for a in (0, 1):
+        for te in (0, 1):
+            st = {"A": a, "TE": te}
+            if bl.bool_eval(tri[out], st) != 1 - te:
+                return None
+            if te and bl.bool_eval(fn[out], st) != 1 - a:
+                return None
+    return out
+
+
+def our_einvp_cells():
+    """{cell: bench entry} of the tri-state inverters among LOGIC_CELLS, in that order."""
+    out = {}
+    for c in bl.env_list("LOGIC_CELLS"):
+        meta = bl.cell_json(c)
+        o = einvp_sense(meta)
+        if o is None:
+            continue
+        ports, meta, _ = bl.cell_ports(c)
+        sites = meta.get("sites")
+        if not isinstance(sites, int) or abs(float(meta["width"]) - sites * SITE_W) > 1e-6:
+            raise bl.BenchError(f"{c}: JSON sites {sites!r} do not make its width {meta['width']}")
+        out[c] = {"ports": ports, "path": bl.pex_path(c), "role": {"A": "A", "TE": "TE", "out": o},
+                  "inverts": True, "area": float(meta["width"]) * float(meta["height"]), "sites": sites,
+                  "size": (float(meta["width"]), float(meta["height"]))}
+    return out
+
+
+class PwlInst:
+    """An instance whose inputs follow piecewise-linear waveforms given as [(time, level 0/1)] (or a
+    constant 0/1); each output in `loads` on its own node with that capacitance; own VPWR+VPB source
+    when own_supply."""
+
+    def __init__(self, tag, cell, ports, drives, loads, own_supply=False):
+        self.tag, self.cell, self.ports, self.drives, self.loads, self.own_supply = \
+            tag, cell, ports, drives, loads, own_supply
+
+    def lines(self, vdd, t_end):
+        sup = f"{self.tag}_vdd" if self.own_supply else "vpwr"
+        L = [f"V{self.tag}_vdd {sup} 0 {vdd}"] if self.own_supply else []
+        conn = []
+        for p in self.ports:
+            if p in ("VPWR", "VPB"):
+                conn.append(sup)
+            elif p in ("VGND", "VNB"):
+                conn.append("vgnd")
+            elif p in self.drives:
+                d = self.drives[p]
+                if isinstance(d, list):
+                    n = f"{self.tag}_{p}".lower()
+                    pts = [(0.0, d[0][1])] + d + [(t_end, d[-1][1])]
+                    L.append(f"V{self.tag}_{p} {n} 0 pwl(" + " ".join(f"{a:.6g} {b * vdd:.6g}" for a, b in pts) + ")")
+                    conn.append(n)
+                else:
+                    conn.append("vpwr" if d else "vgnd")
+            elif p in self.loads:
+                n = f"{self.tag}_{p}".lower()
+                conn.append(n)
+                if self.loads[p] > 0:
+                    L.append(f"C{self.tag}_{p} {n} 0 {self.loads[p]:.6g}")
+            else:
+                raise bl.BenchError(f"{self.cell}: port {p} is neither driven, loaded nor a supply")
+        return L + [f"X{self.tag} {' '.join(conn)} {self.cell}"]
+
+    def vnode(self, p):
+        return f"v({self.tag}_{p})".lower()
+
+    def isup(self):
+        return f"i(v{self.tag}_vdd)"
+
+
+def edge(t0, v0, v1, t_ramp):
+    return [(t0, v0), (t0 + t_ramp, v1)]
+
+
+T_EN = (ms.T0, ms.T0 + 1e-9, ms.T0 + 2e-9)   # enable bench: TE falls, A changes, TE rises
+
+
+def einvp_cases():
+    """(kind, label, before A, A rising or None, TE edge) of the delay bench: A edges with TE = 1
+    (A -> Z), and TE rising after A changed while TE was low (TE -> Z, enable)."""
+    return [("data", "A rise, TE=1", 0, True), ("data", "A fall, TE=1", 1, False),
+            ("enable", "TE rise, A 1->0 while TE=0 (Z rises)", 1, False),
+            ("enable", "TE rise, A 0->1 while TE=0 (Z falls)", 0, True)]
+
+
+def run_tt_einvp(corner, cells, tag="figures_einvp"):
+    """One ngspice process: TE-toggle energy and delay instances of the tri-state inverters (ours and the
+    kit's). cells: {cell: bench entry}."""
+    vdd = corner["vdd"]
+    full = ms.ramp_full(SLEW, 20, 80)
+    t_end = max(ms.T0 + T_GAP + ms.T_RAMP_Q + ms.T_AFTER_Q + 0.2e-9, T_EN[2] + full + 2e-9)
+    L = [bl.deck_head("figures: tri-state inverter energy and delay benches", corner)]
+    L += [f".include {e['path']}" for e in cells.values()]
+    L += [f"VPWR vpwr 0 {vdd}", "VGND vgnd 0 0"]
+    plan, vecs = {}, []
+    for ci, (cell, e) in enumerate(cells.items()):
+        r = e["role"]
+        en = []
+        for a in (0, 1):
+            te = edge(ms.T0, 1, 0, ms.T_RAMP_Q) + edge(ms.T0 + T_GAP, 0, 1, ms.T_RAMP_Q)
+            inst = PwlInst(f"c{ci}e{a}", cell, e["ports"], {r["A"]: a, r["TE"]: te}, {r["out"]: 0.0}, own_supply=True)
+            L += inst.lines(vdd, t_end)
+            vecs.append(inst.isup())
+            en.append((a, inst))
+        dl = []
+        for k, (kind, label, a0, a_rise) in enumerate(einvp_cases()):
+            if kind == "data":
+                drives = {r["TE"]: 1, r["A"]: edge(ms.T0, a0, 1 - a0, full)}
+                t_from, pin = 0.0, r["A"]
+            else:
+                drives = {r["TE"]: edge(T_EN[0], 1, 0, full) + edge(T_EN[2], 0, 1, full),
+                          r["A"]: edge(T_EN[1], a0, 1 - a0, full)}
+                t_from, pin = T_EN[2], r["TE"]
+            inst = PwlInst(f"c{ci}d{k}", cell, e["ports"], drives, {r["out"]: LOAD})
+            L += inst.lines(vdd, t_end)
+            vecs += [inst.vnode(pin), inst.vnode(r["out"])]
+            dl.append((kind, label, a0, pin, t_from, inst))
+        plan[cell] = (en, dl)
+    vecs = list(dict.fromkeys(vecs))
+    L += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.5p {t_end:.6g} 0 1p",
+          "wrdata tran.txt " + " ".join(vecs), "echo BENCH_DONE", ".endc", ".end", ""]
+    folder = bl.RUN / tag / corner["corner"]
+    bl.run_ngspice(folder, "\n".join(L))
+    data = bl.read_wrdata(folder / "tran.txt")
+    for v in vecs:
+        if v.lower() not in data:
+            raise bl.BenchError(f"ngspice wrote no vector {v} in {folder}")
+    t = data["time"]
+    w1 = (ms.T0, ms.T0 + ms.T_RAMP_Q + ms.T_AFTER_Q)
+    w2 = (ms.T0 + T_GAP, ms.T0 + T_GAP + ms.T_RAMP_Q + ms.T_AFTER_Q)
+    res = {}
+    for cell, e in cells.items():
+        en, dl = plan[cell]
+        per = {}
+        for a, inst in en:
+            i = data[inst.isup().lower()]
+            per[a] = -vdd * (bl.integrate(t, i, *w1) + bl.integrate(t, i, *w2))
+        edges = []
+        for kind, label, a0, pin, t_from, inst in dl:
+            vin, vout = data[inst.vnode(pin)], data[inst.vnode(e["role"]["out"])]
+            want_before, want_after = 1 - a0, a0       # Z = !A before (driven, or held) and after
+            out_rising = want_after == 1
+            k0 = max(i for i in range(len(t)) if t[i] <= (t_from if kind == "enable" else ms.T0))
+            if abs(vout[k0] - want_before * vdd) > 0.1 * vdd or abs(vout[-1] - want_after * vdd) > 0.1 * vdd:
+                raise bl.BenchError(f"{cell} {label}: output {vout[k0]:.3f} V -> {vout[-1]:.3f} V, expected "
+                                    f"{want_before * vdd:g} V -> {want_after * vdd:g} V")
+            in_rising = True if kind == "enable" else (a0 == 0)
+            dly, tr = ms.arc_measure(t, vin, vout, vdd, in_rising, out_rising, ms.THR_5050_2080, t_from=t_from)
+            edges.append({"kind": kind, "label": label, "out_rising": out_rising, "delay": dly, "slew": tr})
+        res[cell] = {"energy_states": per, "energy": energy_figure(per), "edges": edges,
+                     "data": largest_delay(edges, "data"), "enable": largest_delay(edges, "enable")}
+    return res
+
+
+def einvp_table(c, o, k, kit):
+    """The table of one tri-state inverter beside the kit's einvp_1 (every figure reported)."""
+    ne = {kind: sum(1 for e in o["edges"] if e["kind"] == kind) for kind in ("data", "enable")}
+    return [f"| figure | {c} | {kit} | ratio | verdict |", "|---|---|---|---|---|",
+            f"| TE capacitance (rise / fall) | {o['tecap'] * 1e15:.3f} fF ({o['tecap_rise'] * 1e15:.3f} / "
+            f"{o['tecap_fall'] * 1e15:.3f}) | {k['tecap'] * 1e15:.3f} fF ({k['tecap_rise'] * 1e15:.3f} / "
+            f"{k['tecap_fall'] * 1e15:.3f}) | {o['tecap'] / k['tecap']:.3f} | reported ({TRI_ID}: "
+            f"{verdict(o['tecap'], k['tecap'])}) |",
+            f"| TE-toggle energy (A=0 / A=1) | {o['energy'] * 1e15:.3f} fJ ({o['energy_states'][0] * 1e15:.3f} / "
+            f"{o['energy_states'][1] * 1e15:.3f}) | {k['energy'] * 1e15:.3f} fJ ({k['energy_states'][0] * 1e15:.3f} / "
+            f"{k['energy_states'][1] * 1e15:.3f}) | {o['energy'] / k['energy']:.3f} | reported |",
+            f"| area (width x height) | {o['area']:.3f} um2 ({o['size'][0]:g} x {o['size'][1]:g}, {o['sites']} sites) | "
+            f"{k['area']:.3f} um2 ({k['size'][0]:g} x {k['size'][1]:g}) | {o['area'] / k['area']:.3f} | reported |",
+            f"| delay A->Z (TE=1), largest of {ne['data']} edges | {o['data'] * 1e12:.1f} ps | {k['data'] * 1e12:.1f} ps | "
+            f"{o['data'] / k['data']:.3f} | reported |",
+            f"| delay TE->Z (enable), largest of {ne['enable']} edges | {o['enable'] * 1e12:.1f} ps | "
+            f"{k['enable'] * 1e12:.1f} ps | {o['enable'] / k['enable']:.3f} | reported |"]
+
+
 # ------------------------------------------------------------------ report
 def tsv_row(fid, cell, ours, kit):
     """One row of figures.tsv: id, ours, kit (fF or fJ), ratio, verdict, cell."""
@@ -388,33 +597,46 @@ def pair_table(c, o, k, kit):
 
 def body():
     # a stale table must not outlive a run that fails (signoff/unmet.py reads it)
-    stale = bl.REPORTS / "figures.tsv"
-    if stale.exists():
-        stale.unlink()
+    for name in ("figures.tsv", TRI_TSV):
+        stale = bl.REPORTS / name
+        if stale.exists():
+            stale.unlink()
     cn = "tt"
     corner = bl.corners([cn])[cn]
     ours = our_mux_cells()
     if not ours:
         raise bl.BenchError("no 2-input mux cell (inputs I0, I1, S, one output) among LOGIC_CELLS")
+    tri = our_einvp_cells()
     pairs = {c: kits_for(e["inverts"]) for c, e in ours.items()}
-    need = [k for k in KITS if any(k in p for p in pairs.values())]
+    need = [k for k in KITS if any(k in p for p in pairs.values())] + ([EINVP_KIT] if tri else [])
     kits = extract_kits(need)
-    cells = {**ours, **kits}
-    # two ngspice processes (the model library alone takes seconds to load): the charge bench of every
-    # cell, and the energy and delay benches of every cell
+    cells = {**ours, **{k: e for k, e in kits.items() if k != EINVP_KIT}}
+    tcells = {**tri, **({EINVP_KIT: kits[EINVP_KIT]} if tri else {})}
+    # three ngspice processes (the model library alone takes seconds to load), BENCH_JOBS at once: the
+    # charge bench of every cell (S of the mux cells, TE of the tri-state inverters), the energy and delay
+    # benches of the mux cells, and those of the tri-state inverters
+    cap_cells = {c: (e["ports"], [e["role"][p] for p in ("I0", "I1", "S")], e["path"]) for c, e in cells.items()}
+    cap_cells.update({c: (e["ports"], [e["role"][p] for p in ("A", "TE")], e["path"]) for c, e in tcells.items()})
+    cap_pins = {c: [e["role"]["S"]] for c, e in cells.items()}
+    cap_pins.update({c: [e["role"]["TE"]] for c, e in tcells.items()})
     with ThreadPoolExecutor(max_workers=int(os.environ.get("BENCH_JOBS", "2"))) as ex:
-        fcaps = ex.submit(measure_caps, "figures_scap", corner,
-                          {c: (e["ports"], [e["role"][p] for p in ("I0", "I1", "S")], e["path"]) for c, e in cells.items()},
-                          {c: [e["role"]["S"]] for c, e in cells.items()})
+        fcaps = ex.submit(measure_caps, "figures_scap", corner, cap_cells, cap_pins)
         fsim = ex.submit(run_tt, corner, cells)
+        ftri = ex.submit(run_tt_einvp, corner, tcells) if tcells else None
         caps, sim = fcaps.result(), fsim.result()
+        tsim = ftri.result() if ftri else {}
     fig = {}
     for c, e in cells.items():
         d = caps[(c, e["role"]["S"])]
         fig[c] = {**sim[c], "scap": d["capacitance"], "scap_rise": d["rise_capacitance"],
                   "scap_fall": d["fall_capacitance"], "area": e["area"], "size": e["size"], "sites": e.get("sites")}
+    tfig = {}
+    for c, e in tcells.items():
+        d = caps[(c, e["role"]["TE"])]
+        tfig[c] = {**tsim[c], "tecap": d["capacitance"], "tecap_rise": d["rise_capacitance"],
+                   "tecap_fall": d["fall_capacitance"], "area": e["area"], "size": e["size"], "sites": e.get("sites")}
     rid = bl.run_id(COMMAND)
-    md = ["# Figures: abtgate mux cells beside the kit cells (tt)", "",
+    md = ["# Figures: abtgate mux cells and tri-state inverters beside the kit cells (tt)", "",
           f"run: {rid}. Written by signoff/bench/figures.py (specification, sections 5.3, 7.1, 7.2). Corner tt: "
           f"models `sky130.lib.spice` section tt, {corner['temp_c']:g} C, VDD {corner['vdd']:g} V. Every cell is a "
           "Magic-extracted layout with parasitic C, measured by the same benches in the same ngspice runs: ours from "
@@ -457,14 +679,42 @@ def body():
         for term, val, lim, ok in target_rows(fig[TARGET_CELL], fig[REF_KIT], fig[TARGET_CELL]["sites"]):
             md.append(f"| {term} | {val} | {lim} | {'reached' if ok else 'not reached'} |")
         md.append("")
+    rtsv = ["id\tours\tkit\tratio\tverdict\tcell"]
+    if tri:
+        md += ["# Tri-state inverters beside sky130_fd_sc_hd__einvp_1 (tt)", "",
+               "Section 5.3: the kit cell of the same function, measured by the same benches on its Magic-extracted "
+               "layout in the same ngspice runs. TE capacitance by the K-scap charge bench on TE (100 ps ramps, A held "
+               "at 0 and at 1, largest over the A states and edges); TE-toggle energy: with A held at 0, then at 1, "
+               "TE falls then rises (100 ps ramps, 3 ns apart), output unloaded, energy from the cell's VPWR+VPB "
+               "source over both edges, the TE source excluded, the larger A state; delays 50 %-50 % at input slew "
+               f"{SLEW * 1e9:g} ns (20-80 %) and {LOAD * 1e12:g} pF: A->Z with TE=1, and TE->Z enable (Z held at !A "
+               "by its load while TE is low, A changed, TE rises), each the largest of its two edges. Every figure "
+               f"is reported, none is a gate; the TE capacitance beside the kit's is row {TRI_ID} of "
+               f"build/reports/{TRI_TSV}.", ""]
+        for c in tri:
+            md += [f"## {c} beside {EINVP_KIT} (same function)", ""] + einvp_table(c, tfig[c], tfig[EINVP_KIT], EINVP_KIT)
+            md += ["", "Edges (output edge, delay, 20-80 % slew; ours, then the kit cell):", ""]
+            for i, e in enumerate(tfig[c]["edges"]):
+                ke = tfig[EINVP_KIT]["edges"][i]
+                if ke["label"] != e["label"]:
+                    raise bl.BenchError(f"edge lists of {c} and {EINVP_KIT} differ at {i}")
+                md.append(f"- {e['label']}: {c} {'rise' if e['out_rising'] else 'fall'} {e['delay'] * 1e12:.1f} ps / "
+                          f"{e['slew'] * 1e12:.1f} ps; einvp_1 {'rise' if ke['out_rising'] else 'fall'} "
+                          f"{ke['delay'] * 1e12:.1f} ps / {ke['slew'] * 1e12:.1f} ps")
+            md.append("")
+            rtsv.append(tsv_row(TRI_ID, c, tfig[c]["tecap"], tfig[EINVP_KIT]["tecap"]))
     md += ["build/reports/figures.tsv: one row per figure and mux cell (id, ours, kit, ratio, verdict, cell); kit is "
-           "sky130_fd_sc_hd__mux2_1; fF for G-scap, fJ for G-sE; ratio = ours/kit; verdict met when ours <= kit.", ""]
+           "sky130_fd_sc_hd__mux2_1; fF for G-scap, fJ for G-sE; ratio = ours/kit; verdict met when ours <= kit.",
+           f"build/reports/{TRI_TSV}: the same columns, one {TRI_ID} row per tri-state inverter (TE capacitance in fF "
+           f"beside {EINVP_KIT}'s; verdict met when ours <= kit); a reported figure, kept out of figures.tsv because "
+           "signoff/unmet.py reads only G-scap and G-sE rows there.", ""]
     out_md = bl.TOP / "reports" / "figures.md"
     out_md.parent.mkdir(parents=True, exist_ok=True)
     out_md.write_text("\n".join(md))
     bl.REPORTS.mkdir(parents=True, exist_ok=True)
     (bl.REPORTS / "figures.tsv").write_text("\n".join(tsv) + "\n")
-    return md + ["wrote reports/figures.md and build/reports/figures.tsv"], True
+    (bl.REPORTS / TRI_TSV).write_text("\n".join(rtsv) + "\n")
+    return md + [f"wrote reports/figures.md, build/reports/figures.tsv and build/reports/{TRI_TSV}"], True
 
 
 if __name__ == "__main__":

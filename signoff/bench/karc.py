@@ -15,7 +15,9 @@ The Liberty read is the committed one (lib/<name>.lib), both corners.
   - transition: the output's time between the slew thresholds divided by slew_derate_from_library.
 Every state of the other inputs that sensitises the arc (and satisfies the timing group's `when`, if
 any) is simulated; each must agree with the table value. The timing_sense written is checked against
-the edge directions simulated.
+the edge directions simulated. For a tri-state output (a `three_state` expression on the Liberty pin;
+the cell's JSON three_state must name the same outputs), only the states in which that expression is
+false (the output enabled) sensitise the data arc: einvp_1's A -> Z is simulated with TE = 1.
 """
 import itertools
 import sys
@@ -27,7 +29,8 @@ import benchlib as bl  # noqa: E402
 import measure as ms  # noqa: E402
 
 # (output, related input) of the one arc re-simulated per cell
-ARCS = {"abtgate__mux2i_1": ("Y", "I0"), "abtgate__mux2_1": ("X", "I1"), "abtgate__buf_1": ("X", "A")}
+ARCS = {"abtgate__mux2i_1": ("Y", "I0"), "abtgate__mux2_1": ("X", "I1"), "abtgate__buf_1": ("X", "A"),
+        "abtgate__inv_1": ("Y", "A"), "abtgate__einvp_1": ("Z", "A")}
 REL, ABS = 0.05, 2e-12   # section 6, K-arc: within 5 % or 2 ps, whichever is larger
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -88,6 +91,11 @@ def plan_cell(lib, cell, meta, ports, corner):
     if not groups:
         raise bl.BenchError(f"{cell}: Liberty has no timing group {rel} -> {out}")
     others = [p for p in meta["inputs"] if p != rel]
+    hiz = pin.attrs.get("three_state")
+    json_tri = bl.tristate_outputs(meta)
+    if (hiz is not None) != (out in json_tri):
+        raise bl.BenchError(f"{cell}: Liberty pin {out} three_state {hiz!r} disagrees with the JSON three_state "
+                            f"{json_tri.get(out)!r}")
     checks = []
     for gi, g in enumerate(groups):
         sense = g.attrs.get("timing_sense", "").strip('"')
@@ -97,10 +105,11 @@ def plan_cell(lib, cell, meta, ports, corner):
             st = dict(zip(others, bits))
             f0 = bl.bool_eval(func, {**st, rel: 0})
             f1 = bl.bool_eval(func, {**st, rel: 1})
-            if f0 != f1 and (when is None or bl.bool_eval(when, {**st, rel: 0}) == bl.bool_eval(when, {**st, rel: 1}) == 1):
+            enabled = hiz is None or bl.bool_eval(hiz, {**st, rel: 0}) == bl.bool_eval(hiz, {**st, rel: 1}) == 0
+            if f0 != f1 and enabled and (when is None or bl.bool_eval(when, {**st, rel: 0}) == bl.bool_eval(when, {**st, rel: 1}) == 1):
                 sts.append((st, f0, f1))
         if not sts:
-            raise bl.BenchError(f"{cell}: no state sensitises {rel} -> {out} (when {when})")
+            raise bl.BenchError(f"{cell}: no state sensitises {rel} -> {out} (when {when}, three_state {hiz})")
         for tname in TABLES:
             tgs = g.sub(tname)
             if len(tgs) != 1:

@@ -14,7 +14,17 @@ What this bench runs, per corner, in one ngspice process holding every vector of
     every time point ngspice computed.
 Expected values come from the committed Verilog model (cells/<short>/<cell>.v) run in iverilog over
 the same vectors (combinations held 10 ns; each transition: initial combination 10 ns, then the
-toggled one 10 ns). An 'x' or 'z' expected value fails the vector.
+toggled one 10 ns). An 'x' expected value fails the vector, and so does a 'z' on an output that the
+cell's JSON does not declare tri-state (`three_state`).
+
+High-Z (a 'z' expected on a tri-state output, e.g. einvp_1's Z with TE=0) is decided by a measurement,
+never skipped: each vector with a 'z' before or after its edge has two more instances, identical to the
+first but for a 10 kOhm resistor from each tri-state output to VPWR in one and to VGND in the other
+(the 0.005 pF load stays). Where 'z' is expected, the output pulled to VPWR must be >= 0.9 VDD and the
+one pulled to VGND <= 0.1 VDD (the K-sim limits), at the DC point before the edge and at every time
+point from 5 ns after the ramp start to 11 ns: an output that is driven, or that leaks towards a rail,
+pulls away from the resistor's rail and misses. Where a logic level is expected on a tri-state output
+(the enable on), it is judged on the first instance, with no resistor, as for every other output.
 """
 import itertools
 import subprocess
@@ -31,10 +41,23 @@ T_EDGE = 1e-9
 T_SETTLE = 5e-9         # section 6, K-sim: settled within 5 ns
 T_END = 11e-9
 HI, LO = 0.9, 0.1       # section 6, K-sim: logic 1 >= 0.9 VDD, logic 0 <= 0.1 VDD
+R_PULL = 10e3           # high-Z test: each tri-state output held through 10 kOhm to one rail in turn
+PULLS = (("u", "VPWR", "1"), ("d", "VGND", "0"))   # instance suffix, rail, level the output must follow
 
 
 def states(inputs):
     return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def tristate_outputs(meta):
+    """Outputs that the JSON declares tri-state (a non-empty `three_state` expression)."""
+    return list(bl.tristate_outputs(meta))
+
+
+def needs_pull(meta, exp):
+    """True when a vector expects 'z' (before or after its edge) on a tri-state output: the vector then
+    gets the two 10 kOhm instances."""
+    return any("z" in exp[o] for o in tristate_outputs(meta))
 
 
 def sname(inputs, st):
@@ -116,7 +139,36 @@ def expected_values(cell, meta, rundir):
 
 
 # ------------------------------------------------------------------ ngspice
-def build_deck(corner, cells):
+def instance_lines(L, tag, cell, ports, meta, v, vdd, ramp, pull, dc_nodes, tr_nodes):
+    """One instance of a vector; pull = None, or (rail node, tri-state outputs) for a 10 kOhm pull."""
+    conn = []
+    for p in ports:
+        if p in ("VPWR", "VPB"):
+            conn.append("vpwr")
+        elif p in ("VGND", "VNB"):
+            conn.append("vgnd")
+        elif p in meta["inputs"]:
+            if v["kind"] == "tr" and p == v["input"]:
+                n = f"{tag}_{p}".lower()
+                v0, v1 = (0, vdd) if v["state"][p] == 0 else (vdd, 0)
+                L.append(f"V{tag}_{p} {n} 0 {bl.pwl_ramp(T_EDGE, v0, v1, ramp, T_END)}")
+                conn.append(n)
+                tr_nodes.append(n)
+            else:
+                conn.append("vpwr" if v["state"][p] else "vgnd")
+        elif p in meta["outputs"]:
+            n = f"{tag}_{p}".lower()
+            conn.append(n)
+            L.append(f"C{tag}_{p} {n} 0 {LOAD}")
+            if pull is not None and p in pull[1]:
+                L.append(f"R{tag}_{p} {n} {pull[0]} {R_PULL:g}")
+            (dc_nodes if v["kind"] == "dc" else tr_nodes).append(n)
+        else:
+            raise bl.BenchError(f"{cell}: port {p} is not an input, output or supply in the JSON")
+    L.append(f"X{tag} {' '.join(conn)} {cell}")
+
+
+def build_deck(corner, cells, expected):
     vdd = corner["vdd"]
     ramp = SLEW_2080 / 0.6  # a linear ramp's 20-80 % time is 0.6 of its 0-100 % time
     L = [bl.deck_head("K-sim bench", corner)]
@@ -125,31 +177,14 @@ def build_deck(corner, cells):
     L += [f"VPWR vpwr 0 {vdd}", "VGND vgnd 0 0"]
     dc_nodes, tr_nodes = [], []
     for ci, (cell, (ports, meta, _)) in enumerate(cells.items()):
+        tri = tristate_outputs(meta)
         for k, v in enumerate(vectors(meta)):
             tag = f"c{ci}v{k}"
-            conn = []
-            for p in ports:
-                if p in ("VPWR", "VPB"):
-                    conn.append("vpwr")
-                elif p in ("VGND", "VNB"):
-                    conn.append("vgnd")
-                elif p in meta["inputs"]:
-                    if v["kind"] == "tr" and p == v["input"]:
-                        n = f"{tag}_{p}".lower()
-                        v0, v1 = (0, vdd) if v["state"][p] == 0 else (vdd, 0)
-                        L.append(f"V{tag}_{p} {n} 0 {bl.pwl_ramp(T_EDGE, v0, v1, ramp, T_END)}")
-                        conn.append(n)
-                        tr_nodes.append(n)
-                    else:
-                        conn.append("vpwr" if v["state"][p] else "vgnd")
-                elif p in meta["outputs"]:
-                    n = f"{tag}_{p}".lower()
-                    conn.append(n)
-                    L.append(f"C{tag}_{p} {n} 0 {LOAD}")
-                    (dc_nodes if v["kind"] == "dc" else tr_nodes).append(n)
-                else:
-                    raise bl.BenchError(f"{cell}: port {p} is not an input, output or supply in the JSON")
-            L.append(f"X{tag} {' '.join(conn)} {cell}")
+            instance_lines(L, tag, cell, ports, meta, v, vdd, ramp, None, dc_nodes, tr_nodes)
+            if needs_pull(meta, expected[cell][k]):
+                for suffix, rail, _ in PULLS:
+                    instance_lines(L, tag + suffix, cell, ports, meta, v, vdd, ramp, (rail.lower(), tri),
+                                   dc_nodes, tr_nodes)
     L += [".control", "set wr_singlescale", "set wr_vecnames", "op",
           "wrdata dc.txt " + " ".join(f"v({n})" for n in dc_nodes + tr_nodes),
           f"tran 5p {T_END} 0 10p",
@@ -166,9 +201,70 @@ def level_ok(v, exp, vdd):
     return False
 
 
+def settle_text(t, y, exp, vdd):
+    """Settling of one waveform: the last time point after the edge that is outside the band."""
+    last_out = None
+    for i in range(len(t)):
+        if t[i] >= T_EDGE and not level_ok(y[i], exp, vdd):
+            last_out = t[i]
+    if last_out is None:
+        return "settled at once"
+    if last_out >= t[-1]:
+        return f"not settled by {T_END * 1e9:g} ns"
+    return f"settled {(last_out - T_EDGE) * 1e9:.3f} ns after the ramp start"
+
+
+def judge_dc(dc, tag, o, exp, vdd, pulled):
+    """(ok, text) of the DC value of output o expected `exp`: on the instance with no resistor for a
+    logic level; for 'z' on a tri-state output (pulled), on the two 10 kOhm instances, each following
+    its rail."""
+    if exp == "z" and pulled:
+        ok, parts = True, []
+        for suffix, rail, lvl in PULLS:
+            n = f"v({tag}{suffix}_{o})".lower()
+            if n not in dc:
+                raise bl.BenchError(f"ngspice wrote no DC value {n}")
+            good = level_ok(dc[n][0], lvl, vdd)
+            ok = ok and good
+            parts.append(f"{dc[n][0]:.4f} V through 10 kOhm to {rail}")
+        return ok, "z: " + ", ".join(parts)
+    n = f"v({tag}_{o})".lower()
+    if n not in dc:
+        raise bl.BenchError(f"ngspice wrote no DC value {n}")
+    return level_ok(dc[n][0], exp, vdd), f"{dc[n][0]:.4f} V"
+
+
+def judge_band(tr, t, tag, o, exp, vdd, pulled):
+    """(ok, text) of output o from 5 ns after the ramp start to the end of the window, expected `exp`."""
+    t0 = T_EDGE + T_SETTLE
+    idx = [i for i in range(len(t)) if t[i] >= t0]
+    if not idx or t[-1] < T_END * (1 - 1e-6):
+        raise bl.BenchError(f"transient ended at {t[-1]} before {T_END}")
+    if exp == "z" and pulled:
+        ok, parts = True, []
+        for suffix, rail, lvl in PULLS:
+            n = f"v({tag}{suffix}_{o})".lower()
+            if n not in tr:
+                raise bl.BenchError(f"ngspice wrote no transient {n}")
+            y = tr[n]
+            band = [y[i] for i in idx]
+            good = all(level_ok(x, lvl, vdd) for x in band)
+            ok = ok and good
+            parts.append(f"through 10 kOhm to {rail} min {min(band):.4f} max {max(band):.4f} V, "
+                         f"{settle_text(t, y, lvl, vdd)}")
+        return ok, "z: " + "; ".join(parts)
+    n = f"v({tag}_{o})".lower()
+    if n not in tr:
+        raise bl.BenchError(f"ngspice wrote no transient {n}")
+    y = tr[n]
+    band = [y[i] for i in idx]
+    ok = all(level_ok(x, exp, vdd) for x in band)
+    return ok, f"min {min(band):.4f} max {max(band):.4f} V, {settle_text(t, y, exp, vdd)}"
+
+
 def run_corner(cname, corner, cells, expected):
     folder = bl.RUN / "ksim" / cname
-    out = bl.run_ngspice(folder, build_deck(corner, cells))
+    bl.run_ngspice(folder, build_deck(corner, cells, expected))
     dc = bl.read_wrdata(folder / "dc.txt", min_rows=1)
     tr = bl.read_wrdata(folder / "tran.txt")
     vdd = corner["vdd"]
@@ -176,47 +272,26 @@ def run_corner(cname, corner, cells, expected):
     lines, ok_all, nvec, nbad = [], True, 0, 0
     for ci, (cell, (ports, meta, _)) in enumerate(cells.items()):
         ins = meta["inputs"]
+        tri = tristate_outputs(meta)
         for k, v in enumerate(vectors(meta)):
             tag = f"c{ci}v{k}"
+            pulled_vec = needs_pull(meta, expected[cell][k])
             for o in meta["outputs"]:
-                n = f"v({tag}_{o})".lower()
+                pulled = pulled_vec and o in tri
                 pre_e, post_e = expected[cell][k][o]
                 nvec += 1
                 if v["kind"] == "dc":
-                    if n not in dc:
-                        raise bl.BenchError(f"ngspice wrote no DC value {n}")
-                    val = dc[n][0]
-                    ok = level_ok(val, pre_e, vdd)
-                    lines.append(f"{cname} {cell} DC  {sname(ins, v['state'])}: {o}={val:.4f} V "
+                    ok, txt = judge_dc(dc, tag, o, pre_e, vdd, pulled)
+                    lines.append(f"{cname} {cell} DC  {sname(ins, v['state'])}: {o}={txt} "
                                  f"expected {pre_e} -> {'ok' if ok else 'MISS'}")
                 else:
-                    if n not in tr or n not in dc:
-                        raise bl.BenchError(f"ngspice wrote no transient {n}")
-                    y = tr[n]
-                    pre = dc[n][0]
-                    t0 = T_EDGE + T_SETTLE
-                    band = [y[i] for i in range(len(t)) if t[i] >= t0]
-                    if not band or t[-1] < T_END * (1 - 1e-6):
-                        raise bl.BenchError(f"transient ended at {t[-1]} before {T_END}")
-                    okpre = level_ok(pre, pre_e, vdd)
-                    okpost = all(level_ok(x, post_e, vdd) for x in band)
-                    # settling time: the last time point after the edge that is outside the band
-                    last_out = None
-                    for i in range(len(t)):
-                        if t[i] >= T_EDGE and not level_ok(y[i], post_e, vdd):
-                            last_out = t[i]
-                    if last_out is None:
-                        settle = "settled at once"
-                    elif last_out >= t[-1]:
-                        settle = f"not settled by {T_END * 1e9:g} ns"
-                    else:
-                        settle = f"settled {(last_out - T_EDGE) * 1e9:.3f} ns after the ramp start"
+                    okpre, pre_txt = judge_dc(dc, tag, o, pre_e, vdd, pulled)
+                    okpost, post_txt = judge_band(tr, t, tag, o, post_e, vdd, pulled)
                     ok = okpre and okpost
                     lines.append(
                         f"{cname} {cell} TR  {sname(ins, v['state'])} {v['input']} "
-                        f"{'rise' if v['state'][v['input']] == 0 else 'fall'}: {o} before {pre:.4f} V "
-                        f"(exp {pre_e}), after 5 ns min {min(band):.4f} max {max(band):.4f} V (exp {post_e}), "
-                        f"{settle} -> {'ok' if ok else 'MISS'}")
+                        f"{'rise' if v['state'][v['input']] == 0 else 'fall'}: {o} before {pre_txt} "
+                        f"(exp {pre_e}), after 5 ns {post_txt} (exp {post_e}) -> {'ok' if ok else 'MISS'}")
                 if not ok:
                     ok_all = False
                     nbad += 1
@@ -235,7 +310,11 @@ def body():
              f"netlists: build/cells/<cell>/<cell>.pex.spice (Magic extraction with parasitic C); models {bl.MODELS}",
              f"stimulus: ideal ramps, 20-80 % {SLEW_2080 * 1e9:g} ns (section 8.2), load {LOAD * 1e12:g} pF per output "
              "(section 8.2); edge at 1 ns, band checked from 5 ns after the ramp start to 11 ns",
-             "expected: committed Verilog models run in iverilog over the same vectors", ""]
+             "expected: committed Verilog models run in iverilog over the same vectors",
+             "high-Z ('z' expected on a tri-state output of the JSON's three_state): the vector's instance repeated "
+             "with a 10 kOhm resistor from the output to VPWR, then to VGND; each must follow its rail "
+             "(>= 0.9 VDD to VPWR, <= 0.1 VDD to VGND) before the edge and from 5 ns after it; logic levels are "
+             "judged on the instance with no resistor", ""]
     ok = True
     for cn in cnames:
         l, o, nvec, nbad = res[cn]

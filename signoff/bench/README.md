@@ -1,4 +1,4 @@
-# Independent benches: K-sim, K-dc, K-scap, K-arc and the figures
+# Independent benches: K-sim, K-dc, K-scap, K-arc, K-hiz and the figures
 
 Benches of the abtgate specification, section 6, written apart from the characteriser (`char/` is
 neither read nor imported). Each is a make target (`signoff/bench.mk`) that writes
@@ -11,11 +11,12 @@ section, temperature and VDD from `tech/corners.tsv`. Netlists: `build/cells/<ce
 
 | target | what runs | verdict (section 6) |
 |---|---|---|
-| `K-sim` | per corner: `op` of one instance per input combination; a transient of one instance per single-input transition (ideal ramp, 20-80 % 0.1 ns, 0.005 pF per output: the block's figures of section 8.2; edge at 1 ns, end at 11 ns). Expected values: the committed Verilog model in iverilog over the same vectors | before the edge and at every computed point from 5 ns after the ramp start to 11 ns: logic 1 >= 0.9 VDD, logic 0 <= 0.1 VDD; `x`/`z` expected fails |
-| `K-dc` | per corner: `op` of each row cell (ROW_CELLS) with VPWR+VPB on one source at VDD, VGND+VNB on one at 0 V; the netlist is parsed line by line first | abs(I) <= 1 nA |
+| `K-sim` | per corner: `op` of one instance per input combination; a transient of one instance per single-input transition (ideal ramp, 20-80 % 0.1 ns, 0.005 pF per output: the block's figures of section 8.2; edge at 1 ns, end at 11 ns). Expected values: the committed Verilog model in iverilog over the same vectors. A vector that expects `z` on a tri-state output (JSON `three_state`) gets two more instances, the output through 10 kOhm to VPWR in one and to VGND in the other | before the edge and at every computed point from 5 ns after the ramp start to 11 ns: logic 1 >= 0.9 VDD, logic 0 <= 0.1 VDD (on the instance with no resistor); `z`: the output pulled to VPWR >= 0.9 VDD and the one pulled to VGND <= 0.1 VDD; `x`, or `z` on an output not declared tri-state, fails |
+| `K-dc` | per corner, each row cell (ROW_CELLS) by its JSON kind, VPWR+VPB on one source at VDD, VGND+VNB on one at 0 V; the netlist is parsed line by line first. Tap and fill: `op`, the VDD source's current. Tie (conb_1): HI sources 10 uA into an ideal sink to VGND and LO sinks 10 uA from VPWR, both at once; the loads are 0 at the operating point and ramp in (1-2 ns), the outputs are read at 10 ns and must have settled (within 1 mV of 6 ns) | tap and fill: abs(I) <= 1 nA; tie: HI >= VDD - 0.05 V, LO <= 0.05 V (the tie cell's rail current is not judged) |
 | `K-scap` | per corner: each select pin of each mux cell ramped 0->VDD and VDD->0 in 100 ps, other inputs held in every state; Q = integral of the source current from ramp start to 2 ns after its end; C = abs(Q)/VDD | capacitance, rise_capacitance, fall_capacitance of the committed Liberty within 5 % of the bench |
-| `K-arc` | per corner: arc I0->Y of mux2i_1, I1->X of mux2_1 and A->X of buf_1 at the middle table point (index_1[n//2], index_2[n//2]); linear input ramp whose slew-threshold time is index_1 x slew_derate_from_library; every sensitising state of the other inputs | cell_rise, cell_fall, rise_transition, fall_transition within 5 % or 2 ps, whichever is larger; timing_sense agrees with the edges |
-| `figures` | tt: each mux cell of LOGIC_CELLS (inputs I0, I1, S, one output) beside the kit cell of the same function (sky130_fd_sc_hd__mux2_1 or sky130_fd_sc_hd__mux2i_1) and beside sky130_fd_sc_hd__mux2_1 (section 5.3); Magic extracts each kit cell from the kit's GDS into `build/run/bench/kit/<cell>/`; the K-scap bench, the S-toggle energy bench and a delay bench (I0, I1 and S edges; each output edge checked against the cell's function) run on every cell | writes `reports/figures.md` (a table per cell and kit cell, the delay edges, the design target of mux2i_1, reported only) and `build/reports/figures.tsv` (one row per figure and mux cell: id, ours, kit, ratio, verdict, cell; fF and fJ); G-scap and G-sE met when ours <= sky130_fd_sc_hd__mux2_1's. Fails only when it cannot run |
+| `K-arc` | per corner: arc I0->Y of mux2i_1, I1->X of mux2_1, A->X of buf_1, A->Y of inv_1 and A->Z of einvp_1 at the middle table point (index_1[n//2], index_2[n//2]); linear input ramp whose slew-threshold time is index_1 x slew_derate_from_library; every sensitising state of the other inputs in which a tri-state output is enabled (its Liberty `three_state` false: TE=1 for einvp_1) | cell_rise, cell_fall, rise_transition, fall_transition within 5 % or 2 ps, whichever is larger; timing_sense agrees with the edges |
+| `K-hiz` | per corner: each tri-state cell (JSON `three_state`), enable off, each tri-state output through a 0 V ammeter and 10 kOhm to VPWR, then to VGND, no other load; `op` per data state (output voltage, current out of the output); a transient per data input, rising at 1 ns and falling at 3 ns (20-80 % 0.1 ns), 1 ps step | DC deviation from the forced rail (largest over data states) <= 18 mV; transient disturbance (peak of abs(V(out) - V(rail)) from 1 ns to 5 ns) <= 0.18 V; report `build/reports/K-hiz.txt` per corner and forced rail |
+| `figures` | tt: each mux cell of LOGIC_CELLS (inputs I0, I1, S, one output) beside the kit cell of the same function (sky130_fd_sc_hd__mux2_1 or sky130_fd_sc_hd__mux2i_1) and beside sky130_fd_sc_hd__mux2_1 (section 5.3); Magic extracts each kit cell from the kit's GDS into `build/run/bench/kit/<cell>/`; the K-scap bench, the S-toggle energy bench and a delay bench (I0, I1 and S edges; each output edge checked against the cell's function) run on every cell | writes `reports/figures.md` (a table per cell and kit cell, the delay edges, the design target of mux2i_1, reported only) and `build/reports/figures.tsv` (one row per figure and mux cell: id, ours, kit, ratio, verdict, cell; fF and fJ); G-scap and G-sE met when ours <= sky130_fd_sc_hd__mux2_1's. Fails only when it cannot run. Also each tri-state inverter (inputs A, TE; Z = TE ? !A : high-Z) beside sky130_fd_sc_hd__einvp_1, extracted the same way: TE capacitance (charge bench, A held at 0 and 1, largest), TE-toggle energy (A held, TE falls then rises, output unloaded, VPWR+VPB, larger A state), A->Z and TE->Z enable delays at 0.1 ns / 0.005 pF, area; all reported, the TE capacitance row (R-einvp-te-cap) in `build/reports/figures-reported.tsv` (same columns; `signoff/unmet.py` reads only G-scap and G-sE rows from figures.tsv) |
 
 S-toggle energy (section 7.2): S rises at 0.2 ns and falls at 3.2 ns (100 ps ramps) with both data inputs
 at 0, then at 1; the energy is VDD times the charge drawn from the instance's own VPWR+VPB source over
