@@ -1,5 +1,5 @@
 # Independent benches (abtgate specification, section 6: K-sim, K-dc, K-scap, K-arc, K-hiz) and the figures of
-# sections 5.3, 7.1, 7.2 beside the kit's mux2_1 and mux2i_1. Included by the top Makefile. Each check writes
+# sections 5.3, 7.1, 7.2 beside the kit's mux2_1, mux2i_1 and einvp_1. Included by the top Makefile. Each check writes
 # build/reports/<id>.txt and exits non-zero on a miss (signoff/bench/*.py). The benches read the
 # extracted netlists and JSON of `make cells`, the committed Liberty (lib/) and the committed Verilog
 # models (cells/<short>/<cell>.v); none of them reads or imports the characteriser (char/).

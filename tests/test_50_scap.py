@@ -1,8 +1,10 @@
 """K-scap (abtgate specification, section 6): Liberty S capacitance against the charge bench, within
-5 %. The real build passes; a removed or garbled Liberty fails; the Liberty values edited by +-5.5 %
-fail and by +-4.5 % pass, for each mux cell (mux2i_1, mux2_1) at each corner (edit descriptions in
-tests/cases/K-scap/); a failing case misses on the edited cell, corner and figures only. Unit tests for
-each "largest over the states" the bench computes."""
+5 %. The cells are those whose JSON names a select pin: the mux cells (S) and einvp_1 (TE, measured with A
+held at 0 and 1). The real build passes; a removed or garbled Liberty fails; the Liberty values edited by
++-5.5 % fail and by +-4.5 % pass, for each such cell at each corner (edit descriptions in
+tests/cases/K-scap/; for einvp_1, whose Liberty and bench differ by up to 3 %, the edits land at +-5.5 % and
++-4.5 % of the bench's figure); a failing case misses on the edited cell, corner and figures only. Unit
+tests for each "largest over the states" the bench computes."""
 import json
 import re
 import sys
@@ -18,6 +20,7 @@ import caseedit  # noqa: E402
 import measure  # noqa: E402
 
 REPORT = Path("build/reports/K-scap.txt")
+ATTRS = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 
 pytestmark = pytest.mark.usefixtures("built_views")
@@ -25,6 +28,7 @@ pytestmark = pytest.mark.usefixtures("built_views")
 
 
 MUX_CELLS = ("abtgate__mux2i_1", "abtgate__mux2_1")
+SELECT = {"abtgate__mux2i_1": ("S", ["I0", "I1"]), "abtgate__mux2_1": ("S", ["I0", "I1"]), "abtgate__einvp_1": ("TE", ["A"])}
 
 
 def test_kscap_real_build_passes():
@@ -34,14 +38,15 @@ def test_kscap_real_build_passes():
     assert "RESULT K-scap: PASS" in text
     for corner in ("tt", "ss"):
         assert f"corner {corner}:" in text
-    # three figures per corner and mux cell, each against the Liberty; 4 data states x 2 edges measured
-    for cell in MUX_CELLS:
-        assert text.count(f"{cell} S capacitance: Liberty") == 2, cell
-        assert text.count(f"{cell} S rise_capacitance: Liberty") == 2, cell
-        assert text.count(f"{cell} S fall_capacitance: Liberty") == 2, cell
-        assert len(re.findall(rf"^  {cell} S (?:rise|fall) I0=[01] I1=[01]: ", text, re.M)) == 16, cell
-    # the cells measured are the mux cells, no other
-    assert set(re.findall(r"^  (\S+) S capacitance: ", text, re.M)) == set(MUX_CELLS)
+    # three figures per corner and cell, each against the Liberty; every data state x 2 edges measured
+    for cell, (pin, data) in SELECT.items():
+        assert text.count(f"{cell} {pin} capacitance: Liberty") == 2, cell
+        assert text.count(f"{cell} {pin} rise_capacitance: Liberty") == 2, cell
+        assert text.count(f"{cell} {pin} fall_capacitance: Liberty") == 2, cell
+        states = " ".join(f"{d}=[01]" for d in data)
+        assert len(re.findall(rf"^  {cell} {pin} (?:rise|fall) {states}: ", text, re.M)) == 2 * 2 * 2 ** len(data), cell
+    # the cells measured are those with a select pin, no other
+    assert set(re.findall(r"^  (\S+) \S+ capacitance: ", text, re.M)) == set(SELECT)
 
 
 def test_kscap_missing_liberty_fails(tmp_path):
@@ -81,7 +86,11 @@ def edited(case_file):
     return out
 
 
-@pytest.mark.parametrize("case", sorted(p.name for p in (CASES / "K-scap" / "fail").glob("S_cap_*.json")))
+def cases(kind):
+    return sorted(p.name for p in (CASES / "K-scap" / kind).glob("*_cap_*.json"))
+
+
+@pytest.mark.parametrize("case", cases("fail"))
 def test_kscap_past_limit_fails(damaged, tmp_path, case):
     tree = case_tree(damaged, tmp_path, f"K-scap/fail/{case}")
     p = make("K-scap", cwd=tree)
@@ -100,9 +109,16 @@ def test_every_mux_cell_has_cases():
             for e in json.loads(f.read_text())["edits"]:
                 have.add((e["cell"], re.match(r"lib/abtgate__(tt|ss)_", e["file"]).group(1), e["factor"]))
         assert {(c, k, f) for c in MUX_CELLS for k in ("tt", "ss") for f in pcts} <= have, kind
+    # einvp_1: one case per corner, side and limit, each editing the three TE figures
+    for kind, pct in (("fail", "5.5"), ("pass", "4.5")):
+        for corner in ("tt", "ss"):
+            for side in ("plus", "minus"):
+                f = CASES / "K-scap" / kind / f"TE_cap_einvp_1_{corner}_{side}{pct}pct.json"
+                assert f.is_file(), f
+                assert edited(f) == {(corner, "abtgate__einvp_1", "TE", a) for a in ATTRS}, f
 
 
-@pytest.mark.parametrize("case", sorted(p.name for p in (CASES / "K-scap" / "pass").glob("S_cap_*.json")))
+@pytest.mark.parametrize("case", cases("pass"))
 def test_kscap_inside_limit_passes(damaged, tmp_path, case):
     tree = case_tree(damaged, tmp_path, f"K-scap/pass/{case}")
     p = make("K-scap", cwd=tree)

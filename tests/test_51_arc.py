@@ -44,10 +44,17 @@ def test_karc_real_build_passes():
     assert "RESULT K-arc: PASS" in text
     assert "?->?" not in text
     for corner in ("tt", "ss"):
-        for cell, arc in (("abtgate__mux2i_1", "I0->Y"), ("abtgate__mux2_1", "I1->X"), ("abtgate__buf_1", "A->X")):
+        for cell, arc in (("abtgate__mux2i_1", "I0->Y"), ("abtgate__mux2_1", "I1->X"), ("abtgate__buf_1", "A->X"),
+                          ("abtgate__inv_1", "A->Y"), ("abtgate__einvp_1", "A->Z")):
             for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 assert any(ln.startswith(f"  {corner} {cell} {arc} ") and f") {table}[2][2] " in ln
                            for ln in text.splitlines()), (corner, cell, table)
+
+
+    # einvp_1's A -> Z is simulated with the output enabled (TE=1) only: the high-Z states do not sensitise it
+    ein = [ln for ln in text.splitlines() if ln.startswith(("  tt abtgate__einvp_1 ", "  ss abtgate__einvp_1 "))]
+    assert len(ein) == 8, ein
+    assert all("; TE=1; A " in ln for ln in ein), ein
 
 
 def test_karc_missing_liberty_fails(tmp_path):
@@ -69,7 +76,17 @@ def expected_misses(case_file):
     return out
 
 
-@pytest.mark.parametrize("case", sorted(p.name for p in (CASES / "K-arc" / "fail").glob("*.json")))
+def test_karc_three_state_missing_from_liberty_fails(damaged, tmp_path):
+    """einvp_1's Liberty pin Z without its three_state: the enabled states cannot be chosen, so K-arc fails."""
+    tree = case_tree(damaged, tmp_path, "K-arc/fail/einvp_three_state_removed.json")
+    p = make("K-arc", cwd=tree)
+    assert p.returncode != 0
+    text = (tree / REPORT).read_text()
+    assert "RESULT K-arc: FAIL" in text and "disagrees with the JSON three_state" in text
+
+
+@pytest.mark.parametrize("case", sorted(p.name for p in (CASES / "K-arc" / "fail").glob("*.json")
+                                        if p.name != "einvp_three_state_removed.json"))
 def test_karc_edited_table_fails(damaged, tmp_path, case):
     tree = case_tree(damaged, tmp_path, f"K-arc/fail/{case}")
     p = make("K-arc", cwd=tree)

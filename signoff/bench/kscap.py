@@ -2,13 +2,15 @@
 """K-scap (abtgate specification, section 6): S capacitance in the Liberty against a separate ngspice
 charge measurement, within 5 %.
 
-Per corner (tt, ss) one ngspice process; for each mux cell (a logic cell with an input S, S0 or S1)
-and each select pin, one instance per state of the other inputs (I0,I1 in 00,01,10,11 for mux2) and
-per direction: an ideal source ramps the select 0->VDD (or VDD->0) in 100 ps, the data inputs held
-at the rails; the source current is integrated from the start of the ramp to 2 ns after its end;
-C = |Q| / VDD. rise_capacitance is the largest C over the states with S rising, fall_capacitance the
-largest with S falling, capacitance the larger of the two. Each of the three is compared with the
-committed Liberty (lib/<name>.lib, both corners): |Liberty - measured| <= 5 % of measured.
+Per corner (tt, ss) one ngspice process; for each cell with select pins (the JSON's `select` field when
+present, else the inputs S, S0, S1: the mux cells' S, and einvp_1's TE, which its JSON names as its
+select) and each select pin, one instance per state of the other inputs (I0,I1 in 00,01,10,11 for mux2;
+A in 0,1 for einvp_1) and per direction: an ideal source ramps the select 0->VDD (or VDD->0) in 100 ps,
+the data inputs held at the rails; the source current is integrated from the start of the ramp to 2 ns
+after its end; C = |Q| / VDD. rise_capacitance is the largest C over the states with the select
+rising, fall_capacitance the largest with it falling, capacitance the larger of the two. Each of the
+three is compared with the committed Liberty (lib/<name>.lib, both corners): |Liberty - measured| <= 5 %
+of measured.
 """
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -79,7 +81,7 @@ def body():
             cells[c] = (ports, meta["inputs"], bl.pex_path(c))
             pins_of[c] = select_pins(meta)
     if not cells:
-        raise bl.BenchError("no mux cell (no input S, S0 or S1) among LOGIC_CELLS")
+        raise bl.BenchError("no cell with a select pin (JSON select, or an input S, S0 or S1) among LOGIC_CELLS")
     libs = {cn: bl.parse_liberty(bl.lib_path(crs[cn])) for cn in cnames}
     with ThreadPoolExecutor(max_workers=int(bl.os.environ.get("BENCH_JOBS", "2"))) as ex:
         fut = {cn: ex.submit(measure_caps, "kscap", crs[cn], cells, pins_of) for cn in cnames}
