@@ -1,6 +1,6 @@
-# Figures: abtgate mux cells beside the kit cells (tt)
+# Figures: abtgate mux cells and tri-state inverters beside the kit cells (tt)
 
-run: `make figures`, commit e2c074c. Written by signoff/bench/figures.py (specification, sections 5.3, 7.1, 7.2). Corner tt: models `sky130.lib.spice` section tt, 25 C, VDD 1.8 V. Every cell is a Magic-extracted layout with parasitic C, measured by the same benches in the same ngspice runs: ours from build/cells/<cell>/<cell>.pex.spice; the kit cells extracted at run time from the kit's GDS (sky130_fd_sc_hd__mux2_1: 12 devices, 57 capacitors; sky130_fd_sc_hd__mux2i_1: 10 devices, 71 capacitors).
+run: `make figures`, commit 15b8172. Written by signoff/bench/figures.py (specification, sections 5.3, 7.1, 7.2). Corner tt: models `sky130.lib.spice` section tt, 25 C, VDD 1.8 V. Every cell is a Magic-extracted layout with parasitic C, measured by the same benches in the same ngspice runs: ours from build/cells/<cell>/<cell>.pex.spice; the kit cells extracted at run time from the kit's GDS (sky130_fd_sc_hd__mux2_1: 12 devices, 57 capacitors; sky130_fd_sc_hd__mux2i_1: 10 devices, 71 capacitors; sky130_fd_sc_hd__einvp_1: 6 devices, 36 capacitors).
 
 Benches: S capacitance by the K-scap charge bench (100 ps ramps of S, data held at 00/01/10/11, C = |Q|/VDD, largest over states and edges); S-toggle energy (section 7.2): S rises then falls with data both 0 and both 1, energy from the cell's VPWR+VPB source, the larger state; delays 50 %-50 % at input slew 0.1 ns (20-80 %) and 0.005 pF, largest over the edges. The kit's A0, A1, S stand for I0, I1, S; sky130_fd_sc_hd__mux2_1 does not invert, sky130_fd_sc_hd__mux2i_1 does. G-scap and G-sE are judged against sky130_fd_sc_hd__mux2_1 for every mux cell: met when ours <= kit.
 
@@ -68,4 +68,26 @@ A project decision (signoff/bench/figures.py), reported here and never judged as
 | S->Y delay / sky130_fd_sc_hd__mux2_1's | 0.467 (166.6 ps against 356.6 ps) | below 1.00 | reached |
 | width | 7 sites | at most 8 sites | reached |
 
+# Tri-state inverters beside sky130_fd_sc_hd__einvp_1 (tt)
+
+Section 5.3: the kit cell of the same function, measured by the same benches on its Magic-extracted layout in the same ngspice runs. TE capacitance by the K-scap charge bench on TE (100 ps ramps, A held at 0 and at 1, largest over the A states and edges); TE-toggle energy: with A held at 0, then at 1, TE falls then rises (100 ps ramps, 3 ns apart), output unloaded, energy from the cell's VPWR+VPB source over both edges, the TE source excluded, the larger A state; delays 50 %-50 % at input slew 0.1 ns (20-80 %) and 0.005 pF: A->Z with TE=1, and TE->Z enable (Z held at !A by its load while TE is low, A changed, TE rises), each the largest of its two edges. Every figure is reported, none is a gate; the TE capacitance beside the kit's is row R-einvp-te-cap of build/reports/figures-reported.tsv.
+
+## abtgate__einvp_1 beside sky130_fd_sc_hd__einvp_1 (same function)
+
+| figure | abtgate__einvp_1 | sky130_fd_sc_hd__einvp_1 | ratio | verdict |
+|---|---|---|---|---|
+| TE capacitance (rise / fall) | 2.603 fF (2.603 / 2.510) | 2.820 fF (2.820 / 2.778) | 0.923 | reported (R-einvp-te-cap: met) |
+| TE-toggle energy (A=0 / A=1) | 7.561 fJ (7.422 / 7.561) | 8.927 fJ (8.921 / 8.927) | 0.847 | reported |
+| area (width x height) | 7.992 um2 (2.4 x 3.33, 5 sites) | 6.256 um2 (2.3 x 2.72) | 1.277 | reported |
+| delay A->Z (TE=1), largest of 2 edges | 134.4 ps | 155.1 ps | 0.866 | reported |
+| delay TE->Z (enable), largest of 2 edges | 161.0 ps | 187.4 ps | 0.859 | reported |
+
+Edges (output edge, delay, 20-80 % slew; ours, then the kit cell):
+
+- A rise, TE=1: abtgate__einvp_1 fall 80.1 ps / 57.9 ps; einvp_1 fall 78.2 ps / 55.4 ps
+- A fall, TE=1: abtgate__einvp_1 rise 134.4 ps / 134.3 ps; einvp_1 rise 155.1 ps / 143.3 ps
+- TE rise, A 1->0 while TE=0 (Z rises): abtgate__einvp_1 rise 161.0 ps / 134.2 ps; einvp_1 rise 187.4 ps / 143.4 ps
+- TE rise, A 0->1 while TE=0 (Z falls): abtgate__einvp_1 fall 82.3 ps / 54.1 ps; einvp_1 fall 79.5 ps / 51.3 ps
+
 build/reports/figures.tsv: one row per figure and mux cell (id, ours, kit, ratio, verdict, cell); kit is sky130_fd_sc_hd__mux2_1; fF for G-scap, fJ for G-sE; ratio = ours/kit; verdict met when ours <= kit.
+build/reports/figures-reported.tsv: the same columns, one R-einvp-te-cap row per tri-state inverter (TE capacitance in fF beside sky130_fd_sc_hd__einvp_1's; verdict met when ours <= kit); a reported figure, kept out of figures.tsv because signoff/unmet.py reads only G-scap and G-sE rows there.
