@@ -15,6 +15,10 @@ list does not come from the report alone, so a cell that the report leaves out i
 each figure is listed once per multiplexer cell that misses it, and once per multiplexer cell that has
 no row ("not measured"); with no multiplexer cell at all, each figure is listed as not measured.
 
+The TE capacitance of each tri-state inverter (abtgate__einvp_*) beside sky130_fd_sc_hd__einvp_1 is a
+reported figure, not a gate (section 5.3): its row R-einvp-te-cap is read from
+build/reports/figures-reported.tsv (same columns) and listed when it is not met or not measured.
+
 Exit status: 0 when the list was printed (whatever it holds); 1 when it could not be made (the
 specification, status.tsv, the figures report or the cell list is unreadable, or a line is unparsed).
 usage: unmet.py [--spec PATH] [--status PATH] [--figures PATH] [--out PATH]
@@ -29,6 +33,10 @@ TOP = Path(__file__).resolve().parent.parent
 ID = re.compile(r"\b([CKPGR]-[A-Za-z0-9_]+(?:-[A-Za-z0-9_]+)*)")
 FIGURES = {"G-scap": ("fF", "7.1"), "G-sE": ("fJ", "7.2")}   # id -> (unit, section)
 HEADER = ["id", "ours", "kit", "ratio", "verdict", "cell"]
+# Reported figures that are no gate but whose miss goes on the list (issue of the release 0.1 cells):
+# id -> (unit, what, kit cell, section). Read from build/reports/figures-reported.tsv (same columns as
+# figures.tsv), one row per tri-state inverter cell (LOGIC_CELLS named abtgate__einvp_*).
+REPORTED = {"R-einvp-te-cap": ("fF", "TE capacitance", "sky130_fd_sc_hd__einvp_1", "5.3")}
 
 
 def spec_ids(text):
@@ -61,9 +69,11 @@ def read_status(path):
     return rows
 
 
-def read_figures(path):
+def read_figures(path, known=None):
     """figures.tsv: {(id, cell): (ours, kit, ratio text, verdict)}. A missing file gives no rows (every
-    figure then reads as not measured); a line that is not a full row of a known figure is an error."""
+    figure then reads as not measured); a line that is not a full row of a known figure is an error.
+    known: the figure ids the file may hold (FIGURES by default; REPORTED for figures-reported.tsv)."""
+    known = FIGURES if known is None else known
     rows = {}
     p = Path(path)
     if not p.exists():
@@ -74,7 +84,7 @@ def read_figures(path):
         parts = line.split("\t")
         if parts == HEADER:
             continue
-        if len(parts) != 6 or parts[0] not in FIGURES or parts[4] not in ("met", "unmet") \
+        if len(parts) != 6 or parts[0] not in known or parts[4] not in ("met", "unmet") \
                 or not re.fullmatch(r"abtgate__\w+", parts[5]):
             raise ValueError(f"{path}:{n}: unparsed line: {line!r}")
         try:
@@ -132,7 +142,32 @@ def figure_rows(i, cells, figures):
     return out
 
 
-def build_list(ids, status, figures, cells):
+def einvp_cells(logic, reported):
+    """The tri-state inverter cells: those of LOGIC_CELLS named abtgate__einvp_*, then any other cell of the
+    reported-figures file."""
+    out = [c for c in logic if c.split("__", 1)[-1].startswith("einvp_")]
+    for _, c in reported:
+        if c not in out:
+            out.append(c)
+    return out
+
+
+def reported_rows(reported, cells):
+    """A row per reported figure and tri-state inverter cell that is not measured or not met."""
+    out = []
+    for i, (unit, what, kit_cell, sec) in REPORTED.items():
+        for c in cells:
+            f = reported.get((i, c))
+            if f is None:
+                out.append((i, f"not measured: no row for {c} in the reported figures (make figures)"))
+            elif f[3] != "met":
+                ours, kit, rt, _ = f
+                out.append((i, f"not met (a reported figure, no gate): {c}'s {what} {ours:.3f} {unit} against "
+                               f"{kit_cell}'s {kit:.3f} {unit} (ratio {ratio_text(float(rt), rt)}; section {sec})"))
+    return out
+
+
+def build_list(ids, status, figures, cells, reported=None, tri_cells=()):
     out = []
     for i in ids:
         if i in FIGURES:
@@ -149,6 +184,7 @@ def build_list(ids, status, figures, cells):
     for i, (state, why) in status.items():
         if i not in ids and state == "unmet":
             out.append((i, why))
+    out += reported_rows(reported or {}, tri_cells)
     return out
 
 
@@ -157,6 +193,7 @@ def main():
     ap.add_argument("--spec", default=os.environ.get("ABTGATE_SPEC", str(TOP.parent / "shared" / "specification.md")))
     ap.add_argument("--status", default=str(TOP / "signoff" / "status.tsv"))
     ap.add_argument("--figures", default=str(TOP / "build" / "reports" / "figures.tsv"))
+    ap.add_argument("--reported", default=str(TOP / "build" / "reports" / "figures-reported.tsv"))
     ap.add_argument("--out", default=str(TOP / "build" / "reports" / "K-unmet.txt"))
     a = ap.parse_args()
     try:
@@ -164,7 +201,10 @@ def main():
         if not ids:
             raise ValueError(f"{a.spec}: no identifiers found")
         figures = read_figures(a.figures)
-        rows = build_list(ids, read_status(a.status), figures, mux_cells(logic_cells(), figures))
+        reported = read_figures(a.reported, REPORTED)
+        logic = logic_cells()
+        rows = build_list(ids, read_status(a.status), figures, mux_cells(logic, figures), reported,
+                          einvp_cells(logic, reported))
     except (OSError, ValueError, IndexError) as e:
         print(f"K-unmet: cannot make the list of unmet figures: {e}")
         return 1

@@ -177,3 +177,45 @@ def test_tally_counts_and_fails_on_garbled_report(tmp_path):
     assert p.returncode == 1
     p = subprocess.run(TALLY + [str(tmp_path / "none.xml"), str(tmp_path / "t.txt")], capture_output=True, text=True)
     assert p.returncode == 1
+
+
+# ---------------------------------------------------------------- reported figures (figures-reported.tsv)
+EINVP = "abtgate__einvp_1"
+
+
+def reported_lines(stdout):
+    return [l for l in stdout.splitlines()[1:] if l.split()[0] == "R-einvp-te-cap"]
+
+
+@pytest.mark.parametrize("ours,verdict,listed", [("2.6034\t2.8200\t0.9232\tmet", "met", False),
+                                                 ("2.8300\t2.8200\t1.0035\tunmet", "unmet", True)])
+def test_reported_te_capacitance_listed_only_when_missed(tmp_path, ours, verdict, listed):
+    """a TE capacitance just above the kit's (ratio 1.0035) is listed, with both figures; one below is not"""
+    f = tmp_path / "rep.tsv"
+    f.write_text(HEAD + f"R-einvp-te-cap\t{ours}\t{EINVP}\n")
+    p = run("--reported", str(f), "--out", str(tmp_path / "o.txt"), logic=f"{MUX2I} {EINVP}")
+    assert p.returncode == 0, p.stdout
+    rows = reported_lines(p.stdout)
+    if listed:
+        assert len(rows) == 1 and "not met" in rows[0] and "2.830 fF" in rows[0] and "2.820 fF" in rows[0], rows
+    else:
+        assert rows == [], rows
+
+
+def test_reported_missing_file_or_row_is_not_measured(tmp_path):
+    p = run("--reported", str(tmp_path / "none.tsv"), "--out", str(tmp_path / "o.txt"), logic=f"{MUX2I} {EINVP}")
+    assert p.returncode == 0 and any("not measured" in l and EINVP in l for l in reported_lines(p.stdout)), p.stdout
+    f = tmp_path / "rep.tsv"
+    f.write_text(HEAD)
+    p = run("--reported", str(f), "--out", str(tmp_path / "o.txt"), logic=f"{MUX2I} {EINVP}")
+    assert p.returncode == 0 and any("not measured" in l for l in reported_lines(p.stdout)), p.stdout
+
+
+@pytest.mark.parametrize("row", ["R-einvp-te-cap\t2.6\t2.8\t0.93\tmet\n",                      # short
+                                 "R-nokit-cap\t2.6\t2.8\t0.93\tmet\tabtgate__einvp_1\n",        # unknown id
+                                 "R-einvp-te-cap\t3.0\t2.8\t1.07\tmet\tabtgate__einvp_1\n"])    # verdict contradicts
+def test_reported_garbled_row_fails(tmp_path, row):
+    f = tmp_path / "rep.tsv"
+    f.write_text(HEAD + row)
+    p = run("--reported", str(f), "--out", str(tmp_path / "o.txt"), logic=f"{MUX2I} {EINVP}")
+    assert p.returncode == 1 and "cannot make" in p.stdout, p.stdout
