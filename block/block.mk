@@ -1,7 +1,8 @@
 # The routed block (abtgate specification, section 8) and its checks K-block, K-sta, K-sdc (section 6).
 #   make block   : adapt a run-time copy of the sky130hs platform, run OpenROAD-flow-scripts from the
 #                  gate-level netlist to the merged GDS, then OpenRCX once per corner (one SPEF each)
-#   make K-block : Magic DRC (full), the KLayout deck, netgen LVS of the merged GDS; netlist kept as written
+#   make K-block : Magic DRC (full), the KLayout deck, netgen LVS of the merged GDS; netlist kept as written;
+#                  OpenROAD's antenna check of the routed block; fill cells placed widest first
 #   make K-sta   : OpenSTA at every corner of CORNERS with the committed Liberty and the corner's SPEF
 #   make K-sdc   : the block's SDC, derates, limits and corner-RC pairs against the specification's text
 # Everything is built under build/block/; the reports are build/reports/K-*.txt.
@@ -12,6 +13,7 @@ BLOCK_WORK     := $(BLK)/work
 BLOCK_DESIGN   := clksel_bank
 BLOCK_RESULTS  := $(BLOCK_WORK)/results/sky130hs/$(BLOCK_DESIGN)/base
 BLOCK_LOGS     := $(BLOCK_WORK)/logs/sky130hs/$(BLOCK_DESIGN)/base
+BLOCK_REPORTS  := $(BLOCK_WORK)/reports/sky130hs/$(BLOCK_DESIGN)/base
 BLOCK_SRC      := block/clksel_bank.v block/clksel_bank.sdc block/config.mk block/pre_floorplan.tcl
 BLOCK_CELL_DIR := $(B)/cells
 BLOCK_LIB_DIR  := $(TOP)/lib
@@ -20,8 +22,14 @@ BLOCK_SPEC     := $(ABTGATE_SPEC)
 RCX_DIR        := $(PDK_ROOT)/sky130A/libs.tech/openlane
 ORFS_PLATFORMS := $(FLOW_HOME)/platforms
 BLOCK_TAP      := abtgate__tapvpwrvgnd_1
-BLOCK_FILL     := abtgate__fill_1
+# Fill cells widest first: OpenROAD's filler_placement fills each gap with these masters; K-block checks
+# on the routed block that every gap is filled widest first (block/fills.py).
+BLOCK_FILL     := abtgate__fill_8 abtgate__fill_4 abtgate__fill_2 abtgate__fill_1
 BLOCK_BUF      := abtgate__buf_1
+BLOCK_TIE      := abtgate__conb_1
+# The cells that the block's LVS reads the extracted netlist of: every cell of the release that the routed
+# netlist without taps and fills can hold (the logic cells and the tie cell, which is a row cell).
+BLOCK_LVS_CELLS := $(filter-out $(BLOCK_TAP) $(BLOCK_FILL),$(CELLS))
 # Tap distance of OpenROAD's tapcell (docs/row-template.md): taps 2 x 14 um apart along a row, alternate
 # rows offset by 14 um, and rows share their wells pairwise, so a diffusion has a tap of its well within
 # about 14 um, under the 15 um of the kit's latch-up rules LU.2/LU.3. K-block's flattened Magic DRC
@@ -50,7 +58,7 @@ $(BLOCK_PLATFORM)/config.mk: block/platform.py block/block.mk tech/corners.tsv $
 	$(PYTHON) block/platform.py $(BLOCK_PLATFORM) src=$(ORFS_PLATFORMS)/sky130hs klayout_src=$(ORFS_PLATFORMS)/sky130hd \
 	  tech_lef=$(BLOCK_TECH_LEF) cell_lefs="$(BLOCK_LEFS)" cell_gds="$(BLOCK_GDS)" \
 	  libs="$(foreach k,$(CORNERS),$(k):$(call block_lib,$(k)))" tap_cell=$(BLOCK_TAP) \
-	  tap_distance=$(BLOCK_TAP_DISTANCE) fill_cells=$(BLOCK_FILL) buf_cell=$(BLOCK_BUF)
+	  tap_distance=$(BLOCK_TAP_DISTANCE) fill_cells="$(BLOCK_FILL)" buf_cell=$(BLOCK_BUF) tie_cell=$(BLOCK_TIE)
 
 # ---------------------------------------------------------------- floorplan to GDS, in a fresh work folder
 $(BLK)/flow.done: $(BLOCK_PLATFORM)/config.mk $(BLOCK_SRC)
@@ -118,7 +126,8 @@ SIGNOFF := $(BLK)/signoff
 step = > $(1).log 2>&1 && echo 0 > $(1).rc || echo $$? > $(1).rc
 .PHONY: K-block-run
 K-block-run: $(BLK)/flow.done $(BLK)/$(BLOCK_DESIGN).pg.v block/pins.py block/drc_magic.tcl block/extract.tcl \
-             block/lvs.tcl block/netlist.py block/kblock.py $(foreach c,$(LOGIC_CELLS),$(B)/cells/$(c)/$(c).lvs.spice)
+             block/lvs.tcl block/netlist.py block/kblock.py block/antenna.tcl block/antenna.py block/placement.tcl \
+             block/fills.py $(foreach c,$(BLOCK_LVS_CELLS),$(B)/cells/$(c)/$(c).lvs.spice)
 	rm -rf $(SIGNOFF); mkdir -p $(SIGNOFF)/extract
 	cd $(SIGNOFF) && $(PYTHON) $(TOP)/block/pins.py $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DESIGN).gds \
 	  $(BLOCK_DESIGN)_flat.gds $(call step,pins)
@@ -132,9 +141,19 @@ K-block-run: $(BLK)/flow.done $(BLK)/$(BLOCK_DESIGN).pg.v block/pins.py block/dr
 	cd $(SIGNOFF)/extract && GDS=../$(BLOCK_DESIGN).gds CELL=$(BLOCK_DESIGN) OUT=$(SIGNOFF)/$(BLOCK_DESIGN).lvs.spice \
 	  $(MAGIC) $(TOP)/block/extract.tcl < /dev/null $(call step,../extract)
 	cd $(SIGNOFF) && LAYOUT=$(BLOCK_DESIGN).lvs.spice VERILOG=$(BLK)/$(BLOCK_DESIGN).pg.v CELL=$(BLOCK_DESIGN) \
-	  SCHEMATICS="$(foreach c,$(LOGIC_CELLS),$(B)/cells/$(c)/$(c).lvs.spice)" \
+	  SCHEMATICS="$(foreach c,$(BLOCK_LVS_CELLS),$(B)/cells/$(c)/$(c).lvs.spice)" \
 	  SETUP=$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl OUT=lvs.out \
 	  netgen -batch source $(TOP)/block/lvs.tcl < /dev/null $(call step,lvs)
 	cd $(SIGNOFF) && $(PYTHON) $(TOP)/block/netlist.py $(TOP)/block/clksel_bank.v $(BLK)/$(BLOCK_DESIGN).all.v \
 	  "$(BLOCK_TAP) $(BLOCK_FILL)" "$(CELLS)" > netlist.txt 2> netlist.log && echo 0 > netlist.rc || echo $$? > netlist.rc
-	$(PYTHON) block/kblock.py $(REPORTS)/K-block.txt $(SIGNOFF) $(BLOCK_DESIGN) $(BLK)/stage_times.txt
+	cd $(SIGNOFF) && ODB=$(BLOCK_RESULTS)/6_final.odb REPORT=antenna.rpt \
+	  openroad -no_init -no_splash -threads 2 -exit $(TOP)/block/antenna.tcl $(call step,antenna)
+	cp $(BLOCK_REPORTS)/drt_antennas.log $(SIGNOFF)/flow_antenna.rpt 2>/dev/null || true
+	cp $(BLOCK_LOGS)/5_2_route.log $(SIGNOFF)/flow_route.log 2>/dev/null || true
+	cd $(SIGNOFF) && ODB=$(BLOCK_RESULTS)/6_final.odb OUT=placement.txt \
+	  openroad -no_init -no_splash -threads 2 -exit $(TOP)/block/placement.tcl $(call step,placement)
+	cd $(SIGNOFF) && $(PYTHON) $(TOP)/block/fills.py placement.txt "$(BLOCK_FILL)" > fills.txt 2> fills.log \
+	  && echo 0 > fills.rc || echo $$? > fills.rc
+	printf '%s\n' $(BLOCK_LVS_CELLS) > $(SIGNOFF)/lvs_cells.txt
+	$(PYTHON) block/kblock.py $(REPORTS)/K-block.txt $(SIGNOFF) $(BLOCK_DESIGN) $(BLK)/stage_times.txt \
+	  $(BLK)/$(BLOCK_DESIGN).pg.v

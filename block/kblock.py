@@ -1,14 +1,21 @@
 """K-block: read every sign-off report of the routed block and decide (abtgate specification, section 6).
 
-usage: python3 block/kblock.py REPORT RUNDIR TOP STAGE_TIMES
+usage: python3 block/kblock.py REPORT RUNDIR TOP STAGE_TIMES LVS_VERILOG
 RUNDIR (build/block/signoff) holds, from the K-block recipe in block/block.mk:
-  <step>.rc                  exit code of each step (pins, drc_hier, drc_flat, klayout, extract, lvs, netlist)
+  <step>.rc                  exit code of each step (pins, drc_hier, drc_flat, klayout, extract, lvs, netlist,
+                             antenna, placement, fills)
   drc_hier.txt, drc_flat.txt Magic DRC (full style) of the merged GDS as placed and flattened (block/drc_magic.tcl)
   klayout.lyrdb, klayout.log the kit's deck sky130A_mr.drc with feol, beol and offgrid on
   lvs.out, lvs.json         netgen LVS (block/lvs.tcl)
+  lvs_cells.txt              the cells whose extracted netlists the LVS read
   netlist.txt                routed netlist against the source (block/netlist.py)
+  antenna.rpt, antenna.log   OpenROAD's check_antennas on the final database (block/antenna.tcl)
+  flow_antenna.rpt           the flow's own check_antennas report after detailed routing (drt_antennas.log)
+  fills.txt                  the fill of the rows (block/fills.py)
+LVS_VERILOG is the routed netlist the LVS read: each of its masters must be among lvs_cells.txt.
 Every item must be present and read: a missing report, a missing END line, a step that exited non-zero,
-a KLayout report without the switched-on rule groups or a netgen verdict not found is a failure.
+a KLayout report without the switched-on rule groups, a netgen verdict not found, or an antenna report
+not read line by line is a failure; so is any antenna violation (specification, section 6: 0).
 STAGE_TIMES (the flow's wall time per stage, block/stage_times.py) is copied into the report.
 Writes REPORT; exits 1 on any failure.
 """
@@ -18,7 +25,11 @@ import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-STEPS = ["pins", "drc_hier", "drc_flat", "klayout", "extract", "lvs", "netlist"]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import antenna  # noqa: E402
+import netlist  # noqa: E402
+
+STEPS = ["pins", "drc_hier", "drc_flat", "klayout", "extract", "lvs", "netlist", "antenna", "placement", "fills"]
 # One rule of each group the deck must have run (feol, beol, offgrid switched on).
 KLAYOUT_GROUPS = {"feol": "poly.1a", "beol": "m1.1", "offgrid": "m1_OFFGRID"}
 
@@ -144,10 +155,51 @@ def lvs(run, top):
     return lines, fails
 
 
+def lvs_cells(run, verilog):
+    """Every master of the netlist the LVS read has its extracted netlist among the LVS's inputs."""
+    f = run / "lvs_cells.txt"
+    if not f.is_file():
+        return [], ["LVS: list of the cells' netlists read (lvs_cells.txt) missing"]
+    given = f.read_text().split()
+    try:
+        masters = sorted({m for m, _ in netlist.read(verilog)["insts"].values()})
+    except (OSError, netlist.VerilogError) as e:
+        return [], [f"LVS: routed netlist not read: {e}"]
+    lines = [f"LVS read the extracted netlists of {len(given)} cells: {' '.join(given)}"]
+    fails = [f"LVS: {m} is in the routed netlist but its extracted netlist was not given to the LVS"
+             for m in masters if m not in given]
+    return lines, fails
+
+
+def signal_nets(verilog):
+    """The signal nets of the routed netlist (ports and instance connections, supplies left out), or None
+    when it cannot be read (lvs_cells reports that)."""
+    try:
+        v = netlist.read(verilog)
+    except (OSError, netlist.VerilogError):
+        return None
+    nets = {p for p in v["ports"] if p not in ("VDD", "VSS")}
+    for _, pins in v["insts"].values():
+        nets |= {n for p, n in pins.items() if p not in netlist.SUPPLY_PINS and n}
+    return nets
+
+
+def fills(run):
+    f = run / "fills.txt"
+    if not f.is_file():
+        return [], ["fills: report missing (fills.txt)"]
+    t = [x for x in f.read_text().strip().split("\n") if x]
+    lines = ["Fill of the rows: " + x for x in t]
+    if not t or not t[-1].startswith("PASS fills"):
+        return lines, ["fills: rows not filled widest first edge to edge (or the placement was not read)"]
+    return lines, []
+
+
 def main():
-    if len(sys.argv) != 5:
+    if len(sys.argv) != 6:
         sys.exit(__doc__)
     report, run, top, times = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3], Path(sys.argv[4])
+    verilog = Path(sys.argv[5])
     lines = [f"K-block: sign-off of the routed block {top} (specification, sections 6 and 8.1)"]
     fails = []
     for step in STEPS:
@@ -165,6 +217,9 @@ def main():
     lo, fo = lvs(run, top)
     lines += lo
     fails += fo
+    lo, fo = lvs_cells(run, verilog)
+    lines += lo
+    fails += fo
     nl = run / "netlist.txt"
     if nl.is_file():
         t = nl.read_text().strip().split("\n")
@@ -173,6 +228,17 @@ def main():
             fails.append("netlist: routed netlist differs from the source (or was not read)")
     else:
         fails.append("netlist: report missing")
+    lo, fo = antenna.judge(run / "antenna.rpt", run / "antenna.log", "check_antennas -verbose on 6_final.odb",
+                           expected_nets=signal_nets(verilog), returned=True)
+    lines += lo
+    fails += fo
+    lo, fo = antenna.judge(run / "flow_antenna.rpt", run / "flow_route.log",
+                           "the flow's check_antennas after detailed routing (drt_antennas.log)", last=True)
+    lines += lo
+    fails += fo
+    lo, fo = fills(run)
+    lines += lo
+    fails += fo
     if times.is_file():
         lines += ["OpenROAD-flow-scripts stage times of this build (wall s):"]
         lines += ["    " + x for x in times.read_text().strip().split("\n")]

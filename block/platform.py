@@ -23,7 +23,7 @@ import sys
 from pathlib import Path
 
 REQUIRED = ["src", "klayout_src", "tech_lef", "cell_lefs", "cell_gds", "libs", "tap_cell", "tap_distance",
-            "fill_cells", "buf_cell"]
+            "fill_cells", "buf_cell", "tie_cell"]
 COPIED = ["make_tracks.tcl", "pdn.tcl", "setRC.tcl", "fastroute.tcl", "fill.json", "rcx_patterns.rules"]
 KIT = re.compile(r"sky130_fd_sc_\w+")
 
@@ -47,6 +47,22 @@ def merge_lefs(lefs, out):
             die(f"{lef} defines a SITE; the SITE belongs in the technology LEF")
     out.write_text('VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n' + "\n\n".join(body)
                    + "\n\nEND LIBRARY\n")
+
+
+def fill_order(fills, lef):
+    """FILL_CELLS must name cells of the LEF, widest first (the order the block's fill is judged by:
+    K-block checks that every gap of the routed block is filled widest first)."""
+    text = lef.read_text()
+    widths = []
+    for f in fills:
+        m = re.search(r"^MACRO\s+" + re.escape(f) + r"\s*$(.*?)^END\s+" + re.escape(f) + r"\s*$", text,
+                      flags=re.M | re.S)
+        s = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY", m.group(1), flags=re.M) if m else None
+        if not s:
+            die(f"fill cell {f}: no MACRO with a SIZE in {lef}")
+        widths.append(float(s.group(1)))
+    if len(set(widths)) != len(widths) or widths != sorted(widths, reverse=True):
+        die(f"fill_cells not widest first: {list(zip(fills, widths))}")
 
 
 def logical_lines(text):
@@ -95,6 +111,7 @@ def main():
 
     cell_lef = out / "lef" / "abtgate_cells.lef"
     merge_lefs(args["cell_lefs"].split(), cell_lef)
+    fill_order(args["fill_cells"].split(), cell_lef)
 
     corners = list(libs)
     project = {
@@ -103,8 +120,9 @@ def main():
         "LIB_FILES": libs[corners[0]],
         "GDS_FILES": args["cell_gds"],
         "FILL_CELLS": args["fill_cells"],
-        "TIEHI_CELL_AND_PORT": "",       # no tie cell in this release; repair_tie_fanout is skipped
-        "TIELO_CELL_AND_PORT": "",
+        # the project's tie cell; the block's design config skips repair_tie_fanout, so the flow adds none
+        "TIEHI_CELL_AND_PORT": f"{args['tie_cell']} HI",
+        "TIELO_CELL_AND_PORT": f"{args['tie_cell']} LO",
         "MIN_BUF_CELL_AND_PORTS": f"{args['buf_cell']} A X",
         "LATCH_MAP_FILE": "",
         "CLKGATE_MAP_FILE": "",
