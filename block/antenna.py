@@ -129,7 +129,7 @@ def judge(report, log, label, expected_nets=None, last=False, returned=False):
                  + (f", check_antennas returned {counts['returned']}" if "returned" in counts else ""))
     if counts["no_diode"]:
         lines.append(f"    the flow logged GRT-0246 (no diode cell with LEF class CORE ANTENNACELL: the diode is "
-                     f"release 0.2), so no antenna was repaired")
+                     f"release 0.2), so the flow inserted no diode")
     for v in bad[:10]:
         lines.append(f"    violation: net {v[0]} pin {v[1]} {v[2]}: {v[3]}")
     if expected_nets is not None:

@@ -22,8 +22,11 @@ BLOCK_SPEC     := $(ABTGATE_SPEC)
 RCX_DIR        := $(PDK_ROOT)/sky130A/libs.tech/openlane
 ORFS_PLATFORMS := $(FLOW_HOME)/platforms
 BLOCK_TAP      := abtgate__tapvpwrvgnd_1
-# Fill cells widest first: OpenROAD's filler_placement fills each gap with these masters; K-block checks
-# on the routed block that every gap is filled widest first (block/fills.py).
+# Fill cells widest first (block/platform.py refuses another order): the flow's filler_placement fills each
+# gap with these masters, and K-block checks on the routed block that every gap holds what a widest-first
+# fill gives (block/fills.py). OpenROAD 26Q2's filler_placement, run on this block's 5_2_route.odb with the
+# masters given narrowest first, also filled widest first (the same counts of each master as given widest
+# first; measured once, with the netlist of this commit).
 BLOCK_FILL     := abtgate__fill_8 abtgate__fill_4 abtgate__fill_2 abtgate__fill_1
 BLOCK_BUF      := abtgate__buf_1
 BLOCK_TIE      := abtgate__conb_1
