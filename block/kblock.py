@@ -127,6 +127,14 @@ def lvs(run, top):
     for bad in ["property errors", "failed pin matching", "do not match", "mismatch"]:
         if bad in text.lower():
             fails.append(f"LVS: report says '{bad}'")
+    # A cell of the block with no netlist given is compared as a black box on both sides and still
+    # "matches uniquely" (seen with netgen 1.5.321 when the tie cell's netlist was left out): fail on it.
+    log = run / "lvs.log"
+    both = text + (log.read_text(errors="replace") if log.is_file() else "")
+    boxes = sorted(set(re.findall(r"cell (abtgate__\w+) is a (?:black box|placeholder)", both))
+                   | set(re.findall(r"placeholder cell definition for module (abtgate__\w+)", both)))
+    for cell in boxes:
+        fails.append(f"LVS: {cell} compared as a black box (netgen had no netlist of it)")
     try:
         comps = [c for c in json.loads(js.read_text()) if "name" in c]
     except (ValueError, TypeError) as e:

@@ -63,9 +63,9 @@ def test_k_block_passes_on_the_real_build(real_k_block):
 
 # ---------------------------------------------------------------- damaged copies of the routed result
 def rejudge(tmp_path, edit):
-    """Copy the real sign-off folder (made by make K-block), let edit(folder) damage it, judge it again with
-    block/kblock.py; return (exit code, report text)."""
-    assert (SIGNOFF / "antenna.rpt").is_file(), "make K-block has not run on the real tree"
+    """Copy the real sign-off folder (made by make K-block: the tests that call this take the real_k_block
+    fixture), let edit(folder) damage it, judge it again with block/kblock.py; return (exit code, report)."""
+    assert (SIGNOFF / "antenna.rpt").is_file(), "make K-block on the real tree wrote no antenna report"
     run = tmp_path / "signoff"
     shutil.copytree(SIGNOFF, run)
     edit(run)
@@ -149,7 +149,7 @@ ANTENNA_FAILS = {
 
 
 @pytest.mark.parametrize("case", sorted(ANTENNA_FAILS))
-def test_k_block_antenna_fails_on_a_damaged_report(tmp_path, case):
+def test_k_block_antenna_fails_on_a_damaged_report(tmp_path, case, real_k_block):
     """A copy of the routed result's antenna report or its counts damaged by this test (a deliberate test
     bug): K-block must fail on the antenna check, whatever the rest says."""
     name, fn, expect = ANTENNA_FAILS[case]
@@ -161,7 +161,7 @@ def test_k_block_antenna_fails_on_a_damaged_report(tmp_path, case):
     assert misses(text, expect), text
 
 
-def test_k_block_antenna_fails_on_one_violation_that_the_counts_agree_with(tmp_path):
+def test_k_block_antenna_fails_on_one_violation_that_the_counts_agree_with(tmp_path, real_k_block):
     """One ratio marked VIOLATED and the log counting one net, one pin and check_antennas returning 1: the
     report is read consistently, and the single violation alone must fail (limit 0)."""
     def edit(run):
@@ -176,7 +176,7 @@ def test_k_block_antenna_fails_on_one_violation_that_the_counts_agree_with(tmp_p
 
 
 @pytest.mark.parametrize("name", ["antenna.rpt", "antenna.log", "flow_antenna.rpt", "flow_route.log", "antenna.rc"])
-def test_k_block_antenna_fails_when_an_input_is_missing(tmp_path, name):
+def test_k_block_antenna_fails_when_an_input_is_missing(tmp_path, name, real_k_block):
     rc, text = rejudge(tmp_path, lambda run: (run / name).unlink())
     assert rc != 0 and "K-block: FAIL" in text, text
     assert misses(text, "antenna") or misses(text, "step antenna: did not run"), text
@@ -186,7 +186,8 @@ def test_k_block_antenna_passes_a_ratio_just_inside_its_limit(tmp_path, real_k_b
     """The same ratio as the just-above case, set 0.01 below its requirement: no antenna miss."""
     rc, text = rejudge(tmp_path, edit_file("antenna.rpt", lambda t: side_ratio(t, -0.01)))
     assert not misses(text, "antenna"), text
-    assert rc == (0 if real_k_block[0].returncode == 0 else rc), text
+    if real_k_block[0].returncode == 0:
+        assert rc == 0 and "K-block: PASS" in text, text
 
 
 def test_k_block_catches_antenna_violations_of_a_routed_block(damaged):
@@ -233,7 +234,7 @@ FILL_FAILS = {
 
 
 @pytest.mark.parametrize("case", sorted(FILL_FAILS))
-def test_k_block_fills_fail_on_a_damaged_placement(tmp_path, case):
+def test_k_block_fills_fail_on_a_damaged_placement(tmp_path, case, real_k_block):
     fn, expect = FILL_FAILS[case]
 
     def edit(run):
@@ -246,7 +247,7 @@ def test_k_block_fills_fail_on_a_damaged_placement(tmp_path, case):
     assert rc != 0 and misses(text, expect), text
 
 
-def test_platform_refuses_fill_cells_not_widest_first(tmp_path, capsys):
+def test_platform_refuses_fill_cells_not_widest_first(tmp_path, capsys, real_k_block):
     """block/platform.py's check of the fill cells on the merged cell LEF of the platform copy: widest first
     passes, narrowest first stops the run. (OpenROAD's filler_placement of this machine also filled widest
     first when given the masters narrowest first, on the routed block's 5_2_route.odb; the check keeps
@@ -269,7 +270,7 @@ def test_platform_refuses_fill_cells_not_widest_first(tmp_path, capsys):
 
 
 # ---------------------------------------------------------------- every row cell, and the LVS's cell list
-def test_netlist_check_fails_when_a_release_cell_is_not_used(tmp_path):
+def test_netlist_check_fails_when_a_release_cell_is_not_used(tmp_path, real_k_block):
     """The routed netlist copied without the tie cell (a deliberate test bug made by this test): the check
     that the block holds every row cell of the release must name abtgate__conb_1."""
     routed = (BLOCK / "clksel_bank.all.v").read_text()
@@ -286,13 +287,15 @@ def test_netlist_check_fails_when_a_release_cell_is_not_used(tmp_path):
 
 def test_k_block_lvs_fails_without_the_tie_cells_netlist(damaged):
     """The block's LVS given the logic cells' extracted netlists only (conb_1, a row cell, left out): K-block
-    must fail, naming the cell whose netlist the LVS lacked."""
+    must fail, naming the cell whose netlist the LVS lacked. (netgen itself then compares conb_1 as a black
+    box on both sides and prints "Circuits match uniquely.": the two misses below are K-block's own.)"""
     tree = damaged(CASES / "K-block" / "fail" / "lvs_logic_cells_only.patch")
     reports = with_block(tree)
     p = make("K-block", cwd=tree)
     text = report(reports, "K-block")
     assert p.returncode != 0, p.stdout[-3000:]
     assert misses(text, "LVS: abtgate__conb_1 is in the routed netlist but its extracted netlist was not given"), text
+    assert misses(text, "LVS: abtgate__conb_1 compared as a black box"), text
 
 
 def test_k_block_fails_on_a_corrupt_gds(tmp_path):
