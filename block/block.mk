@@ -149,6 +149,9 @@ K-block-run: $(BLK)/flow.done $(BLK)/$(BLOCK_DESIGN).pg.v block/pins.py block/dr
 	  netgen -batch source $(TOP)/block/lvs.tcl < /dev/null $(call step,lvs)
 	cd $(SIGNOFF) && $(PYTHON) $(TOP)/block/netlist.py $(TOP)/block/clksel_bank.v $(BLK)/$(BLOCK_DESIGN).all.v \
 	  "$(BLOCK_TAP) $(BLOCK_FILL)" "$(CELLS)" > netlist.txt 2> netlist.log && echo 0 > netlist.rc || echo $$? > netlist.rc
+# OpenROAD's antenna check (section 6: 0 violations), read by block/antenna.py: a check_antennas -verbose run
+# on the final database, and the flow's own last check after detailed routing (drt_antennas.log, empty when
+# clean) with the route log that holds its counts. A copy that fails leaves the file missing: K-block fails.
 	cd $(SIGNOFF) && ODB=$(BLOCK_RESULTS)/6_final.odb REPORT=antenna.rpt \
 	  openroad -no_init -no_splash -threads 2 -exit $(TOP)/block/antenna.tcl $(call step,antenna)
 	cp $(BLOCK_REPORTS)/drt_antennas.log $(SIGNOFF)/flow_antenna.rpt 2>/dev/null || true
