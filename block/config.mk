@@ -14,9 +14,16 @@ export SDC_FILE            = $(TOP)/block/clksel_bank.sdc
 export PRE_FLOORPLAN_TCL      = $(TOP)/block/pre_floorplan.tcl
 export SKIP_REPAIR_TIE_FANOUT = 1
 export DONT_BUFFER_PORTS      = 1
+# No timing repair after clock-tree synthesis or global routing: every instance and signal net is
+# dont_touch, so it could change nothing, and at global routing the resizer stopped the flow on the
+# tri-state net z8 with its two drivers ("[ERROR RSZ-0074] Failed to build tree from global routes for pin
+# 'tri0/Z' and net 'z8' ... found route to 1 pins, expected 2") when the block had setup violations (a
+# copy of the SDC with a 1.65 ns period). K-sta judges the timing of the routed block.
+export SKIP_CTS_REPAIR_TIMING  = 1
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # A 40.32 x 39.96 um core (84 sites x 12 rows, corners on the site and row grid): wide enough for one
-# VDD and one VSS stripe of the platform's met4/met5 grid (pitch 27.14 / 27.2 um) and for the 26 ports
+# VDD and one VSS stripe of the platform's met4/met5 grid (pitch 27.14 / 27.2 um) and for the 32 ports
 # on the die edge.
 export DIE_AREA  = 0 0 50.88 53.28
 export CORE_AREA = 5.28 6.66 45.6 46.62
