@@ -318,6 +318,22 @@ proc ::abt::lef_add_cuts {file cell} {
     set f [open $file w]; puts -nonewline $f $t; close $f
 }
 
+# ---------------------------------------------------------------- fill cells
+# A fill cell of SITES sites: rails, wells and implant bands, no devices (specification, section 4,
+# C-fill). Defines the recipe procedures info, _defaults, _check and _draw of ::abtgate::<short>;
+# each cells/fill_<n>/ recipe is one call of this.
+proc ::abt::fill_recipe {short sites} {
+    namespace eval ::abtgate::$short {}
+    proc ::abtgate::${short}::info {} [list return [list name abtgate__$short kind fill \
+        lefclass {CORE SPACER} inputs {} outputs {} function {}]]
+    proc ::abtgate::${short}::_defaults {} "return \[dict merge \[::abt::row_defaults\] {sites $sites}\]"
+    proc ::abtgate::${short}::_check {p} { return [::abt::row_check $p] }
+    proc ::abtgate::${short}::_draw {p} {
+        ::abt::row_draw $p
+        ::abt::supply_pins [dict get $p width] 1
+    }
+}
+
 # ---------------------------------------------------------------- shared structures
 # the TG multiplexers' select structure (mux2i_1, mux2_1)
 source [file join [file dirname [file normalize [info script]]] tgmux.tcl]
