@@ -238,7 +238,10 @@ def test_p_cut_sb_caught_by_k_sim(cut_tree):
     assert nodes and nodes <= gates, (nodes, gates)
 
 
-@pytest.mark.parametrize("cell", ["abtgate__mux2i_1", "abtgate__mux2_1", "abtgate__buf_1"])
+LOGIC = ["abtgate__mux2i_1", "abtgate__mux2_1", "abtgate__buf_1", "abtgate__inv_1", "abtgate__einvp_1"]
+
+
+@pytest.mark.parametrize("cell", LOGIC)
 def test_p_cut_sb_k_sim_per_cell(cut_tree, cell):
     """K-sim on one logic cell at a time: each cell with SB fails on its own cut-off gate; the others pass."""
     _, logic = db(cut_tree)
@@ -261,4 +264,4 @@ def test_p_cut_sb_k_sim_per_cell(cut_tree, cell):
 def test_every_logic_cell_is_decided_per_cell():
     """The per-cell K-sim runs above cover every logic cell of the release."""
     _, logic = db()
-    assert set(logic) == {"abtgate__mux2i_1", "abtgate__mux2_1", "abtgate__buf_1"}, logic
+    assert set(logic) == set(LOGIC), logic
