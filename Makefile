@@ -30,6 +30,22 @@ CELLS       := $(LOGIC_CELLS) $(ROW_CELLS)
 CORNERS     := tt ss
 export LOGIC_CELLS ROW_CELLS CELLS CORNERS
 
+# The cells a check judges (specification, section 6, the order of the run): every cell of CELLS unless a
+# step of `make check` names its own (signoff/steps.sh passes the step's STEP<n>_CELLS). Each check target
+# judges `$(call check,<its list>)`; the views it is made from (cells, placements, Liberty) are built
+# from the full lists. CHECK_ARRAYS=yes|no: whether K-drc-magic and K-drc-klayout judge the abutment arrays
+# of all cells (section 2.3), which are library-wide (ARRAYS_STEP below).
+CHECK_CELLS  ?= $(CELLS)
+CHECK_ARRAYS ?= yes
+export CHECK_CELLS CHECK_ARRAYS
+check = $(filter $(CHECK_CELLS),$(1))
+# first recipe line of a check: CHECK_CELLS names only cells of CELLS, CHECK_ARRAYS is yes or no, and the
+# check has a cell to judge (a check that judges nothing fails)
+check_guard = bad='$(filter-out $(CELLS),$(CHECK_CELLS))'; arr='$(strip $(CHECK_ARRAYS))'; \
+  if [ -n "$$bad" ]; then echo "$(1): CHECK_CELLS names $$bad: not in CELLS"; exit 1; fi; \
+  if [ "$$arr" != yes ] && [ "$$arr" != no ]; then echo "$(1): CHECK_ARRAYS is '$$arr': not yes or no"; exit 1; fi; \
+  if [ -z '$(strip $(2))' ]; then echo "$(1): no cell to judge (CHECK_CELLS: $(CHECK_CELLS))"; exit 1; fi
+
 short = $(patsubst abtgate__%,%,$(1))
 
 .PHONY: all cells tech check clean
@@ -71,13 +87,18 @@ tech: $(B)/tech/abtgate_tech.lef
 update-views:: cells
 	for c in $(CELLS); do cp $(B)/cells/$$c/$$c.lef cells/$${c#abtgate__}/$$c.lef; done
 
-# K-build (section 6): every cell regenerated from source into a fresh folder, each view read back
+# K-build (section 6): each cell of CHECK_CELLS regenerated from source into a fresh folder, each view
+# read back
+KBUILD_CELLS = $(call check,$(CELLS))
 .PHONY: K-build
 K-build:
+	@$(call check_guard,K-build,$(KBUILD_CELLS))
 	rm -rf $(B)/kbuild && mkdir -p $(B)/reports
-	rc=0; $(MAKE) --no-print-directory B=$(B)/kbuild cells > $(B)/reports/K-build.log 2>&1 || rc=$$?; \
-	  { echo "K-build: make cells into build/kbuild exit $$rc"; \
-	    for c in $(CELLS); do $(PYTHON) gen/check_build.py $(B)/kbuild/cells/$$c $$c && echo "$$c: views regenerated" || rc=1; done; \
+	rc=0; $(MAKE) --no-print-directory B=$(B)/kbuild $(B)/kbuild/tech/abtgate_tech.lef \
+	  $(foreach c,$(KBUILD_CELLS),$(B)/kbuild/cells/$(c)/$(c).gds $(B)/kbuild/cells/$(c)/$(c).json) \
+	  > $(B)/reports/K-build.log 2>&1 || rc=$$?; \
+	  { echo "K-build: make $(call short,$(KBUILD_CELLS)) into build/kbuild exit $$rc"; \
+	    for c in $(KBUILD_CELLS); do $(PYTHON) gen/check_build.py $(B)/kbuild/cells/$$c $$c && echo "$$c: views regenerated" || rc=1; done; \
 	    echo "verdict: $$([ $$rc = 0 ] && echo pass || echo FAIL)"; } | tee $(B)/reports/K-build.txt; \
 	  grep -q '^verdict: pass$$' $(B)/reports/K-build.txt
 
@@ -90,19 +111,24 @@ K-build:
 -include char/explore/explore.mk
 
 # ---------------------------------------------------------------- sign-off
-# The order of the checks (specification, section 6), run by signoff/steps.sh: each step is its cells
-# and the test files that run in it; a step with a miss ends the run there. Step 1: the central cells
-# and, for row cells, the routed block (tests/test_20_block.py, test_21_sta.py, test_22_sdc.py); every
-# test file not listed for step 3 runs here, so a check whose test covers every cell in one run runs
-# whole in step 1 (README.md, "The checks"). Step 2: sequential cells with their Liberty arcs; this
-# library has none. Step 3: the other cells (the test files whose members are only those cells) and
-# the checks not yet run. A new cell goes into one of the steps (tests/test_03_order.py).
+# The order of the checks (specification, section 6), run by signoff/steps.sh: each step is one pytest
+# process over the test files of STEP<n>_TESTS, given CHECK_CELLS=$(STEP<n>_CELLS), ABT_STEP=<n> and
+# CHECK_ARRAYS (yes in ARRAYS_STEP alone); tests/conftest.py keeps the step's tests (README.md, "The
+# checks"): those naming a cell of the step, the checks that judge every cell (marked each_step, judging
+# the step's cells), the abutment arrays' tests in ARRAYS_STEP, and every other test in step 1. A step
+# with a miss ends the run there.
+# Step 1: the central cells and, for row cells, the routed block (tests/test_20_block.py, test_21_sta.py,
+# test_22_sdc.py). Step 2: sequential cells with their Liberty arcs; this library has none. Step 3: the
+# other cells, and the abutment arrays of all cells (section 2.3), which hold them. A new cell goes into
+# one of the steps (tests/test_03_order.py).
 STEP1_CELLS := abtgate__mux2i_1 abtgate__mux2_1
 STEP2_CELLS :=
 STEP3_CELLS := abtgate__buf_1 abtgate__inv_1 abtgate__einvp_1 abtgate__conb_1 abtgate__tapvpwrvgnd_1 \
                abtgate__fill_1 abtgate__fill_2 abtgate__fill_4 abtgate__fill_8
-STEP3_TESTS := tests/test_03_order.py tests/test_31_dc.py
-STEP1_TESTS  = $(filter-out $(STEP3_TESTS),$(sort $(wildcard tests/test_*.py)))
+ARRAYS_STEP := 3
+CHECK_TESTS  = $(sort $(wildcard tests/test_*.py))
+STEP1_TESTS  = $(CHECK_TESTS)
+STEP3_TESTS  = $(CHECK_TESTS)
 PYTEST      := $(PYTHON) -m pytest -p no:cacheprovider -rfE --durations=40
 
 # The steps, then the list of unmet figures (printed on every run, section 10) and the closing count
@@ -110,7 +136,8 @@ PYTEST      := $(PYTHON) -m pytest -p no:cacheprovider -rfE --durations=40
 check:
 	mkdir -p $(B)/reports; rm -f $(B)/reports/pytest*.xml $(B)/reports/tally.txt
 	STEP1_CELLS="$(STEP1_CELLS)" STEP1_TESTS="$(STEP1_TESTS)" STEP2_CELLS="$(STEP2_CELLS)" \
-	  STEP3_CELLS="$(STEP3_CELLS)" STEP3_TESTS="$(STEP3_TESTS)" PYTEST="$(PYTEST)" bash signoff/steps.sh
+	  STEP3_CELLS="$(STEP3_CELLS)" STEP3_TESTS="$(STEP3_TESTS)" ARRAYS_STEP="$(ARRAYS_STEP)" \
+	  PYTEST="$(PYTEST)" bash signoff/steps.sh
 
 clean:
 	rm -rf $(B)

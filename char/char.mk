@@ -6,7 +6,8 @@
 #   make verilog       build/cells/<cell>/<cell>.v from the tt Liberty and the cell's JSON
 #   make update-views  copies build/lib/*.lib -> lib/ and the models -> cells/<short>/, then rewrites the
 #                      planted-fault patches of tests/cases/K-lib and K-verilog for the new views
-#   make K-lib         regenerates build/lib and compares every figure of lib/ with it
+#   make K-lib         regenerates build/lib (every cell) and compares with lib/ the figures of the cells of
+#                      CHECK_CELLS and the library's own entries (header, units, templates)
 #   make K-verilog     committed models against the committed tt Liberty and their regenerated text
 
 CHAR_CORNERS_TSV := tech/corners.tsv
@@ -50,14 +51,17 @@ update-views:: lib verilog
 # the checks regenerate their inputs themselves, so that a failed regeneration still writes a FAIL report
 K-lib:
 	mkdir -p $(B)/reports && rm -f $(B)/reports/K-lib.txt
+	@$(call check_guard,K-lib,$(call check,$(CELLS)))
 	$(MAKE) --no-print-directory -j$(words $(CORNERS)) lib || { echo "K-lib: FAIL (the Liberty could not be regenerated: make lib)" \
 	  > $(B)/reports/K-lib.txt; exit 1; }
 	$(PYTHON) char/klib.py --committed lib --regen $(B)/lib --corners $(CHAR_CORNERS_TSV) \
-	  --corner-list "$(CORNERS)" --run $(B)/run/char/K-lib --report $(B)/reports/K-lib.txt
+	  --corner-list "$(CORNERS)" --cells "$(call check,$(CELLS))" --run $(B)/run/char/K-lib \
+	  --report $(B)/reports/K-lib.txt
 
 K-verilog:
 	mkdir -p $(B)/reports && rm -f $(B)/reports/K-verilog.txt
+	@$(call check_guard,K-verilog,$(call check,$(CELLS)))
 	$(MAKE) --no-print-directory $(foreach c,$(CELLS),$(B)/cells/$(c)/$(c).json) || { echo "K-verilog: FAIL \
 	  (the cells' JSON could not be made)" > $(B)/reports/K-verilog.txt; exit 1; }
-	$(PYTHON) char/kverilog.py --liberty lib/$(CHAR_TT_NAME).lib --cells "$(CELLS)" --cells-dir $(B)/cells \
+	$(PYTHON) char/kverilog.py --liberty lib/$(CHAR_TT_NAME).lib --cells "$(call check,$(CELLS))" --cells-dir $(B)/cells \
 	  --models-dir cells --run $(B)/run/char/K-verilog --report $(B)/reports/K-verilog.txt

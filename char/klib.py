@@ -3,7 +3,12 @@
 0.5 ps, whichever is larger).
 
 usage: klib.py --committed lib --regen build/lib --corners tech/corners.tsv --corner-list "tt ss"
-               --report build/reports/K-lib.txt
+               [--cells "abtgate__mux2i_1 ..."] --report build/reports/K-lib.txt
+
+--cells names the cells whose entries are compared (the check's cells of CHECK_CELLS, char/char.mk); the
+library's own entries (header attributes, units, operating conditions, table templates) are compared on
+every run; the entries of other cells are left out, and the report names the cells compared. Each cell
+named must have entries in both files. Without --cells, every entry is compared.
 
 Per corner of the list: both files must exist and parse completely (any unreadable text fails); their
 entries (every attribute and every table figure, keyed by group path) must be the same set; strings must be
@@ -67,6 +72,19 @@ def compare(ref_flat, new_flat):
     return fails, count, worst
 
 
+def cell_of(key):
+    """the cell of a flattened Liberty key (library(L)/cell(C)/...), or None for the library's own entries"""
+    parts = key.split("/")
+    if len(parts) > 1 and parts[1].startswith("cell(") and parts[1].endswith(")"):
+        return parts[1][len("cell("):-1]
+    return None
+
+
+def only_cells(flat, cells):
+    """the entries of flat that belong to the library itself or to a cell of cells"""
+    return {k: v for k, v in flat.items() if cell_of(k) is None or cell_of(k) in cells}
+
+
 def tool_read(tool, path, rundir, ncells):
     """`tool` (sta or openroad) reads the Liberty; returns a list of problems (empty when it read the file
     with no warning or error and found all `ncells` cells)."""
@@ -99,14 +117,21 @@ def main():
     ap.add_argument("--corner-list", required=True)
     ap.add_argument("--report", required=True)
     ap.add_argument("--run", default="build/run/char/K-lib")
+    ap.add_argument("--cells", default=None)
     args = ap.parse_args()
+    cells = None if args.cells is None else args.cells.split()
 
     lines = ["K-lib: committed Liberty (lib/) against the regenerated one (build/lib/)",
              "limit (specification, section 6): within 1 % or 0.5 ps, whichever is larger. Applied: time figures "
              "(ns: delays, transitions, slew axes, max_transition) max(1 % of the regenerated value, 0.0005 ns); "
              "all other figures (capacitance, energy, leakage, load axes, voltages) 1 % of the regenerated value.",
+             "cells compared: " + ("every cell of the files" if cells is None else " ".join(cells) +
+                                   " (and the library's own entries)"),
              ""]
     ok = True
+    if cells is not None and not cells:
+        ok = False
+        lines.append("FAIL: no cell named to compare (--cells is empty)")
     try:
         corners = read_corners(args.corners)
         wanted = args.corner_list.split()
@@ -133,6 +158,13 @@ def main():
             ok = False
             lines.append(f"FAIL: {e}")
             continue
+        absent = []
+        if cells is not None:
+            for c in cells:
+                for flat, which in ((cflat, "committed"), (rflat, "regenerated")):
+                    if not any(cell_of(k) == c for k in flat):
+                        absent.append(f"cell {c} has no entry in the {which} file")
+            cflat, rflat = only_cells(cflat, cells), only_cells(rflat, cells)
         if liberty.header_comment(ccom) is None:
             ok = False
             lines.append(f"FAIL: {cpath}: no header comment naming {', '.join(liberty.HEADER_FIELDS)}")
@@ -144,6 +176,7 @@ def main():
                 ok = False
                 lines.append(f"FAIL: {cpath}: the header comment names this machine's path {here[0]}")
         fails, count, worst = compare(rflat, cflat)
+        fails = absent + fails
         ncells = len(ctop.find("cell"))
         lines.append(f"entries {len(cflat)} (committed), {len(rflat)} (regenerated); figures compared {count}; "
                      f"cells {ncells}")

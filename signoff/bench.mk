@@ -10,20 +10,31 @@ export BENCH_JOBS ?= 2
 .PHONY: K-sim K-dc K-scap K-arc K-hiz figures bench
 bench: K-sim K-dc K-scap K-arc K-hiz
 
+# each check judges the cells of its list that CHECK_CELLS names (the top Makefile): the benches read
+# LOGIC_CELLS and ROW_CELLS, narrowed here for the check's own recipe; the views it reads are still made for
+# the full lists. A list left empty fails the bench (benchlib.env_list). `figures` is no check: all its cells.
+K-sim K-scap K-arc K-hiz: export LOGIC_CELLS := $(call check,$(LOGIC_CELLS))
+K-dc: export ROW_CELLS := $(call check,$(ROW_CELLS))
+
 K-sim: $(call BENCH_VIEWS,$(LOGIC_CELLS))
+	@$(call check_guard,K-sim,$(LOGIC_CELLS))
 	$(PYTHON) $(BENCH)/ksim.py
 
 K-dc: $(call BENCH_VIEWS,$(ROW_CELLS))
+	@$(call check_guard,K-dc,$(ROW_CELLS))
 	$(PYTHON) $(BENCH)/kdc.py
 
 K-scap: $(call BENCH_VIEWS,$(LOGIC_CELLS))
+	@$(call check_guard,K-scap,$(LOGIC_CELLS))
 	$(PYTHON) $(BENCH)/kscap.py
 
 K-arc: $(call BENCH_VIEWS,$(LOGIC_CELLS))
+	@$(call check_guard,K-arc,$(LOGIC_CELLS))
 	$(PYTHON) $(BENCH)/karc.py
 
 # tri-state cells of LOGIC_CELLS (JSON three_state): enable off, output forced through 10 kOhm to each rail
 K-hiz: $(call BENCH_VIEWS,$(LOGIC_CELLS))
+	@$(call check_guard,K-hiz,$(LOGIC_CELLS))
 	$(PYTHON) $(BENCH)/khiz.py
 
 # writes reports/figures.md (committed), build/reports/figures.tsv (read by signoff/unmet.py) and

@@ -4,6 +4,7 @@ Every check is a make target (docs/interfaces.md). A test runs the target on the
 damaged by a patch from tests/cases/; a check that cannot run fails (the specification, section 6).
 """
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -93,3 +94,123 @@ def built_copy(tmp_path):
     p = make("cells", cwd=t)
     assert p.returncode == 0, p.stdout[-3000:]
     return t
+
+
+# ---------------------------------------------------------------------------- the steps of `make check`
+# The order of the run (specification, section 6; the top Makefile, signoff/steps.sh). Each step runs the
+# whole suite with ABT_STEP=<n> and CHECK_CELLS=<the step's cells>; this hook keeps the step's items and
+# deselects the others (never skips them):
+#   (a) an item that names a cell runs in that cell's step: its id (test name and parameters) names the
+#       cell's short name (mux2i_1) or full name (abtgate__mux2i_1); a parameter that is a case file of
+#       tests/cases/ (a path, or a file name found there) names the cell's full name in its text; or the
+#       item is marked `cells(...)` with it. An item naming cells of two steps fails collection.
+#   (b) an item marked `each_step` (a check on the real build that judges every cell) runs in every step
+#       that has cells, judging that step's cells (CHECK_CELLS);
+#   (c) an item marked `arrays` (it needs the abutment arrays of all cells) runs in the step ARRAYS_STEP;
+#   (d) every other item runs in step 1.
+# Without ABT_STEP every item runs (a plain `pytest`), and CHECK_CELLS defaults to every cell.
+STEPS = (1, 2, 3)
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "each_step: a real-build check judging every cell: run in every step, "
+                                       "on the step's cells (CHECK_CELLS)")
+    config.addinivalue_line("markers", "cells(*names): the cells the test judges; it runs in their step")
+    config.addinivalue_line("markers", "arrays: needs the abutment arrays of all cells; runs in ARRAYS_STEP")
+
+
+def short(cell):
+    return cell[len("abtgate__"):] if cell.startswith("abtgate__") else cell
+
+
+def names_cells(text, cells):
+    """the cells of cells whose short or full name the text names (not as part of a longer name)"""
+    return {c for c in cells if re.search(rf"(?<![A-Za-z0-9]){re.escape(short(c))}(?![0-9A-Za-z])", text)}
+
+
+def check_cells():
+    """the cells the checks judge in this run: CHECK_CELLS as make expands it (a step's cells, or CELLS)"""
+    return make_var("CHECK_CELLS").split()
+
+
+def check_arrays():
+    """whether the DRC checks judge the abutment arrays in this run (CHECK_ARRAYS, yes or no)"""
+    v = make_var("CHECK_ARRAYS").strip()
+    assert v in ("yes", "no"), f"CHECK_ARRAYS is {v!r}"
+    return v == "yes"
+
+
+def _case_files(value):
+    """the case files of tests/cases/ that a test parameter names: a path under it, or a file name found there"""
+    if isinstance(value, Path):
+        return [value] if value.is_file() and CASES in value.resolve().parents else []
+    if isinstance(value, str) and value and "/" not in value and re.search(r"\.(json|patch|tcl)$", value):
+        return sorted(CASES.rglob(value))
+    return []
+
+
+def item_cells(item, cells):
+    """the cells an item names (rule (a) above)"""
+    found = names_cells(item.nodeid.split("::", 1)[-1], cells)
+    params = getattr(getattr(item, "callspec", None), "params", {})
+    for v in params.values():
+        for f in _case_files(v):
+            text = f.read_text(errors="replace")
+            found |= {c for c in cells if re.search(rf"{re.escape(c)}(?![0-9A-Za-z])", text)}
+    for m in item.iter_markers("cells"):
+        for a in m.args:
+            full = a if a.startswith("abtgate__") else f"abtgate__{a}"
+            if full not in cells:
+                raise pytest.UsageError(f"{item.nodeid}: marked cells({a}), not a cell of CELLS")
+            found.add(full)
+    return found
+
+
+def item_steps(item, step_cells, arrays_step):
+    """the steps an item runs in (rules (a) to (d) above)"""
+    cells = [c for n in STEPS for c in step_cells[n]]
+    named = item_cells(item, cells)
+    each = item.get_closest_marker("each_step") is not None
+    arrays = item.get_closest_marker("arrays") is not None
+    if named:
+        steps = {n for n in STEPS if set(step_cells[n]) & named}
+        if len(steps) > 1:
+            raise pytest.UsageError(f"{item.nodeid} names cells of steps {sorted(steps)}: "
+                                    f"{' '.join(sorted(short(c) for c in named))}")
+        if each or arrays:
+            raise pytest.UsageError(f"{item.nodeid} names cells ({' '.join(sorted(named))}) and is marked "
+                                    f"{'each_step' if each else 'arrays'}")
+        return steps
+    if each and arrays:
+        raise pytest.UsageError(f"{item.nodeid} is marked both each_step and arrays")
+    if each:
+        return {n for n in STEPS if step_cells[n]}
+    if arrays:
+        return {arrays_step}
+    return {1}
+
+
+def step_plan():
+    """({step: its cells}, ARRAYS_STEP) from the top Makefile"""
+    step_cells = {n: make_var(f"STEP{n}_CELLS").split() for n in STEPS}
+    arrays_step = int(make_var("ARRAYS_STEP"))
+    return step_cells, arrays_step
+
+
+def pytest_collection_modifyitems(config, items):
+    step = os.environ.get("ABT_STEP")
+    if not step:
+        return
+    step_cells, arrays_step = step_plan()
+    if not step.isdigit() or int(step) not in STEPS or not step_cells[int(step)]:
+        raise pytest.UsageError(f"ABT_STEP={step}: not a step of the top Makefile with cells")
+    want = " ".join(step_cells[int(step)])
+    if " ".join(os.environ.get("CHECK_CELLS", "").split()) != want:
+        raise pytest.UsageError(f"ABT_STEP={step} is given with CHECK_CELLS={os.environ.get('CHECK_CELLS')!r}, "
+                                f"not the step's cells {want!r}")
+    keep, drop = [], []
+    for item in items:
+        (keep if int(step) in item_steps(item, step_cells, arrays_step) else drop).append(item)
+    if drop:
+        config.hook.pytest_deselected(items=drop)
+    items[:] = keep

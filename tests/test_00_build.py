@@ -12,6 +12,7 @@ from conftest import CASES, make
 EXPECT = "Expected in the build log: "
 
 
+@pytest.mark.each_step
 def test_k_build_passes():
     p = make("K-build")
     assert p.returncode == 0, p.stdout[-3000:]
@@ -34,6 +35,7 @@ def test_k_build_fails_on_broken_recipe(damaged, patch):
     assert "K-build abtgate__buf_1: abtgate__buf_1.gds: missing or empty" in p.stdout, p.stdout[-3000:]
 
 
+@pytest.mark.cells("abtgate__mux2i_1")
 def test_k_build_fails_on_missing_recipe(damaged, tmp_path):
     from conftest import copy_tree
     tree = copy_tree(tmp_path / "t", with_build=False)

@@ -5,7 +5,9 @@ import json
 import re
 import subprocess
 
-from conftest import TOP, make
+import pytest
+
+from conftest import TOP, check_cells, make
 
 
 def tcl_vars():
@@ -37,15 +39,12 @@ def test_page_matches_generator():
     assert f"from {v['pdiff_in_y0']:.2f}" in row["inner-row PMOS diffusion/diff"]
 
 
+@pytest.mark.each_step
 def test_cells_are_whole_sites():
+    """the cells of CHECK_CELLS (every cell, or a step's cells in `make check`)"""
     make("cells", check=True)
-    import os
-    cells = os.environ.get("CELLS", "").split()
-    if not cells:  # run outside make: the cell list of the top Makefile
-        m = re.search(r"^LOGIC_CELLS\s*:=(.*)$", (TOP / "Makefile").read_text(), re.M)
-        r = re.search(r"^ROW_CELLS\s*:=(.*)$", (TOP / "Makefile").read_text(), re.M)
-        cells = m.group(1).split() + r.group(1).split()
-    assert "abtgate__mux2_1" in cells and "abtgate__mux2i_1" in cells
+    cells = check_cells()
+    assert cells
     for c in cells:
         j = json.loads((TOP / "build" / "cells" / c / f"{c}.json").read_text())
         lef = (TOP / "build" / "cells" / c / f"{c}.lef").read_text()

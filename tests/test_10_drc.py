@@ -19,7 +19,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, TOP, copy_tree, make, make_var
+from conftest import CASES, TOP, check_arrays, check_cells, copy_tree, make, make_var, short
 
 
 def report(tree, ident):
@@ -38,6 +38,12 @@ def placement_errors(text, name, deck=None):
 
 
 DECKS = ("sky130A_mr.drc", "sky130A.lydrc")
+
+
+def judged():
+    """the placements the DRC checks judge in this run: each cell's of CHECK_CELLS, and the two abutment arrays
+    when CHECK_ARRAYS is yes (every cell's and both arrays outside `make check`)"""
+    return [f"place_{short(c)}" for c in check_cells()] + (["array_r0mx", "array_mirror"] if check_arrays() else [])
 KLAYOUT_RUN = Path("build") / "run" / "phys" / "drc-klayout"
 
 
@@ -49,6 +55,7 @@ def test_placements():
     assert "every ordered pair" in txt
 
 
+@pytest.mark.each_step
 def test_k_drc_magic_passes():
     p = make("K-drc-magic")
     assert p.returncode == 0, p.stdout[-3000:]
@@ -61,16 +68,20 @@ def klayout_top():
     return make("K-drc-klayout")
 
 
+@pytest.mark.each_step
 def test_k_drc_klayout_passes(klayout_top):
     """both decks run on every placement and report 0 errors"""
     assert klayout_top.returncode == 0, klayout_top.stdout[-3000:]
     txt = report(TOP, "K-drc-klayout")
     assert "RESULT: PASS" in txt
+    # placements.json holds every placement; the report judges those of this run, each with its line
     names = [p["name"] for p in json.loads((TOP / "build" / "placements" / "placements.json").read_text())["placements"]]
-    assert len(names) >= 6
-    for n in names:
+    assert len(names) >= 6 and set(judged()) <= set(names)
+    for n in judged():
         for d in DECKS:
             assert placement_errors(txt, n, d) == 0
+    assert len(re.findall(r"^(place_\S+|array_\S+): ", txt, re.M)) == len(judged()), txt
+    assert f"RESULT: PASS (0 errors on {len(judged())} placements in each deck)" in txt
     # the run-time copy has the front-end rules on, the kit's file is left as shipped
     copy = (TOP / KLAYOUT_RUN / "sky130A_feol.lydrc").read_text()
     kit = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/drc/sky130A.lydrc").read_text()
@@ -87,6 +98,7 @@ def placed(tmp_path):
     return tree
 
 
+@pytest.mark.cells("abtgate__buf_1")
 def test_k_drc_magic_fails_on_missing_cell_view(placed):
     # the placements still name abtgate__buf_1, whose Magic view is gone: Magic makes an empty cell and
     # goes on
@@ -96,6 +108,7 @@ def test_k_drc_magic_fails_on_missing_cell_view(placed):
     assert re.search(r"^place_buf_1: NOT CHECKED: .*Magic could not read a cell", report(placed, "K-drc-magic"), re.M)
 
 
+@pytest.mark.arrays
 def test_k_drc_magic_fails_on_truncated_placement(placed):
     f = placed / "build" / "placements" / "array_r0mx.mag"
     text = f.read_text()
@@ -121,17 +134,18 @@ def test_k_drc_klayout_fails_on_garbled_gds(placed):
 
 
 def drc_report(placed, run, rep):
-    """run the report reader of the DRC checks alone on a run folder"""
+    """run the report reader of the DRC checks alone on a run folder, judging the placements that
+    K-drc-klayout judged in this run (judged())"""
     return subprocess.run([sys.executable, str(TOP / "signoff" / "drc" / "drc_report.py"), "klayout",
                            str(placed / "build" / "placements"), str(placed / "build" / "cells"), str(run),
-                           str(rep)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                           str(rep), " ".join(judged())], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
 @pytest.fixture
 def klayout_outputs(klayout_top, tmp_path):
     """a copy of the tree's K-drc-klayout outputs (both decks), ready to be garbled"""
     src = TOP / KLAYOUT_RUN
-    assert (src / "lydrc" / "place_buf_1.lyrdb").is_file(), "K-drc-klayout wrote no lyrdb"
+    assert (src / "lydrc" / f"{judged()[0]}.lyrdb").is_file(), "K-drc-klayout wrote no lyrdb"
     run = tmp_path / "drc-klayout"
     shutil.copytree(src, run)
     return run
@@ -144,9 +158,11 @@ def test_k_drc_klayout_outputs_copy_pass(klayout_outputs, tmp_path):
 
 
 def test_k_drc_klayout_fails_on_truncated_or_missing_lyrdb(klayout_outputs, tmp_path):
-    """one lyrdb truncated and one removed in each deck: the report reader fails on each"""
+    """one lyrdb truncated and one removed in each deck (two placements of this run, each cut in one deck
+    and removed in the other): the report reader fails on each"""
     run = klayout_outputs
-    for deck, cut, gone in (("mr", "place_buf_1", "place_fill_1"), ("lydrc", "place_mux2i_1", "array_r0mx")):
+    a, b = judged()[:2]
+    for deck, cut, gone in (("mr", a, b), ("lydrc", b, a)):
         f = run / deck / f"{cut}.lyrdb"
         f.write_text(f.read_text()[:1500])
         (run / deck / f"{gone}.lyrdb").unlink()
@@ -154,17 +170,18 @@ def test_k_drc_klayout_fails_on_truncated_or_missing_lyrdb(klayout_outputs, tmp_
     r = drc_report(TOP, run, rep)
     assert r.returncode != 0
     txt = rep.read_text()
-    assert re.search(r"^place_buf_1: sky130A_mr\.drc NOT CHECKED \(.*does not parse", txt, re.M)
-    assert re.search(r"^place_fill_1: sky130A_mr\.drc NOT CHECKED \(.*missing", txt, re.M)
-    assert re.search(r"^place_mux2i_1: .*; sky130A\.lydrc NOT CHECKED \(.*does not parse", txt, re.M)
-    assert re.search(r"^array_r0mx: .*; sky130A\.lydrc NOT CHECKED \(.*missing", txt, re.M)
+    assert re.search(rf"^{a}: sky130A_mr\.drc NOT CHECKED \(.*does not parse.*; sky130A\.lydrc NOT CHECKED \(.*missing",
+                     txt, re.M), txt
+    assert re.search(rf"^{b}: sky130A_mr\.drc NOT CHECKED \(.*missing.*; sky130A\.lydrc NOT CHECKED \(.*does not parse",
+                     txt, re.M), txt
     assert "RESULT: FAIL (check did not run to the end: 4 problem(s))" in txt
 
 
 def test_k_drc_klayout_fails_on_log_cut_short(klayout_outputs, tmp_path):
     """a log without the deck's normal end (the run stopped early), in each deck: not a pass"""
     run = klayout_outputs
-    for deck, name in (("mr", "place_tapvpwrvgnd_1"), ("lydrc", "array_mirror")):
+    a, b = judged()[-2:]
+    for deck, name in (("mr", a), ("lydrc", b)):
         log = run / deck / f"{name}.klayout.log"
         lines = log.read_text().splitlines()
         log.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
@@ -172,9 +189,9 @@ def test_k_drc_klayout_fails_on_log_cut_short(klayout_outputs, tmp_path):
     r = drc_report(TOP, run, rep)
     assert r.returncode != 0
     txt = rep.read_text()
-    assert re.search(r"^place_tapvpwrvgnd_1: sky130A_mr\.drc NOT CHECKED \(.*'release' line", txt, re.M)
-    assert re.search(r"^array_mirror: .*; sky130A\.lydrc NOT CHECKED \(.*does not end with 'Writing report "
-                     r"database", txt, re.M)
+    assert re.search(rf"^{a}: sky130A_mr\.drc NOT CHECKED \(.*'release' line", txt, re.M), txt
+    assert re.search(rf"^{b}: .*; sky130A\.lydrc NOT CHECKED \(.*does not end with 'Writing report "
+                     r"database", txt, re.M), txt
 
 
 def run_deck(deck, gds, run, name, extra=()):
@@ -188,7 +205,7 @@ def run_deck(deck, gds, run, name, extra=()):
 
 def test_k_drc_klayout_fails_when_groups_are_off(klayout_outputs, tmp_path):
     """sky130A_mr.drc run without feol, beol and offgrid writes none of their rule categories: not a pass"""
-    n = "place_mux2i_1"
+    n = judged()[0]
     deck = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
     run_deck(deck, TOP / "build" / "placements" / f"{n}.gds", klayout_outputs / "mr", n,
              ["-rd", f"top_cell={n}", "-rd", "thr=1"])
@@ -201,7 +218,7 @@ def test_k_drc_klayout_fails_when_groups_are_off(klayout_outputs, tmp_path):
 def test_k_drc_klayout_fails_when_lydrc_feol_is_off(klayout_outputs, tmp_path):
     """sky130A.lydrc as the kit ships it (FEOL = false), under the run-time copy's name: its lyrdb has
     no front-end category (no difftap.2), so the placement is not checked and the check fails"""
-    n = "place_buf_1"
+    n = judged()[-1]
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/drc/sky130A.lydrc"
     deck = tmp_path / "sky130A_feol.lydrc"
     shutil.copy(kit, deck)
@@ -254,14 +271,16 @@ def probe_tree(tmp_path, case):
     return tree
 
 
+# the probe tree's own cells, all judged, with the arrays (whatever the step of `make check`)
 PROBE_CELLS = "CELLS=abtgate__tapvpwrvgnd_1 abtgate__probe_1"
+PROBE_CHECK = ["CHECK_CELLS=abtgate__tapvpwrvgnd_1 abtgate__probe_1", "CHECK_ARRAYS=yes"]
 
 
 def test_k_drc_klayout_nfet_w036_plain_caught_by_lydrc_alone(tmp_path):
     """an NMOS 0.36 um wide drawn as a plain nfet, no areaid.sc: sky130A_mr.drc has no transistor-width
     rule and reports 0; the lydrc copy reports difftap.2 on the gate, and the check fails"""
     tree = probe_tree(tmp_path, "fail/probe_nfet_w036_plain.tcl")
-    p = make(["K-drc-klayout", PROBE_CELLS], cwd=tree)
+    p = make(["K-drc-klayout", PROBE_CELLS, *PROBE_CHECK], cwd=tree)
     gates, sc, _ = gate_and_sc(tree / "build" / "cells" / "abtgate__probe_1" / "abtgate__probe_1.gds")
     assert gates == [(pytest.approx(0.15), pytest.approx(0.36))] and sc.is_empty(), "the test cell is not as described"
     assert p.returncode != 0, "K-drc-klayout passed a 0.36 um plain nfet"
@@ -287,7 +306,7 @@ def test_k_drc_klayout_nfet_w036_sc_passes(tmp_path):
     """the same NMOS, 0.36 um, drawn with the standard-cell gate type inside areaid.sc: at the limit of
     difftap.2b, both decks pass it"""
     tree = probe_tree(tmp_path, "pass/probe_nfet_w036_sc.tcl")
-    p = make(["K-drc-klayout", PROBE_CELLS], cwd=tree)
+    p = make(["K-drc-klayout", PROBE_CELLS, *PROBE_CHECK], cwd=tree)
     gates, sc, gate_reg = gate_and_sc(tree / "build" / "cells" / "abtgate__probe_1" / "abtgate__probe_1.gds")
     assert gates == [(pytest.approx(0.15), pytest.approx(0.36))], "the test cell is not as described"
     assert (gate_reg - sc).is_empty(), "the gate is not inside areaid.sc"
@@ -345,8 +364,8 @@ def test_p_space_caught_by_both_drc_checks(damaged, patch):
     bk = placement_block(rk, name)
     assert re.search(rf"^  sky130A_mr\.drc: \[li\.3\] .*{cell}", bk, re.M), bk
     assert re.search(rf"^  sky130A\.lydrc: \[li\.3\] .*{cell}", bk, re.M), bk
-    # the other cells' own placements stay clean: the patch damages one cell
-    for c in make_var("CELLS").split():
+    # the other cells' own placements judged in this run stay clean: the patch damages one cell
+    for c in check_cells():
         if c != cell:
             n = "place_" + c[len("abtgate__"):]
             assert placement_errors(rm, n) == 0, placement_block(rm, n)

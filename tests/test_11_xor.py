@@ -22,6 +22,7 @@ def report(tree):
     return f.read_text()
 
 
+@pytest.mark.each_step
 def test_k_xor_passes():
     p = make("K-xor")
     assert p.returncode == 0, p.stdout[-3000:]
@@ -36,6 +37,7 @@ def tree(built_copy):
     return built_copy
 
 
+@pytest.mark.cells("abtgate__buf_1")
 def test_k_xor_finds_a_mirrored_moved_kit_copy(tree):
     kit = db.Layout()
     kit.read(str(HS_GDS))

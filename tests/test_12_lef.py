@@ -19,12 +19,14 @@ def report(tree, ident):
     return f.read_text()
 
 
+@pytest.mark.each_step
 def test_k_lef_passes():
     p = make("K-lef")
     assert p.returncode == 0, p.stdout[-3000:]
     assert "RESULT: PASS" in report(TOP, "K-lef")
 
 
+@pytest.mark.each_step
 def test_k_lefpin_passes():
     p = make("K-lefpin")
     assert p.returncode == 0, p.stdout[-3000:]
@@ -99,6 +101,7 @@ def test_k_lefpin_fails_on_a_labelled_pin_without_lef_pin(tree):
     assert "labelled pin Y (li1) has no LEF PIN" in report(tree, "K-lefpin")
 
 
+@pytest.mark.cells("abtgate__buf_1")
 def test_k_lefpin_fails_on_truncated_layout(tree):
     f = tree / "build" / "cells" / "abtgate__buf_1" / "abtgate__buf_1.mag"
     text = f.read_text()

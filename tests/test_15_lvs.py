@@ -39,7 +39,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, TOP, copy_tree, make
+from conftest import CASES, TOP, check_cells, copy_tree, make
 
 sys.path.insert(0, str(TOP / "signoff" / "lvs"))
 import readers  # noqa: E402
@@ -56,6 +56,11 @@ def cells(tree=TOP):
     v = readers.make_database(tree)[0]
     assert "CELLS" in v, "CELLS not in make's database"
     return v["CELLS"].split()
+
+
+def judged():
+    """the cells K-lvs judges in this run (CHECK_CELLS: every cell, or a step's cells in `make check`)"""
+    return check_cells()
 
 
 def report(tree):
@@ -88,20 +93,23 @@ def _patches(fault, kind):
 
 
 # ---------------------------------------------------------------------------- K-lvs on the real build
+@pytest.mark.each_step
 def test_k_lvs_real_build():
     r = make("K-lvs")
     text = report(TOP)
     assert r.returncode == 0, r.stdout[-4000:]
-    for c in cells():
+    assert set(re.findall(r"^cell (\S+): ", text, re.M)) == set(judged()), text[-3000:]
+    for c in judged():
         verdict, sec = section(text, c)
         assert verdict == "PASS", sec
         assert "port lists (text): equal" in sec, sec
         assert "netgen positional wrapper" in sec and "Circuits match uniquely." in sec, sec
     assert text.rstrip().endswith("K-lvs: PASS")
     # cells with no devices: the nets of their ports and bodies, read from the layout and the schematic
-    kinds = {c: json.loads((TOP / "build/cells" / c / f"{c}.json").read_text())["kind"] for c in cells()}
-    free = sorted(c for c in cells() if re.search(r"^  extracted: .*: 0 devices", section(text, c)[1], re.M))
-    assert free == sorted(c for c, k in kinds.items() if k in ("tap", "fill")) and TAP in free, (free, kinds)
+    kinds = {c: json.loads((TOP / "build/cells" / c / f"{c}.json").read_text())["kind"] for c in judged()}
+    free = sorted(c for c in judged() if re.search(r"^  extracted: .*: 0 devices", section(text, c)[1], re.M))
+    assert free == sorted(c for c, k in kinds.items() if k in ("tap", "fill")), (free, kinds)
+    assert (TAP in free) == (TAP in judged()), (free, kinds)
     for c in free:
         sec = section(text, c)[1]
         assert "nets of ports and bodies: equal" in sec, sec
@@ -111,7 +119,7 @@ def test_k_lvs_real_build():
         nets = re.findall(r"\{([^}]*)\}", lay.group(1))
         want = ["VGND VNB", "VPB VPWR"] if kinds[c] == "tap" else ["VGND", "VNB", "VPB", "VPWR"]
         assert sorted(nets) == want, sec
-    for c in set(cells()) - set(free):
+    for c in set(judged()) - set(free):
         assert "nets of ports and bodies" not in section(text, c)[1]
 
 
@@ -119,7 +127,7 @@ def test_k_lvs_real_build():
 def test_k_lvs_fails_on_removed_extracted_netlist(tmp_path):
     tree = copy_tree(tmp_path / "tree")
     views_up_to_date(tree)
-    c = cells(tree)[0]
+    c = judged()[0]
     f = tree / "build" / "cells" / c / f"{c}.lvs.spice"
     assert f.is_file()
     f.unlink()
@@ -132,7 +140,7 @@ def test_k_lvs_fails_on_removed_extracted_netlist(tmp_path):
 def test_k_lvs_fails_on_cut_extracted_netlist(tmp_path):
     tree = copy_tree(tmp_path / "tree")
     views_up_to_date(tree)
-    c = cells(tree)[0]
+    c = judged()[0]
     f = tree / "build" / "cells" / c / f"{c}.lvs.spice"
     text = f.read_text()
     f.write_text(text[: len(text) // 2])  # cut in the middle, as an interrupted write would
@@ -142,6 +150,7 @@ def test_k_lvs_fails_on_cut_extracted_netlist(tmp_path):
     assert verdict == "FAIL", sec
 
 
+@pytest.mark.cells("abtgate__buf_1")
 def test_k_lvs_fails_on_truncated_schematic(damaged):
     tree = damaged("K-lvs/fail/buf_1_truncated_schematic.patch")
     r = make("K-lvs", cwd=tree)
@@ -163,17 +172,19 @@ def _tap_ext_damaged(tmp_path, edit):
     text = report(tree)
     verdict, sec = section(text, TAP)
     assert verdict == "FAIL", sec
-    for c in cells(tree):
+    for c in judged():
         if c != TAP:
             assert section(text, c)[0] == "PASS", section(text, c)[1]
     return sec
 
 
+@pytest.mark.cells(TAP)
 def test_k_lvs_fails_on_removed_ext(tmp_path):
     sec = _tap_ext_damaged(tmp_path, lambda f: f.unlink())
     assert "nets of ports and bodies: layout: build/cells/" in sec and ".ext: file missing or empty" in sec, sec
 
 
+@pytest.mark.cells(TAP)
 def test_k_lvs_fails_on_cut_ext(tmp_path):
     def cut(f):
         text = f.read_text()
@@ -182,6 +193,7 @@ def test_k_lvs_fails_on_cut_ext(tmp_path):
     assert "no substrate record (file cut short?)" in sec, sec
 
 
+@pytest.mark.cells(TAP)
 def test_k_lvs_fails_on_unknown_ext_record(tmp_path):
     def add(f):
         f.write_text(f.read_text() + 'killnode "VPWR"\n')
@@ -197,6 +209,7 @@ def _k_lvs_with_tech(tmp_path, tech):
     return report(tree)
 
 
+@pytest.mark.cells(TAP)
 def test_k_lvs_fails_without_magic_tech(tmp_path):
     missing = tmp_path / "none" / "sky130A.tech"
     text = _k_lvs_with_tech(tmp_path, missing)
@@ -205,6 +218,7 @@ def test_k_lvs_fails_without_magic_tech(tmp_path):
     assert verdict == "FAIL" and f"Magic tech file {missing} missing" in sec, sec
 
 
+@pytest.mark.cells(TAP)
 def test_k_lvs_fails_on_other_resist_classes(tmp_path):
     """a tech file whose n-well resistance differs from the .ext's classes: the class order is not known"""
     src = MAGIC_TECH.read_text()
@@ -239,7 +253,7 @@ def _k_lvs_damaged(damaged, patch):
     verdict, sec = section(text, cell)
     assert verdict == "FAIL", sec
     assert expected(patch) in sec, f"{patch.name}: {expected(patch)!r} not in\n{sec}"
-    for c in cells(tree):
+    for c in judged():
         if c != cell:
             assert section(text, c)[0] == "PASS", section(text, c)[1]
     return sec
@@ -388,7 +402,7 @@ def test_p_wl_past_tolerance_fails_k_lvs(damaged, patch):
     verdict, sec = section(text, cell)
     assert verdict == "FAIL", sec
     assert "property:" in sec and "delta=1.01%, cutoff=1%" in sec, sec
-    for c in cells(tree):
+    for c in judged():
         if c != cell:
             assert section(text, c)[0] == "PASS", section(text, c)[1]
 
@@ -420,7 +434,7 @@ def test_p_ports_swap_fails_k_lvs(damaged, patch):
     assert re.search(r"netgen by name \(.*\): verdict (match|not-checked)", sec), sec
     assert "port lists (text): same names, order differs" in sec, sec
     assert "Top level cell failed pin matching." in sec, sec
-    for c in cells(tree):
+    for c in judged():
         if c != cell:
             assert section(text, c)[0] == "PASS", section(text, c)[1]
 

@@ -17,13 +17,14 @@ when these tests were written: K-lvs failed on both cells, K-sim failed on mux2i
 vectors) and passed mux2_1 at tt and ss.
 """
 import itertools
+import json
 import re
 import sys
 from pathlib import Path
 
 import pytest
 
-from conftest import CASES, TOP, apply_patch, copy_tree, make
+from conftest import CASES, TOP, apply_patch, check_cells, copy_tree, make
 
 sys.path.insert(0, str(TOP / "signoff" / "lvs"))
 import readers  # noqa: E402
@@ -53,6 +54,14 @@ def lvs_section(text, cell):
     m = re.search(rf"^cell {re.escape(cell)}: (PASS|FAIL).*?(?=^cell |^summary:)", text, re.M | re.S)
     assert m, f"no section for {cell} in the K-lvs report:\n{text}"
     return m.group(1), m.group(0)
+
+
+def sim_vectors(cells):
+    """K-sim's vectors per corner over the logic cells among cells: 2^n input combinations and n x 2^n
+    single-input transitions per cell of n inputs (tests/test_30_sim.py)"""
+    _, logic = db()
+    n = [len(json.loads((TOP / "build" / "cells" / c / f"{c}.json").read_text())["inputs"]) for c in cells if c in logic]
+    return sum(2 ** k + k * 2 ** k for k in n)
 
 
 def sim_misses(text):
@@ -140,8 +149,7 @@ def test_p_swap_io_caught_by_k_lvs(swap_tree):
     assert "port lists (text): equal" in sec, sec
     assert "abtgate__mux2_1: I1 | I0 **Mismatch**" in sec and "abtgate__mux2_1: I0 | I1 **Mismatch**" in sec, sec
     assert "Top level cell failed pin matching." in sec, sec
-    cells, _ = db(swap_tree)
-    for c in cells:
+    for c in check_cells():   # the cells K-lvs judges in this run
         if c != "abtgate__mux2_1":
             assert lvs_section(text, c)[0] == "PASS", lvs_section(text, c)[1]
 
@@ -180,7 +188,8 @@ def test_p_swap_io_caught_by_k_sim(swap_tree):
                 assert (v <= 0.1 * vdd) if d.group(2) == "1" else (v >= 0.9 * vdd), m
         assert got == want, (corner, sorted(got ^ want))
         assert len(want) == 24
-        assert re.search(rf"^corner {corner} \(.*\): 68 vectors, 24 missed$", text, re.M), corner
+        total = sim_vectors(check_cells())   # the logic cells K-sim judges in this run
+        assert re.search(rf"^corner {corner} \(.*\): {total} vectors, 24 missed$", text, re.M), (corner, total)
 
 
 # ---------------------------------------------------------------------------- P-cut-sb
@@ -211,8 +220,7 @@ def test_p_cut_sb_caught_by_k_lvs(cut_tree):
     text = (cut_tree / LVS).read_text()
     assert r.returncode != 0, text
     assert text.rstrip().endswith("K-lvs: FAIL")
-    cells, _ = db(cut_tree)
-    for c in cells:
+    for c in check_cells():   # the cells K-lvs judges in this run
         verdict, sec = lvs_section(text, c)
         if c in sb_cells():
             assert verdict == "FAIL", sec

@@ -20,7 +20,8 @@ RAIL_CELLS = ("abtgate__tapvpwrvgnd_1", "abtgate__fill_1", "abtgate__fill_2", "a
 
 
 
-pytestmark = pytest.mark.usefixtures("built_views")
+# the cells of K-dc (ROW_CELLS): every test here runs in their step of `make check` (tests/conftest.py)
+pytestmark = [pytest.mark.usefixtures("built_views"), pytest.mark.cells(*RAIL_CELLS, "abtgate__conb_1")]
 
 
 

@@ -19,7 +19,8 @@ import khiz  # noqa: E402
 REPORT = Path("build/reports/K-hiz.txt")
 CELL = "abtgate__einvp_1"
 
-pytestmark = pytest.mark.usefixtures("built_views")
+# the cells of K-hiz (the tri-state cells): every test here runs in their step of `make check` (tests/conftest.py)
+pytestmark = [pytest.mark.usefixtures("built_views"), pytest.mark.cells(CELL)]
 
 
 def verdicts(text):

@@ -33,6 +33,7 @@ def _verdict(tree):
 
 # ------------------------------------------------------------------ the check on the real build (first: it
 # brings build/lib up to date, so the copies below need no new characterisation)
+@pytest.mark.each_step
 def test_klib_real_build():
     p = make("K-lib")
     assert p.returncode == 0, p.stdout[-4000:]
@@ -176,6 +177,7 @@ def test_every_cell_in_each_liberty(lib):
 
 
 @pytest.mark.parametrize("lib", ["lib/abtgate__tt_025C_1v80.lib", "lib/abtgate__ss_100C_1v60.lib"])
+@pytest.mark.cells("abtgate__einvp_1")
 def test_tristate_cell_entries(lib):
     """Section 5.2 for einvp_1: function and three_state, Z-state capacitance, A -> Z, three_state_enable and
     three_state_disable from TE (with the kit's senses), TE and A capacitance, the internal power of TE's edges
@@ -217,6 +219,7 @@ def test_tristate_cell_entries(lib):
 
 
 @pytest.mark.parametrize("lib", ["lib/abtgate__tt_025C_1v80.lib", "lib/abtgate__ss_100C_1v60.lib"])
+@pytest.mark.cells("abtgate__conb_1", "abtgate__fill_1", "abtgate__fill_2", "abtgate__fill_4", "abtgate__fill_8")
 def test_tie_and_fill_cells(lib):
     """conb_1: HI = "1", LO = "0", no input, no timing or internal power, one leakage state, pg_pins, related
     pins and max_capacitance on each output; fill cells: area, leakage and pg_pins only."""

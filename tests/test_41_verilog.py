@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, TOP, case_tree, copy_tree, make, make_var
+from conftest import CASES, TOP, case_tree, check_cells, copy_tree, make, make_var
 
 sys.path.insert(0, str(TOP / "char"))
 import verilog  # noqa: E402
@@ -25,22 +25,27 @@ def _verdict(tree):
     return path.read_text()
 
 
+@pytest.mark.each_step
 def test_kverilog_real_build():
     p = make("K-verilog")
     assert p.returncode == 0, p.stdout[-4000:]
     text = _verdict(TOP)
     assert "K-verilog: PASS" in text
-    for cell in make_var("CELLS").split():
+    # the cells of CHECK_CELLS (every cell, or a step's cells in `make check`), and no other
+    judged = check_cells()
+    for cell in judged:
         assert f"{cell}: committed model equals the regenerated one" in text, cell
+    assert set(re.findall(r"^(abtgate__\w+): committed model equals", text, re.M)) == set(judged)
     # each mux cell: its four Liberty arcs (I0, I1, and S in its two sensitising states) have equal paths
-    for cell in MUX_MODELS:
-        assert len(re.findall(rf"^{cell}: .* equal to the Liberty$", text, re.M)) == 4, cell
-    for cell, n in (("abtgate__buf_1", 1), ("abtgate__inv_1", 1), ("abtgate__einvp_1", 2)):
-        assert len(re.findall(rf"^{cell}: .* equal to the Liberty$", text, re.M)) == n, cell
-    # einvp_1: A -> Z, and TE's enable and disable arcs as one six-delay path
-    assert re.search(r"^abtgate__einvp_1: TE => Z: \(t01, t10, t0Z, tZ1, t1Z, tZ0\) = \([^)]*\) ns, equal to the "
-                     r"Liberty$", text, re.M), text
-    assert "abtgate__conb_1: no timing arc in the Liberty and no specify path in the model" in text
+    paths = dict.fromkeys(MUX_MODELS, 4) | {"abtgate__buf_1": 1, "abtgate__inv_1": 1, "abtgate__einvp_1": 2}
+    for cell, n in paths.items():
+        assert len(re.findall(rf"^{cell}: .* equal to the Liberty$", text, re.M)) == (n if cell in judged else 0), cell
+    if "abtgate__einvp_1" in judged:
+        # einvp_1: A -> Z, and TE's enable and disable arcs as one six-delay path
+        assert re.search(r"^abtgate__einvp_1: TE => Z: \(t01, t10, t0Z, tZ1, t1Z, tZ0\) = \([^)]*\) ns, equal to the "
+                         r"Liberty$", text, re.M), text
+    if "abtgate__conb_1" in judged:
+        assert "abtgate__conb_1: no timing arc in the Liberty and no specify path in the model" in text
 
 
 FAIL = sorted((CASES / "K-verilog" / "fail").glob("*.patch"))
@@ -96,6 +101,7 @@ def test_kverilog_fails_with_liberty_removed(tmp_path):
     assert p.returncode != 0, p.stdout[-3000:]
 
 
+@pytest.mark.cells("abtgate__einvp_1")
 def test_specify_parser_reads_six_delays_and_no_other_count():
     text = (TOP / "cells" / "einvp_1" / "abtgate__einvp_1.v").read_text()
     paths = {(p["src"], p["dst"], p["pol"]): p["delays"] for p in verilog.parse_specify(text)}
@@ -109,6 +115,7 @@ def test_specify_parser_reads_six_delays_and_no_other_count():
         verilog.parse_specify(text.replace(m.group(1), three))
 
 
+@pytest.mark.cells("abtgate__einvp_1", "abtgate__conb_1")
 def test_tristate_and_tie_models_simulate(tmp_path):
     """The committed einvp_1 and conb_1 models in iverilog with specify delays (-gspecify): Z is z while TE = 0,
     follows !A after TE rises, returns to z after TE falls, at the delays of the six-delay path; HI = 1, LO = 0."""

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import case_tree, CASES, TOP, copy_tree, make
+from conftest import case_tree, CASES, TOP, check_cells, copy_tree, make
 
 sys.path.insert(0, str(TOP / "signoff" / "bench"))
 import benchlib  # noqa: E402
@@ -31,6 +31,7 @@ MUX_CELLS = ("abtgate__mux2i_1", "abtgate__mux2_1")
 SELECT = {"abtgate__mux2i_1": ("S", ["I0", "I1"]), "abtgate__mux2_1": ("S", ["I0", "I1"]), "abtgate__einvp_1": ("TE", ["A"])}
 
 
+@pytest.mark.each_step
 def test_kscap_real_build_passes():
     p = make("K-scap")
     assert p.returncode == 0, p.stdout[-4000:]
@@ -38,15 +39,18 @@ def test_kscap_real_build_passes():
     assert "RESULT K-scap: PASS" in text
     for corner in ("tt", "ss"):
         assert f"corner {corner}:" in text
+    # the cells of CHECK_CELLS with a select pin (every cell, or a step's cells in `make check`)
+    select = {c: v for c, v in SELECT.items() if c in check_cells()}
+    assert select
     # three figures per corner and cell, each against the Liberty; every data state x 2 edges measured
-    for cell, (pin, data) in SELECT.items():
+    for cell, (pin, data) in select.items():
         assert text.count(f"{cell} {pin} capacitance: Liberty") == 2, cell
         assert text.count(f"{cell} {pin} rise_capacitance: Liberty") == 2, cell
         assert text.count(f"{cell} {pin} fall_capacitance: Liberty") == 2, cell
         states = " ".join(f"{d}=[01]" for d in data)
         assert len(re.findall(rf"^  {cell} {pin} (?:rise|fall) {states}: ", text, re.M)) == 2 * 2 * 2 ** len(data), cell
     # the cells measured are those with a select pin, no other
-    assert set(re.findall(r"^  (\S+) \S+ capacitance: ", text, re.M)) == set(SELECT)
+    assert set(re.findall(r"^  (\S+) \S+ capacitance: ", text, re.M)) == set(select)
 
 
 def test_kscap_missing_liberty_fails(tmp_path):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import case_tree, CASES, TOP, copy_tree, make
+from conftest import case_tree, CASES, TOP, check_cells, copy_tree, make
 
 sys.path.insert(0, str(TOP / "signoff" / "bench"))
 import caseedit  # noqa: E402
@@ -37,15 +37,20 @@ def test_every_logic_cell_has_its_arc():
     assert set(karc.ARCS) == set(logic_cells())
 
 
+@pytest.mark.each_step
 def test_karc_real_build_passes():
     p = make("K-arc")
     assert p.returncode == 0, p.stdout[-4000:]
     text = (TOP / REPORT).read_text()
     assert "RESULT K-arc: PASS" in text
     assert "?->?" not in text
+    # the logic cells of CHECK_CELLS (every cell, or a step's cells in `make check`), and no other
+    arcs = {c: a for c, a in (("abtgate__mux2i_1", "I0->Y"), ("abtgate__mux2_1", "I1->X"), ("abtgate__buf_1", "A->X"),
+                              ("abtgate__inv_1", "A->Y"), ("abtgate__einvp_1", "A->Z")) if c in check_cells()}
+    assert arcs and set(arcs) == set(check_cells()) & set(logic_cells()), arcs
+    assert set(re.findall(r"^  (?:tt|ss) (\S+) ", text, re.M)) == set(arcs)
     for corner in ("tt", "ss"):
-        for cell, arc in (("abtgate__mux2i_1", "I0->Y"), ("abtgate__mux2_1", "I1->X"), ("abtgate__buf_1", "A->X"),
-                          ("abtgate__inv_1", "A->Y"), ("abtgate__einvp_1", "A->Z")):
+        for cell, arc in arcs.items():
             for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 assert any(ln.startswith(f"  {corner} {cell} {arc} ") and f") {table}[2][2] " in ln
                            for ln in text.splitlines()), (corner, cell, table)
@@ -53,7 +58,7 @@ def test_karc_real_build_passes():
 
     # einvp_1's A -> Z is simulated with the output enabled (TE=1) only: the high-Z states do not sensitise it
     ein = [ln for ln in text.splitlines() if ln.startswith(("  tt abtgate__einvp_1 ", "  ss abtgate__einvp_1 "))]
-    assert len(ein) == 8, ein
+    assert len(ein) == (8 if "abtgate__einvp_1" in arcs else 0), ein
     assert all("; TE=1; A " in ln for ln in ein), ein
 
 
@@ -76,6 +81,7 @@ def expected_misses(case_file):
     return out
 
 
+@pytest.mark.cells("abtgate__einvp_1")
 def test_karc_three_state_missing_from_liberty_fails(damaged, tmp_path):
     """einvp_1's Liberty pin Z without its three_state: the enabled states cannot be chosen, so K-arc fails."""
     tree = case_tree(damaged, tmp_path, "K-arc/fail/einvp_three_state_removed.json")

@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
 """Reports of K-drc-magic and K-drc-klayout (abtgate specification, section 6: limit 0 errors).
 
-Usage: drc_report.py magic|klayout PLACEMENT_DIR CELL_DIR RUN_DIR REPORT
+Usage: drc_report.py magic|klayout PLACEMENT_DIR CELL_DIR RUN_DIR REPORT ["NAME NAME ..."]
+
+The optional last argument names the placements judged (the check's cells of CHECK_CELLS, and the arrays
+when CHECK_ARRAYS is yes: signoff/physical.mk); each must be a placement of placements.json, and an empty
+list fails. Without it, every placement of placements.json is judged.
 
 magic:   reads RUN_DIR/<name>.magic.txt (magic_drc.tcl) and <name>.magic.log of every placement of
          placements.json. The .txt must name the style drc(full), list the placement's instances with
@@ -224,7 +228,7 @@ def check_klayout(p, rdir, size, deck):
 
 
 def main():
-    if len(sys.argv) != 6 or sys.argv[1] not in ("magic", "klayout"):
+    if len(sys.argv) not in (6, 7) or sys.argv[1] not in ("magic", "klayout"):
         print(__doc__, file=sys.stderr)
         sys.exit(2)
     tool, pdir, cdir, rdir, rep = sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3]), Path(sys.argv[4]), Path(sys.argv[5])
@@ -246,6 +250,15 @@ def main():
     except (Bad, OSError, ValueError, KeyError) as e:
         bad.append(str(e))
         man = {"placements": []}
+    if len(sys.argv) == 7:
+        only = sys.argv[6].split()
+        known = {p["name"] for p in man["placements"]}
+        for n in only:
+            if man["placements"] and n not in known:
+                bad.append(f"placement {n} is not in {pdir / 'placements.json'}")
+        man = dict(man, placements=[p for p in man["placements"] if p["name"] in only])
+        if not only:
+            bad.append("no placement named to judge")
     if not man["placements"]:
         bad.append("no placements")
     for p in man["placements"]:
