@@ -61,7 +61,8 @@ the outside, S and SB side by side only along the select inverter's own drain jo
 
 Each is a make target that writes `build/reports/<id>.txt` and exits non-zero on a miss, on a
 missing input or on a report it cannot parse (Magic, KLayout and netgen exit 0 on failure, so every
-report is parsed). `make check` runs them through the tests in `tests/`, in the order below.
+report is parsed). Each judges the cells of `CHECK_CELLS` (every cell unless a step of `make check`
+names its own). `make check` runs them through the tests in `tests/`, in the order below.
 
 | target | what it runs |
 |---|---|
@@ -81,26 +82,40 @@ report is parsed). `make check` runs them through the tests in `tests/`, in the 
 ### The order of the run (section 6)
 
 `make check` (and so `.ci/run`) runs the checks in three steps, defined in the top `Makefile`
-(`STEP1_CELLS`, `STEP2_CELLS`, `STEP3_CELLS`, `STEP3_TESTS`; `STEP1_TESTS` is every other test file)
-and run by `signoff/steps.sh`. Each step is one pytest process with its own report
-`build/reports/pytest-step<n>.xml`; each test file runs in one step only. A step with a miss ends
-the run there, and the run prints which later steps did not run and why. The list of unmet figures
-(`signoff/unmet.py`, K-unmet) and the closing line `tests: N passed, N failed` (`signoff/tally.py`,
-counted over the reports of the steps that ran) are printed after the steps on every run.
+(`STEP1_CELLS`, `STEP2_CELLS`, `STEP3_CELLS`, `ARRAYS_STEP`; `STEP1_TESTS` and `STEP3_TESTS` are every
+test file) and run by `signoff/steps.sh`. Each step is one pytest process with its own report
+`build/reports/pytest-step<n>.xml`, given `CHECK_CELLS` (the step's cells), `ABT_STEP=<n>` and
+`CHECK_ARRAYS` (`yes` in step 3 alone). Each check target judges only the cells of its list that
+`CHECK_CELLS` names (`$(call check,...)` in the `Makefile` and its fragments; outside `make check`,
+`CHECK_CELLS` is every cell); the views it reads are still built for every cell (`make cells`,
+`make lib` characterises every cell, `build/placements/placements.txt` holds every placement). A check
+left with no cell to judge fails. `tests/conftest.py` keeps each step's tests and deselects the others
+(none is skipped):
 
-| step | cells | test files | checks |
-|---|---|---|---|
-| 1 | the central cells mux2i_1, mux2_1 and, for row cells, the routed block | `test_00_build`, `test_01_template`, `test_02_select_page`, `test_10_drc`, `test_11_xor`, `test_12_lef`, `test_15_lvs`, `test_16_select_faults`, `test_20_block`, `test_21_sta`, `test_22_sdc`, `test_30_sim`, `test_40_lib`, `test_41_verilog`, `test_50_scap`, `test_51_arc`, `test_60_figures`, `test_90_unmet` | K-block, K-sta, K-sdc; K-scap and the figures (the mux cells only); P-space, P-lefpin, P-swap-io, P-cut-sb; and, whole, the checks below |
-| 2 | sequential cells with their Liberty arcs | none | none: the library has no sequential cell, and the run prints `step 2, sequential cells with their Liberty arcs: no members in this library (specification, section 6)` |
-| 3 | buf_1, inv_1, einvp_1, conb_1, tapvpwrvgnd_1, fill_1, fill_2, fill_4, fill_8 | `test_03_order`, `test_31_dc` | K-dc (tie, tap and fill cells); the order of the run itself |
+- a test whose name or parameters name a cell (`mux2i_1` or `abtgate__mux2i_1`; a parameter that is a
+  case file of `tests/cases/` naming the cell's full name in its text), or that is marked `cells(...)`,
+  runs in that cell's step; one naming cells of two steps fails collection;
+- a test marked `each_step` (a check on the real build that judges every cell) runs in steps 1 and 3,
+  each time judging that step's cells, its expectations taken from `CHECK_CELLS`;
+- a test marked `arrays` (it needs the abutment arrays of all cells) runs in step 3;
+- every other test runs in step 1.
 
-Checks that run whole in step 1, other cells included: K-drc-magic and K-drc-klayout (one set of
-placements with the arrays of all cells), K-xor, K-lib (whole Liberty files) and the template
-(`test_01_template`), and also K-build, K-lef, K-lefpin, K-lvs (with P-wl and P-ports), K-sim,
-K-verilog and K-arc, whose tests cover every cell of `CELLS` or `LOGIC_CELLS` in one run. A miss of
-buf_1 in one of these therefore stops the run at step 1. A test file that is not listed in
-`STEP3_TESTS` runs in step 1; a cell added to `CELLS` is put into one of the steps
-(`tests/test_03_order.py` fails otherwise).
+`tests/test_03_order.py` collects the suite as steps 1 and 3 and plainly, and checks that the two steps
+together keep every test, that no test naming a step-3 cell is in step 1 and none naming a central cell
+in step 3. A step with a miss ends the run there, and the run prints which later steps did not run and
+why. The list of unmet figures (`signoff/unmet.py`, K-unmet) and the closing line
+`tests: N passed, N failed` (`signoff/tally.py`, counted over the reports of the steps that ran) are
+printed after the steps on every run.
+
+| step | cells | checks |
+|---|---|---|
+| 1 | the central cells mux2i_1, mux2_1 and, for row cells, the routed block | on mux2i_1 and mux2_1: K-build, K-drc-magic and K-drc-klayout (each cell between two taps), K-xor, K-lef, K-lefpin, K-lvs, K-sim, K-lib (the two cells' entries, with the library's own entries: header, units, operating conditions, templates; OpenSTA and OpenROAD read each file), K-verilog, K-arc, K-scap, the row template (`test_01_template`); their planted faults and limit cases on these cells (P-space, P-lefpin, P-wl, P-ports, P-swap-io, P-cut-sb, P-libdelay, ...); K-block, K-sta, K-sdc (`test_20_block`, `test_21_sta`, `test_22_sdc`); the figures (`make figures`, which measures einvp_1 beside the kit's einvp_1 too: it is no check of `CHECK_CELLS`); the tests that name no cell: removed or garbled inputs, the report readers, the select page, the unmet list, the order of the run |
+| 2 | sequential cells with their Liberty arcs | none: the library has no sequential cell, and the run prints `step 2, sequential cells with their Liberty arcs: no members in this library (specification, section 6)` |
+| 3 | buf_1, inv_1, einvp_1, conb_1, tapvpwrvgnd_1, fill_1, fill_2, fill_4, fill_8, and the abutment arrays of all cells | the same real-build checks on these cells (K-build, K-drc-magic and K-drc-klayout with the arrays `array_r0mx` and `array_mirror` of section 2.3, K-xor, K-lef, K-lefpin, K-lvs, K-sim, K-lib, K-verilog, K-arc, K-scap on einvp_1's TE, the row template); K-dc (tie, tap and fill cells) and K-hiz (einvp_1); the planted faults and limit cases on these cells (P-wl, P-ports, P-contact, P-lefpin, P-libdelay, ...) |
+
+The abutment arrays hold every cell, so they are judged in step 3, the step that brings the more
+cells; a miss of buf_1 there ends the run in step 3, after the central cells passed. A cell added to
+`CELLS` is put into one of the steps (`tests/test_03_order.py` fails otherwise).
 
 ## Figures
 

@@ -49,6 +49,9 @@ section, temperature, VDD, RC rules file, kit Liberty, our Liberty name, release
 ## Checks
 - Each check is a make target named after its identifier (`make K-lvs`, ...). It writes
   `build/reports/<id>.txt` and exits non-zero on any miss, a missing input or an unparsed report.
+  It judges the cells of its list that `CHECK_CELLS` names (default: `CELLS`; each step of `make check`
+  passes its own, top `Makefile`), and fails when none is left; K-drc-magic and K-drc-klayout judge the
+  abutment arrays when `CHECK_ARRAYS` is `yes` (the default; step 3 of `make check`).
 - Tests are in `tests/` (pytest). A planted fault is a patch in `tests/cases/<check>/fail/` applied to a
   copy of the tree by the test; passing inputs sit beside it in `tests/cases/<check>/pass/`.
 - Names the tests rely on: P-space patches are `tests/cases/P-space/fail/<short>_*.patch` (one per mux

@@ -1,6 +1,6 @@
 # Figures: abtgate mux cells and tri-state inverters beside the kit cells (tt)
 
-run: `make figures`, commit 15b8172. Written by signoff/bench/figures.py (specification, sections 5.3, 7.1, 7.2). Corner tt: models `sky130.lib.spice` section tt, 25 C, VDD 1.8 V. Every cell is a Magic-extracted layout with parasitic C, measured by the same benches in the same ngspice runs: ours from build/cells/<cell>/<cell>.pex.spice; the kit cells extracted at run time from the kit's GDS (sky130_fd_sc_hd__mux2_1: 12 devices, 57 capacitors; sky130_fd_sc_hd__mux2i_1: 10 devices, 71 capacitors; sky130_fd_sc_hd__einvp_1: 6 devices, 36 capacitors).
+run: `make figures`, uncommitted (tree dirty, HEAD e0b6975). Written by signoff/bench/figures.py (specification, sections 5.3, 7.1, 7.2). Corner tt: models `sky130.lib.spice` section tt, 25 C, VDD 1.8 V. Every cell is a Magic-extracted layout with parasitic C, measured by the same benches in the same ngspice runs: ours from build/cells/<cell>/<cell>.pex.spice; the kit cells extracted at run time from the kit's GDS (sky130_fd_sc_hd__mux2_1: 12 devices, 57 capacitors; sky130_fd_sc_hd__mux2i_1: 10 devices, 71 capacitors; sky130_fd_sc_hd__einvp_1: 6 devices, 36 capacitors).
 
 Benches: S capacitance by the K-scap charge bench (100 ps ramps of S, data held at 00/01/10/11, C = |Q|/VDD, largest over states and edges); S-toggle energy (section 7.2): S rises then falls with data both 0 and both 1, energy from the cell's VPWR+VPB source, the larger state; delays 50 %-50 % at input slew 0.1 ns (20-80 %) and 0.005 pF, largest over the edges. The kit's A0, A1, S stand for I0, I1, S; sky130_fd_sc_hd__mux2_1 does not invert, sky130_fd_sc_hd__mux2i_1 does. G-scap and G-sE are judged against sky130_fd_sc_hd__mux2_1 for every mux cell: met when ours <= kit.
 
