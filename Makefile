@@ -126,6 +126,9 @@ STEP2_CELLS :=
 STEP3_CELLS := abtgate__buf_1 abtgate__inv_1 abtgate__einvp_1 abtgate__conb_1 abtgate__tapvpwrvgnd_1 \
                abtgate__fill_1 abtgate__fill_2 abtgate__fill_4 abtgate__fill_8
 ARRAYS_STEP := 3
+# the routed block's tests judge the block, whatever cells their names or cases name: step 1
+BLOCK_STEP  := 1
+BLOCK_TESTS := tests/test_20_block.py tests/test_21_sta.py tests/test_22_sdc.py
 CHECK_TESTS  = $(sort $(wildcard tests/test_*.py))
 STEP1_TESTS  = $(CHECK_TESTS)
 STEP3_TESTS  = $(CHECK_TESTS)

@@ -100,6 +100,7 @@ def built_copy(tmp_path):
 # The order of the run (specification, section 6; the top Makefile, signoff/steps.sh). Each step runs the
 # whole suite with ABT_STEP=<n> and CHECK_CELLS=<the step's cells>; this hook keeps the step's items and
 # deselects the others (never skips them):
+#   (0) an item of a test file of BLOCK_TESTS (the routed block) runs in BLOCK_STEP (step 1);
 #   (a) an item that names a cell runs in that cell's step: its id (test name and parameters) names the
 #       cell's short name (mux2i_1) or full name (abtgate__mux2i_1); a parameter that is a case file of
 #       tests/cases/ (a path, or a file name found there) names the cell's full name in its text; or the
@@ -166,8 +167,10 @@ def item_cells(item, cells):
     return found
 
 
-def item_steps(item, step_cells, arrays_step):
-    """the steps an item runs in (rules (a) to (d) above)"""
+def item_steps(item, step_cells, arrays_step, block=((), 1)):
+    """the steps an item runs in (rules (0) and (a) to (d) above)"""
+    if item.nodeid.split("::", 1)[0] in block[0]:
+        return {block[1]}
     cells = [c for n in STEPS for c in step_cells[n]]
     named = item_cells(item, cells)
     each = item.get_closest_marker("each_step") is not None
@@ -191,17 +194,18 @@ def item_steps(item, step_cells, arrays_step):
 
 
 def step_plan():
-    """({step: its cells}, ARRAYS_STEP) from the top Makefile"""
+    """({step: its cells}, ARRAYS_STEP, (BLOCK_TESTS, BLOCK_STEP)) from the top Makefile"""
     step_cells = {n: make_var(f"STEP{n}_CELLS").split() for n in STEPS}
     arrays_step = int(make_var("ARRAYS_STEP"))
-    return step_cells, arrays_step
+    block = (tuple(make_var("BLOCK_TESTS").split()), int(make_var("BLOCK_STEP")))
+    return step_cells, arrays_step, block
 
 
 def pytest_collection_modifyitems(config, items):
     step = os.environ.get("ABT_STEP")
     if not step:
         return
-    step_cells, arrays_step = step_plan()
+    step_cells, arrays_step, block = step_plan()
     if not step.isdigit() or int(step) not in STEPS or not step_cells[int(step)]:
         raise pytest.UsageError(f"ABT_STEP={step}: not a step of the top Makefile with cells")
     want = " ".join(step_cells[int(step)])
@@ -210,7 +214,7 @@ def pytest_collection_modifyitems(config, items):
                                 f"not the step's cells {want!r}")
     keep, drop = [], []
     for item in items:
-        (keep if int(step) in item_steps(item, step_cells, arrays_step) else drop).append(item)
+        (keep if int(step) in item_steps(item, step_cells, arrays_step, block) else drop).append(item)
     if drop:
         config.hook.pytest_deselected(items=drop)
     items[:] = keep

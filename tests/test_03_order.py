@@ -55,6 +55,7 @@ def test_every_test_file_in_each_step():
     files = sorted(str(p.relative_to(TOP)) for p in (TOP / "tests").glob("test_*.py"))
     assert sorted(s["STEP1_TESTS"]) == files and sorted(s["STEP3_TESTS"]) == files
     assert s["ARRAYS_STEP"] == ["3"]
+    assert make_var("BLOCK_TESTS").split() == BLOCK_TESTS and make_var("BLOCK_STEP") == "1"
 
 
 def collect(step=None, files=("tests",), cwd=TOP):
@@ -94,8 +95,9 @@ def test_steps_together_run_every_test(selections):
 
 def test_no_later_cell_in_step_1_and_no_central_cell_in_step_3(selections):
     s = steps()
-    assert not [i for i in selections[1] if names(i, s["STEP3_CELLS"])], \
-        [i for i in selections[1] if names(i, s["STEP3_CELLS"])][:20]
+    # the routed block's tests judge the block (step 1), whatever row cells their cases name
+    later = [i for i in selections[1] if names(i, s["STEP3_CELLS"]) and i.split("::")[0] not in BLOCK_TESTS]
+    assert not later, later[:20]
     assert not [i for i in selections[3] if names(i, s["STEP1_CELLS"])], \
         [i for i in selections[3] if names(i, s["STEP1_CELLS"])][:20]
     # each step has items naming its own cells, and the block's tests run in step 1 alone

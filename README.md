@@ -92,6 +92,8 @@ test file) and run by `signoff/steps.sh`. Each step is one pytest process with i
 left with no cell to judge fails. `tests/conftest.py` keeps each step's tests and deselects the others
 (none is skipped):
 
+- the tests of the routed block (`BLOCK_TESTS`: `test_20_block`, `test_21_sta`, `test_22_sdc`) run in
+  step 1, whatever row cells their cases name;
 - a test whose name or parameters name a cell (`mux2i_1` or `abtgate__mux2i_1`; a parameter that is a
   case file of `tests/cases/` naming the cell's full name in its text), or that is marked `cells(...)`,
   runs in that cell's step; one naming cells of two steps fails collection;
