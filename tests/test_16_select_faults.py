@@ -251,7 +251,8 @@ def test_p_cut_sb_k_sim_per_cell(cut_tree, cell):
     """K-sim on one logic cell at a time: each cell with SB fails on its own cut-off gate; the others pass."""
     _, logic = db(cut_tree)
     assert cell in logic
-    r = make(["K-sim", f"LOGIC_CELLS={cell}"], cwd=cut_tree)
+    # LOGIC_CELLS narrows CELLS too, so the cells judged (CHECK_CELLS) are narrowed with it
+    r = make(["K-sim", f"LOGIC_CELLS={cell}", f"CHECK_CELLS={cell}"], cwd=cut_tree)
     text = (cut_tree / SIM).read_text()
     if cell in sb_cells():
         assert r.returncode != 0, text[-3000:]
