@@ -71,12 +71,13 @@ names its own). `make check` runs them through the tests in `tests/`, in the ord
 | `K-drc-klayout` | the kit's `sky130A_mr.drc` with front-end, back-end and off-grid groups, and `sky130A.lydrc` from a run-time copy with its front-end rules on (transistor width, difftap.2 and difftap.2b), same placements |
 | `K-lvs` | netgen with the kit's set-up, extracted layout against the schematic; property errors fail; pin order compared |
 | `K-sim` | ngspice on the extracted netlist, every input combination and single-input transition at tt and ss, against the Verilog model |
-| `K-dc` | tap and fill: DC rail-to-rail current |
+| `K-dc` | tie outputs of conb_1 under a 10 µA load (HI ≥ VDD − 0.05 V, LO ≤ 0.05 V); tap and fill: DC rail-to-rail current |
+| `K-hiz` | einvp_1 with TE off: Z held through 10 kΩ to each rail while A toggles; leakage, DC deviation (≤ 18 mV) and transient disturbance (≤ 0.18 V) at tt and ss |
 | `K-lef`, `K-lefpin` | committed LEF equals the regenerated one; every LEF pin shape lies on a labelled shape of its net |
 | `K-lib`, `K-verilog` | committed Liberty against a regenerated one; Verilog specify delays taken from the Liberty |
-| `K-arc`, `K-scap` | separate benches: one arc per cell at a table point; S capacitance by charge measurement |
+| `K-arc`, `K-scap` | separate benches: one arc per cell at a table point; select capacitance (S of the muxes, TE of einvp_1) by charge measurement |
 | `K-xor` | KLayout XOR of diff, tap, poly, li1 and met1 against every cell of sky130_fd_sc_hd and the high-speed library's GDS |
-| `K-block`, `K-sta`, `K-sdc` | the routed block: merged-GDS DRC and LVS; OpenSTA at tt and ss; SDC, derates, limits and corner–RC pairs against section 8 |
+| `K-block`, `K-sta`, `K-sdc` | the routed block (every row cell; two einvp_1 on one tri-state net; conb_1 tying used inputs; fills widest first): merged-GDS DRC and LVS, OpenROAD's antenna check; OpenSTA at tt and ss; SDC, derates, limits and corner–RC pairs against section 8 |
 | `K-unmet` | prints the list of unmet figures (section 10) |
 
 ### The order of the run (section 6)
