@@ -16,15 +16,18 @@ def main(log, build, commit, out, command="HOME=$(mktemp -d) bash .ci/run", note
     if not m:
         sys.exit(f"benchmark: no 'CI: wall time' line in {log}")
     wall, cores = int(m.group(1)), int(m.group(2))
-    closing = [l for l in text.splitlines() if re.search(r"\d+ passed", l)]
-    durations = re.findall(r"^([0-9.]+)s (call|setup|teardown)\s+(\S+)", text, re.M)
+    closing = [l for l in text.splitlines() if re.match(r"^tests: \d+ passed, \d+ failed", l)]
+    # each step of make check prints its own --durations list: the slowest of all steps
+    durations = sorted(re.findall(r"^([0-9.]+)s (call|setup|teardown)\s+(\S+)", text, re.M),
+                       key=lambda d: -float(d[0]))
     lines = ["# Benchmark", "",
              f"One run of `{command}` on a fresh clone of commit {commit}, on this machine "
              f"({cores} cores). Times are wall-clock seconds of that one run; nothing here is a limit."
              + (f" {note}" if note else ""), "",
              f"- CI wall time: {wall} s ({wall / 60:.1f} min) on {cores} cores",
-             f"- pytest's closing line: {closing[-1].strip('= ') if closing else '(not found)'}", "",
-             "## Slowest test steps (pytest --durations)", "", "| s | step | test |", "|---:|---|---|"]
+             f"- the closing line (signoff/tally.py, over the steps that ran): {closing[-1] if closing else '(not found)'}", "",
+             "## Slowest test steps (pytest --durations, all steps of make check)", "", "| s | step | test |",
+             "|---:|---|---|"]
     for s, kind, name in durations[:25]:
         lines.append(f"| {float(s):.1f} | {kind} | `{name}` |")
     st = Path(build) / "block" / "stage_times.txt"
@@ -33,7 +36,7 @@ def main(log, build, commit, out, command="HOME=$(mktemp -d) bash .ci/run", note
         lines += ["```", st.read_text().rstrip(), "```"]
     else:
         lines.append("(no stage times: build/block/stage_times.txt missing)")
-    lines += ["", "## Characterisation, one ngspice process per corner", ""]
+    lines += ["", "## Characterisation, one run per corner (one ngspice process per cell, one after another)", ""]
     for corner in ("tt", "ss"):
         f = Path(build) / "run" / "char" / corner / "summary.txt"
         first = f.read_text().splitlines()[0] if f.exists() else "(no summary)"
