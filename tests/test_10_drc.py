@@ -352,8 +352,12 @@ def test_p_space_caught_by_both_drc_checks(damaged, patch):
     short = p_space_cell(patch)
     cell, name = f"abtgate__{short}", f"place_{short}"
     tree = damaged(f"P-space/fail/{patch}")
-    pm = make("K-drc-magic", cwd=tree)       # regenerates the cell from the patched recipe
-    pk = make("K-drc-klayout", cwd=tree)
+    # judged: the damaged cell's placement and one other cell's of this step (one item fails, the other
+    # passes); the other placements and the abutment arrays are judged by the real-build tests
+    judged_here = [cell] + [c for c in check_cells() if c != cell][:1]
+    args = [f"CHECK_CELLS={' '.join(judged_here)}", "CHECK_ARRAYS=no"]
+    pm = make(["K-drc-magic", *args], cwd=tree)       # regenerates the cell from the patched recipe
+    pk = make(["K-drc-klayout", *args], cwd=tree)
     assert pm.returncode != 0, "K-drc-magic missed P-space"
     assert pk.returncode != 0, "K-drc-klayout missed P-space"
     rm, rk = report(tree, "K-drc-magic"), report(tree, "K-drc-klayout")
@@ -364,8 +368,9 @@ def test_p_space_caught_by_both_drc_checks(damaged, patch):
     bk = placement_block(rk, name)
     assert re.search(rf"^  sky130A_mr\.drc: \[li\.3\] .*{cell}", bk, re.M), bk
     assert re.search(rf"^  sky130A\.lydrc: \[li\.3\] .*{cell}", bk, re.M), bk
-    # the other cells' own placements judged in this run stay clean: the patch damages one cell
-    for c in check_cells():
+    # the other cell's own placement judged in this run stays clean: the patch damages one cell
+    assert len(judged_here) == 2, judged_here
+    for c in judged_here:
         if c != cell:
             n = "place_" + c[len("abtgate__"):]
             assert placement_errors(rm, n) == 0, placement_block(rm, n)

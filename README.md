@@ -122,7 +122,8 @@ cells; a miss of buf_1 there ends the run in step 3, after the central cells pas
 
 ## Figures
 
-From `reports/figures.md`, written by `make figures` in the CI run of commit e2c074c (tt; every cell
+From `reports/figures.md`, written by `make figures` in the CI run of commit e2c074c for the mux cells
+and at commit 15b8172 (same mux figures) with einvp_1 added (tt; every cell
 Magic-extracted with parasitic capacitance and measured by the same benches in the same runs; the kit
 cells are extracted from the kit's GDS at run time). G-scap and G-sE (sections 7.1, 7.2) are judged
 against `sky130_fd_sc_hd__mux2_1` for both cells:
@@ -141,7 +142,13 @@ The kit cells' PMOS are `pfet_01v8_hvt`; ours are `pfet_01v8`, which is also why
 and leak more. Where the select capacitance goes, and the variants that were measured before this
 structure was chosen, are in `reports/select-study.md` (`make select-study`, commit 14b7006).
 
-`reports/benchmark.md`: `.ci/run` took 2589 s (43 min) with the process pinned to 2 cores
-(`taskset -c 0,1`, commit e2c074c; `nproc` 2) while a second clone ran on the other six cores
-(2522 s); it lists the slowest test steps, the block flow's stage times and the characterisation
-times. The run of commit 444f8a7 (2 cores) took 877 s for 196 tests; this one ran 309.
+abtgate__einvp_1 beside `sky130_fd_sc_hd__einvp_1` (same benches, `reports/figures.md`, commit 15b8172):
+TE capacitance 2.603 fF against 2.820 fF (0.923; R-einvp-te-cap, a reported figure: met), TE-toggle
+energy with A held 7.561 fJ against 8.927 fJ (0.847), A → Z 134.4 ps against 155.1 ps, TE → Z (enable)
+161.0 ps against 187.4 ps, area 7.99 µm² (5 sites) against 6.26 µm² (1.277).
+
+`reports/benchmark.md`: `.ci/run` took 2667 s (44.5 min) with the process pinned to 2 cores
+(`taskset -c 0,1`, commit ab371e5; `nproc` 2) while a second clone ran on the other six cores
+(2595 s), 545 tests in the three steps of section 6; it lists the slowest test steps, the block
+flow's stage times and the characterisation times. The run of commit e2c074c (2 cores, 309 tests)
+took 2589 s.
