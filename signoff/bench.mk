@@ -7,8 +7,8 @@ BENCH        := $(TOP)/signoff/bench
 BENCH_VIEWS   = $(foreach c,$(1),$(B)/cells/$(c)/$(c).gds $(B)/cells/$(c)/$(c).json)
 export BENCH_JOBS ?= 2
 
-.PHONY: K-sim K-dc K-scap K-arc K-hiz figures bench
-bench: K-sim K-dc K-scap K-arc K-hiz
+.PHONY: K-sim K-dc K-scap K-arc K-hiz K-entries figures bench
+bench: K-sim K-dc K-scap K-arc K-hiz K-entries
 
 # each check judges the cells of its list that CHECK_CELLS names (the top Makefile): the benches read
 # LOGIC_CELLS and ROW_CELLS, narrowed here for the check's own recipe; the views it reads are still made for
@@ -41,3 +41,13 @@ K-hiz: $(call BENCH_VIEWS,$(LOGIC_CELLS))
 # build/reports/figures-reported.tsv (the TE capacitance of each tri-state inverter beside the kit's einvp_1)
 figures: $(call BENCH_VIEWS,$(LOGIC_CELLS))
 	$(PYTHON) $(BENCH)/figures.py
+
+# K-entries: every Liberty entry type of section 5.2 at one table point (signoff/bench/kentries.py). It judges
+# the logic cells and the row cells of CHECK_CELLS: conb_1's tie outputs (function, max_capacitance), and the
+# tap and fill cells, which have no signal pin (the report says so). Results are kept by request in
+# build/kentries/<corner>.json, so a Liberty changed only in its values is judged without a new simulation.
+K-entries: export LOGIC_CELLS := $(call check,$(LOGIC_CELLS))
+K-entries: export ROW_CELLS := $(call check,$(ROW_CELLS))
+K-entries: $(call BENCH_VIEWS,$(LOGIC_CELLS) $(ROW_CELLS))
+	@$(call check_guard,K-entries,$(LOGIC_CELLS) $(ROW_CELLS))
+	$(PYTHON) $(BENCH)/kentries.py
