@@ -26,8 +26,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import reduce  # noqa: E402
-from boolexpr import (arc_analysis, sdf_cond_string, states, timing_sense, tristate_analysis,  # noqa: E402
-                      when_string)
+from boolexpr import arc_analysis, states, tristate_analysis, when_string  # noqa: E402
 from cellinfo import Cell, read_corners  # noqa: E402
 
 MODELS_REL = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -58,6 +57,7 @@ DISABLE_TAIL = 2.0         # ns: a disable transient lasts the ramp plus this
 
 
 RAMP_SEGMENTS = 10         # PWL segments per input ramp
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
 def tstep_for(t):
@@ -556,25 +556,21 @@ class Bench:
 
     # ---------------------------------------------------------------- plan per cell
     def arcs(self, cell, out):
-        """Timing arcs of one output: (pin, sense, state, when, sdf_cond) in input order.
-        Unate arcs: one unconditional arc, measured in the first sensitising state (binary order of the other
-        inputs). Non-unate arcs: one conditional arc per sensitising state (`when`, `sdf_cond`)."""
+        """Timing arcs of one output, in input order: one arc per pin and sense, without `when`
+        (specification, 5.2): dict(pin, sense, states, when=None, sdf_cond=None). A pin whose effect is positive
+        in some states of the other inputs and negative in others (the select of a mux) has two arcs, a
+        positive_unate one over the states of that sense and a negative_unate one over the others, as the kit's
+        Liberty writes the select arcs of sky130_fd_sc_hd__mux2_1. Each arc is measured in every one of its
+        states; its tables hold at each point the largest value over them (worst_over_states)."""
         res = []
         f = cell.functions[out]
         for p in cell.inputs:
             a = arc_analysis(f, cell.inputs, p, cell.three_state.get(out))
-            sense = timing_sense(a)
-            if sense is None:
-                continue
             others = [n for n in cell.inputs if n != p]
-            if sense == "non_unate":
-                for st in a["positive"] + a["negative"]:
-                    res.append({"pin": p, "sense": sense, "state": st, "when": when_string(st, others),
-                                "sdf_cond": sdf_cond_string(st, others)})
-            else:
-                st = (a["positive"] + a["negative"])[0]
-                res.append({"pin": p, "sense": sense, "state": st, "when": None, "sdf_cond": None,
-                            "measured_in": when_string(st, others)})
+            for sense, sts in (("positive_unate", a["positive"]), ("negative_unate", a["negative"])):
+                if sts:
+                    res.append({"pin": p, "sense": sense, "states": sts, "others": others, "when": None,
+                                "sdf_cond": None})
         return res
 
     def tri_arcs(self, cell, out):
@@ -602,16 +598,18 @@ class Bench:
 
     def maxcap(self, k, cell, out, arcs, log, tris=()):
         """The load at which the slowest 20-80 % output transition (all arcs of the output, combinational and
-        three_state_enable, input slews at both ends of the table, both edges) reaches MAX_TRANSITION: two
+        three_state_enable, in every sensitising state, input slews at both ends of the table, both edges)
+        reaches MAX_TRANSITION: two
         starting loads, then SEARCH_STEPS secant steps; the last estimate is rounded down to 4 significant
         digits."""
         def f(c):
             trs = []
             for a in arcs:
-                for s in (SLEWS[0], SLEWS[-1]):
-                    r = self.edge_pair(k, cell, a["pin"], a["state"], s / (SLEW_HI - SLEW_LO), SEARCH_WINDOW,
-                                       {out: c}, tstep=SEARCH_TSTEP)["outputs"][out]
-                    trs += [r["rise"]["transition"], r["fall"]["transition"]]
+                for st in a["states"]:
+                    for s in (SLEWS[0], SLEWS[-1]):
+                        r = self.edge_pair(k, cell, a["pin"], st, s / (SLEW_HI - SLEW_LO), SEARCH_WINDOW,
+                                           {out: c}, tstep=SEARCH_TSTEP)["outputs"][out]
+                        trs += [r["rise"]["transition"], r["fall"]["transition"]]
             for a in tris:
                 for ts in a["states"]:
                     for s in (SLEWS[0], SLEWS[-1]):
@@ -663,7 +661,7 @@ class Bench:
             res["pins"], res["input_power"], res["out"] = {}, {}, {}
             for o in cell.outputs:
                 cmax, fit = self.tie_maxcap(k, cell, o, log)
-                res["out"][o] = {"arcs": [], "tristate": [], "max_capacitance": cmax, "loads": None,
+                res["out"][o] = {"arcs": [], "power": [], "tristate": [], "max_capacitance": cmax, "loads": None,
                                  "maxcap_search": fit["points"], "capacitance": None}
             return res
         # pin capacitance, charge method, every state of the other inputs
@@ -702,7 +700,8 @@ class Bench:
             arcs = self.arcs(cell, o)
             tris = self.tri_arcs(cell, o)
             if not arcs and not tris:
-                res["out"][o] = {"arcs": [], "tristate": [], "max_capacitance": None, "capacitance": None}
+                res["out"][o] = {"arcs": [], "power": [], "tristate": [], "max_capacitance": None,
+                                 "capacitance": None}
                 continue
             cmax, fit = self.maxcap(k, cell, o, arcs, log, tris)
             loads = [round(LOAD_MIN * (cmax / LOAD_MIN) ** (j / (NPOINTS - 1)), 7) for j in range(NPOINTS)]
@@ -713,34 +712,49 @@ class Bench:
                 return 1.0 + 10.0 * tr_est + s / (SLEW_HI - SLEW_LO), tstep_for(tr_est)
 
             for a in arcs:
-                tabs = {n: [] for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                        "rise_power", "fall_power")}
-                for s in SLEWS:
-                    row = {n: [] for n in tabs}
-                    for c in loads:
-                        window, step = window_for(s, c)
-                        r = self.edge_pair(k, cell, a["pin"], a["state"], s / (SLEW_HI - SLEW_LO), window, {o: c},
-                                           tstep=step)
-                        ro = r["outputs"][o]
-                        row["cell_rise"].append(ro["rise"]["delay"])
-                        row["cell_fall"].append(ro["fall"]["delay"])
-                        row["rise_transition"].append(ro["rise"]["transition"])
-                        row["fall_transition"].append(ro["fall"]["transition"])
-                        # internal energy: supply energy of the edge, less C_load * VDD^2 on an output rise
-                        e_r = r["energy"][ro["rise"]["edge"]] - c * vdd * vdd
-                        e_f = r["energy"][ro["fall"]["edge"]]
-                        row["rise_power"].append(e_r)
-                        row["fall_power"].append(e_f)
-                    for n in tabs:
-                        tabs[n].append(row[n])
-                a.update(tabs)
+                per_state = []
+                for st in a["states"]:
+                    tabs = {n: [] for n in TABLE_NAMES}
+                    for s in SLEWS:
+                        row = {n: [] for n in tabs}
+                        for c in loads:
+                            window, step = window_for(s, c)
+                            r = self.edge_pair(k, cell, a["pin"], st, s / (SLEW_HI - SLEW_LO), window, {o: c},
+                                               tstep=step)
+                            ro = r["outputs"][o]
+                            row["cell_rise"].append(ro["rise"]["delay"])
+                            row["cell_fall"].append(ro["fall"]["delay"])
+                            row["rise_transition"].append(ro["rise"]["transition"])
+                            row["fall_transition"].append(ro["fall"]["transition"])
+                            # internal energy of each output edge: the supply energy of the edge less
+                            # 1/2 C_load VDD^2, on the rise and on the fall alike (specification, 5.2)
+                            row["rise_power"].append(reduce.internal_energy(r["energy"][ro["rise"]["edge"]], c, vdd))
+                            row["fall_power"].append(reduce.internal_energy(r["energy"][ro["fall"]["edge"]], c, vdd))
+                        for n in tabs:
+                            tabs[n].append(row[n])
+                    per_state.append((when_string(st, a["others"]), tabs))
+                a["by_state"] = per_state
+                a["measured"] = [w for w, _ in per_state]
+                for n in TABLE_NAMES:
+                    a[n], a[n + "_from"] = reduce.worst_over_states([(w, t[n]) for w, t in per_state])
+            # output internal power: one group per related pin, without `when`: at each point the largest over
+            # every state that sensitises the pin, of both senses (the kit's mux2_1 has one S group)
+            power = []
+            for p in cell.inputs:
+                mine = [(w, t) for a in arcs if a["pin"] == p for w, t in a["by_state"]]
+                if not mine:
+                    continue
+                g = {"pin": p, "measured": [w for w, _ in mine]}
+                for n in ("rise_power", "fall_power"):
+                    g[n], g[n + "_from"] = reduce.worst_over_states([(w, t[n]) for w, t in mine])
+                power.append(g)
             for a in tris:
                 self.tri_tables(k, cell, o, a, loads, window_for)
             trans = [max(r) for a in arcs for r in a["rise_transition"] + a["fall_transition"]]
             trans += [max(r) for a in tris for r in a["enable"]["rise_transition"] + a["enable"]["fall_transition"]]
             worst_edge = max(trans)
             log.append(f"{cell.name}.{o}: slowest table transition at max_capacitance {worst_edge:.4f} ns")
-            res["out"][o] = {"arcs": arcs, "tristate": tris, "max_capacitance": cmax, "loads": loads,
+            res["out"][o] = {"arcs": arcs, "power": power, "tristate": tris, "max_capacitance": cmax, "loads": loads,
                              "maxcap_search": fit["points"], "max_table_transition": worst_edge, "capacitance": None}
         # tri-state outputs in the held circuit: three_state_disable delays, capacitance in the Z state
         if k in self.held:
@@ -758,8 +772,8 @@ class Bench:
         (Z -> 1), cell_fall and fall_transition from those whose value is 0 (Z -> 0); at each point the largest
         over those states (specification, 5.2: the arc has no `when`). Internal power (`when` = the side-input
         state, as the kit's einvp_1): rise_power is the energy of the edge that makes the output rise (Z -> 1 on
-        enable; 0 -> Z, the Liberty's rise of a disable), fall_power that of the other edge; C_load * VDD^2 is
-        subtracted from the enabling edge to 1, as from every output rise of this library."""
+        enable; 0 -> Z, the Liberty's rise of a disable), fall_power that of the other edge; 1/2 C_load * VDD^2
+        is subtracted from each enabling edge (the output swings over it), nothing from a disabling edge."""
         vdd = self.vdd
         per_state = []
         for ts in a["states"]:
@@ -771,7 +785,9 @@ class Bench:
                     r = self.tri_pair(k, cell, out, a["pin"], ts, s / (SLEW_HI - SLEW_LO), window, c, tstep=step)
                     row["delay"].append(r["delay"])
                     row["transition"].append(r["transition"])
-                    row["e_enable"].append(r["energy"]["1"] - (c * vdd * vdd if ts["value"] else 0.0))
+                    # the enabling edge swings the output (Z -> 1 from 0, Z -> 0 from VDD): 1/2 C_load VDD^2 off,
+                    # as every output edge (5.2); the disabling edge leaves it on its capacitor: nothing off
+                    row["e_enable"].append(reduce.internal_energy(r["energy"]["1"], c, vdd))
                     row["e_disable"].append(r["energy"]["2"])
                 for n in tab:
                     tab[n].append(row[n])

@@ -312,7 +312,8 @@ def tie_lib_patches(tt_lib, ties):
 
 def cell_verilog_patches(cells):
     """Per-cell K-verilog patches: every delay of every specify path of each logic cell of `cells` 1 ps longer, one
-    patch each (`<short>-<src>-<dst>-<delay>-plus-1ps.patch`; a conditional path's patch name adds its index)."""
+    patch each (`<short>-<src>-<dst>-<delay>-plus-1ps.patch`; a pin with one path per sense adds `-positive` or `-negative`, a
+    conditional path its index)."""
     base = TOP / "tests" / "cases" / "K-verilog" / "fail"
     for cell in cells:
         short = cell.split("__", 1)[1]
@@ -323,18 +324,22 @@ def cell_verilog_patches(cells):
             raise ValueError(f"{rel}: no specify path")
         seen = {}
         for i in paths:
-            m = re.search(r"\((\w+) [+-]?=> (\w+)\) = \(([^)]*)\);", src[i])
-            n = len(m.group(3).split(","))
+            m = re.search(r"\((\w+) ([+-]?)=> (\w+)\) = \(([^)]*)\);", src[i])
+            n = len(m.group(4).split(","))
             names = ["rise", "fall"] if n == 2 else ["t01", "t10", "t0Z", "tZ1", "t1Z", "tZ0"]
-            pair = f"{m.group(1)}-{m.group(2)}"
-            seen[pair] = seen.get(pair, 0) + 1
-            tag = pair + (f"-if{seen[pair]}" if src[i].strip().startswith("if") else "")
+            pair = f"{m.group(1)}-{m.group(3)}"
+            # a pin with a path per sense (the select of a mux): the sense names the patch
+            pol = {"+": "-positive", "-": "-negative", "": ""}[m.group(2)]
+            twice = sum(1 for j in paths if re.search(rf"\({m.group(1)} [+-]?=> {m.group(3)}\)", src[j])) > 1
+            key = pair + (pol if twice else "")
+            seen[key] = seen.get(key, 0) + 1
+            tag = key + (f"-if{seen[key]}" if src[i].strip().startswith("if") else "")
             for col in range(n):
                 new = list(src)
                 # NUM needs a decimal point: a condition's 1'b0 is not one of the line's numbers
                 new[i], a, b = replace_value(src[i], col, lambda x: x + 0.001)
                 write(base / f"{short}-{tag}-{names[col]}-plus-1ps.patch",
-                      [f"Deliberate test bug: delay {names[col]} of the specify path {m.group(1)} -> {m.group(2)} of "
+                      [f"Deliberate test bug: delay {names[col]} of the specify path {m.group(1)} -> {m.group(3)} of "
                        f"{cell} 1 ps longer than the", f"Liberty's ({a} -> {b} ns). K-verilog must fail."],
                       rel, src, new)
 

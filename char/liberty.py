@@ -151,6 +151,28 @@ def write(results):
     return "\n".join(w.lines) + "\n"
 
 
+def states_comment(group, tables):
+    """Comment lines naming the side-input state that gave each entry of a group's tables (specification, 5.2:
+    a table of an arc without `when` holds the largest value over the states that sensitise the arc). For each
+    table, the state when one state gave every entry, else a grid of state numbers (rows: index_1)."""
+    labels = list(group["measured"])
+    parts = []
+    for t in tables:
+        grid = group[t + "_from"]
+        used = {w for row in grid for w in row}
+        if len(used) == 1:
+            parts.append(f"{t}: {_state(next(iter(used)))}")
+        else:
+            parts.append(f"{t}: " + " / ".join(" ".join(str(labels.index(w) + 1) for w in row) for row in grid))
+    head = ("largest over the sensitising states " + ", ".join(f"{n + 1}: {_state(w)}" for n, w in enumerate(labels))
+            + " (specification, 5.2); state of each entry:")
+    return ["/* " + head] + ["   " + p + ("" if n < len(parts) - 1 else " */") for n, p in enumerate(parts)]
+
+
+def _state(label):
+    return label if label else "(no side input)"
+
+
 def _cell(w, d, cell, slews):
     w(d, f'cell ("{cell["name"]}") {{')
     e = d + 1
@@ -209,13 +231,13 @@ def _cell(w, d, cell, slews):
         w(f, 'power_down_function : "(!VPWR + VGND)";')
         w(f, 'related_ground_pin : "VGND";')
         w(f, 'related_power_pin : "VPWR";')
-        for a in oc["arcs"]:
+        for g in oc.get("power", []):
             w(f, "internal_power () {")
-            w(f + 1, f'related_pin : "{a["pin"]}";')
-            if a["when"]:
-                w(f + 1, f'when : "{a["when"]}";')
-            w.table(f + 1, "rise_power", "power_outputs_1", slews, a["rise_power"], oc["loads"])
-            w.table(f + 1, "fall_power", "power_outputs_1", slews, a["fall_power"], oc["loads"])
+            w(f + 1, f'related_pin : "{g["pin"]}";')
+            for line in states_comment(g, ("rise_power", "fall_power")):
+                w(f + 1, line)
+            w.table(f + 1, "rise_power", "power_outputs_1", slews, g["rise_power"], oc["loads"])
+            w.table(f + 1, "fall_power", "power_outputs_1", slews, g["fall_power"], oc["loads"])
             w(f, "}")
         for a in oc.get("tristate", []):
             for g in a["power"]:
@@ -230,9 +252,8 @@ def _cell(w, d, cell, slews):
             w(f + 1, f'related_pin : "{a["pin"]}";')
             w(f + 1, f'timing_sense : "{a["sense"]}";')
             w(f + 1, 'timing_type : "combinational";')
-            if a["when"]:
-                w(f + 1, f'when : "{a["when"]}";')
-                w(f + 1, f'sdf_cond : "{a["sdf_cond"]}";')
+            for line in states_comment(a, TIME_TABLES):
+                w(f + 1, line)
             for t in TIME_TABLES:
                 w.table(f + 1, t, "del_1_5_5", slews, a[t], oc["loads"])
             w(f, "}")

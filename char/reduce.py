@@ -25,6 +25,25 @@ def worst_table(tables):
     return [[max(t[i][j] for t in tables) for j in range(shape[i])] for i in range(len(shape))]
 
 
+def worst_over_states(labelled):
+    """A table of an arc without `when` (specification, 5.2) from the tables of its sensitising states:
+    labelled = [(state label, table), ...]. Returns (table, labels): at each point the largest value over the
+    states, and the label of the state that gave it (the first one listed, where two are equal)."""
+    if not labelled:
+        raise ValueError("worst_over_states() of nothing")
+    table = worst_table([t for _, t in labelled])
+    labels = [[next(w for w, t in labelled if t[i][j] == v) for j, v in enumerate(row)]
+              for i, row in enumerate(table)]
+    return table, labels
+
+
+def internal_energy(supply_energy, c_load, vdd):
+    """The internal energy of an output edge (specification, 5.2, as the kit's Liberty counts it): the energy
+    drawn from VPWR and VPB over the edge less 1/2 C_load VDD^2, on the rising and on the falling edge alike
+    (pJ, with pF and V)."""
+    return supply_energy - 0.5 * c_load * vdd * vdd
+
+
 def pin_capacitance(rise_cap, fall_cap):
     """Liberty `capacitance` of an input pin: the larger of rise_capacitance and fall_capacitance
     (specification, section 6, K-scap)."""

@@ -273,6 +273,51 @@ def test_worst_table_is_the_largest_per_point_both_orders():
         reduce.worst_table([])
 
 
+def test_worst_over_states_names_the_state_both_orders():
+    """The largest over the sensitising states at each point, and the state that gave it, whichever state is
+    listed first (5.2; the state is written in a comment of the arc)."""
+    a = [[0.10, 0.30], [0.20, 0.05]]
+    b = [[0.20, 0.10], [0.10, 0.40]]
+    best = [[0.20, 0.30], [0.20, 0.40]]
+    assert reduce.worst_over_states([("!I1&!S", a), ("I1&!S", b)]) == (best, [["I1&!S", "!I1&!S"],
+                                                                              ["!I1&!S", "I1&!S"]])
+    assert reduce.worst_over_states([("I1&!S", b), ("!I1&!S", a)]) == (best, [["I1&!S", "!I1&!S"],
+                                                                              ["!I1&!S", "I1&!S"]])
+    with pytest.raises(ValueError):
+        reduce.worst_over_states([])
+
+
+def test_internal_energy_takes_half_cv2_off_each_edge():
+    """Output internal power (5.2): supply energy of the edge less 1/2 C_load VDD^2, on the rise and the fall
+    alike, so that rise plus fall is the cycle's energy less C_load VDD^2."""
+    c, vdd = 0.01, 1.8
+    half = 0.5 * c * vdd * vdd
+    assert reduce.internal_energy(0.05, c, vdd) == pytest.approx(0.05 - half)
+    assert reduce.internal_energy(0.002, c, vdd) == pytest.approx(0.002 - half)
+    cycle = reduce.internal_energy(0.05, c, vdd) + reduce.internal_energy(0.002, c, vdd)
+    assert cycle == pytest.approx(0.052 - c * vdd * vdd)
+    assert reduce.internal_energy(0.05, 0.0, vdd) == 0.05
+
+
+def test_select_arcs_one_per_sense():
+    """An input positive in some states and negative in others has one arc per sense without `when`, as the
+    kit's mux2_1 writes S (5.2); each arc lists every state of its sense; a unate pin has one arc over all its
+    sensitising states."""
+    sys.path.insert(0, str(TOP / "char"))
+    import characterise
+
+    class Cell:
+        inputs = ["I0", "I1", "S"]
+        three_state = {}
+        functions = {"Y": Expr("!((I0&!S) | (I1&S))")}
+    arcs = characterise.Bench.arcs(None, Cell, "Y")
+    got = [(a["pin"], a["sense"], a["states"], a["when"]) for a in arcs]
+    assert got == [("I0", "negative_unate", [{"I1": 0, "S": 0}, {"I1": 1, "S": 0}], None),
+                   ("I1", "negative_unate", [{"I0": 0, "S": 1}, {"I0": 1, "S": 1}], None),
+                   ("S", "positive_unate", [{"I0": 1, "I1": 0}], None),
+                   ("S", "negative_unate", [{"I0": 0, "I1": 1}], None)]
+
+
 def test_tristate_analysis_of_einvp():
     """einvp_1 (Z = !A, high-Z when !TE): A -> Z sensitised by TE = 1 alone; TE enables on its rise, to 1 with
     A = 0 and to 0 with A = 1; A switches Z between high-Z and driven in no state."""

@@ -130,3 +130,13 @@ def test_karc_edited_inside_limit_passes(damaged, tmp_path, case):
     (21.9e-12, 20e-12, True), (22.1e-12, 20e-12, False), (17.9e-12, 20e-12, False)])
 def test_limit_is_5_percent_or_2_ps(lib_v, meas_v, ok):
     assert karc.within(lib_v, meas_v) is ok
+
+
+def test_largest_over_states_both_orders():
+    """K-arc compares a table of an arc without `when` with the largest over its sensitising states (5.2)."""
+    a = {"state": {"I1": 0, "S": 0}, "meas": 120e-12}
+    b = {"state": {"I1": 1, "S": 0}, "meas": 131e-12}
+    assert karc.largest_measured([a, b]) is b
+    assert karc.largest_measured([b, a]) is b
+    with pytest.raises(Exception):
+        karc.largest_measured([])

@@ -13,9 +13,11 @@ The Liberty read is the committed one (lib/<name>.lib), both corners.
   - delay: from the input crossing input_threshold_pct_* to the output crossing
     output_threshold_pct_* (50 %-50 % in the kit's convention);
   - transition: the output's time between the slew thresholds divided by slew_derate_from_library.
-Every state of the other inputs that sensitises the arc (and satisfies the timing group's `when`, if
-any) is simulated; each must agree with the table value. The timing_sense written is checked against
-the edge directions simulated. For a tri-state output (a `three_state` expression on the Liberty pin;
+Every state of the other inputs that sensitises the arc with the group's timing_sense (and satisfies the
+timing group's `when`, if any) is simulated; the table value must agree with the largest of them
+(specification, 5.2: a table of an arc without `when` holds the largest value over the sensitising
+states). The timing_sense written is checked against the edge directions simulated; a group whose sense
+no state gives fails. For a tri-state output (a `three_state` expression on the Liberty pin;
 the cell's JSON three_state must name the same outputs), only the states in which that expression is
 false (the output enabled) sensitise the data arc: einvp_1's A -> Z is simulated with TE = 1.
 """
@@ -37,6 +39,14 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 def within(lib_v, meas_v):
     return abs(lib_v - meas_v) <= max(REL * abs(meas_v), ABS)
+
+
+def largest_measured(checks):
+    """The check with the largest measured value among those of one timing group and table (its sensitising
+    states): the value a table of an arc without `when` holds (specification, 5.2)."""
+    if not checks:
+        raise bl.BenchError("no state measured for a table")
+    return max(checks, key=lambda ch: ch["meas"])
 
 
 def time_unit(lib):
@@ -106,10 +116,13 @@ def plan_cell(lib, cell, meta, ports, corner):
             f0 = bl.bool_eval(func, {**st, rel: 0})
             f1 = bl.bool_eval(func, {**st, rel: 1})
             enabled = hiz is None or bl.bool_eval(hiz, {**st, rel: 0}) == bl.bool_eval(hiz, {**st, rel: 1}) == 0
-            if f0 != f1 and enabled and (when is None or bl.bool_eval(when, {**st, rel: 0}) == bl.bool_eval(when, {**st, rel: 1}) == 1):
+            of_sense = {"positive_unate": f1 > f0, "negative_unate": f1 < f0}.get(sense, True)
+            if f0 != f1 and enabled and of_sense and \
+                    (when is None or bl.bool_eval(when, {**st, rel: 0}) == bl.bool_eval(when, {**st, rel: 1}) == 1):
                 sts.append((st, f0, f1))
         if not sts:
-            raise bl.BenchError(f"{cell}: no state sensitises {rel} -> {out} (when {when}, three_state {hiz})")
+            raise bl.BenchError(f"{cell}: no state sensitises {rel} -> {out} as {sense} (when {when}, "
+                                f"three_state {hiz})")
         for tname in TABLES:
             tgs = g.sub(tname)
             if len(tgs) != 1:
@@ -157,23 +170,34 @@ def run_corner(cn, corner, lib, cells):
     t = data["time"]
     lines, ok = [], True
     for cell, checks in plan.items():
+        # one judgement per timing group and table: the Liberty value against the largest over the group's
+        # sensitising states (specification, 5.2: a table of an arc without `when` holds the largest)
+        judged = {}
         for ch in checks:
             i = ch["inst"]
             d, tr = ms.arc_measure(t, data[i.vnode(ch["rel"])], data[i.vnode(ch["out"])], corner["vdd"],
                                    ch["in_rising"], ch["out_rising"], thr)
-            meas = d if ch["table"].startswith("cell_") else tr / thr["derate"]
-            good = within(ch["lib"], meas)
-            sense_ok = (ch["sense"] == "non_unate" or
-                        (ch["sense"] == "positive_unate" and ch["in_rising"] == ch["out_rising"]) or
-                        (ch["sense"] == "negative_unate" and ch["in_rising"] != ch["out_rising"]))
+            ch["meas"] = d if ch["table"].startswith("cell_") else tr / thr["derate"]
+            ch["sense_ok"] = (ch["sense"] == "non_unate" or
+                              (ch["sense"] == "positive_unate" and ch["in_rising"] == ch["out_rising"]) or
+                              (ch["sense"] == "negative_unate" and ch["in_rising"] != ch["out_rising"]))
+            judged.setdefault((ch["group"], ch["table"]), []).append(ch)
+        for (_, table), chs in judged.items():
+            c0 = chs[0]
+            worst = largest_measured(chs)
+            good = within(c0["lib"], worst["meas"])
+            sense_ok = all(ch["sense_ok"] for ch in chs)
             ok = ok and good and sense_ok
-            st = " ".join(f"{k}={v}" for k, v in ch["state"].items())
+            per = "; ".join(f"{' '.join(f'{k}={v}' for k, v in ch['state'].items())}; {ch['rel']} "
+                            f"{'rise' if ch['in_rising'] else 'fall'}: {ch['meas'] * 1e12:.2f} ps" for ch in chs)
+            st = " ".join(f"{k}={v}" for k, v in worst["state"].items())
             lines.append(
-                f"  {cn} {cell} {ch['rel']}->{ch['out']} ({ch['sense']}{', when ' + ch['when'] if ch['when'] else ''}; {st}; "
-                f"{ch['rel']} {'rise' if ch['in_rising'] else 'fall'}) {ch['table']}"
-                f"[{ch['k'][0]}][{ch['k'][1]}] slew {ch['slew'] * 1e9:.4g} ns load {ch['load'] * 1e12:.4g} pF: "
-                f"Liberty {ch['lib'] * 1e12:.2f} ps, bench {meas * 1e12:.2f} ps, "
-                f"{(ch['lib'] - meas) * 1e12:+.2f} ps ({bl.rel_err(ch['lib'], meas) * 100:+.2f} %)"
+                f"  {cn} {cell} {c0['rel']}->{c0['out']} ({c0['sense']}{', when ' + c0['when'] if c0['when'] else ''}; "
+                f"{st}; {c0['rel']} {'rise' if worst['in_rising'] else 'fall'}) {table}"
+                f"[{c0['k'][0]}][{c0['k'][1]}] slew {c0['slew'] * 1e9:.4g} ns load {c0['load'] * 1e12:.4g} pF: "
+                f"Liberty {c0['lib'] * 1e12:.2f} ps, bench {worst['meas'] * 1e12:.2f} ps (the largest over "
+                f"{len(chs)} state{'s' if len(chs) > 1 else ''}: {per}), "
+                f"{(c0['lib'] - worst['meas']) * 1e12:+.2f} ps ({bl.rel_err(c0['lib'], worst['meas']) * 100:+.2f} %)"
                 f"{'' if sense_ok else ' timing_sense contradicts the edges'} -> {'ok' if good and sense_ok else 'MISS'}")
     return lines, ok, thr
 

@@ -79,30 +79,36 @@ leakage 1 nW, energy in pJ (V x pF); delay 50 % in to 50 % out; transition 20-80
   The search and the slowest table entry at max_capacitance are printed in `build/run/char/<corner>/summary.txt`
   (tt, commit 8f03ac7: mux2i_1 0.1773 pF, slowest table transition 1.4993 ns; buf_1 0.1819 pF, 1.4994 ns;
   inv_1 0.1764 pF, 1.4991 ns; einvp_1 0.06942 pF, 1.4979 ns).
-- **Timing arcs** (cell_rise, cell_fall, rise_transition, fall_transition). timing_sense from the function:
-  positive_unate / negative_unate when the output follows the pin (or its inverse) in every sensitising
-  state of the other inputs; one unconditional arc, measured in the first sensitising state in binary order
-  of the other inputs (mux2i_1 I0->Y: I1=0, S=0; I1->Y: I0=0, S=1). `non_unate` when both senses occur
-  (mux2i_1 S->Y): one conditional arc per sensitising state, data inputs set so that the output changes:
-  `when : "I0&!I1"`, `sdf_cond : "I0 == 1'b1 && I1 == 1'b0"` (S rise gives Y rise) and
-  `when : "!I0&I1"`, `sdf_cond : "I0 == 1'b0 && I1 == 1'b1"` (S rise gives Y fall). In each, cell_rise
-  is the delay of the S edge that makes Y rise in that state, cell_fall that of the other edge.
+- **Timing arcs** (cell_rise, cell_fall, rise_transition, fall_transition), one `timing` group per input pin
+  and sense, without `when` (specification, 5.2). The sense comes from the function: the states of the other
+  inputs in which the output follows the pin are its positive_unate states, those in which it follows the
+  inverse its negative_unate states. A pin with states of one sense has one arc (mux2i_1 I0->Y,
+  negative_unate, over I1=0 and I1=1 with S=0); a pin with both (the select of a mux) has two, a
+  positive_unate and a negative_unate one, as the kit's Liberty writes the S arcs of
+  sky130_fd_sc_hd__mux2_1 (mux2i_1 S->Y: positive_unate in state I0&!I1, negative_unate in !I0&I1). Each arc
+  is measured in every one of its states, and each table entry is the largest over them
+  (`reduce.worst_over_states`); a comment in the group numbers the states and names, for each table, the
+  state that gave every entry or a grid of state numbers (rows: input transition). Cost: the data arcs of the
+  two muxes are measured in two states each. The two states of mux2i_1's data arcs differ by at most 0.21 %
+  at any entry of any table (`char/characterise.py --corner tt --cells "abtgate__mux2i_1 abtgate__einvp_1"`
+  on the tree of the commit that adds this paragraph): the unselected input sits behind an off transmission
+  gate.
 - **Pin capacitance, charge method** (the definition shared with K-scap): an ideal source ramps the pin
   linearly 0 -> VDD in 100 ps with the other inputs held, outputs unloaded (1 aF); the source current is
   integrated from the start of the ramp to 2 ns after its end; C = |Q| / VDD. The falling ramp (VDD -> 0,
   same window) starts 0.4 ns after the rising one's window. rise_capacitance = the largest over the states
   of the other inputs of the rising-ramp value, fall_capacitance likewise from the falling ramp, and
   `capacitance` = the larger of the two (section 6, K-scap). 1 ps time step.
-- **Internal power of output arcs** (rise_power, fall_power tables, one internal_power group per timing
-  arc, with the same `when`): E = the energy drawn from VPWR and VPB together, VDD x (charge from both),
-  integrated over the edge's window (ramp start to the end of its settle window). On an output rise the
-  energy that charges the external load, C_load x VDD^2, is subtracted; on an output fall nothing is
-  subtracted. Leakage over the window (below 1e-6 pJ) is not subtracted.
-  Note on the kit: sky130_fd_sc_hd__mux2i_1 (tt) at 0.0686745 pF has S->Y rise_power 0.1198 pJ and
-  fall_power -0.1055 pJ, with 1/2 C VDD^2 = 0.111 pJ: the kit's tables look like "supply energy minus
-  1/2 C VDD^2 on each edge", not "minus C VDD^2 on the rise". Both give the same energy per full output
-  cycle (OpenSTA adds 1/2 C VDD^2 per transition as switching power); this library uses the split stated
-  in this section, so its fall_power of a switching output is not the large negative number of the kit.
+- **Internal power of output arcs** (rise_power, fall_power tables; one internal_power group per related
+  pin, without `when`, as the kit's mux2_1 has one S group): E = the energy drawn from VPWR and VPB together,
+  VDD x (charge from both), integrated over the edge's window (ramp start to the end of its settle window),
+  less 1/2 C_load x VDD^2 on the rising and on the falling edge alike (specification, 5.2, as the kit's
+  Liberty counts it; `reduce.internal_energy`): rise plus fall is the cycle's energy less C_load x VDD^2, and
+  the fall_power of a large load is negative, as the kit's (sky130_fd_sc_hd__mux2i_1 at tt, 0.0686745 pF: S->Y
+  rise_power 0.1198 pJ, fall_power -0.1055 pJ, with 1/2 C VDD^2 = 0.111 pJ). rise_power is the output's
+  rising edge. Each entry is the largest over every state that sensitises the pin (both senses; the same
+  transients as the timing tables); the group's comment names the state of each entry. Leakage over the window
+  (below 1e-6 pJ) is not subtracted.
 - **Internal power of input pins** (rise_power, fall_power vs input transition): for every state of the
   other inputs in which toggling the pin changes no output, one internal_power group with that `when`
   (mux2i_1 S: `!I0&!I1` and `I0&I1`, i.e. S toggling with the data held equal; I0: `!I1&S`, `I1&S`; I1:
@@ -164,9 +170,10 @@ switches the output between high-Z and driven has a three_state_enable and a thr
   changes Z between driven and high-Z): from the enable transient above (Z on its load capacitor, pull off),
   the energy drawn from VPWR and VPB in the window of each TE edge. rise_power is the edge that makes Z rise in
   the Liberty's sense (state !A: the enable, Z -> 1; state A: the disable, 0 -> Z), fall_power the other one;
-  C_load x VDD^2 is subtracted from the enabling edge to 1, as from every output rise of this library (the
-  split of section "Internal power of output arcs"; nothing is subtracted from a disable, where Z keeps its
-  level on the capacitor).
+  1/2 C_load x VDD^2 is subtracted from each enabling edge, where Z swings (from 0 to 1, or from VDD to 0 after
+  the pull held it there), as from every output edge of this library (specification, 5.2); nothing is
+  subtracted from a disable, where Z keeps its level on the capacitor. An output rise (enable to 1) and an
+  output fall (enable to 0) together are then that cycle's energy less C_load x VDD^2, as for the other arcs.
 - **Internal power of A**: one input-pin group, `when : "!TE"` (A toggling while Z is high-Z changes no
   output), measured as every input-pin group with Z floating.
 - **max_capacitance** on Z: the search of every output, over the A -> Z arc and the two enable edges.
@@ -189,7 +196,8 @@ max_capacitance 1.90 / 2.05 pF (HI / LO) at tt; its measurement is not stated in
 (no USE_POWER_PINS switch), declared `input`, and not read by the logic: a netlist that connects them
 (write_verilog -include_pwr_gnd) and one that leaves them out both simulate. The function is an `assign`
 from the Liberty function. `specify`: one path per Liberty timing arc, `(pin +=> out)` for positive_unate,
-`-=>` for negative_unate, `=>` for non_unate, conditional arcs as `if (<sdf_cond>) (...)`;
+`-=>` for negative_unate, `=>` for non_unate, conditional arcs as `if (<sdf_cond>) (...)`; a select pin with
+an arc per sense has two paths, `(S +=> X)` and `(S -=> X)` (iverilog 12 accepts both on one pin pair);
 (rise, fall) = (cell_rise, cell_fall) of the tt Liberty at index_1[2] = 0.1224745 ns, index_2[2] (the
 centre of each 5 x 5 table, 0-based), written with the Liberty's digits. Tap and fill models have their
 supply ports only.
