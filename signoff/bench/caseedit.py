@@ -12,6 +12,16 @@ Case file (JSON): {"comment": [...], "edits": [ {op...}, ... ]}; ops:
   lib_attr_scale   file, cell, pin, attrs [...], factor
   lib_attr_set     file, cell, pin, attrs [...], value (text put in place of the number)
   lib_table_scale  file, cell, pin, related_pin, tables [...], factor
+  lib_group        file, cell, pin, group (timing | internal_power), match {attr: value} (every group of the
+                   pin whose simple attributes equal these; "when": null matches a group without when), count
+                   (groups matched, default 1), and one action:
+                     scale: [tables], factor      every value of those tables times factor
+                     swap: [table_a, table_b]     the values of the two tables exchanged
+                     set: {attr: value}           a simple attribute's value replaced (written as a string)
+  lib_attr_swap    file, cell, pin, attrs [a, b]: the numbers of two attributes of the pin exchanged
+  lib_leakage      file, cell, when, factor: the value of the cell's leakage_power group with that when scaled
+  lib_leakage_swap file, cell, whens [a, b]: the values of two leakage_power groups exchanged
+  lib_pin_string   file, cell, pin, attr, value: a string attribute of the pin (function, three_state) set
 """
 import difflib
 import json
@@ -77,8 +87,107 @@ def _one(spans, what):
     return spans[0]
 
 
+def _simple_attrs(text, g0, g1):
+    """{name: (value without quotes, start, end of the value text)} of the simple attributes at depth 0 of a
+    group body."""
+    out = {}
+    for m in re.finditer(r"(?<![\w])(\w+)\s*:\s*(\"[^\"]*\"|[^;\s]+)\s*;", text[g0:g1]):
+        if _depth(text, g0, g0 + m.start()) == 0:
+            out[m.group(1)] = (m.group(2).strip('"'), g0 + m.start(2), g0 + m.end(2))
+    return out
+
+
+def _values_span(text, g0, g1, what):
+    vm = re.search(r"\bvalues\s*\((.*?)\)\s*;", text[g0:g1], re.S)
+    if not vm:
+        raise CaseError(f"{what} has no values")
+    return g0 + vm.start(1), g0 + vm.end(1)
+
+
+def _pin_span(text, e):
+    c0, c1 = _one(_group_span(text, 0, len(text), "cell", e["cell"], any_depth=True), f"cell {e['cell']}")
+    return _one(_group_span(text, c0, c1, "pin", e["pin"]), f"pin {e['pin']}")
+
+
+def _leak_groups(text, e):
+    c0, c1 = _one(_group_span(text, 0, len(text), "cell", e["cell"], any_depth=True), f"cell {e['cell']}")
+    out = {}
+    for g0, g1 in _group_span(text, c0, c1, "leakage_power", None):
+        a = _simple_attrs(text, g0, g1)
+        if "when" in a and "value" in a:
+            out[a["when"][0]] = a["value"]
+    return out
+
+
 def edit_text(text, e):
     op = e["op"]
+    if op == "lib_group":
+        p0, p1 = _pin_span(text, e)
+        groups = []
+        for g0, g1 in _group_span(text, p0, p1, e["group"], None):
+            a = _simple_attrs(text, g0, g1)
+            if all((a.get(k, (None,))[0] == v) for k, v in e.get("match", {}).items()):
+                groups.append((g0, g1, a))
+        if len(groups) != e.get("count", 1):
+            raise CaseError(f"lib_group: {len(groups)} {e['group']} groups match {e.get('match')}, expected "
+                            f"{e.get('count', 1)}")
+        edits = []
+        for g0, g1, a in groups:
+            if "scale" in e:
+                for tab in e["scale"]:
+                    t0, t1 = _one(_group_span(text, g0, g1, tab, None), f"table {tab}")
+                    v0, v1 = _values_span(text, t0, t1, f"table {tab}")
+                    for nm in re.finditer(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", text[v0:v1]):
+                        edits.append((v0 + nm.start(), v0 + nm.end(), _fmt(float(nm.group(0)) * e["factor"])))
+            elif "swap" in e:
+                ta, tb = e["swap"]
+                sa = _values_span(text, *_one(_group_span(text, g0, g1, ta, None), f"table {ta}"), ta)
+                sb = _values_span(text, *_one(_group_span(text, g0, g1, tb, None), f"table {tb}"), tb)
+                edits.append((sa[0], sa[1], text[sb[0]:sb[1]]))
+                edits.append((sb[0], sb[1], text[sa[0]:sa[1]]))
+            elif "set" in e:
+                for k, v in e["set"].items():
+                    if k not in a:
+                        raise CaseError(f"lib_group: no attribute {k} in the matched group")
+                    edits.append((a[k][1], a[k][2], f'"{v}"'))
+            else:
+                raise CaseError("lib_group: no action (scale, swap or set)")
+        for s0, s1, v in sorted(edits, reverse=True):
+            text = text[:s0] + v + text[s1:]
+        return text
+    if op == "lib_attr_swap":
+        p0, p1 = _pin_span(text, e)
+        a = _simple_attrs(text, p0, p1)
+        x, y = e["attrs"]
+        if x not in a or y not in a:
+            raise CaseError(f"lib_attr_swap: pin {e['pin']} lacks {x} or {y}")
+        (vx, x0, x1), (vy, y0, y1) = a[x], a[y]
+        if vx == vy:
+            raise CaseError(f"lib_attr_swap: {x} and {y} are equal")
+        for s0, s1, v in sorted([(x0, x1, vy), (y0, y1, vx)], reverse=True):
+            text = text[:s0] + v + text[s1:]
+        return text
+    if op in ("lib_leakage", "lib_leakage_swap"):
+        g = _leak_groups(text, e)
+        if op == "lib_leakage":
+            if e["when"] not in g:
+                raise CaseError(f"no leakage_power group with when {e['when']}")
+            v, s0, s1 = g[e["when"]]
+            return text[:s0] + _fmt(float(v) * e["factor"]) + text[s1:]
+        a, b = e["whens"]
+        if a not in g or b not in g:
+            raise CaseError(f"no leakage_power group with when {a} or {b}")
+        (va, a0, a1), (vb, b0, b1) = g[a], g[b]
+        for s0, s1, v in sorted([(a0, a1, vb), (b0, b1, va)], reverse=True):
+            text = text[:s0] + v + text[s1:]
+        return text
+    if op == "lib_pin_string":
+        p0, p1 = _pin_span(text, e)
+        a = _simple_attrs(text, p0, p1)
+        if e["attr"] not in a:
+            raise CaseError(f"pin {e['pin']} has no {e['attr']}")
+        _, s0, s1 = a[e["attr"]]
+        return text[:s0] + f'"{e["value"]}"' + text[s1:]
     if op == "regex":
         new, n = re.subn(e["pattern"], e["repl"], text, flags=re.M)
         if n != e.get("count", 1):

@@ -44,7 +44,9 @@ What is judged (one report line each; rules of section 5.2):
   - internal_power of each output (related_pin, without `when`: the largest over every state sensitising
     that pin, both senses): E(edge) - 1/2 C_load VDD^2, E the energy drawn from VPWR and VPB over the
     edge's window; rise_power: the output's rising edge. Tri-state enable pins: one group per side-input
-    state (`when`); rise_power the enable edge to 1 (or the disable from 0), fall_power the other.
+    state (`when`); rise_power the enable edge to 1 (or the disable from 0), fall_power the other; 1/2 C_load
+    VDD^2 is taken off the enabling edge only (the output keeps its level through a disable), as
+    char/README.md ("Internal power of TE") states for these groups.
   - internal_power of input pins (`when`): the pin toggles in the states of `when` with every output
     unchanged, outputs unloaded; energy drawn from VPWR and VPB, the largest over the states of `when`.
   - leakage_power per state (`when`): VDD x DC current from VPWR and VPB, operating point with gmin 1e-15 S.
@@ -662,7 +664,9 @@ class Planner:
         cu = self.u["c"]
 
         def per(R, which):
-            return [(st, R[i]["c"]) for st, r, i in rq if which is None or r == which]
+            if which is None:   # capacitance: the larger of the rising and falling ramps over the states
+                return [((fmt_state(st) + (" rise" if r else " fall")), R[i]["c"]) for st, r, i in rq]
+            return [(st, R[i]["c"]) for st, r, i in rq if r == which]
 
         for a in attrs:
             if a not in pg.attrs:
@@ -673,9 +677,8 @@ class Planner:
             def j(R, a=a, which=which):
                 lv = pg.num(a) * cu
                 ok, why, w, st = judge_largest("cap", lv, per(R, which))
-                edge = "" if which is not None else (" rise" if any(R[i]["c"] == w and r for s, r, i in rq) else " fall")
                 return ok, why, f"{lv * 1e15:.4f} fF", f"{w * 1e15:.4f} fF ({states_txt(per(R, which), 1e15)} fF)", \
-                    fmt_state(st) + edge
+                    fmt_state(st)
             self.add(cell, where, a, "charge", j)
         if "rise_capacitance" in pg.attrs and "fall_capacitance" in pg.attrs:
             def jp(R):
@@ -1081,8 +1084,10 @@ class Planner:
                         continue
                     i = self.edge_req(cell, ports, meta, p, o, st, slew, load, W_ARC, "arc",
                                       [(en == 1, v == 1), (en != 1, None)], ic={o: 1 - v}, first_rising=(en == 1))
-                    # rise_power: the enable to 1 (v = 1) or the disable from 0 (v = 0); fall_power the other
-                    ids.append((st, i, [(0, v == 1), (1, v == 0)]))
+                    # rise_power: the enable to 1 (v = 1) or the disable from 0 (v = 0); fall_power the other.
+                    # 1/2 C VDD^2 off the enabling edge, where the output swings; nothing off a disable, where
+                    # it keeps its level on the load (char/README.md, "Internal power of TE")
+                    ids.append((st, i, [(0, v == 1, 1.0), (1, v == 0, 0.0)]))
             else:
                 s = self.senses(f, hz, ins, p)
                 for pos in (True, False):
@@ -1091,11 +1096,11 @@ class Planner:
                             continue
                         i = self.edge_req(cell, ports, meta, p, o, st, slew, load, W_ARC, "arc",
                                           [(True, pos), (False, not pos)])
-                        ids.append((st, i, [(0, pos), (1, not pos)]))
+                        ids.append((st, i, [(0, pos, 1.0), (1, not pos, 1.0)]))
 
             def per(R, tn, ids=ids, half=half):
                 rise = tn == "rise_power"
-                return [(st, R[i]["edges"][k]["energy"] - half) for st, i, ek in ids for k, r in ek if r == rise]
+                return [(st, R[i]["edges"][k]["energy"] - h * half) for st, i, ek in ids for k, r, h in ek if r == rise]
             vals = {}
             for tn in ("rise_power", "fall_power"):
                 tg = g.sub(tn)
@@ -1106,13 +1111,15 @@ class Planner:
                 lv *= self.u["e"]
                 vals[tn] = lv
 
-                def j(R, tn=tn, lv=lv, per=per, half=half):
+                def j(R, tn=tn, lv=lv, per=per, half=half, ts=ts):
                     pp = per(R, tn)
                     if not pp:
                         return False, "no state sensitises this table", f"{lv * 1e12:.4f} fJ", "-", "-"
                     ok, why, w, st = judge_largest("energy", lv, pp)
-                    return ok, why, f"{lv * 1e15:.4f} fJ", f"{w * 1e15:.4f} fJ ({states_txt(pp, 1e15)} fJ; " \
-                        f"1/2 C VDD^2 {half * 1e15:.4f} fJ taken off)", fmt_state(st)
+                    off = "1/2 C VDD^2 " + (f"{half * 1e15:.4f} fJ taken off" if not ts else
+                                            f"{half * 1e15:.4f} fJ taken off the enabling edges, none off a disable")
+                    return ok, why, f"{lv * 1e15:.4f} fJ", f"{w * 1e15:.4f} fJ ({states_txt(pp, 1e15)} fJ; {off})", \
+                        fmt_state(st)
                 self.add(cell, where, tn, f"[{k[0]}][{k[1]}]", j)
             self._pair_item(cell, where, "rise/fall_power", "rise_power", "fall_power", vals, per, kind="energy")
 
