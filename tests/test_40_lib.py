@@ -177,6 +177,28 @@ def test_every_cell_in_each_liberty(lib):
 
 
 @pytest.mark.parametrize("lib", ["lib/abtgate__tt_025C_1v80.lib", "lib/abtgate__ss_100C_1v60.lib"])
+@pytest.mark.parametrize("cell,out,data,invert", [
+    pytest.param("abtgate__mux2i_1", "Y", ("I0", "I1"), True, marks=pytest.mark.cells("abtgate__mux2i_1")),
+    pytest.param("abtgate__mux2_1", "X", ("I0", "I1"), False, marks=pytest.mark.cells("abtgate__mux2_1"))])
+def test_mux_arcs_per_sense(lib, cell, out, data, invert):
+    """Section 5.2: no timing group has `when`; S has one arc per sense (positive_unate and negative_unate, as
+    the kit's mux2_1), each data input one arc of its sense; one output internal_power group per related pin,
+    without `when`; each group's comment names the sensitising states whose largest value it holds."""
+    c = _cells(lib)[cell]
+    o = {p.args[0]: p for p in c.find("pin")}[out]
+    data_sense = "negative_unate" if invert else "positive_unate"
+    got = sorted((t.attr("related_pin"), t.attr("timing_sense"), t.attr("when")) for t in o.find("timing"))
+    assert got == sorted([(data[0], data_sense, None), (data[1], data_sense, None),
+                          ("S", "positive_unate", None), ("S", "negative_unate", None)]), got
+    assert sorted((g.attr("related_pin"), g.attr("when")) for g in o.find("internal_power")) == \
+        [(data[0], None), (data[1], None), ("S", None)]
+    text = (TOP / lib).read_text()
+    body = text[text.index(f'cell ("{cell}")'):]
+    body = body[:body.index("\n    cell (") if "\n    cell (" in body else len(body)]
+    assert body.count("largest over the sensitising states") == 4 + 3, cell
+
+
+@pytest.mark.parametrize("lib", ["lib/abtgate__tt_025C_1v80.lib", "lib/abtgate__ss_100C_1v60.lib"])
 @pytest.mark.cells("abtgate__einvp_1")
 def test_tristate_cell_entries(lib):
     """Section 5.2 for einvp_1: function and three_state, Z-state capacitance, A -> Z, three_state_enable and
