@@ -16,6 +16,7 @@ Case file (JSON): {"comment": [...], "edits": [ {op...}, ... ]}; ops:
                    pin whose simple attributes equal these; "when": null matches a group without when), count
                    (groups matched, default 1), and one action:
                      scale: [tables], factor      every value of those tables times factor
+                     offset: [tables], value      value added to every value of those tables
                      swap: [table_a, table_b]     the values of the two tables exchanged
                      set: {attr: value}           a simple attribute's value replaced (written as a string)
   lib_attr_swap    file, cell, pin, attrs [a, b]: the numbers of two attributes of the pin exchanged
@@ -133,12 +134,14 @@ def edit_text(text, e):
                             f"{e.get('count', 1)}")
         edits = []
         for g0, g1, a in groups:
-            if "scale" in e:
-                for tab in e["scale"]:
+            if "scale" in e or "offset" in e:
+                for tab in e.get("scale", e.get("offset")):
                     t0, t1 = _one(_group_span(text, g0, g1, tab, None), f"table {tab}")
                     v0, v1 = _values_span(text, t0, t1, f"table {tab}")
                     for nm in re.finditer(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", text[v0:v1]):
-                        edits.append((v0 + nm.start(), v0 + nm.end(), _fmt(float(nm.group(0)) * e["factor"])))
+                        x = float(nm.group(0))
+                        x = x * e["factor"] if "scale" in e else x + e["value"]
+                        edits.append((v0 + nm.start(), v0 + nm.end(), _fmt(x)))
             elif "swap" in e:
                 ta, tb = e["swap"]
                 sa = _values_span(text, *_one(_group_span(text, g0, g1, ta, None), f"table {ta}"), ta)

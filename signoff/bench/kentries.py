@@ -91,6 +91,7 @@ T0 = 0.2e-9
 T_RAMP_Q, T_AFTER_Q = 100e-12, 2e-9   # charge method (section 6, K-scap)
 W_ARC = 1.5e-9              # settle window after a ramp (arcs, energies)
 W_MAXCAP = 6e-9             # settle window after a ramp at max_capacitance
+W_RECOVERY_PER_F = 40e-9 / 1e-12   # a tie output's recovery window: at least 40 ns per pF of load
 W_DISABLE = 2e-9            # window after the enable ramp (three_state_disable)
 CACHE = bl.B / "kentries"
 SRC_FILES = ("kentries.py", "benchlib.py")
@@ -420,7 +421,26 @@ def simulate(cn, corner, kind, reqs, cells):
         for v in vecs:
             if v.lower() not in data:
                 raise bl.BenchError(f"ngspice wrote no vector {v} in {folder}")
-    return [measure(r, tag, data, vdd) for r, tag in zip(reqs, tags)]
+    out = []
+    for r, tag in zip(reqs, tags):
+        try:
+            out.append(measure(r, tag, data, vdd))
+        except bl.BenchError as e:   # this request's measurement failed: its items cannot be judged (a MISS)
+            out.append({"error": str(e)})
+    return out
+
+
+class Results:
+    """The results of the requests by index; a failed request raises BenchError when read."""
+
+    def __init__(self, res):
+        self.res = res
+
+    def __getitem__(self, i):
+        r = self.res[i]
+        if "error" in r:
+            raise bl.BenchError(r["error"])
+        return r
 
 
 def vectors_of(r):
@@ -540,7 +560,7 @@ def resolve(cn, corner, reqs, cells):
         simulated += len(items)
     if todo:
         save_cache(cn, cache)
-    return [cache[k] for k in keys], simulated, len(set(keys))
+    return Results([cache[k] for k in keys]), simulated, len(set(keys))
 
 
 # ---------------------------------------------------------------- planning per cell
@@ -1216,7 +1236,7 @@ class Planner:
                 v = evalx(f, {})
                 r = Req("maxcap", cell, ports, {}, loads={**{q: 0.0 for q in meta["outputs"]}, o: load},
                         ics={o: 1 - v}, meas={"type": "recovery", "out": o, "rising": v == 1, "thr": self.thr,
-                                              "t_end": W_MAXCAP})
+                                              "t_end": max(W_MAXCAP, W_RECOVERY_PER_F * load)})
                 ids.append(("recovery", self.req(r), None))
             else:
                 i1 = self.index1_of(pg)
