@@ -66,7 +66,7 @@ def test_kentries_report_covers_every_entry_type(baseline):
     and fill cells are stated to have no signal pin."""
     cells = check_cells()
     text = (TOP / REPORT).read_text()
-    assert re.search(r"^table point: index_1\[2\], index_2\[2\]", text, re.M)
+    assert re.search(r"^table point: index_1\[2\], index_2\[3\]", text, re.M)
     judged = {k.split()[1] for k in baseline}
     assert judged == set(cells), (judged, cells)
     need = {

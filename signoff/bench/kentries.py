@@ -17,9 +17,14 @@ changes only in its values is judged from the stored results, and only a request
 a new point) is simulated. Missing requests of one kind are simulated together in one ngspice process per
 corner and kind (at most BENCH_JOBS processes at a time, one thread each).
 
-The table point (fixed here, not a corner of any table): POINT_2D = index_1[2], index_2[2] of every
+The table point (fixed here, not a corner of any table): POINT_2D = index_1[2], index_2[3] of every
 slew x load table (delays, transitions, output internal power); POINT_1D = index_1[2] of every one-axis
-table (input-pin internal power, three_state_disable). Energies are judged at the same point.
+table (input-pin internal power, three_state_disable). Energies are judged at the same point: at index_2[3]
+every output energy of the library is several fJ in magnitude, while at index_2[2] the fall_power of the
+two-stage outputs (mux2_1, buf_1) crosses zero (E of the fall close to 1/2 C VDD^2) and at index_2[1] that
+of mux2i_1's S does; 10 % of a value near zero would judge nothing but noise. The select's input-pin
+rise_power with the data held equal is below 1 fJ at every inner index of its table; it is judged at
+index_1[2] like every input-pin table. The report names the smallest energy judged at each corner.
 
 What is judged (one report line each; rules of section 5.2):
   - pin capacitance: charge method (ideal 100 ps ramp, integral of the source current to 2 ns after it,
@@ -81,7 +86,7 @@ import benchlib as bl  # noqa: E402
 # ---------------------------------------------------------------- limits and fixed choices
 TOL_CE = 0.10               # section 6, K-entries: capacitance and energy within 10 %
 TOL_T, ABS_T = 0.05, 2e-12  # section 6, K-entries: delays and slews as K-arc, 5 % or 2 ps
-POINT_2D = (2, 2)           # index_1[2], index_2[2] of every slew x load table
+POINT_2D = (2, 3)           # index_1[2], index_2[3] of every slew x load table (see the docstring: energies)
 POINT_1D = 2                # index_1[2] of every one-axis table
 MAXCAP_FACTOR = 1.5         # at 1.5 x max_capacitance the slowest transition exceeds max_transition
 R_FORCE = 10e3              # three_state at DC: output through 10 kOhm to each rail
@@ -1307,17 +1312,21 @@ def run_corner(cn, corner, lib, cells):
         ok = ok and good
         lines.append(f"  {cn} {it.cell} {it.where} {it.entry} @{it.point}: Liberty {lv} | bench {bv} | worst {st} -> "
                      + ("ok" if good else f"MISS ({why})"))
-    return lines, ok, simulated, unique, len(pl.items)
+    # the smallest energy judged (10 % of it is the finest step the check resolves)
+    small = [(abs(float(m.group(1))), ln.split(" @")[0].strip()) for ln in lines
+             for m in [re.search(r"\| bench (-?[0-9.eE+-]+) fJ", ln)] if m]
+    note = (f"smallest energy judged: {min(small)[0]:.3g} fJ in magnitude ({min(small)[1]})" if small else
+            "no energy judged")
+    return lines, ok, simulated, unique, len(pl.items), note
 
 
 def body():
     cnames = bl.env_list("CORNERS")
     crs = bl.corners(cnames)
-    logic = bl.env_list("LOGIC_CELLS", " ")
-    row = os.environ.get("ROW_CELLS", "").split()
-    names = [c for c in logic if c.strip()] + row
+    # the make target narrows both lists to CHECK_CELLS: either may be empty, not both
+    names = os.environ.get("LOGIC_CELLS", "").split() + os.environ.get("ROW_CELLS", "").split()
     if not names:
-        raise bl.BenchError("$LOGIC_CELLS and $ROW_CELLS name no cell")
+        raise bl.BenchError("$LOGIC_CELLS and $ROW_CELLS name no cell (the top Makefile exports them)")
     cells = {}
     for c in names:
         meta = bl.cell_json(c)
@@ -1340,15 +1349,23 @@ def body():
              "bench: own decks (signoff/bench/kentries.py); linear full-swing input ramps (slew thresholds time = index "
              "x slew_derate_from_library), ideal capacitor loads; energy from the instance's own VPWR+VPB source; "
              "netlists build/cells/<cell>/<cell>.pex.spice; results kept by request in build/kentries/<corner>.json",
+             f"energies: at the same points (output internal power index_1[{POINT_2D[0]}], index_2[{POINT_2D[1]}], where "
+             f"every output energy is several fJ; input-pin internal power index_1[{POINT_1D}]); the select's rise_power "
+             "with the data held equal is "
+             "below 1 fJ at every inner index of its table and is judged at index_1[2] like the rest (the smallest "
+             "energy judged is named per corner below)",
+             "three_state at DC: high-Z where the output, through 10 kOhm to VDD and to ground in two instances, "
+             "follows both pulls (>= 0.9 VDD, <= 0.1 VDD); driven where it is at its function's level unloaded and the "
+             "pull towards the other rail does not take it to that rail's level",
              "pairs: the Liberty's order must be the bench's where the bench's two values differ by more than the "
              "tolerance of the larger; closer pairs are written 'equal within tolerance' and each value is judged "
              "on its own line",
              "cells: " + " ".join(names), ""]
     ok = True
     for cn in cnames:
-        l, o, sim, uniq, n = res[cn]
+        l, o, sim, uniq, n, note = res[cn]
         lines.append(f"corner {cn}: Liberty {bl.lib_path(crs[cn]).relative_to(bl.TOP)}; {n} items; {uniq} requests, "
-                     f"{sim} simulated in this run, {uniq - sim} from stored results")
+                     f"{sim} simulated in this run, {uniq - sim} from stored results; {note}")
         lines += l
         lines.append("")
         ok = ok and o

@@ -76,6 +76,7 @@ names its own). `make check` runs them through the tests in `tests/`, in the ord
 | `K-lef`, `K-lefpin` | committed LEF equals the regenerated one; every LEF pin shape lies on a labelled shape of its net |
 | `K-lib`, `K-verilog` | committed Liberty against a regenerated one; Verilog specify delays taken from the Liberty |
 | `K-arc`, `K-scap` | separate benches: one arc per cell at a table point; select capacitance (S of the muxes, TE of einvp_1) by charge measurement |
+| `K-entries` | separate bench: every Liberty entry type of section 5.2 of each logic cell and conb_1 at one table point (index_1[2], index_2[3]: every output energy of the library is several fJ there), both corners: pin and Z-state capacitance, every timing group's tables (the largest over its sensitising states) and the group set against the function, three_state_enable/disable, output and input-pin internal power, leakage per state, max_capacitance, function and three_state at DC, the order of each rise/fall pair; tap and fill stated to have no signal pin (`signoff/bench/kentries.py`, `tests/test_52_entries.py`) |
 | `K-xor` | KLayout XOR of diff, tap, poly, li1 and met1 against every cell of sky130_fd_sc_hd and the high-speed library's GDS |
 | `K-block`, `K-sta`, `K-sdc` | the routed block (every row cell; two einvp_1 on one tri-state net; conb_1 tying used inputs; fills widest first): merged-GDS DRC and LVS, OpenROAD's antenna check; OpenSTA at tt and ss; SDC, derates, limits and corner–RC pairs against section 8 |
 | `K-unmet` | prints the list of unmet figures (section 10) |
@@ -112,9 +113,9 @@ printed after the steps on every run.
 
 | step | cells | checks |
 |---|---|---|
-| 1 | the central cells mux2i_1, mux2_1 and, for row cells, the routed block | on mux2i_1 and mux2_1: K-build, K-drc-magic and K-drc-klayout (each cell between two taps), K-xor, K-lef, K-lefpin, K-lvs, K-sim, K-lib (the two cells' entries, with the library's own entries: header, units, operating conditions, templates; OpenSTA and OpenROAD read each file), K-verilog, K-arc, K-scap, the row template (`test_01_template`); their planted faults and limit cases on these cells (P-space, P-lefpin, P-wl, P-ports, P-swap-io, P-cut-sb, P-libdelay, ...); K-block, K-sta, K-sdc (`test_20_block`, `test_21_sta`, `test_22_sdc`); the figures (`make figures`, which measures einvp_1 beside the kit's einvp_1 too: it is no check of `CHECK_CELLS`); the tests that name no cell: removed or garbled inputs, the report readers, the select page, the unmet list, the order of the run |
+| 1 | the central cells mux2i_1, mux2_1 and, for row cells, the routed block | on mux2i_1 and mux2_1: K-build, K-drc-magic and K-drc-klayout (each cell between two taps), K-xor, K-lef, K-lefpin, K-lvs, K-sim, K-lib (the two cells' entries, with the library's own entries: header, units, operating conditions, templates; OpenSTA and OpenROAD read each file), K-verilog, K-arc, K-scap, K-entries, the row template (`test_01_template`); their planted faults and limit cases on these cells (P-space, P-lefpin, P-wl, P-ports, P-swap-io, P-cut-sb, P-libdelay, ...); K-block, K-sta, K-sdc (`test_20_block`, `test_21_sta`, `test_22_sdc`); the figures (`make figures`, which measures einvp_1 beside the kit's einvp_1 too: it is no check of `CHECK_CELLS`); the tests that name no cell: removed or garbled inputs, the report readers, the select page, the unmet list, the order of the run |
 | 2 | sequential cells with their Liberty arcs | none: the library has no sequential cell, and the run prints `step 2, sequential cells with their Liberty arcs: no members in this library (specification, section 6)` |
-| 3 | buf_1, inv_1, einvp_1, conb_1, tapvpwrvgnd_1, fill_1, fill_2, fill_4, fill_8, and the abutment arrays of all cells | the same real-build checks on these cells (K-build, K-drc-magic and K-drc-klayout with the arrays `array_r0mx` and `array_mirror` of section 2.3, K-xor, K-lef, K-lefpin, K-lvs, K-sim, K-lib, K-verilog, K-arc, K-scap on einvp_1's TE, the row template); K-dc (tie, tap and fill cells) and K-hiz (einvp_1); the planted faults and limit cases on these cells (P-wl, P-ports, P-contact, P-lefpin, P-libdelay, ...) |
+| 3 | buf_1, inv_1, einvp_1, conb_1, tapvpwrvgnd_1, fill_1, fill_2, fill_4, fill_8, and the abutment arrays of all cells | the same real-build checks on these cells (K-build, K-drc-magic and K-drc-klayout with the arrays `array_r0mx` and `array_mirror` of section 2.3, K-xor, K-lef, K-lefpin, K-lvs, K-sim, K-lib, K-verilog, K-arc, K-scap on einvp_1's TE, K-entries (with conb_1's tie outputs; tap and fill have no signal pin), the row template); K-dc (tie, tap and fill cells) and K-hiz (einvp_1); the planted faults and limit cases on these cells (P-wl, P-ports, P-contact, P-lefpin, P-libdelay, ...) |
 
 The abutment arrays hold every cell, so they are judged in step 3, the step that brings the more
 cells; a miss of buf_1 there ends the run in step 3, after the central cells passed. A cell added to
