@@ -10,6 +10,7 @@ import json
 import os
 from pathlib import Path
 import re
+import subprocess
 import sys
 
 import pytest
@@ -392,3 +393,44 @@ def test_klib_limit_is_the_larger_of_1pct_and_half_a_ps():
 def test_cell_leakage_is_the_mean():
     assert reduce.mean([1.0, 3.0]) == 2.0
     assert reduce.mean([3.0, 1.0]) == 2.0
+
+
+def header_commit_problem(text):
+    """None when the header's commit line names a commit of this repository whose characteriser (char.mk's
+    CHAR_CODE) is HEAD's; else the reason."""
+    head = text.split("*/", 1)[0]
+    m = re.findall(r"^\s*commit: (.*?)\s*$", head, re.M)
+    if len(m) != 1:
+        return f"{len(m)} commit lines in the header"
+    if not re.fullmatch(r"[0-9a-f]{7,40}", m[0]):
+        return f"commit line {m[0]!r} names no commit"
+    if subprocess.run(["git", "cat-file", "-e", f"{m[0]}^{{commit}}"], cwd=TOP,
+                      stderr=subprocess.DEVNULL).returncode != 0:
+        return f"commit {m[0]} is not in this repository"
+    code = make_var("CHAR_CODE").split()
+    if not code:
+        return "CHAR_CODE is empty"
+    p = subprocess.run(["git", "diff", "--stat", m[0], "HEAD", "--", *code], cwd=TOP, stdout=subprocess.PIPE,
+                       text=True)
+    if p.returncode != 0 or p.stdout.strip():
+        return f"the characteriser changed since {m[0]}: {p.stdout.strip()}"
+    return None
+
+
+@pytest.mark.parametrize("lib", ["lib/abtgate__tt_025C_1v80.lib", "lib/abtgate__ss_100C_1v60.lib"])
+def test_header_names_a_commit_with_this_characteriser(lib):
+    """Section 5.2: the header names the commit that made the file. The committed file's commit line is a
+    commit of this repository's history (never "uncommitted"), and the characteriser's code there is the code
+    of HEAD, so the file was made by the characteriser it is checked against."""
+    assert header_commit_problem((TOP / lib).read_text()) is None
+
+
+def test_header_commit_check_fails_on_bad_lines():
+    text = (TOP / "lib/abtgate__tt_025C_1v80.lib").read_text()
+    line = re.search(r"^\s*commit: .*$", text, re.M).group(0)
+    assert "names no commit" in header_commit_problem(
+        text.replace(line, "   commit: uncommitted (working tree differs from 6c34a0e)", 1))
+    assert "not in this repository" in header_commit_problem(text.replace(line, "   commit: 0123456", 1))
+    assert "0 commit lines" in header_commit_problem(text.replace(line, "", 1))
+    # 1ac06d4 (release 0.1) holds the characteriser before the per-sense arcs
+    assert "the characteriser changed since 1ac06d4" in header_commit_problem(text.replace(line, "   commit: 1ac06d4", 1))
