@@ -248,16 +248,25 @@ def test_judge_largest_compares_with_the_largest_state(order):
     assert not ok and "above the largest" in why
 
 
-@pytest.mark.parametrize("a,b,o", [(2.0, 1.0, ">"), (1.0, 2.0, "<"), (1.05, 1.0, "="), (1.0, 1.05, "=")])
+@pytest.mark.parametrize("a,b,o", [(2.0, 1.0, ">"), (1.0, 2.0, "<"), (1.0105, 1.0, ">"), (1.0, 1.0105, "<"),
+                                   (1.0095, 1.0, "="), (1.0, 1.0095, "=")])
 def test_pair_order_both_ways(a, b, o):
+    """The order is decided past K-lib's 1 % of the larger (section 6), on each side."""
     assert ke.pair_order("cap", a, b) == o
+
+
+@pytest.mark.parametrize("a,b,o", [(100.0e-12, 98.9e-12, ">"), (98.9e-12, 100.0e-12, "<"),
+                                   (100.0e-12, 99.1e-12, "="), (20.0e-12, 19.45e-12, ">"),
+                                   (20.0e-12, 19.55e-12, "=")])
+def test_pair_order_of_times_1_percent_or_half_a_ps(a, b, o):
+    assert ke.pair_order("time", a, b) == o
 
 
 @pytest.mark.parametrize("lib,bench,ok", [((2.0, 1.0), (2.0, 1.0), True), ((1.0, 2.0), (2.0, 1.0), False),
                                           ((2.0, 1.0), (1.0, 2.0), False), ((1.0, 2.0), (1.0, 2.0), True),
-                                          ((1.0, 1.05), (1.05, 1.0), True)])
+                                          ((1.0, 1.03), (1.03, 1.0), False), ((1.0, 1.005), (1.005, 1.0), True)])
 def test_judge_pair_order_as_written(lib, bench, ok):
     good, txt = ke.judge_pair("cap", lib[0], lib[1], bench[0], bench[1])
     assert good is ok, txt
-    if bench == (1.05, 1.0):
-        assert "equal within tolerance" in txt
+    if bench == (1.005, 1.0):
+        assert "equal within 1 %" in txt

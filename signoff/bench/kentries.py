@@ -62,12 +62,14 @@ What is judged (one report line each; rules of section 5.2):
   - function: every input state at DC; a driven output >= 0.9 VDD or <= 0.1 VDD as the function says (K-sim
     levels). A three_state output is judged with two instances per state, the output through 10 kOhm to
     VDD and to ground: high-Z where it follows both pulls (>= 0.9 VDD pulled up, <= 0.1 VDD pulled down),
-    driven where both give the function's level; the three_state expression must be true exactly where
-    it is high-Z.
+    driven where it is at its function's level unloaded and the pull towards the other rail does not take
+    it to that rail's level (einvp_1 driving 1 sources about 68 uA: 10 kOhm to ground holds it near 0.6 V,
+    below 0.9 VDD); the three_state expression must be true exactly where it is high-Z.
   - pairs (rise/fall capacitance of each pin, cell_rise/cell_fall and rise_/fall_transition of each group,
-    rise_/fall_power of each group): where the bench's two values differ by more than the tolerance of the
-    larger, the Liberty's order must be the bench's; otherwise the line says "equal within tolerance" and
-    each value is judged on its own line.
+    rise_/fall_power of each group): where the bench's two values differ by more than K-lib's limit (1 % of
+    the larger, or 0.5 ps for times: the agreement section 6 asks of two measurements of one figure), the
+    Liberty's order must be the bench's; otherwise the line says "equal within 1 %" and each value is judged
+    on its own line.
 Writes build/reports/K-entries.txt; exits non-zero on any miss or anything unreadable.
 """
 import hashlib
@@ -88,6 +90,10 @@ TOL_CE = 0.10               # section 6, K-entries: capacitance and energy withi
 TOL_T, ABS_T = 0.05, 2e-12  # section 6, K-entries: delays and slews as K-arc, 5 % or 2 ps
 POINT_2D = (2, 3)           # index_1[2], index_2[3] of every slew x load table (see the docstring: energies)
 POINT_1D = 2                # index_1[2] of every one-axis table
+# the order of a pair is judged where the bench's two values differ by more than K-lib's limit (section 6: within
+# 1 % or 0.5 ps, whichever is larger), the agreement the specification asks of two measurements of one figure;
+# closer pairs are equal at that resolution and each value is judged on its own line
+ORDER_REL, ORDER_ABS_T = 0.01, 0.5e-12
 MAXCAP_FACTOR = 1.5         # at 1.5 x max_capacitance the slowest transition exceeds max_transition
 R_FORCE = 10e3              # three_state at DC: output through 10 kOhm to each rail
 HI_LVL, LO_LVL = 0.9, 0.1   # section 6, K-sim levels
@@ -161,10 +167,10 @@ def judge_largest(kind, lib_v, per_state):
 
 
 def pair_order(kind, a, b):
-    """Order of a pair of bench values: '>' or '<' when they differ by more than the tolerance of the
-    larger (|a - b| above it), else '=' (equal within tolerance)."""
+    """Order of a pair of bench values: '>' or '<' when they differ by more than K-lib's limit of the larger
+    (ORDER_REL, and ORDER_ABS_T for times), else '=' (equal at that resolution)."""
     big = max(abs(a), abs(b))
-    limit = max(TOL_T * big, ABS_T) if kind == "time" else TOL_CE * big
+    limit = max(ORDER_REL * big, ORDER_ABS_T) if kind == "time" else ORDER_REL * big
     if abs(a - b) <= limit:
         return "="
     return ">" if a > b else "<"
@@ -175,7 +181,7 @@ def judge_pair(kind, lib_a, lib_b, bench_a, bench_b):
     o = pair_order(kind, bench_a, bench_b)
     lo = ">" if lib_a > lib_b else ("<" if lib_a < lib_b else "=")
     if o == "=":
-        return True, "bench: equal within tolerance (each value judged on its own line)"
+        return True, "bench: equal within 1 % (each value judged on its own line)"
     if lo != o:
         return False, f"bench order {o}, Liberty order {lo}"
     return True, f"bench order {o}, Liberty order {lo}"
@@ -1357,9 +1363,10 @@ def body():
              "three_state at DC: high-Z where the output, through 10 kOhm to VDD and to ground in two instances, "
              "follows both pulls (>= 0.9 VDD, <= 0.1 VDD); driven where it is at its function's level unloaded and the "
              "pull towards the other rail does not take it to that rail's level",
-             "pairs: the Liberty's order must be the bench's where the bench's two values differ by more than the "
-             "tolerance of the larger; closer pairs are written 'equal within tolerance' and each value is judged "
-             "on its own line",
+             "pairs: the Liberty's order must be the bench's where the bench's two values differ by more than "
+             "K-lib's limit (1 % of the larger, or 0.5 ps for times, whichever is larger: the agreement section 6 asks "
+             "of two measurements of one figure); closer pairs are written 'equal within 1 %' and each value is "
+             "judged on its own line",
              "cells: " + " ".join(names), ""]
     ok = True
     for cn in cnames:
