@@ -291,7 +291,9 @@ class Bench:
     def _loads(self, k, cell, loads):
         """alter commands that set the output capacitors (pF; 1 aF where none is given) and switch every
         output pull off (a measurement that uses a pull sets it after these)."""
-        cmds = [f"alter cl{k}_{o.lower()} = {max(loads.get(o, 0.0), 1e-6):.9g}p" for o in cell.outputs]
+        # in farads, without a scale suffix: ngspice's `alter` reads "1e-06p" as 1e-06 F (the exponent ends the
+        # number there), which held every "unloaded" output at 1 uF until this was found by K-entries
+        cmds = [f"alter cl{k}_{o.lower()} = {max(loads.get(o, 0.0), 1e-6) * 1e-12:.9g}" for o in cell.outputs]
         if self.pulled(cell):
             cmds += self._pull(k, cell, {})
         return cmds

@@ -434,3 +434,22 @@ def test_header_commit_check_fails_on_bad_lines():
     assert "0 commit lines" in header_commit_problem(text.replace(line, "", 1))
     # 1ac06d4 (release 0.1) holds the characteriser before the per-sense arcs
     assert "the characteriser changed since 1ac06d4" in header_commit_problem(text.replace(line, "   commit: 1ac06d4", 1))
+
+
+def test_unloaded_output_is_1_af_in_ngspice(tmp_path):
+    """The characteriser's load commands, sent to ngspice, give the capacitance asked for: 1 aF for an unloaded
+    output (a scale suffix after an exponent, "1e-06p", is read by ngspice's alter as 1e-06 F) and the table's
+    load in pF otherwise."""
+    import characterise
+
+    class Cell:
+        outputs = ["Y", "Z"]
+        kind = "logic"
+    cmds = characterise.Bench._loads(characterise.Bench, 0, Cell, {"Z": 0.0095394})
+    (tmp_path / "a.cir").write_text("* loads\nv1 a 0 1\ncl0_y a 0 1p\ncl0_z a 0 1p\n.end\n")
+    p = subprocess.run(["ngspice", "-p", "a.cir"], cwd=tmp_path, text=True, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, input="\n".join(cmds + ["show cl0_y : capacitance",
+                                                                         "show cl0_z : capacitance", "quit"]) + "\n")
+    got = [float(x) for x in re.findall(r"^capacitance\s+(\S+)", p.stdout, re.M)]
+    assert len(got) == 2, p.stdout
+    assert got[0] == pytest.approx(1e-18) and got[1] == pytest.approx(0.0095394e-12), got
