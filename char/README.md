@@ -94,8 +94,8 @@ leakage 1 nW, energy in pJ (V x pF); delay 50 % in to 50 % out; transition 20-80
   on the tree of the commit that adds this paragraph): the unselected input sits behind an off transmission
   gate.
 - **Pin capacitance, charge method** (the definition shared with K-scap): an ideal source ramps the pin
-  linearly 0 -> VDD in 100 ps with the other inputs held, outputs unloaded (1 aF; the Liberty made before
-  commit 7a30442's successor wrote the load as `1e-06p`, which ngspice's `alter` reads as 1 uF, so those
+  linearly 0 -> VDD in 100 ps with the other inputs held, outputs unloaded (1 aF; the Liberty files made before
+  commit 17f912a wrote the load as `1e-06p`, which ngspice's `alter` reads as 1 uF, so those
   files' pin capacitances and input-pin powers were measured with every output held; K-entries found it:
   inv_1 A 2.203 fF written against 2.592 fF measured at tt); the source current is
   integrated from the start of the ramp to 2 ns after its end; C = |Q| / VDD. The falling ramp (VDD -> 0,
