@@ -64,6 +64,9 @@ K-lib's limit, unit-tested in `tests/test_40_lib.py`), `klib.py`, `kverilog.py`,
   (the two corners side by side, with other workers' runs on the machine): 544 transients and 30 operating
   points per corner; tt 278 s, ss 281 s. The figures of mux2i_1, mux2_1, buf_1, tap and fill_1 in both
   files are equal, digit for digit, to those of the Liberty made before (one process, 5 circuits).
+  With one arc per pin and sense, each measured in every sensitising state (section 5.2), commit 17f912a,
+  `make -j2 update-views` with other runs on the machine: 676 transients and 30 operating points per corner;
+  tt 324 s, ss 323 s.
 
 ## What the Liberty holds and how each figure is measured
 
