@@ -77,6 +77,39 @@ def built_views():
     make("cells", check=True)
 
 
+MISSING = "MISSING CASES: "
+
+
+def case_names(sub, pattern="*", exclude=()):
+    """The sorted names of the case files of tests/cases/<sub> matching pattern (less `exclude`), for a
+    parametrised test. An empty or missing set is never an empty parametrisation (pytest would skip the test):
+    it gives one parameter that fails the test (_no_missing_case_set)."""
+    d = CASES / sub
+    names = sorted(p.name for p in d.glob(pattern) if p.name not in exclude) if d.is_dir() else []
+    return names or [pytest.param(f"{MISSING}no file {pattern} in tests/cases/{sub}",
+                                  id=f"no-case-{sub.replace('/', '-')}")]
+
+
+def nonempty(items, what):
+    """items, or the one failing parameter of an empty case set (what: the set, e.g. 'K-lvs/fail nets')."""
+    items = list(items)
+    return items or [pytest.param(f"{MISSING}no case in {what}", id=f"no-case-{re.sub(r'[^A-Za-z0-9]+', '-', what)}")]
+
+
+def case_paths(sub, pattern="*", exclude=()):
+    """case_names() as paths (the failing parameter stays a string)."""
+    return [CASES / sub / n if isinstance(n, str) else n for n in case_names(sub, pattern, exclude)]
+
+
+@pytest.fixture(autouse=True)
+def _no_missing_case_set(request):
+    """A test given the parameter of an empty case set (case_names) fails, naming the set."""
+    params = getattr(getattr(request.node, "callspec", None), "params", {})
+    for v in params.values():
+        if isinstance(v, str) and v.startswith(MISSING):
+            pytest.fail(v)
+
+
 def case_tree(damaged, tmp_path, case):
     """A copy of the tree damaged by an edit description of tests/cases/ (signoff/bench/caseedit.py
     turns it into a patch against the current tree)."""

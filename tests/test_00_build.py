@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from conftest import CASES, make
+from conftest import CASES, case_names, make
 
 EXPECT = "Expected in the build log: "
 
@@ -19,7 +19,7 @@ def test_k_build_passes():
     assert "verdict: pass" in p.stdout
 
 
-@pytest.mark.parametrize("patch", sorted(p.name for p in (CASES / "K-build" / "fail").glob("*.patch")))
+@pytest.mark.parametrize("patch", case_names("K-build/fail", "*.patch"))
 def test_k_build_fails_on_broken_recipe(damaged, patch):
     head = (CASES / "K-build" / "fail" / patch).read_text().split("\n--- ", 1)[0]
     want = [ln[len(EXPECT):] for ln in head.splitlines() if ln.startswith(EXPECT)]

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, TOP, check_arrays, check_cells, copy_tree, make, make_var, short
+from conftest import CASES, TOP, case_names, check_arrays, check_cells, copy_tree, make, make_var, short
 
 
 def report(tree, ident):
@@ -316,7 +316,7 @@ def test_k_drc_klayout_nfet_w036_sc_passes(tmp_path):
     assert "RESULT: PASS (0 errors on 4 placements in each deck)" in txt
 
 
-P_SPACE = sorted(p.name for p in (CASES / "P-space" / "fail").glob("*.patch"))
+P_SPACE = case_names("P-space/fail", "*.patch")
 
 
 def p_space_cell(patch):

@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from conftest import CASES, TOP, copy_tree, make, make_var
+from conftest import CASES, TOP, case_names, copy_tree, make, make_var
 
 LEF = ("cells", "mux2i_1", "abtgate__mux2i_1.lef")
 
@@ -35,7 +35,7 @@ def test_k_lefpin_passes():
     assert "NOT CHECKED" not in txt
 
 
-P_LEFPIN = sorted(p.name for p in (CASES / "K-lefpin" / "fail").glob("*.patch"))
+P_LEFPIN = case_names("K-lefpin/fail", "*.patch")
 
 
 def lefpin_case(patch):

@@ -39,7 +39,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, TOP, check_cells, copy_tree, make
+from conftest import CASES, TOP, case_paths, check_cells, copy_tree, make, nonempty
 
 sys.path.insert(0, str(TOP / "signoff" / "lvs"))
 import readers  # noqa: E402
@@ -88,8 +88,7 @@ def patched_files(patch):
 
 
 def _patches(fault, kind):
-    d = CASES / fault / kind
-    return sorted(d.glob("*.patch")) if d.is_dir() else []
+    return case_paths(f"{fault}/{kind}", "*.patch")
 
 
 # ---------------------------------------------------------------------------- K-lvs on the real build
@@ -241,7 +240,8 @@ def expected(patch):
 
 
 def _nets_patches(fault):
-    return [p for p in _patches(fault, "fail") if "Expected in the K-lvs report:" in p.read_text()]
+    return nonempty([p for p in _patches(fault, "fail")
+                     if isinstance(p, Path) and "Expected in the K-lvs report:" in p.read_text()], f"{fault}/fail nets")
 
 
 def _k_lvs_damaged(damaged, patch):

@@ -15,7 +15,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, TOP, case_tree, copy_tree, make, make_var
+from conftest import CASES, TOP, case_paths, case_tree, copy_tree, make, make_var
 
 sys.path.insert(0, str(TOP / "char"))
 import liberty  # noqa: E402
@@ -44,8 +44,8 @@ def test_klib_real_build():
 
 
 # ------------------------------------------------------------------ planted faults and limit cases
-FAIL = sorted((CASES / "K-lib" / "fail").glob("*.patch"))
-PASS = sorted((CASES / "K-lib" / "pass").glob("*.patch"))
+FAIL = case_paths("K-lib/fail", "*.patch")
+PASS = case_paths("K-lib/pass", "*.patch")
 
 
 def test_cases_present():
@@ -78,8 +78,8 @@ def test_klib_passes_inside_limit(damaged, patch):
     assert "K-lib: PASS" in _verdict(tree)
 
 
-JSON_FAIL = sorted((CASES / "K-lib" / "fail").glob("*.json"))
-JSON_PASS = sorted((CASES / "K-lib" / "pass").glob("*.json"))
+JSON_FAIL = case_paths("K-lib/fail", "*.json")
+JSON_PASS = case_paths("K-lib/pass", "*.json")
 
 
 def _edited(case):

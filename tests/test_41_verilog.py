@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, TOP, case_tree, check_cells, copy_tree, make, make_var
+from conftest import CASES, TOP, case_names, case_paths, case_tree, check_cells, copy_tree, make, make_var
 
 sys.path.insert(0, str(TOP / "char"))
 import verilog  # noqa: E402
@@ -48,7 +48,7 @@ def test_kverilog_real_build():
         assert "abtgate__conb_1: no timing arc in the Liberty and no specify path in the model" in text
 
 
-FAIL = sorted((CASES / "K-verilog" / "fail").glob("*.patch"))
+FAIL = case_paths("K-verilog/fail", "*.patch")
 
 
 def test_cases_present():
@@ -72,7 +72,7 @@ def test_kverilog_fails_on(damaged, patch):
     assert "K-verilog: FAIL" in _verdict(tree)
 
 
-@pytest.mark.parametrize("case", sorted(p.name for p in (CASES / "K-verilog" / "fail").glob("mux2_1_*.json")))
+@pytest.mark.parametrize("case", case_names("K-verilog/fail", "mux2_1_*.json"))
 def test_kverilog_fails_on_mux2_1(damaged, tmp_path, case):
     tree = case_tree(damaged, tmp_path, f"K-verilog/fail/{case}")
     p = make("K-verilog", cwd=tree)

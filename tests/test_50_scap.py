@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import case_tree, CASES, TOP, check_cells, copy_tree, make
+from conftest import case_names, case_tree, CASES, TOP, check_cells, copy_tree, make
 
 sys.path.insert(0, str(TOP / "signoff" / "bench"))
 import benchlib  # noqa: E402
@@ -91,7 +91,7 @@ def edited(case_file):
 
 
 def cases(kind):
-    return sorted(p.name for p in (CASES / "K-scap" / kind).glob("*_cap_*.json"))
+    return case_names(f"K-scap/{kind}", "*_cap_*.json")
 
 
 @pytest.mark.parametrize("case", cases("fail"))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import case_tree, CASES, TOP, check_cells, copy_tree, make
+from conftest import case_names, case_tree, CASES, TOP, check_cells, copy_tree, make
 
 sys.path.insert(0, str(TOP / "signoff" / "bench"))
 import caseedit  # noqa: E402
@@ -91,8 +91,7 @@ def test_karc_three_state_missing_from_liberty_fails(damaged, tmp_path):
     assert "RESULT K-arc: FAIL" in text and "disagrees with the JSON three_state" in text
 
 
-@pytest.mark.parametrize("case", sorted(p.name for p in (CASES / "K-arc" / "fail").glob("*.json")
-                                        if p.name != "einvp_three_state_removed.json"))
+@pytest.mark.parametrize("case", case_names("K-arc/fail", "*.json", exclude=("einvp_three_state_removed.json",)))
 def test_karc_edited_table_fails(damaged, tmp_path, case):
     tree = case_tree(damaged, tmp_path, f"K-arc/fail/{case}")
     p = make("K-arc", cwd=tree)
@@ -118,7 +117,7 @@ def test_every_logic_cell_has_a_p_libdelay_case():
     assert set(logic_cells()) <= have, have
 
 
-@pytest.mark.parametrize("case", sorted(p.name for p in (CASES / "K-arc" / "pass").glob("*.json")))
+@pytest.mark.parametrize("case", case_names("K-arc/pass", "*.json"))
 def test_karc_edited_inside_limit_passes(damaged, tmp_path, case):
     tree = case_tree(damaged, tmp_path, f"K-arc/pass/{case}")
     p = make("K-arc", cwd=tree)

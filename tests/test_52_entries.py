@@ -12,15 +12,15 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, TOP, case_tree, check_cells, copy_tree, make
+from conftest import CASES, TOP, case_names, case_tree, check_cells, copy_tree, make
 
 sys.path.insert(0, str(TOP / "signoff" / "bench"))
 import kentries as ke  # noqa: E402
 
 REPORT = Path("build/reports/K-entries.txt")
 LINE = re.compile(r"^  (tt|ss) (\S+) (\S+) ([^@]+?) @([^:]+): Liberty (.*) -> (ok|MISS \((.*)\))$")
-FAIL = sorted(p.name for p in (CASES / "K-entries" / "fail").glob("*.json"))
-PASS = sorted(p.name for p in (CASES / "K-entries" / "pass").glob("*.json"))
+FAIL = case_names("K-entries/fail", "*.json")
+PASS = case_names("K-entries/pass", "*.json")
 SIMULATED = re.compile(r"^corner (tt|ss): .*; (\d+) requests, (\d+) simulated in this run", re.M)
 
 pytestmark = pytest.mark.usefixtures("built_views")
