@@ -244,7 +244,9 @@ def _nets_patches(fault):
                      if isinstance(p, Path) and "Expected in the K-lvs report:" in p.read_text()], f"{fault}/fail nets")
 
 
-def _k_lvs_damaged(damaged, patch):
+def _k_lvs_fails_on(damaged, patch):
+    """K-lvs on a copy damaged by patch (one cell's file): the run fails, the patched cell's section is
+    FAIL and every other cell judged in the same run passes; returns the patched cell's section."""
     tree = damaged(patch)
     cell = Path(patched_files(patch)[0]).stem
     r = make("K-lvs", cwd=tree)
@@ -252,10 +254,15 @@ def _k_lvs_damaged(damaged, patch):
     assert r.returncode != 0, text
     verdict, sec = section(text, cell)
     assert verdict == "FAIL", sec
-    assert expected(patch) in sec, f"{patch.name}: {expected(patch)!r} not in\n{sec}"
     for c in judged():
         if c != cell:
             assert section(text, c)[0] == "PASS", section(text, c)[1]
+    return sec
+
+
+def _k_lvs_damaged(damaged, patch):
+    sec = _k_lvs_fails_on(damaged, patch)
+    assert expected(patch) in sec, f"{patch.name}: {expected(patch)!r} not in\n{sec}"
     return sec
 
 
@@ -394,17 +401,8 @@ def test_readers_script_outside_the_checks(tmp_path, reached):
 
 @pytest.mark.parametrize("patch", _patches("P-wl", "fail"), ids=lambda p: p.stem)
 def test_p_wl_past_tolerance_fails_k_lvs(damaged, patch):
-    tree = damaged(patch)
-    cell = Path(patched_files(patch)[0]).stem
-    r = make("K-lvs", cwd=tree)
-    text = report(tree)
-    assert r.returncode != 0, text
-    verdict, sec = section(text, cell)
-    assert verdict == "FAIL", sec
+    sec = _k_lvs_fails_on(damaged, patch)
     assert "property:" in sec and "delta=1.01%, cutoff=1%" in sec, sec
-    for c in judged():
-        if c != cell:
-            assert section(text, c)[0] == "PASS", section(text, c)[1]
 
 
 @pytest.mark.parametrize("patch", _patches("P-wl", "fail"), ids=lambda p: p.stem)
@@ -423,20 +421,11 @@ def test_p_wl_inside_tolerance_passes_k_lvs(damaged, patch):
 
 @pytest.mark.parametrize("patch", _patches("P-ports", "fail"), ids=lambda p: p.stem)
 def test_p_ports_swap_fails_k_lvs(damaged, patch):
-    tree = damaged(patch)
-    cell = Path(patched_files(patch)[0]).stem
-    r = make("K-lvs", cwd=tree)
-    text = report(tree)
-    assert r.returncode != 0, text
-    verdict, sec = section(text, cell)
-    assert verdict == "FAIL", sec
+    sec = _k_lvs_fails_on(damaged, patch)
     # netgen alone, pins by name, does not see the swap (toolchain notes); the two port checks do
     assert re.search(r"netgen by name \(.*\): verdict (match|not-checked)", sec), sec
     assert "port lists (text): same names, order differs" in sec, sec
     assert "Top level cell failed pin matching." in sec, sec
-    for c in judged():
-        if c != cell:
-            assert section(text, c)[0] == "PASS", section(text, c)[1]
 
 
 @pytest.mark.parametrize("patch", _patches("P-ports", "fail"), ids=lambda p: p.stem)
