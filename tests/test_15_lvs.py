@@ -18,7 +18,8 @@
   (tests/cases/P-contact/fail/): each fails K-lvs with the reason its patch names, while the tap's port
   lists and its positional wrapper still agree (the steps that passed such a tap before) and the other
   body's net still agrees; every other cell passes.
-- P-wl: a device's W or L in the schematic 1.01 % from the layout fails K-lvs; 0.99 % passes.
+- P-wl: a device's W or L in the schematic 1.01 % from the layout fails K-lvs; 0.99 % passes; each of W
+  and L on both sides (the schematic's value above the layout's and below it).
 - P-ports: two ports swapped on a schematic's .subckt line fail K-lvs, though netgen's own
   comparison (pins by name) still matches.
 - "Caught by K-lvs alone": for each damaged copy, signoff/lvs/readers.py lists the make targets that
@@ -441,7 +442,8 @@ def test_every_schematic_has_a_p_ports_patch():
 
 
 def _wl_edit(patch):
-    """(schematic, device, property) of the one device line a P-wl patch changes"""
+    """(schematic, device, property, side) of the one device line a P-wl patch changes; side is "+" when
+    the schematic's value is set above the layout's, "-" when below"""
     minus = [ln[1:] for ln in Path(patch).read_text().split("\n") if ln.startswith("-X")]
     plus = [ln[1:] for ln in Path(patch).read_text().split("\n") if ln.startswith("+X")]
     assert len(minus) == 1 and len(plus) == 1, f"{patch.name} changes more than one device line"
@@ -449,7 +451,9 @@ def _wl_edit(patch):
     assert a[0] == b[0] and a[:6] == b[:6], f"{patch.name} changes more than a size"
     changed = [x.split("=")[0] for x, y in zip(a[6:], b[6:]) if x != y]
     assert len(changed) == 1 and changed[0] in ("w", "l"), f"{patch.name}: {changed}"
-    return patched_files(patch)[0], a[0], changed[0]
+    old, new = (float(dict(x.split("=", 1) for x in t[6:])[changed[0]]) for t in (a, b))
+    assert new != old, patch.name
+    return patched_files(patch)[0], a[0], changed[0], "+" if new > old else "-"
 
 
 def test_every_p_wl_fault_has_its_inside_tolerance_pair():
@@ -457,6 +461,13 @@ def test_every_p_wl_fault_has_its_inside_tolerance_pair():
     fails = {_wl_edit(p) for p in _patches("P-wl", "fail")}
     passes = {_wl_edit(p) for p in _patches("P-wl", "pass")}
     assert fails and fails == passes, f"past without inside: {fails - passes}; inside without past: {passes - fails}"
+
+
+def test_p_wl_on_both_sides_of_the_tolerance():
+    """each of W and L is set just past and just inside the tolerance both above and below the layout's
+    value (the check rules: a case just past the limit on each side)"""
+    got = {(prop, side) for _, _, prop, side in (_wl_edit(p) for p in _patches("P-wl", "fail"))}
+    assert got == {("w", "+"), ("w", "-"), ("l", "+"), ("l", "-")}, got
 
 
 def test_every_cell_with_devices_has_a_p_wl_patch():
