@@ -14,8 +14,9 @@
   the K-lvs report:` line): a fill cell with an added n+ tap (VPB joined to VPWR) or p+ tap (VNB joined
   to VGND); the tap's schematic without its `*.net` lines, with its bodies swapped, with a misspelt
   name; a `*.net` line in a cell with devices. Each fails K-lvs with the reason its patch names.
-- P-contact: the tap's n+ tap contact, its p+ tap contact, its n+ tap, its p+ tap removed
-  (tests/cases/P-contact/fail/): each fails K-lvs with the reason its patch names, while the tap's port
+- P-contact on the tap: the tap's n+ tap contact, its p+ tap contact, its n+ tap, its p+ tap removed
+  (tests/cases/P-contact/fail/tapvpwrvgnd_1_*.patch; the other cells' P-contact patches are run by
+  tests/test_17_faults.py): each fails K-lvs with the reason its patch names, while the tap's port
   lists and its positional wrapper still agree (the steps that passed such a tap before) and the other
   body's net still agrees; every other cell passes.
 - P-wl: a device's W or L in the schematic 1.01 % from the layout fails K-lvs; 0.99 % passes; each of W
@@ -280,7 +281,12 @@ def test_nets_cases_on_each_side():
             "tapvpwrvgnd_1_net_bodies_swapped", "tapvpwrvgnd_1_net_unknown_name", "buf_1_net_line"} <= names, names
 
 
-@pytest.mark.parametrize("patch", _patches("P-contact", "fail"), ids=lambda p: p.stem)
+def _tap_contact_patches():
+    """P-contact on the tap (tapvpwrvgnd_1_*.patch); the other cells' P-contact patches: tests/test_17_faults.py"""
+    return case_paths("P-contact/fail", "tapvpwrvgnd_1_*.patch")
+
+
+@pytest.mark.parametrize("patch", _tap_contact_patches(), ids=lambda p: p.stem)
 def test_p_contact_fails_k_lvs(damaged, patch):
     sec = _k_lvs_damaged(damaged, patch)
     # the steps that passed such a tap before still agree: the damage is seen by the nets alone
@@ -296,7 +302,7 @@ def test_p_contact_fails_k_lvs(damaged, patch):
 def test_p_contact_covers_both_taps():
     """P-contact on the tap cell: each tap's contact and each tap removed (section 9; section 6, K-lvs:
     a tap whose well or substrate tap is missing fails)"""
-    got = {p.stem: expected(p) for p in _patches("P-contact", "fail")}
+    got = {p.stem: expected(p) for p in _tap_contact_patches()}
     want = {"tapvpwrvgnd_1_ntap_contact": "VPB VPWR", "tapvpwrvgnd_1_ntap": "VPB VPWR",
             "tapvpwrvgnd_1_ptap_contact": "VGND VNB", "tapvpwrvgnd_1_ptap": "VGND VNB"}
     for name, pair in want.items():
