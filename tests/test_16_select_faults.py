@@ -9,11 +9,11 @@ cells fail for the stated reason, every other cell passes.
 
 K-sim decides every cell of LOGIC_CELLS in one ngspice run per corner, so a netlist that ngspice cannot
 solve stops the verdict of all cells at once. For P-cut-sb the test therefore also runs K-sim on the
-damaged copy once per logic cell (LOGIC_CELLS given on make's command line), to show which cells fail
-and that the others pass.
+damaged copy once per cell with SB (LOGIC_CELLS given on make's command line), to show that each fails,
+and once over the other logic cells together, to show that they pass.
 
-A cut of SB elsewhere, at the li1 that joins the select inverter's two drains (not planted), was measured
-when these tests were written: K-lvs failed on both cells, K-sim failed on mux2i_1 at ss only (3
+A cut of SB elsewhere, at the li1 that joins the select inverter's two drains, was measured on both cells
+when these tests were written (it is planted on mux2i_1 alone as P-inner, tests/test_17_faults.py): K-lvs failed on both cells, K-sim failed on mux2i_1 at ss only (3
 vectors) and passed mux2_1 at tt and ss.
 """
 import itertools
@@ -247,30 +247,44 @@ def test_p_cut_sb_caught_by_k_sim(cut_tree):
 
 
 LOGIC = ["abtgate__mux2i_1", "abtgate__mux2_1", "abtgate__buf_1", "abtgate__inv_1", "abtgate__einvp_1"]
+NO_SB = [c for c in LOGIC if c not in ("abtgate__mux2i_1", "abtgate__mux2_1")]
 
 
-@pytest.mark.parametrize("cell", LOGIC)
-def test_p_cut_sb_k_sim_per_cell(cut_tree, cell):
-    """K-sim on one logic cell at a time: each cell with SB fails on its own cut-off gate; the others pass."""
-    _, logic = db(cut_tree)
-    assert cell in logic
+def _k_sim_on(tree, cells):
     # LOGIC_CELLS narrows CELLS too, so the cells judged (CHECK_CELLS) are narrowed with it
-    r = make(["K-sim", f"LOGIC_CELLS={cell}", f"CHECK_CELLS={cell}"], cwd=cut_tree)
-    text = (cut_tree / SIM).read_text()
-    if cell in sb_cells():
-        assert r.returncode != 0, text[-3000:]
-        assert "RESULT K-sim: FAIL" in text and "K-sim: cannot run:" in text, text[:3000]
-        nodes = set(re.findall(r"singular matrix:\s+check node xc0v\d+\.(\S+)", text))
-        assert nodes == floating_gates(cut_tree / "build" / "cells" / cell / f"{cell}.pex.spice"), nodes
-    else:
-        assert r.returncode == 0, text[-3000:]
-        assert "RESULT K-sim: PASS" in text
-        for corner in ("tt", "ss"):
-            assert re.search(rf"^corner {corner} \(.*\): \d+ vectors, 0 missed$", text, re.M), corner
-        assert not sim_misses(text)
+    r = make(["K-sim", f"LOGIC_CELLS={' '.join(cells)}", f"CHECK_CELLS={' '.join(cells)}"], cwd=tree)
+    return r, (tree / SIM).read_text()
 
 
-def test_every_logic_cell_is_decided_per_cell():
-    """The per-cell K-sim runs above cover every logic cell of the release."""
+@pytest.mark.parametrize("cell", ["abtgate__mux2i_1", "abtgate__mux2_1"])
+def test_p_cut_sb_k_sim_per_cell(cut_tree, cell):
+    """K-sim on one cell with SB at a time: each fails on its own cut-off gate."""
+    _, logic = db(cut_tree)
+    assert cell in logic and cell in sb_cells()
+    r, text = _k_sim_on(cut_tree, [cell])
+    assert r.returncode != 0, text[-3000:]
+    assert "RESULT K-sim: FAIL" in text and "K-sim: cannot run:" in text, text[:3000]
+    nodes = set(re.findall(r"singular matrix:\s+check node xc0v\d+\.(\S+)", text))
+    assert nodes == floating_gates(cut_tree / "build" / "cells" / cell / f"{cell}.pex.spice"), nodes
+
+
+@pytest.mark.cells(*NO_SB)
+def test_p_cut_sb_k_sim_cells_without_sb_pass(cut_tree):
+    """K-sim in one run on the damaged copy over the logic cells without SB: each passes, no vector missed."""
+    _, logic = db(cut_tree)
+    assert set(NO_SB) <= set(logic) and not set(NO_SB) & sb_cells()
+    r, text = _k_sim_on(cut_tree, NO_SB)
+    assert r.returncode == 0, text[-3000:]
+    assert "RESULT K-sim: PASS" in text
+    for corner in ("tt", "ss"):
+        assert re.search(rf"^corner {corner} \(.*\): {sim_vectors(NO_SB)} vectors, 0 missed$", text, re.M), corner
+    assert not sim_misses(text)
+    for c in NO_SB:
+        assert re.search(rf"^(tt|ss) {c} (DC|TR) ", text, re.M), f"K-sim judged no vector of {c}"
+
+
+def test_every_logic_cell_is_decided_on_the_damaged_copy():
+    """The K-sim runs above (one per cell with SB, one over the others) cover every logic cell of the release."""
     _, logic = db()
     assert set(logic) == set(LOGIC), logic
+    assert sb_cells() == set(LOGIC) - set(NO_SB), sb_cells()
