@@ -19,9 +19,12 @@ Where a fault does not apply (the coverage test below derives it from the schema
 JSON): P-contact applies to every cell with devices (the tap's P-contact patches, tapvpwrvgnd_1_*.patch,
 are tests/test_15_lvs.py's); P-inputs to cells with two or more inputs (inv_1 and buf_1 have one input,
 A: it does not apply to them); P-inner to the logic cells (the cells K-sim judges) with an inner node, a
-schematic net that is no port (inv_1 has none). The tie cell conb_1 has inner nodes (n0, p0) but is no
-logic cell: K-sim does not judge it, so P-inner as section 9 names it (caught by K-lvs and K-sim) is not
-built there (signoff/status.tsv).
+schematic net that is no port (inv_1 has none). Not built (signoff/status.tsv, the P-contact and P-inner
+rows): P-contact on the fill cells, which have no devices and whose only contacts are the rail mcons (a
+fill_1 with its two rail mcons removed was tried once and passed K-lvs: its li1 rails become nodes with no
+port, which K-lvs's comparison of port nets does not judge); P-inner on the tie cell conb_1, which has
+inner nodes (n0, p0) but is no logic cell, so K-sim, one of the two checks section 9 names, does not
+judge it.
 """
 import json
 import re
