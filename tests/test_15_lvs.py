@@ -14,11 +14,13 @@
   the K-lvs report:` line): a fill cell with an added n+ tap (VPB joined to VPWR) or p+ tap (VNB joined
   to VGND); the tap's schematic without its `*.net` lines, with its bodies swapped, with a misspelt
   name; a `*.net` line in a cell with devices. Each fails K-lvs with the reason its patch names.
-- P-contact: the tap's n+ tap contact, its p+ tap contact, its n+ tap, its p+ tap removed
-  (tests/cases/P-contact/fail/): each fails K-lvs with the reason its patch names, while the tap's port
+- P-contact on the tap: the tap's n+ tap contact, its p+ tap contact, its n+ tap, its p+ tap removed
+  (tests/cases/P-contact/fail/tapvpwrvgnd_1_*.patch; the other cells' P-contact patches are run by
+  tests/test_17_faults.py): each fails K-lvs with the reason its patch names, while the tap's port
   lists and its positional wrapper still agree (the steps that passed such a tap before) and the other
   body's net still agrees; every other cell passes.
-- P-wl: a device's W or L in the schematic 1.01 % from the layout fails K-lvs; 0.99 % passes.
+- P-wl: a device's W or L in the schematic 1.01 % from the layout fails K-lvs; 0.99 % passes; each of W
+  and L on both sides (the schematic's value above the layout's and below it).
 - P-ports: two ports swapped on a schematic's .subckt line fail K-lvs, though netgen's own
   comparison (pins by name) still matches.
 - "Caught by K-lvs alone": for each damaged copy, signoff/lvs/readers.py lists the make targets that
@@ -244,7 +246,9 @@ def _nets_patches(fault):
                      if isinstance(p, Path) and "Expected in the K-lvs report:" in p.read_text()], f"{fault}/fail nets")
 
 
-def _k_lvs_damaged(damaged, patch):
+def _k_lvs_fails_on(damaged, patch):
+    """K-lvs on a copy damaged by patch (one cell's file): the run fails, the patched cell's section is
+    FAIL and every other cell judged in the same run passes; returns the patched cell's section."""
     tree = damaged(patch)
     cell = Path(patched_files(patch)[0]).stem
     r = make("K-lvs", cwd=tree)
@@ -252,10 +256,15 @@ def _k_lvs_damaged(damaged, patch):
     assert r.returncode != 0, text
     verdict, sec = section(text, cell)
     assert verdict == "FAIL", sec
-    assert expected(patch) in sec, f"{patch.name}: {expected(patch)!r} not in\n{sec}"
     for c in judged():
         if c != cell:
             assert section(text, c)[0] == "PASS", section(text, c)[1]
+    return sec
+
+
+def _k_lvs_damaged(damaged, patch):
+    sec = _k_lvs_fails_on(damaged, patch)
+    assert expected(patch) in sec, f"{patch.name}: {expected(patch)!r} not in\n{sec}"
     return sec
 
 
@@ -272,7 +281,12 @@ def test_nets_cases_on_each_side():
             "tapvpwrvgnd_1_net_bodies_swapped", "tapvpwrvgnd_1_net_unknown_name", "buf_1_net_line"} <= names, names
 
 
-@pytest.mark.parametrize("patch", _patches("P-contact", "fail"), ids=lambda p: p.stem)
+def _tap_contact_patches():
+    """P-contact on the tap (tapvpwrvgnd_1_*.patch); the other cells' P-contact patches: tests/test_17_faults.py"""
+    return case_paths("P-contact/fail", "tapvpwrvgnd_1_*.patch")
+
+
+@pytest.mark.parametrize("patch", _tap_contact_patches(), ids=lambda p: p.stem)
 def test_p_contact_fails_k_lvs(damaged, patch):
     sec = _k_lvs_damaged(damaged, patch)
     # the steps that passed such a tap before still agree: the damage is seen by the nets alone
@@ -288,7 +302,7 @@ def test_p_contact_fails_k_lvs(damaged, patch):
 def test_p_contact_covers_both_taps():
     """P-contact on the tap cell: each tap's contact and each tap removed (section 9; section 6, K-lvs:
     a tap whose well or substrate tap is missing fails)"""
-    got = {p.stem: expected(p) for p in _patches("P-contact", "fail")}
+    got = {p.stem: expected(p) for p in _tap_contact_patches()}
     want = {"tapvpwrvgnd_1_ntap_contact": "VPB VPWR", "tapvpwrvgnd_1_ntap": "VPB VPWR",
             "tapvpwrvgnd_1_ptap_contact": "VGND VNB", "tapvpwrvgnd_1_ptap": "VGND VNB"}
     for name, pair in want.items():
@@ -394,17 +408,8 @@ def test_readers_script_outside_the_checks(tmp_path, reached):
 
 @pytest.mark.parametrize("patch", _patches("P-wl", "fail"), ids=lambda p: p.stem)
 def test_p_wl_past_tolerance_fails_k_lvs(damaged, patch):
-    tree = damaged(patch)
-    cell = Path(patched_files(patch)[0]).stem
-    r = make("K-lvs", cwd=tree)
-    text = report(tree)
-    assert r.returncode != 0, text
-    verdict, sec = section(text, cell)
-    assert verdict == "FAIL", sec
+    sec = _k_lvs_fails_on(damaged, patch)
     assert "property:" in sec and "delta=1.01%, cutoff=1%" in sec, sec
-    for c in judged():
-        if c != cell:
-            assert section(text, c)[0] == "PASS", section(text, c)[1]
 
 
 @pytest.mark.parametrize("patch", _patches("P-wl", "fail"), ids=lambda p: p.stem)
@@ -423,20 +428,11 @@ def test_p_wl_inside_tolerance_passes_k_lvs(damaged, patch):
 
 @pytest.mark.parametrize("patch", _patches("P-ports", "fail"), ids=lambda p: p.stem)
 def test_p_ports_swap_fails_k_lvs(damaged, patch):
-    tree = damaged(patch)
-    cell = Path(patched_files(patch)[0]).stem
-    r = make("K-lvs", cwd=tree)
-    text = report(tree)
-    assert r.returncode != 0, text
-    verdict, sec = section(text, cell)
-    assert verdict == "FAIL", sec
+    sec = _k_lvs_fails_on(damaged, patch)
     # netgen alone, pins by name, does not see the swap (toolchain notes); the two port checks do
     assert re.search(r"netgen by name \(.*\): verdict (match|not-checked)", sec), sec
     assert "port lists (text): same names, order differs" in sec, sec
     assert "Top level cell failed pin matching." in sec, sec
-    for c in judged():
-        if c != cell:
-            assert section(text, c)[0] == "PASS", section(text, c)[1]
 
 
 @pytest.mark.parametrize("patch", _patches("P-ports", "fail"), ids=lambda p: p.stem)
@@ -452,7 +448,8 @@ def test_every_schematic_has_a_p_ports_patch():
 
 
 def _wl_edit(patch):
-    """(schematic, device, property) of the one device line a P-wl patch changes"""
+    """(schematic, device, property, side) of the one device line a P-wl patch changes; side is "+" when
+    the schematic's value is set above the layout's, "-" when below"""
     minus = [ln[1:] for ln in Path(patch).read_text().split("\n") if ln.startswith("-X")]
     plus = [ln[1:] for ln in Path(patch).read_text().split("\n") if ln.startswith("+X")]
     assert len(minus) == 1 and len(plus) == 1, f"{patch.name} changes more than one device line"
@@ -460,7 +457,9 @@ def _wl_edit(patch):
     assert a[0] == b[0] and a[:6] == b[:6], f"{patch.name} changes more than a size"
     changed = [x.split("=")[0] for x, y in zip(a[6:], b[6:]) if x != y]
     assert len(changed) == 1 and changed[0] in ("w", "l"), f"{patch.name}: {changed}"
-    return patched_files(patch)[0], a[0], changed[0]
+    old, new = (float(dict(x.split("=", 1) for x in t[6:])[changed[0]]) for t in (a, b))
+    assert new != old, patch.name
+    return patched_files(patch)[0], a[0], changed[0], "+" if new > old else "-"
 
 
 def test_every_p_wl_fault_has_its_inside_tolerance_pair():
@@ -468,6 +467,13 @@ def test_every_p_wl_fault_has_its_inside_tolerance_pair():
     fails = {_wl_edit(p) for p in _patches("P-wl", "fail")}
     passes = {_wl_edit(p) for p in _patches("P-wl", "pass")}
     assert fails and fails == passes, f"past without inside: {fails - passes}; inside without past: {passes - fails}"
+
+
+def test_p_wl_on_both_sides_of_the_tolerance():
+    """each of W and L is set just past and just inside the tolerance both above and below the layout's
+    value (the check rules: a case just past the limit on each side)"""
+    got = {(prop, side) for _, _, prop, side in (_wl_edit(p) for p in _patches("P-wl", "fail"))}
+    assert got == {("w", "+"), ("w", "-"), ("l", "+"), ("l", "-")}, got
 
 
 def test_every_cell_with_devices_has_a_p_wl_patch():
