@@ -88,13 +88,13 @@ update-views:: cells
 	for c in $(CELLS); do cp $(B)/cells/$$c/$$c.lef cells/$${c#abtgate__}/$$c.lef; done
 
 # K-build (section 6): each cell of CHECK_CELLS regenerated from source into a fresh folder, each view
-# read back
+# read back; -k: a cell that fails to build does not stop the others, each cell is judged on its own
 KBUILD_CELLS = $(call check,$(CELLS))
 .PHONY: K-build
 K-build:
 	@$(call check_guard,K-build,$(KBUILD_CELLS))
 	rm -rf $(B)/kbuild && mkdir -p $(B)/reports
-	rc=0; $(MAKE) --no-print-directory B=$(B)/kbuild $(B)/kbuild/tech/abtgate_tech.lef \
+	rc=0; $(MAKE) -k --no-print-directory B=$(B)/kbuild $(B)/kbuild/tech/abtgate_tech.lef \
 	  $(foreach c,$(KBUILD_CELLS),$(B)/kbuild/cells/$(c)/$(c).gds $(B)/kbuild/cells/$(c)/$(c).json) \
 	  > $(B)/reports/K-build.log 2>&1 || rc=$$?; \
 	  { echo "K-build: make $(call short,$(KBUILD_CELLS)) into build/kbuild exit $$rc"; \
