@@ -5,7 +5,10 @@ committed views (run by `make update-views`, after the views are copied).
 The patches change committed generated files, so their context lines hold figures of the current views:
 each new characterisation needs new patches, and this script writes them (every .patch of those folders; the
 old ones are removed first, the edit descriptions *.json are left alone). Every patch starts with lines that
-say it is a deliberate test change and what it changes; `patch` skips those lines.
+say what it is and what it changes: a planted fault (a case that must fail) begins "Deliberate test bug", a
+limit case that must pass "Deliberate test edit"; a K-lib case that must fail then names, one per line
+beginning "Expected in the K-lib report: ", the report lines of the entries it damages (klib_expected), and
+tests/test_40_lib.py asserts them. `patch` skips those lines.
 
 Written: for the first mux cell and the next logic cell, K-lib's limit cases and damaged files (lib_patches)
 and K-verilog's changed and removed path (verilog_patches); per logic cell, P-libdelay where no case covers
@@ -28,6 +31,9 @@ TOP = HERE.parent
 import liberty  # noqa: E402
 
 NUM = r"-?\d+\.\d+(?:e[-+]\d+)?"
+# the first words of a case: a planted fault (a case that must fail) is a deliberate test bug; a limit case that
+# must pass is a deliberate test edit
+WORDS = {"fail": "Deliberate test bug", "pass": "Deliberate test edit"}
 
 
 class Lines:
@@ -94,6 +100,35 @@ def specify_lines(src):
     return [i for i in range(a + 1, b) if "=>" in src[i]]
 
 
+KLIB_EXPECT = "Expected in the K-lib report: "
+
+
+def klib_expected(path, old, new):
+    """The lines K-lib (char/klib.py) writes for the committed file `new` (lines) against a regenerated file
+    whose figures are those of `old`: the parser's error, or one line per entry that is missing, extra, a
+    different string or a number past its limit (section 6: 1 % or 0.5 ps), keyed as liberty.flatten keys
+    them. A limit case that must pass has none."""
+    sys.path.insert(0, str(HERE))
+    import reduce
+    try:
+        nflat = liberty.flatten(liberty.parse("".join(new), str(path))[0])
+    except liberty.LibertyError as e:
+        return [f"FAIL: {e}"]
+    oflat = liberty.flatten(liberty.parse("".join(old), str(path))[0])
+    out = [f"missing in the committed file: {k}" for k in sorted(set(oflat) - set(nflat))]
+    out += [f"extra in the committed file (not regenerated): {k}" for k in sorted(set(nflat) - set(oflat))]
+    for k in sorted(set(oflat) & set(nflat)):
+        o, n = oflat[k], nflat[k]
+        if o[0] == "str" or n[0] == "str":
+            if o != n:
+                out.append(f"{k}: {n[1]!r} committed")
+            continue
+        for idx, (a, b) in enumerate(zip(o[1], n[1])):
+            if not reduce.within(a, b, o[2] == "time"):
+                out.append(f"{k}[{idx}]: committed {b:.10g}")
+    return out
+
+
 def patch_text(header, path, old, new):
     diff = difflib.unified_diff(old, new, fromfile=f"a/{path}", tofile=f"b/{path}", n=3)
     body = "".join(diff)
@@ -104,6 +139,13 @@ def patch_text(header, path, old, new):
 
 def write(dest, header, path, old, new):
     dest.parent.mkdir(parents=True, exist_ok=True)
+    if str(path).endswith(".lib"):
+        # K-lib's cases: a planted fault names the report lines of its damaged entries; a limit case that must
+        # pass names none (it is inside the limit)
+        want = klib_expected(path, old, new)
+        if (dest.parent.name == "fail") != bool(want):
+            raise ValueError(f"{dest.name}: {len(want)} K-lib report lines expected in a {dest.parent.name} case")
+        header = list(header) + [KLIB_EXPECT + w for w in want]
     dest.write_text(patch_text(header, path, old, new))
     print(f"wrote {dest.relative_to(TOP)}")
 
@@ -146,7 +188,7 @@ def lib_patches(tt_lib, cells):
         name = f"{'plus' if pct > 0 else 'minus'}-{abs(pct):.1f}pct.patch"
         verdict = "must fail (past 1 %)" if sub == "fail" else "must pass (inside 1 %)"
         write(base / sub / name,
-              [f"Deliberate test change: {mux} {what if 'leak' in what else sel + ' ' + what} of the tt Liberty",
+              [f"{WORDS[sub]}: {mux} {what if 'leak' in what else sel + ' ' + what} of the tt Liberty",
                f"multiplied by {factor} ({pct:+.1f} %): {a} -> {b}. K-lib {verdict}."], rel, src, new)
 
     # a time figure below 50 ps (1 % of it is below 0.5 ps): the smallest transition of the timing tables of
@@ -183,7 +225,7 @@ def lib_patches(tt_lib, cells):
         verdict = "must fail (past 0.5 ps, and 1 % of the figure is less)" if sub == "fail" \
             else "must pass (inside 0.5 ps)"
         write(base / sub / name,
-              [f"Deliberate test change: {where} of the tt Liberty changed by",
+              [f"{WORDS[sub]}: {where} of the tt Liberty changed by",
                f"{dt * 1000:+.1f} ps: {a} ns -> {b} ns (1 % of it is {a * 10:.3f} ps). K-lib {verdict}."],
               rel, src, new)
 
@@ -287,7 +329,7 @@ def cell_lib_patches(tt_lib, cells, covered):
                 pct = (factor - 1) * 100
                 verdict = "must fail (past 1 %)" if sub == "fail" else "must pass (inside 1 %)"
                 write(base / sub / f"{short}-{z}-capacitance-plus-{pct:.1f}pct.patch",
-                      [f"Deliberate test change: {cell} {z} capacitance (in the Z state) of the tt Liberty",
+                      [f"{WORDS[sub]}: {cell} {z} capacitance (in the Z state) of the tt Liberty",
                        f"multiplied by {factor} ({pct:+.1f} %): {a} -> {b}. K-lib {verdict}."], rel, src, new)
 
 

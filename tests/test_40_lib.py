@@ -58,16 +58,57 @@ def test_cases_present():
     assert {"P-libdelay-inv_1", "P-libdelay-einvp_1", "P-libdelay-einvp_1-enable", "P-libdelay-einvp_1-disable",
             "einvp_1-three_state-inverted", "einvp_1-Z-capacitance-plus-1.2pct", "conb_1-function-inverted"} <= names
     assert "einvp_1-Z-capacitance-plus-0.8pct" in {p.stem for p in PASS}
-    for p in FAIL + PASS:
-        assert p.read_text().startswith("Deliberate test"), p
+    # a planted fault says it is a deliberate test bug and names the report lines of what it damages; a limit
+    # case that must pass is a deliberate test edit and names none
+    for p in FAIL:
+        assert p.read_text().startswith("Deliberate test bug"), p
+        assert _expected(p), p
+    for p in PASS:
+        assert p.read_text().startswith("Deliberate test edit"), p
+        assert not _expected(p), p
+
+
+EXPECT = "Expected in the K-lib report: "
+LIBS = ("abtgate__tt_025C_1v80", "abtgate__ss_100C_1v60")
+
+
+def _expected(patch):
+    """the report lines a case names (char/fault_patches.py writes them into its first lines)"""
+    head = patch.read_text().split("\n--- ", 1)[0]
+    return [ln[len(EXPECT):] for ln in head.splitlines() if ln.startswith(EXPECT)]
+
+
+def _sections(text):
+    """{library: its part of the K-lib report}"""
+    return {m.group(1): m.group(2) for m in re.finditer(r"^== (\S+)\n(.*?)(?=^== |^K-lib: )", text, re.M | re.S)}
+
+
+def _differing_cells(section):
+    return set(re.findall(r"^  (?:(?:missing|extra) in the committed file[^:]*: )?library\([^)]*\)/cell\(([^)]*)\)/",
+                          section, re.M))
 
 
 @pytest.mark.parametrize("patch", FAIL, ids=lambda p: p.stem)
 def test_klib_fails_on(damaged, patch):
+    """Each planted fault fails K-lib for the reason its first lines name (the report line of each damaged
+    entry, or the parser's error), in the tt Liberty it edits; no other cell is named and the ss Liberty,
+    which the patch leaves alone, passes."""
+    want = _expected(patch)
+    assert want, f"{patch.name} names no expected report line"
     tree = damaged(patch)
     p = make("K-lib", cwd=tree)
     assert p.returncode != 0, p.stdout[-3000:]
-    assert "K-lib: FAIL" in _verdict(tree)
+    text = _verdict(tree)
+    assert "K-lib: FAIL" in text
+    sec = _sections(text)
+    assert set(sec) == set(LIBS), text[:2000]
+    tt = sec["abtgate__tt_025C_1v80"]
+    lines = [ln.strip() for ln in tt.splitlines()]
+    for w in want:
+        assert any(ln.startswith(w) for ln in lines), f"{w!r} not in the tt part of the report:\n{tt[:3000]}"
+    named = {c for w in want for c in re.findall(r"/cell\(([^)]*)\)/", w)}
+    assert _differing_cells(tt) == named, tt[:3000]
+    assert "PASS: every figure within its limit" in sec["abtgate__ss_100C_1v60"], sec["abtgate__ss_100C_1v60"]
 
 
 @pytest.mark.parametrize("patch", PASS, ids=lambda p: p.stem)
@@ -101,9 +142,19 @@ def test_klib_fails_on_described_edit(damaged, tmp_path, case):
     diffs = re.findall(r"^  library\(([^)]*)\)/cell\(([^)]*)\)/", text, re.M)
     assert diffs and set(diffs) == _edited(case), set(diffs)
     libs = {lib for lib, _ in _edited(case)}
-    for lib in ("abtgate__tt_025C_1v80", "abtgate__ss_100C_1v60"):
+    for lib in LIBS:
         if lib not in libs:
+            # a single-item case (e.g. an edit at ss only): the library it leaves alone is the committed file
+            # itself, and passes
+            assert (tree / "lib" / f"{lib}.lib").read_bytes() == (TOP / "lib" / f"{lib}.lib").read_bytes(), lib
             assert re.search(rf"== {lib}\n[^=]*\nPASS: every figure within its limit", text), lib
+
+
+def test_an_edit_at_ss_only_is_a_case():
+    """Item 7 of issue 8 (section 9's single-item rule): K-lib has a planted fault at ss only, beside a tt
+    Liberty left alone (test_klib_fails_on_described_edit asserts that the ss item misses and tt passes)."""
+    ss_only = [c for c in JSON_FAIL if {lib for lib, _ in _edited(c)} == {"abtgate__ss_100C_1v60"}]
+    assert ss_only, [c.name for c in JSON_FAIL]
 
 
 @pytest.mark.parametrize("case", JSON_PASS, ids=lambda p: p.stem)
@@ -130,8 +181,10 @@ def test_p_libdelay_on_every_logic_cell():
 
 
 def test_json_cases_say_what_they_are():
-    for c in JSON_FAIL + JSON_PASS:
-        assert json.loads(c.read_text())["comment"][0].startswith("Deliberate test"), c
+    for c in JSON_FAIL:
+        assert json.loads(c.read_text())["comment"][0].startswith("Deliberate test bug"), c
+    for c in JSON_PASS:
+        assert json.loads(c.read_text())["comment"][0].startswith("Deliberate test edit"), c
 
 
 def test_klib_fails_with_committed_lib_removed(tmp_path):
@@ -147,6 +200,10 @@ def test_klib_fails_with_stray_committed_lib(tmp_path):
     (tree / "lib" / "abtgate__nokit_025C_1v80.lib").write_text((tree / TT_LIB).read_text())
     p = make("K-lib", cwd=tree)
     assert p.returncode != 0, p.stdout[-3000:]
+    text = _verdict(tree)
+    assert "FAIL: Liberty files in lib/ that are not regenerated: abtgate__nokit_025C_1v80.lib" in text, text[:3000]
+    # the two regenerated libraries themselves pass
+    assert text.count("PASS: every figure within its limit") == 2, text[:3000]
 
 
 def test_klib_fails_on_a_machine_path_in_the_header(tmp_path):
@@ -453,3 +510,28 @@ def test_unloaded_output_is_1_af_in_ngspice(tmp_path):
     got = [float(x) for x in re.findall(r"^capacitance\s+(\S+)", p.stdout, re.M)]
     assert len(got) == 2, p.stdout
     assert got[0] == pytest.approx(1e-18) and got[1] == pytest.approx(0.0095394e-12), got
+
+
+# ------------------------------------------------------------------ K-lib's largest difference (char/klib.py)
+@pytest.mark.parametrize("order", [1, -1])
+def test_klib_largest_difference_both_orders(order):
+    """The report's largest difference relative to its limit is the largest one, whichever entry comes first
+    (keys sorted either way: the larger difference on the first key, then on the second); min in place of
+    max would name the smaller."""
+    import klib
+    big, small = 0.9, 0.3      # differences as fractions of the 1 % limit
+    vals = (big, small) if order == 1 else (small, big)
+    ref = {"library(x)/cell(c)/pin(A)/capacitance": ("num", [0.002], "cap"),
+           "library(x)/cell(c)/pin(B)/capacitance": ("num", [0.002], "cap")}
+    new = {k: ("num", [v[1][0] * (1 + 0.01 * d)], "cap") for (k, v), d in zip(sorted(ref.items()), vals)}
+    fails, count, worst = klib.compare(ref, new)
+    want = sorted(ref)[0 if order == 1 else 1]
+    assert not fails and count == 2
+    assert worst[0] == pytest.approx(big) and worst[1] == f"{want}[0]", worst
+    # and past the limit: the largest is still named, and only the entry past it fails
+    new2 = dict(new)
+    k2 = sorted(ref)[1 if order == 1 else 0]
+    new2[k2] = ("num", [0.002 * 1.012], "cap")
+    fails, _, worst = klib.compare(ref, new2)
+    assert worst[1] == f"{k2}[0]" and worst[0] == pytest.approx(1.2), worst
+    assert len(fails) == 1 and fails[0].startswith(f"{k2}[0]: committed 0.002024"), fails
