@@ -10,7 +10,10 @@ together sits at (0, 0). This does not depend on where a cell has its origin, so
 same origin, or shifted, aligns the same way. The kit cell is compared as drawn (R0) and mirrored: about
 the x axis (MX), about the y axis (MY) and both (R180), each re-aligned at its lower-left corner.
 A cell is equal to a kit cell when the XOR of every one of the five layers is empty in one orientation.
-Every pair is XORed (no pre-filter), so the smallest XOR area per cell is over all kit cells.
+Every pair is XORed (no pre-filter), so the smallest XOR area per cell is over all kit cells (the smallest
+total over the five layers; the first pair found keeps a tie). The report names, for each cell, that nearest
+kit cell and orientation, the XOR area of each layer, and the layers on which the two differ: a cell that
+differs from a kit cell on one layer only, by one small shape, is not equal to it.
 Writes REPORT; exit 1 when a cell equals a kit cell, or an input is missing or unreadable.
 """
 import sys
@@ -64,6 +67,43 @@ def aligned(regs, trans=db.Trans.R0):
     return [r.transformed(m) for r in out]
 
 
+def xor_areas(a, b):
+    """the XOR area of each of the five layers (in grid units squared) of two aligned cells"""
+    return [(x ^ y).area() for x, y in zip(a, b)]
+
+
+def judge(our, libs):
+    """our: [(name, aligned regions)]; libs: [(library name, [(kit cell, regions)])].
+    Returns ({name: (total area, [area per layer], 'library:kit cell', orientation)} of the nearest kit cell
+    (the smallest total XOR area), [one line per equal pair])."""
+    best = {n: None for n, _ in our}
+    equal = []
+    for lib, cells in libs:
+        for kname, kregs in cells:
+            variants = [(o, aligned(kregs, t)) for o, t in ORIENTS]
+            for name, oregs in our:
+                for o, kr in variants:
+                    per = xor_areas(oregs, kr)
+                    area = sum(per)
+                    if area == 0:
+                        equal.append(f"{name} equals {lib}:{kname} ({o})")
+                    if best[name] is None or area < best[name][0]:
+                        best[name] = (area, per, f"{lib}:{kname}", o)
+    return best, equal
+
+
+def verdict_line(name, near):
+    """the report line of one cell: its nearest kit cell, the XOR area per layer, the layers that differ"""
+    area, per, k, o = near
+    um2 = GRID_UM * GRID_UM
+    layers = ", ".join(f"{ln} {a * um2:.6f}" for (ln, _, _), a in zip(LAYERS, per))
+    differ = [ln for (ln, _, _), a in zip(LAYERS, per) if a > 0]
+    judged = "EQUAL (every layer's XOR empty)" if not differ else \
+        f"not equal to any kit cell: differs on {' '.join(differ)}"
+    return (f"{name}: smallest XOR area {area * um2:.4f} um2, against {k} ({o}); XOR per layer (um2): {layers}; "
+            f"{judged}")
+
+
 def main():
     args = sys.argv[1:]
     if len(args) < 4 or "--" not in args:
@@ -98,23 +138,9 @@ def main():
             libs.append((Path(g).name, cells))
             lines.append(f"kit library {Path(g).name}: {len(cells)} cells compared")
         lines.append("")
-        best = {n: (None, None, None) for n, _ in our}
-        for lib, cells in libs:
-            for kname, kregs in cells:
-                variants = [(o, aligned(kregs, t)) for o, t in ORIENTS]
-                for name, oregs in our:
-                    for o, kr in variants:
-                        area = 0
-                        for a, b in zip(oregs, kr):
-                            area += (a ^ b).area()
-                        if area == 0:
-                            equal.append(f"{name} equals {lib}:{kname} ({o})")
-                        if best[name][0] is None or area < best[name][0]:
-                            best[name] = (area, f"{lib}:{kname}", o)
+        best, equal = judge(our, libs)
         for name, _ in our:
-            area, k, o = best[name]
-            lines.append(f"{name}: smallest XOR area {area * GRID_UM * GRID_UM:.4f} um2, against {k} ({o}); "
-                         f"{'EQUAL' if area == 0 else 'not equal to any kit cell'}")
+            lines.append(verdict_line(name, best[name]))
     except Bad as e:
         bad.append(str(e))
     lines.append("")
