@@ -18,6 +18,7 @@ SETS = [
     ("K-build/fail", "tests/test_00_build.py", "no-case-K-build-fail"),
     ("P-space/fail", "tests/test_10_drc.py", "no-case-P-space-fail"),
     ("K-lefpin/fail", "tests/test_12_lef.py", "no-case-K-lefpin-fail"),
+    ("K-lefpin/pass", "tests/test_12_lef.py", "no-case-K-lefpin-pass"),
     ("P-wl/pass", "tests/test_15_lvs.py", "no-case-P-wl-pass"),
     ("P-wl/fail", "tests/test_15_lvs.py", "no-case-P-wl-fail"),
     ("P-contact/fail", "tests/test_15_lvs.py", "no-case-P-contact-fail"),

@@ -1,14 +1,16 @@
 """K-lef and K-lefpin (abtgate specification, section 6) and P-lefpin (section 9).
 
 P-lefpin is tests/cases/K-lefpin/fail/*.patch: a pin rectangle of the committed LEF moved off its layout
-shape; K-lef and K-lefpin must both fail on it. The other failing cases remove or garble an input in a
-copy of the tree at test time.
+shape; K-lef and K-lefpin must both fail on it, on that cell alone. The just-inside cases,
+tests/cases/K-lefpin/pass/*.patch, move a rectangle until it lies on the edge of its shape: K-lefpin passes,
+K-lef fails on the edited cells alone. The other failing cases remove or garble an input in a copy of the
+tree at test time.
 """
 import re
 
 import pytest
 
-from conftest import CASES, TOP, case_names, copy_tree, make, make_var
+from conftest import CASES, TOP, case_names, check_cells, copy_tree, make, make_var
 
 LEF = ("cells", "mux2i_1", "abtgate__mux2i_1.lef")
 
@@ -64,9 +66,43 @@ def test_p_lefpin_caught_by_k_lef_and_k_lefpin(damaged, patch):
     rl, rp = report(tree, "K-lef"), report(tree, "K-lefpin")
     assert f"{cell}: FAIL, differs" in rl, rl
     assert re.search(rf"^  LEF PIN {pin} li1 shape .* is off the {pin} net", rp, re.M), rp
-    # only the damaged cell is reported
-    others = [c for c in make_var("CELLS", cwd=tree).split() if c != cell]
+    assert re.search(rf"^{cell}: .* 1 misses$", rp, re.M), rp
+    # only the damaged cell is reported; every other cell of the run is identical and has all pins on their nets
+    others = [c for c in check_cells() if c != cell]
     assert not [c for c in others if f"{c}: FAIL" in rl], rl
+    for c in others:
+        assert re.search(rf"^{c}: identical \(\d+ lines\)$", rl, re.M), (c, rl)
+        assert re.search(rf"^{c}: .*; all on their nets$", rp, re.M), (c, rp)
+
+
+P_INSIDE = case_names("K-lefpin/pass", "*.patch")
+
+
+@pytest.mark.parametrize("patch", P_INSIDE)
+def test_pin_moved_but_still_on_its_shape(damaged, patch):
+    """The just-inside side of K-lefpin: a LEF pin rectangle moved until its edge lies on the edge of its
+    labelled layout shape passes K-lefpin (the cases above, 0.005 um further, fail); K-lef fails on exactly
+    the cells whose LEF was edited (each case's lines `Moved pin: <cell> <pin>: ...`), every other cell is
+    identical."""
+    head = (CASES / "K-lefpin" / "pass" / patch).read_text().split("\n--- ", 1)[0]
+    moved = dict(re.findall(r"^Moved pin: (abtgate__\w+) (\w+): ", head, re.M))
+    assert moved, f"{patch} names no moved pin"
+    tree = damaged(f"K-lefpin/pass/{patch}")
+    p2 = make("K-lefpin", cwd=tree)
+    rp = report(tree, "K-lefpin")
+    assert p2.returncode == 0, rp
+    assert "RESULT: PASS (0 misses" in rp, rp
+    p1 = make("K-lef", cwd=tree)
+    rl = report(tree, "K-lef")
+    assert p1.returncode != 0, rl
+    judged = check_cells()
+    for c in judged:
+        if c in moved:
+            assert re.search(rf"^{c}: FAIL, differs \(2 lines changed\)$", rl, re.M), (c, rl)
+            assert re.search(rf"^{c}: .*; all on their nets$", rp, re.M), (c, rp)
+        else:
+            assert re.search(rf"^{c}: identical \(\d+ lines\)$", rl, re.M), (c, rl)
+    assert set(moved) <= set(judged), (moved, judged)
 
 
 @pytest.fixture
