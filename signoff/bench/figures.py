@@ -316,6 +316,31 @@ def delay_insts(prefix, cell, ports, role):
     return out
 
 
+def simulate(L, vecs, t_end, folder):
+    """Close the deck L (a transient to t_end, every vector of vecs written), run ngspice in folder and read
+    the vectors back; a vector that ngspice did not write fails the run. Shared by the mux and the tri-state
+    benches."""
+    L = L + [".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.5p {t_end:.6g} 0 1p",
+             "wrdata tran.txt " + " ".join(vecs), "echo BENCH_DONE", ".endc", ".end", ""]
+    bl.run_ngspice(folder, "\n".join(L))
+    data = bl.read_wrdata(folder / "tran.txt")
+    for v in vecs:
+        if v.lower() not in data:
+            raise bl.BenchError(f"ngspice wrote no vector {v} in {folder}")
+    return data
+
+
+def toggle_energy(data, inst, vdd):
+    """The energy drawn from an instance's own VPWR+VPB source over the two edge windows of a toggle bench
+    (the input falls or rises at T0 and back at T0 + T_GAP; each window from the ramp's start to 2 ns after
+    its end): -VDD times the integral of the source current (ngspice's sign)."""
+    t, i = data["time"], data[inst.isup().lower()]
+    e = 0.0
+    for start in (ms.T0, ms.T0 + T_GAP):
+        e += bl.integrate(t, i, start, start + ms.T_RAMP_Q + ms.T_AFTER_Q)
+    return -vdd * e
+
+
 def run_tt(corner, cells, tag="figures"):
     """One ngspice process: energy and delay instances of the cells given (ours or the kit's).
     cells: {cell: bench entry (ports, path, role, inverts)}."""
@@ -337,24 +362,11 @@ def run_tt(corner, cells, tag="figures"):
         for kind, label, pin, before, after, r, inst in delays[cell]:
             L += inst.lines(vdd, t_end)
             vecs += [inst.vnode(role[pin]), inst.vnode(role["out"])]
-    L += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.5p {t_end:.6g} 0 1p",
-          "wrdata tran.txt " + " ".join(vecs), "echo BENCH_DONE", ".endc", ".end", ""]
-    folder = bl.RUN / tag / corner["corner"]
-    bl.run_ngspice(folder, "\n".join(L))
-    data = bl.read_wrdata(folder / "tran.txt")
-    for v in vecs:
-        if v.lower() not in data:
-            raise bl.BenchError(f"ngspice wrote no vector {v} in {folder}")
+    data = simulate(L, vecs, t_end, bl.RUN / tag / corner["corner"])
     t = data["time"]
-    w1 = (ms.T0, ms.T0 + ms.T_RAMP_Q + ms.T_AFTER_Q)
-    w2 = (ms.T0 + T_GAP, ms.T0 + T_GAP + ms.T_RAMP_Q + ms.T_AFTER_Q)
     res = {}
     for cell, e in cells.items():
-        per = {}
-        for lvl, inst in energy[cell]:
-            i = data[inst.isup().lower()]
-            # energy drawn from the instance's VPWR+VPB source: -VDD * integral of i (ngspice's sign)
-            per[lvl] = -vdd * (bl.integrate(t, i, *w1) + bl.integrate(t, i, *w2))
+        per = {lvl: toggle_energy(data, inst, vdd) for lvl, inst in energy[cell]}
         edges = []
         for kind, label, pin, before, after, r, inst in delays[cell]:
             vin, vout = data[inst.vnode(e["role"][pin])], data[inst.vnode(e["role"]["out"])]
@@ -415,47 +427,27 @@ def our_einvp_cells():
     return out
 
 
-class PwlInst:
-    """An instance whose inputs follow piecewise-linear waveforms given as [(time, level 0/1)] (or a
-    constant 0/1); each output in `loads` on its own node with that capacitance; own VPWR+VPB source
-    when own_supply."""
+class PwlInst(ms.Inst):
+    """measure.Inst whose inputs may also follow piecewise-linear waveforms given as [(time, level 0/1)]:
+    each such input is a node of its own, driven by a PWL source (held at its first level from 0 and at its
+    last to t_end); every other port is measure.Inst's (constant drives, loads, supplies, own VPWR+VPB
+    source when own_supply)."""
 
     def __init__(self, tag, cell, ports, drives, loads, own_supply=False):
-        self.tag, self.cell, self.ports, self.drives, self.loads, self.own_supply = \
-            tag, cell, ports, drives, loads, own_supply
+        self.pwl = {p: d for p, d in drives.items() if isinstance(d, list)}
+        held = {p: d for p, d in drives.items() if not isinstance(d, list)}
+        # a PWL input is, to measure.Inst, an unloaded node of its own (f"{tag}_{port}")
+        super().__init__(tag, cell, ports, held, loads={**(loads or {}), **{p: 0.0 for p in self.pwl}},
+                         own_supply=own_supply)
 
     def lines(self, vdd, t_end):
-        sup = f"{self.tag}_vdd" if self.own_supply else "vpwr"
-        L = [f"V{self.tag}_vdd {sup} 0 {vdd}"] if self.own_supply else []
-        conn = []
-        for p in self.ports:
-            if p in ("VPWR", "VPB"):
-                conn.append(sup)
-            elif p in ("VGND", "VNB"):
-                conn.append("vgnd")
-            elif p in self.drives:
-                d = self.drives[p]
-                if isinstance(d, list):
-                    n = f"{self.tag}_{p}".lower()
-                    pts = [(0.0, d[0][1])] + d + [(t_end, d[-1][1])]
-                    L.append(f"V{self.tag}_{p} {n} 0 pwl(" + " ".join(f"{a:.6g} {b * vdd:.6g}" for a, b in pts) + ")")
-                    conn.append(n)
-                else:
-                    conn.append("vpwr" if d else "vgnd")
-            elif p in self.loads:
-                n = f"{self.tag}_{p}".lower()
-                conn.append(n)
-                if self.loads[p] > 0:
-                    L.append(f"C{self.tag}_{p} {n} 0 {self.loads[p]:.6g}")
-            else:
-                raise bl.BenchError(f"{self.cell}: port {p} is neither driven, loaded nor a supply")
-        return L + [f"X{self.tag} {' '.join(conn)} {self.cell}"]
-
-    def vnode(self, p):
-        return f"v({self.tag}_{p})".lower()
-
-    def isup(self):
-        return f"i(v{self.tag}_vdd)"
+        L = super().lines(vdd, t_end)
+        src = []
+        for p, d in self.pwl.items():
+            pts = [(0.0, d[0][1])] + d + [(t_end, d[-1][1])]
+            src.append(f"V{self.tag}_{p} {f'{self.tag}_{p}'.lower()} 0 pwl("
+                       + " ".join(f"{a:.6g} {b * vdd:.6g}" for a, b in pts) + ")")
+        return L[:-1] + src + L[-1:]
 
 
 def edge(t0, v0, v1, t_ramp):
@@ -507,24 +499,12 @@ def run_tt_einvp(corner, cells, tag="figures_einvp"):
             dl.append((kind, label, a0, pin, t_from, inst))
         plan[cell] = (en, dl)
     vecs = list(dict.fromkeys(vecs))
-    L += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.5p {t_end:.6g} 0 1p",
-          "wrdata tran.txt " + " ".join(vecs), "echo BENCH_DONE", ".endc", ".end", ""]
-    folder = bl.RUN / tag / corner["corner"]
-    bl.run_ngspice(folder, "\n".join(L))
-    data = bl.read_wrdata(folder / "tran.txt")
-    for v in vecs:
-        if v.lower() not in data:
-            raise bl.BenchError(f"ngspice wrote no vector {v} in {folder}")
+    data = simulate(L, vecs, t_end, bl.RUN / tag / corner["corner"])
     t = data["time"]
-    w1 = (ms.T0, ms.T0 + ms.T_RAMP_Q + ms.T_AFTER_Q)
-    w2 = (ms.T0 + T_GAP, ms.T0 + T_GAP + ms.T_RAMP_Q + ms.T_AFTER_Q)
     res = {}
     for cell, e in cells.items():
         en, dl = plan[cell]
-        per = {}
-        for a, inst in en:
-            i = data[inst.isup().lower()]
-            per[a] = -vdd * (bl.integrate(t, i, *w1) + bl.integrate(t, i, *w2))
+        per = {a: toggle_energy(data, inst, vdd) for a, inst in en}
         edges = []
         for kind, label, a0, pin, t_from, inst in dl:
             vin, vout = data[inst.vnode(pin)], data[inst.vnode(e["role"]["out"])]
