@@ -291,3 +291,52 @@ def test_te_toggle_energy_is_larger_a_state(values):
 def test_te_cap_row(ours, verdict):
     f = figures.tsv_row(figures.TRI_ID, "abtgate__einvp_1", ours, 2.82e-15).split("\t")
     assert f[0] == "R-einvp-te-cap" and f[4] == verdict and f[5] == "abtgate__einvp_1"
+
+
+# ------------------------------------------------------------------ ratio and verdict on unequal inputs
+def _fig(scale):
+    """a figure dict of one cell, every figure `scale` times a base value"""
+    return {"scap": 3e-15 * scale, "scap_rise": 3e-15 * scale, "scap_fall": 2.9e-15 * scale,
+            "energy": 10e-15 * scale, "energy_states": {0: 9e-15 * scale, 1: 10e-15 * scale},
+            "tecap": 2e-15 * scale, "tecap_rise": 2e-15 * scale, "tecap_fall": 1.9e-15 * scale,
+            "area": 10.0 * scale, "size": (3.0, 3.33), "sites": 6, "data": 100e-12 * scale,
+            "select": 120e-12 * scale, "enable": 90e-12 * scale,
+            "edges": [{"kind": "data"}, {"kind": "select"}, {"kind": "enable"}]}
+
+
+@pytest.mark.parametrize("ours_scale,kit_scale", [(2.0, 3.0), (3.0, 2.0)])
+def test_ratio_and_verdict_both_orders(ours_scale, kit_scale):
+    """Each figure's ratio is ours / kit's and its verdict is met when ours is at or below the kit's
+    (sections 7.1, 7.2): on unequal inputs, in both orders, in figures.tsv's rows, in the tables of
+    figures.md and in the design target; kit / ours in place of ours / kit, or the verdict's sense turned,
+    fails one of the two orders."""
+    o, k = _fig(ours_scale), _fig(kit_scale)
+    ratio = ours_scale / kit_scale
+    met = ours_scale < kit_scale
+    for fid, key, _ in figures.GOALS:
+        f = figures.tsv_row(fid, "abtgate__mux2i_1", o[key], k[key]).split("\t")
+        assert float(f[3]) == pytest.approx(ratio, abs=1e-4), f
+        assert f[4] == ("met" if met else "unmet"), f
+        assert (float(f[3]) <= 1) == met
+    rows = figures.pair_table("abtgate__mux2i_1", o, k, MUX2)
+    for key in ("S capacitance", "S-toggle energy"):
+        row = [r for r in rows if key in r][0].split("|")
+        assert float(row[4]) == pytest.approx(ratio, abs=1e-3), row
+        assert row[5].strip() == ("met" if met else "not met"), row
+    for key in ("area", "delay I0->out", "delay S->out"):
+        row = [r for r in rows if key in r][0].split("|")
+        assert float(row[4]) == pytest.approx(ratio, abs=1e-3) and row[5].strip() == "reported", row
+    # beside the kit cell of the same function that is not the reference: every figure reported, none judged
+    for r in figures.pair_table("abtgate__mux2i_1", o, k, MUX2I)[2:]:
+        assert r.split("|")[5].strip() == "reported", r
+    trows = figures.einvp_table("abtgate__einvp_1", o, k, EINVP)
+    te = [r for r in trows if "TE capacitance" in r][0].split("|")
+    assert float(te[4]) == pytest.approx(ratio, abs=1e-3), te
+    assert f"({figures.TRI_ID}: {'met' if met else 'unmet'})" in te[5], te
+    f = figures.tsv_row(figures.TRI_ID, "abtgate__einvp_1", o["tecap"], k["tecap"]).split("\t")
+    assert float(f[3]) == pytest.approx(ratio, abs=1e-4) and f[4] == ("met" if met else "unmet"), f
+    got = {t: (v, ok) for t, v, _, ok in figures.target_rows(o, k, 6)}
+    for key, term, limit, strict in figures.TARGET:
+        v, ok = got[f"{term} / {figures.REF_KIT}'s"]
+        assert float(v.split()[0]) == pytest.approx(ratio, abs=1e-3), v
+        assert ok == (ratio < limit if strict else ratio <= limit), (term, v)
