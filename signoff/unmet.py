@@ -126,20 +126,29 @@ def ratio_text(ratio, text):
     return text if r == "1.000" else r
 
 
+def cell_rows(i, cells, rows, where, missed):
+    """The list's rows of figure i over `cells`: "not measured" for a cell with no row in `rows` (where: the
+    file it is read from), and missed(cell, ours, kit, ratio text) for a cell whose verdict is not met.
+    One loop for the goals of figures.tsv and the reported figures of figures-reported.tsv; the caller gives
+    the wording."""
+    out = []
+    for c in cells:
+        f = rows.get((i, c))
+        if f is None:
+            out.append((i, f"not measured: no row for {c} in {where} (make figures)"))
+        elif f[3] != "met":
+            ours, kit, rt, _ = f
+            out.append((i, missed(c, ours, kit, ratio_text(float(rt), rt))))
+    return out
+
+
 def figure_rows(i, cells, figures):
     unit, sec = FIGURES[i]
     if not cells:
         return [(i, "not measured: no multiplexer cell among LOGIC_CELLS")]
-    out = []
-    for c in cells:
-        f = figures.get((i, c))
-        if f is None:
-            out.append((i, f"not measured: no row for {c} in the figures report (make figures)"))
-        elif f[3] != "met":
-            ours, kit, rt, _ = f
-            out.append((i, f"not met: {c} {ours:.3f} {unit} against the kit's mux2_1 {kit:.3f} {unit} "
-                           f"(ratio {ratio_text(float(rt), rt)}; section {sec} asks for at most 1)"))
-    return out
+    return cell_rows(i, cells, figures, "the figures report",
+                     lambda c, ours, kit, r: f"not met: {c} {ours:.3f} {unit} against the kit's mux2_1 {kit:.3f} "
+                                             f"{unit} (ratio {r}; section {sec} asks for at most 1)")
 
 
 def einvp_cells(logic, reported):
@@ -156,14 +165,9 @@ def reported_rows(reported, cells):
     """A row per reported figure and tri-state inverter cell that is not measured or not met."""
     out = []
     for i, (unit, what, kit_cell, sec) in REPORTED.items():
-        for c in cells:
-            f = reported.get((i, c))
-            if f is None:
-                out.append((i, f"not measured: no row for {c} in the reported figures (make figures)"))
-            elif f[3] != "met":
-                ours, kit, rt, _ = f
-                out.append((i, f"not met (a reported figure, no gate): {c}'s {what} {ours:.3f} {unit} against "
-                               f"{kit_cell}'s {kit:.3f} {unit} (ratio {ratio_text(float(rt), rt)}; section {sec})"))
+        out += cell_rows(i, cells, reported, "the reported figures",
+                         lambda c, ours, kit, r: f"not met (a reported figure, no gate): {c}'s {what} {ours:.3f} "
+                                                 f"{unit} against {kit_cell}'s {kit:.3f} {unit} (ratio {r}; section {sec})")
     return out
 
 
