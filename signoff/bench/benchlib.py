@@ -502,7 +502,7 @@ def verilog_ports(vfile, module, rundir):
 # ------------------------------------------------------------------ git and reports
 def run_id(command):
     """'<command>, commit <short>' or ', uncommitted (...)': a figure names the run (command and commit)
-    that made it."""
+    that made it (specification, section 5.3: each figure names the run that made it)."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=TOP, text=True,
                               stdout=subprocess.PIPE, stderr=subprocess.DEVNULL)
