@@ -4,7 +4,8 @@
 #   make K-block : Magic DRC (full), the KLayout deck, netgen LVS of the merged GDS; netlist kept as written;
 #                  OpenROAD's antenna check of the routed block; fill cells placed widest first
 #   make K-sta   : OpenSTA at every corner of CORNERS with the committed Liberty and the corner's SPEF
-#   make K-sdc   : the block's SDC, derates, limits and corner-RC pairs against the specification's text
+#   make K-sdc   : the block's SDC, derates, limits and corner-RC pairs against the specification's text; the max
+#                  capacitance OpenSTA applies to each driver pin against the Liberty's (section 8.4)
 # Everything is built under build/block/; the reports are build/reports/K-*.txt.
 
 BLK            := $(B)/block
@@ -99,10 +100,21 @@ endef
 K-sdc:
 	$(call block_check,K-sdc)
 
+# Section 8.4's max capacitance per the Liberty: at each corner OpenSTA lists the limit that the block's SDC
+# and the corner's Liberty give each driver pin of the source netlist (block/sdc_limits.tcl); block/ksdc.py
+# compares each with the Liberty's max_capacitance of that pin.
 .PHONY: K-sdc-run
 K-sdc-run:
+	rm -rf $(BLK)/sdc
+	for kl in $(foreach k,$(CORNERS),$(k):$(call block_lib,$(k))); do \
+	  k=$${kl%%:*}; lib=$${kl#*:}; d=$(BLK)/sdc/$$k; mkdir -p $$d; \
+	  rc=0; ( cd $$d && LIB=$$lib NETLIST=$(TOP)/block/clksel_bank.v DESIGN=$(BLOCK_DESIGN) SDC=$(TOP)/block/clksel_bank.sdc \
+	    sta -no_init -no_splash -exit $(TOP)/block/sdc_limits.tcl > limits.log 2>&1 ) || rc=$$?; \
+	  echo $$rc > $$d/rc; \
+	done
 	$(PYTHON) block/ksdc.py $(REPORTS)/K-sdc.txt $(BLOCK_SPEC) block/clksel_bank.sdc block/clksel_bank.v \
-	  $(foreach k,$(CORNERS),rc=$(k):$(call block_rc,$(k))) $(foreach k,$(CORNERS),lib=$(call block_lib,$(k)))
+	  $(foreach k,$(CORNERS),rc=$(k):$(call block_rc,$(k))) $(foreach k,$(CORNERS),lib=$(k):$(call block_lib,$(k))) \
+	  $(foreach k,$(CORNERS),limits=$(k):$(BLK)/sdc/$(k))
 
 K-sta:
 	$(call block_check,K-sta)

@@ -2,14 +2,20 @@
 
 usage: python3 block/ksdc.py REPORT SPEC SDC NETLIST key=value ...
   keys: rc=<corner>:<rules file the block's OpenRCX run uses>  (one per corner built, from block/block.mk)
-        lib=<Liberty file the block uses>                       (one per corner)
+        lib=<corner>:<Liberty file the block uses>              (one per corner)
+        limits=<corner>:<folder of block/sdc_limits.tcl's run>  (one per corner: limits.log and rc)
 
 The expected values are read from the specification's text at run time: section 8.2 (clock, period,
 input/output delay, input transition, output load), 8.3 (derates), 8.4 (limits), 8.5 and the table of
 section 3 (corner-RC pairs). A value that cannot be read there is a failure. The block's values are read
 from its SDC (the file the flow and K-sta read; every command in it must be one this reader knows) and
 from the rules files the block's extraction uses. Each value is compared for equality; every difference
-is listed. Writes REPORT; exits 1 on any difference or anything not read.
+is listed. Section 8.4's "max capacitance per the Liberty": the SDC sets no max capacitance of its own, every
+output pin of the cells the block uses has a max_capacitance in each corner's Liberty, and the limit that
+OpenSTA applies to each driver pin of the block (listed by block/sdc_limits.tcl from the corner's Liberty,
+the source netlist and the SDC) equals that pin's max_capacitance in the Liberty (to the 6 digits OpenSTA
+prints): a limit below it (an SDC value that tightens it) or above it, or none, is a difference. Writes
+REPORT; exits 1 on any difference or anything not read.
 """
 import re
 import sys
@@ -226,8 +232,8 @@ def read_sdc(path, ports):
 
 
 # ---------------------------------------------------------------- Liberty max_capacitance
-def liberty_max_cap(path, cells):
-    """{cell: {output pin: max_capacitance or None}} for the named cells."""
+def liberty_outputs(path, cells):
+    """{cell: {output pin: (max_capacitance or None, function or None)}} for the named cells."""
     text = Path(path).read_text()
     out = {}
     for cell in cells:
@@ -248,15 +254,91 @@ def liberty_max_cap(path, cells):
             pbody = body[pm.end():j]
             if re.search(r"\bdirection\s*:\s*\"?output", pbody):
                 mc = re.search(r"\bmax_capacitance\s*:\s*" + NUM, pbody)
-                pins[pm.group(1)] = float(mc.group(1)) if mc else None
+                fn = re.search(r"\bfunction\s*:\s*\"([^\"]*)\"", pbody)
+                pins[pm.group(1)] = (float(mc.group(1)) if mc else None, fn.group(1).strip() if fn else None)
         if not pins:
             raise ReadError(f"{path}: cell {cell} has no output pin")
         out[cell] = pins
     return out
 
 
+def liberty_max_cap(path, cells):
+    """{cell: {output pin: max_capacitance or None}} for the named cells."""
+    return {c: {p: v[0] for p, v in pins.items()} for c, pins in liberty_outputs(path, cells).items()}
+
+
+# ---------------------------------------------------------------- the limits OpenSTA applies
+LIMIT_ROW = re.compile(r"^(\S+)\s+" + NUM + r"\s+" + NUM + r"\s+(-?[0-9]+(?:\.[0-9]+)?)\s+\((MET|VIOLATED)\)$")
+LIMIT_HEAD = re.compile(r"^(max capacitance|Pin\s+Limit\s+Cap\s+Slack|-+)$")
+
+
+def read_limits(run):
+    """{pin: max capacitance limit} from block/sdc_limits.tcl's run in folder run (limits.log, rc). A run
+    that exited non-zero, a warning or error in its log, a missing section or a line of the limit listing
+    that is not read is a ReadError."""
+    log, rcf = Path(run) / "limits.log", Path(run) / "rc"
+    for f in (log, rcf):
+        if not f.is_file():
+            raise ReadError(f"max capacitance limits: {f} missing")
+    rc = rcf.read_text().strip()
+    text = log.read_text(errors="replace")
+    if rc != "0":
+        raise ReadError(f"max capacitance limits: OpenSTA exited {rc} ({log})")
+    for line in text.split("\n"):
+        if re.search(r"warning|error", line, flags=re.I):
+            raise ReadError(f"max capacitance limits: {log}: {line.strip()[:160]}")
+    secs, cur = {}, None
+    for line in text.split("\n"):
+        m = re.match(r"^@@ (\w+)\s*$", line)
+        if m:
+            cur = m.group(1)
+            secs[cur] = []
+        elif cur:
+            secs[cur].append(line)
+    for s in ("read", "max_capacitance", "end"):
+        if s not in secs:
+            raise ReadError(f"max capacitance limits: section '{s}' missing in {log}")
+    limits = {}
+    for line in secs["max_capacitance"]:
+        x = line.strip()
+        if not x or LIMIT_HEAD.match(x):
+            continue
+        r = LIMIT_ROW.match(x)
+        if not r:
+            raise ReadError(f"max capacitance limits: line not read in {log}: {x[:160]}")
+        if r.group(1) in limits:
+            raise ReadError(f"max capacitance limits: pin {r.group(1)} listed twice in {log}")
+        limits[r.group(1)] = float(r.group(2))
+    return limits
+
+
+def cap_limits(outputs, insts, applied):
+    """Judge the limit OpenSTA applies to each driver pin at one corner against the Liberty's (section 8.4).
+    outputs: liberty_outputs() of the corner; insts: {instance: (cell, connections)}; applied: read_limits().
+    Returns (equal pins, differences [(pin, Liberty's, applied)], constant outputs, pins with a limit that
+    drive no instance output). A pin is equal when both values exist and agree to the 6 digits OpenSTA
+    prints. Outputs whose Liberty function is a constant (0 or 1), to which OpenSTA applies no limit, are
+    returned apart unless OpenSTA lists them."""
+    equal, diffs, const, seen = [], [], [], set()
+    for inst, (cell, _) in sorted(insts.items()):
+        for pin, (cap, fn) in sorted(outputs.get(cell, {}).items()):
+            name = f"{inst}/{pin}"
+            seen.add(name)
+            have = applied.get(name)
+            if have is None and fn in ("0", "1"):
+                const.append(name)
+                continue
+            if cap is not None and have is not None and abs(have - cap) <= 5e-7:
+                equal.append(name)
+            else:
+                diffs.append((name, cap, have))
+    extra = sorted((p, v) for p, v in applied.items() if p not in seen)
+    return equal, diffs, const, extra
+
+
 # ---------------------------------------------------------------- comparison
-def compare(spec, sdc, ports, rc_used, libs, cells):
+def compare(spec, sdc, ports, rc_used, libs, cells, insts=None, limits=None):
+    insts, limits = insts or {}, limits or {}
     rows, diffs = [], []
 
     def fmt(x):
@@ -297,12 +379,34 @@ def compare(spec, sdc, ports, rc_used, libs, cells):
     row("8.4 max transition on the design", {"<design>": spec["max_transition"]}, sdc["max_transition"])
     row("8.4 max fanout on the design", {"<design>": spec["max_fanout"]}, sdc["max_fanout"])
     row("8.4 max capacitance set in the SDC (the Liberty's applies)", {}, sdc["max_capacitance"])
-    for lib in libs:
-        caps = liberty_max_cap(lib, cells)
+    for corner, lib in libs:
+        outs = liberty_outputs(lib, cells)
+        caps = {c: {p: v[0] for p, v in pins.items()} for c, pins in outs.items()}
         missing = sorted(f"{c}/{p}" for c, pins in caps.items() for p, v in pins.items() if v is None)
         row(f"8.4 output pins without max_capacitance in {Path(lib).name}", [], missing)
         rows.append("          " + ", ".join(f"{c}/{p} max_capacitance {v}" for c, pins in sorted(caps.items())
                                              for p, v in sorted(pins.items())))
+        if corner not in limits:
+            rows.append(f"DIFFERENT 8.4 max capacitance at {corner}: no OpenSTA listing of the applied limits given")
+            diffs.append(f"limits {corner}")
+            continue
+        equal, bad, const, extra = cap_limits(outs, insts, limits[corner])
+        item = (f"8.4 max capacitance applied to each driver pin at {corner} (OpenSTA, {Path(lib).name} and "
+                f"the SDC) against the Liberty's max_capacitance of the pin")
+        if bad:
+            rows.append(f"DIFFERENT {item}: {len(equal)} equal, {len(bad)} different: " + "; ".join(
+                f"{p} Liberty {'none' if c is None else c} applied {'none' if a is None else a}" for p, c, a in bad))
+            diffs.append(f"max capacitance {corner}")
+        elif not equal:
+            rows.append(f"DIFFERENT {item}: no driver pin compared")
+            diffs.append(f"max capacitance {corner}")
+        else:
+            rows.append(f"equal     {item}: {len(equal)} pins equal")
+        row(f"8.4 max capacitance applied at {corner} to pins that are no output of an instance", {},
+            dict(extra))
+        if const:
+            rows.append(f"          constant outputs (Liberty function 0 or 1), to which OpenSTA applies no max "
+                        f"capacitance at {corner}: {' '.join(const)}; K-sta compares their loads with the Liberty")
     for corner, kind in sorted(spec["rc_85"].items()):
         t = spec["rc_3"].get(corner)
         ok = t == f"rules.openrcx.sky130A.{kind}.calibre"
@@ -326,14 +430,22 @@ def main():
     if len(sys.argv) < 5:
         sys.exit(__doc__)
     report, spec_path, sdc_path, v_path = (Path(x) for x in sys.argv[1:5])
-    rc_used, libs = {}, []
+    rc_used, libs, limit_runs = {}, [], {}
     for a in sys.argv[5:]:
         k, _, v = a.partition("=")
         if k == "rc":
             c, _, f = v.partition(":")
             rc_used[c] = f
         elif k == "lib":
-            libs.append(v)
+            c, _, f = v.partition(":")
+            if not f:
+                sys.exit(f"ksdc.py: lib={v}: not <corner>:<Liberty file>")
+            libs.append((c, f))
+        elif k == "limits":
+            c, _, f = v.partition(":")
+            if not f:
+                sys.exit(f"ksdc.py: limits={v}: not <corner>:<folder of block/sdc_limits.tcl's run>")
+            limit_runs[c] = f
         else:
             sys.exit(f"ksdc.py: unknown argument {a}")
     lines = ["K-sdc: the block's SDC, derates, limits and corner-RC pairs against the specification "
@@ -350,7 +462,8 @@ def main():
         sdc = read_sdc(sdc_path, ports)
         if not libs:
             raise ReadError("no Liberty file given")
-        rows, diffs = compare(spec, sdc, ports, rc_used, libs, cells)
+        limits = {c: read_limits(f) for c, f in sorted(limit_runs.items())}
+        rows, diffs = compare(spec, sdc, ports, rc_used, libs, cells, v["insts"], limits)
         lines += rows
         ok = not diffs
         lines.append(f"K-sdc: {'PASS' if ok else 'FAIL'} ({len(rows)} items, {len(diffs)} different)")

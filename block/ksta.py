@@ -6,19 +6,25 @@ usage: python3 block/ksta.py REPORT NETLIST CORNER=RUNDIR ...
 A corner passes when: the run exited 0; its log has no line with a warning or an error (reading the
 Liberty, netlist, SPEF and SDC included); every report section of block/sta.tcl is present; every
 driver is annotated from the SPEF; check_setup printed nothing; the max slew, max capacitance and
-max fanout checks each report a worst pin, MET, and no violator is listed; the worst setup and hold
-slacks are read and are >= 0; every output port of the netlist is a setup and a hold endpoint.
-Anything missing or not read is a failure. Writes REPORT; exits 1 unless every corner passes.
+max fanout checks list every pin OpenSTA checks, each MET with a slack >= 0 (the worst pin, the least
+slack, is reported; every violator is named), and no violator is listed; every driver pin of an instance
+that OpenSTA checks no max capacitance of (an output whose Liberty function is a constant: the tie cell's)
+has a net capacitance within that pin's max_capacitance in the corner's Liberty (section 8.4); the worst
+setup and hold slacks are read, equal the least slack of the endpoints listed, and are >= 0; every output
+port of the netlist is a setup and a hold endpoint. Anything missing or not read is a failure. Writes
+REPORT; exits 1 unless every corner passes.
 """
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ksdc  # noqa: E402
 import netlist  # noqa: E402
 
 SECTIONS = ["read", "annotation", "check_setup", "limits", "limit_violators", "worst", "endpoints", "paths",
-            "end"]
+            "nets", "end"]
+LIMITS = ["max slew", "max fanout", "max capacitance"]
 NUM = r"(-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?)"
 
 
@@ -31,6 +37,71 @@ def sections(text):
             out[cur] = []
         elif cur:
             out[cur].append(line)
+    return out
+
+
+def worst(pairs):
+    """The (name, slack) of least slack among pairs (the worst: a negative slack is a violation)."""
+    pairs = list(pairs)
+    if not pairs:
+        raise ValueError("no slack to pick the worst of")
+    return min(pairs, key=lambda p: p[1])
+
+
+def limit_rows(lines, kind):
+    """The rows (pin, limit, value, slack, verdict) of one check of report_check_types, or None when the
+    check's title is not in lines. A line of the check that is not read gives a row named
+    '<line not read>' holding the line."""
+    titles = [x.strip() for x in lines]
+    if kind not in titles:
+        return None
+    rows = []
+    for x in lines[titles.index(kind) + 1:]:
+        if x.strip() in LIMITS:
+            break
+        r = re.match(r"^(\S+)\s+" + NUM + r"\s+" + NUM + r"\s+(?:" + NUM + r"\s+)?\((MET|VIOLATED)\)$", x.strip())
+        # OpenSTA 3.1.0 of this machine prints a violated max fanout row with its slack column blank
+        # ("sbuf0/X   3   4   (VIOLATED)", measured): such a row's slack is its limit less its value
+        if r and (r.group(4) is not None or r.group(5) == "VIOLATED"):
+            lm, v = float(r.group(2)), float(r.group(3))
+            rows.append((r.group(1), lm, v, float(r.group(4)) if r.group(4) is not None else lm - v, r.group(5)))
+        elif x.strip() and not re.match(r"^(Pin\s+Limit\s+\w+\s+Slack|-+)$", x.strip()):
+            rows.append(("<line not read>", 0.0, 0.0, -1.0, x.strip()[:120]))
+    return rows
+
+
+def net_drivers(lines):
+    """{driver pin: (cell or None, largest total capacitance of its net)} from the report_net blocks of
+    block/sta.tcl. A line of a block that is not read raises ValueError."""
+    out, net, cap, part = {}, None, None, None
+    for x in lines:
+        if not x.strip():
+            continue
+        m = re.match(r"^Net (\S+)$", x)
+        if m:
+            net, cap, part = m.group(1), None, None
+            continue
+        if net is None:
+            raise ValueError(f"nets: line before the first net: {x.strip()[:120]}")
+        m = re.match(r"^ Total capacitance: " + NUM + r"(?:-" + NUM + r")?$", x)
+        if m:
+            cap = float(m.group(2) or m.group(1))
+            continue
+        if re.match(r"^ (Pin|Wire) capacitance: " + NUM + r"(?:-" + NUM + r")?$", x) or \
+                re.match(r"^ Number of (drivers|loads|pins): \d+$", x):
+            continue
+        if x in ("Driver pins", "Load pins"):
+            part = x
+            continue
+        if part == "Driver pins" and x.startswith(" "):
+            if cap is None:
+                raise ValueError(f"nets: net {net}: driver listed before its total capacitance")
+            cell = re.search(r"\((\w+)\)", x)
+            out[x.split()[0]] = (cell.group(1) if cell else None, cap)
+            continue
+        if part == "Load pins" and x.startswith(" "):
+            continue
+        raise ValueError(f"nets: net {net}: line not read: {x.strip()[:120]}")
     return out
 
 
@@ -72,46 +143,76 @@ def check_corner(corner, run, outputs):
         fails.append("check_setup: " + "; ".join(x.strip() for x in setup_lines[:5]))
 
     lim = sec["limits"]
-    for kind in ["max slew", "max fanout", "max capacitance"]:
-        try:
-            i = [x.strip() for x in lim].index(kind)
-        except ValueError:
+    checked = {}
+    for kind in LIMITS:
+        rows = limit_rows(lim, kind)
+        if rows is None:
             fails.append(f"{kind}: no report (no limit applied)")
             continue
-        rows = []
-        for x in lim[i + 1:]:
-            if re.match(r"^(max slew|max fanout|max capacitance)$", x.strip()):
-                break
-            r = re.match(r"^(\S+)\s+" + NUM + r"\s+" + NUM + r"\s+" + NUM + r"\s+\((MET|VIOLATED)\)", x.strip())
-            if r:
-                rows.append(r.groups())
+        bad_lines = [r[4] for r in rows if r[0] == "<line not read>"]
+        if bad_lines:
+            fails.append(f"{kind}: line not read: {bad_lines[0]}")
+            continue
         if not rows:
             fails.append(f"{kind}: worst pin not read")
             continue
-        pin, limit, val, slack, verdict = rows[0]
-        info.append(f"  {kind}: worst pin {pin} {val} (limit {limit}, slack {slack}) {verdict}")
-        if verdict != "MET" or float(slack) < 0:
-            fails.append(f"{kind} violated at {pin}: {val} against {limit}")
+        checked[kind] = {r[0] for r in rows}
+        pin, slack = worst((r[0], r[3]) for r in rows)
+        _, limit, val, _, verdict = next(r for r in rows if r[0] == pin)
+        info.append(f"  {kind}: worst pin {pin} {val:g} (limit {limit:g}, slack {slack:g}) {verdict}; "
+                    f"{len(rows)} pins checked")
+        for p, lm, v, s, vd in sorted(rows, key=lambda r: r[3]):
+            if vd != "MET" or s < 0:
+                fails.append(f"{kind} violated at {p}: {v:g} against {lm:g} (slack {s:g})")
+
+    # loads of the driver pins OpenSTA checks no max capacitance of (constant outputs), against the Liberty
+    try:
+        drivers = net_drivers(sec["nets"])
+    except ValueError as e:
+        drivers = None
+        fails.append(str(e))
+    libs = [x.split(None, 1)[1] for x in (inputs.read_text().split("\n") if inputs.is_file() else [])
+            if x.startswith("Liberty ")]
+    if drivers is not None and "max capacitance" in checked:
+        if len(libs) != 1:
+            fails.append(f"max capacitance: the corner's Liberty not named once in {inputs}")
+        elif not drivers:
+            fails.append("nets: no net read")
+        else:
+            const = []
+            try:
+                outs = ksdc.liberty_outputs(libs[0], sorted({c for c, _ in drivers.values() if c}))
+            except (OSError, ksdc.ReadError) as e:
+                outs = None
+                fails.append(f"max capacitance: Liberty not read: {e}")
+            for pin, (cell, cap) in sorted(drivers.items()) if outs is not None else ():
+                if cell is None or pin in checked["max capacitance"]:
+                    continue
+                lib_cap, fn = outs.get(cell, {}).get(pin.rsplit("/", 1)[-1], (None, None))
+                if fn not in ("0", "1"):
+                    fails.append(f"max capacitance: driver pin {pin} ({cell}) not checked by OpenSTA")
+                elif lib_cap is None:
+                    fails.append(f"max capacitance: {pin} ({cell}) has no max_capacitance in the Liberty")
+                else:
+                    const.append(f"{pin} {cap:g} (Liberty {lib_cap:g})")
+                    if cap > lib_cap:
+                        fails.append(f"max capacitance violated at {pin}: {cap:g} against {lib_cap:g} "
+                                     f"(constant output, the Liberty's max_capacitance)")
+            if const:
+                info.append(f"  max capacitance of the constant outputs, which OpenSTA does not check: "
+                            f"{', '.join(const)}")
     viol = [x for x in sec["limit_violators"] if re.search(r"VIOLATED", x)]
     if viol:
         fails.append(f"limit violators: {len(viol)}")
 
-    worst = "\n".join(sec["worst"])
+    reported = "\n".join(sec["worst"])
     slacks = {}
     for kind in ["max", "min"]:
-        m = re.search(r"worst slack " + kind + r"\s+" + NUM, worst)
+        m = re.search(r"worst slack " + kind + r"\s+" + NUM, reported)
         if not m:
             fails.append(f"worst {kind} slack not read")
             continue
         slacks[kind] = float(m.group(1))
-    if "max" in slacks:
-        info.append(f"  worst setup slack {slacks['max']:.4f} ns")
-        if slacks["max"] < 0:
-            fails.append(f"setup slack {slacks['max']:.4f} ns < 0")
-    if "min" in slacks:
-        info.append(f"  worst hold slack  {slacks['min']:.4f} ns")
-        if slacks["min"] < 0:
-            fails.append(f"hold slack {slacks['min']:.4f} ns < 0")
 
     groups, cur = {"max": {}, "min": {}}, None
     for x in sec["endpoints"]:
@@ -124,10 +225,23 @@ def check_corner(corner, run, outputs):
         if r and cur:
             groups[cur][r.group(1)] = float(r.group(5))
     for kind, name in [("max", "setup"), ("min", "hold")]:
+        if not groups[kind]:
+            fails.append(f"{name}: no endpoint read")
+            continue
+        end, least = worst(groups[kind].items())
+        if kind in slacks:
+            info.append(f"  worst {name} slack {slacks[kind]:.4f} ns (report_worst_slack); least endpoint "
+                        f"slack {least:.4f} ns at {end}")
+            if abs(slacks[kind] - least) > 0.00005:
+                fails.append(f"{name}: report_worst_slack {slacks[kind]:.4f} ns is not the least endpoint slack "
+                             f"{least:.4f} ns ({end})")
+        for s, what in sorted({(slacks.get(kind, least), "report_worst_slack"), (least, end)}):
+            if s < 0:
+                fails.append(f"{name} slack {s:.4f} ns < 0 ({what})")
         missing = sorted(set(outputs) - set(groups[kind]))
         if missing:
             fails.append(f"{name}: outputs without a timed path: {' '.join(missing)}")
-        neg = [f"{p} {s:.4f}" for p, s in groups[kind].items() if s < 0]
+        neg = [f"{p} {s:.4f}" for p, s in sorted(groups[kind].items(), key=lambda ps: ps[1]) if s < 0]
         if neg:
             fails.append(f"{name}: negative slack at {', '.join(neg[:8])}")
         info.append(f"  {name} endpoints timed: {len(groups[kind])} of {len(outputs)} outputs")

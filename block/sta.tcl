@@ -16,8 +16,9 @@ if {[catch {
     report_parasitic_annotation
     puts "@@ check_setup"
     check_setup -verbose
+    # every pin OpenSTA checks, not only the worst (block/ksta.py picks the worst and lists each violator)
     puts "@@ limits"
-    report_check_types -max_slew -max_capacitance -max_fanout -digits 4
+    report_check_types -max_slew -max_capacitance -max_fanout -max_count 100000 -digits 4
     puts "@@ limit_violators"
     report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4
     puts "@@ worst"
@@ -28,6 +29,13 @@ if {[catch {
     puts "@@ paths"
     report_checks -path_delay max -format full_clock -fields {slew cap fanout} -digits 4
     report_checks -path_delay min -format full_clock -fields {slew cap fanout} -digits 4
+    # each net's drivers and total capacitance: block/ksta.py compares the load of a driver pin that OpenSTA
+    # checks no max capacitance of (an output whose Liberty function is a constant, the tie cell's) with
+    # the Liberty's max_capacitance of that pin
+    puts "@@ nets"
+    foreach net [get_nets *] {
+        report_net -digits 6 [get_full_name $net]
+    }
     puts "@@ end"
 } err]} {
     puts "sta.tcl error: $err"

@@ -30,6 +30,7 @@ SETS = [
     ("K-arc/pass", "tests/test_51_arc.py", "no-case-K-arc-pass"),
     ("K-entries/fail", "tests/test_52_entries.py", "no-case-K-entries-fail"),
     ("K-entries/pass", "tests/test_52_entries.py", "no-case-K-entries-pass"),
+    ("K-sdc/fail", "tests/test_22_sdc.py", "no-case-K-sdc-fail"),
 ]
 
 

@@ -357,13 +357,23 @@ def test_k_block_lvs_catches_a_mux2_1_select_on_the_wrong_net(tmp_path):
 
 
 def test_k_block_drc_catches_taps_too_far_apart(damaged):
-    """Taps every 2 x 40 um instead of 2 x 14 um: Magic's latch-up rules (LU.2/LU.3) in context must fail."""
-    tree = damaged(CASES / "K-block" / "fail" / "tap_distance_40.patch")
+    """Taps every 2 x 15.5 um instead of 2 x 14 um, just past the 15 um of the latch-up rules: Magic's
+    LU.2/LU.3 in context must fail, in the hierarchy as placed and flattened, and nothing else may. (The
+    real build, 2 x 14 um, is the case inside the rule: test_k_block_passes_on_the_real_build.)"""
+    tree = damaged(CASES / "K-block" / "fail" / "tap_distance_15.5.patch")
     reports = with_block(tree)
     p = make("K-block", cwd=tree)
     text = report(reports, "K-block")
     assert p.returncode != 0, p.stdout[-3000:]
-    assert "(LU." in text, text
+    for view in ("hierarchy as placed", "flattened"):
+        m = re.search(rf"^Magic DRC drc\(full\), {view}: (\d+) error boxes .*\n((?:    .*\n)*)", text, flags=re.M)
+        assert m and int(m.group(1)) > 0, text
+        rules = re.findall(r"^    (\d+) x .*\((\S+)\); first at", m.group(2), flags=re.M)
+        assert {r for _, r in rules} == {"LU.2", "LU.3"}, text
+        assert sum(int(n) for n, _ in rules) == int(m.group(1)), text
+    assert [x for x in text.split("\n") if x.startswith("  miss: ")] == [
+        f"  miss: Magic DRC drc(full), {v}: {n} DRC error boxes" for v, n in re.findall(
+            r"^Magic DRC drc\(full\), (hierarchy as placed|flattened): (\d+) error boxes", text, flags=re.M)], text
 
 
 def test_k_block_catches_a_flow_that_changes_the_netlist(damaged):

@@ -78,7 +78,7 @@ names its own). `make check` runs them through the tests in `tests/`, in the ord
 | `K-arc`, `K-scap` | separate benches: one arc per cell at a table point; select capacitance (S of the muxes, TE of einvp_1) by charge measurement |
 | `K-entries` | separate bench: every Liberty entry type of section 5.2 of each logic cell and conb_1 at one table point (index_1[2], index_2[3]: every output energy of the library is several fJ there), both corners: pin and Z-state capacitance, every timing group's tables (the largest over its sensitising states) and the group set against the function, three_state_enable/disable, output and input-pin internal power, leakage per state, max_capacitance, function and three_state at DC, the order of each rise/fall pair; tap and fill stated to have no signal pin (`signoff/bench/kentries.py`, `tests/test_52_entries.py`) |
 | `K-xor` | KLayout XOR of diff, tap, poly, li1 and met1 against every cell of sky130_fd_sc_hd and the high-speed library's GDS |
-| `K-block`, `K-sta`, `K-sdc` | the routed block (every row cell; two einvp_1 on one tri-state net; conb_1 tying used inputs; fills widest first): merged-GDS DRC and LVS, OpenROAD's antenna check; OpenSTA at tt and ss; SDC, derates, limits and corner–RC pairs against section 8 |
+| `K-block`, `K-sta`, `K-sdc` | the routed block (every row cell; two einvp_1 on one tri-state net; conb_1 tying used inputs; fills widest first): merged-GDS DRC and LVS, OpenROAD's antenna check; OpenSTA at tt and ss (every pin's slew, fanout and capacitance; the tie cell's loads against the Liberty); SDC, derates, limits (the max capacitance applied to each driver pin against the Liberty's) and corner–RC pairs against section 8 |
 | `K-unmet` | prints the list of unmet figures (section 10) |
 
 ### The order of the run (section 6)
