@@ -379,6 +379,9 @@ def compare(spec, sdc, ports, rc_used, libs, cells, insts=None, limits=None):
     row("8.4 max transition on the design", {"<design>": spec["max_transition"]}, sdc["max_transition"])
     row("8.4 max fanout on the design", {"<design>": spec["max_fanout"]}, sdc["max_fanout"])
     row("8.4 max capacitance set in the SDC (the Liberty's applies)", {}, sdc["max_capacitance"])
+    for corner in sorted(set(limits) - {c for c, _ in libs}):
+        rows.append(f"DIFFERENT 8.4 max capacitance at {corner}: a listing of applied limits, but no Liberty given")
+        diffs.append(f"limits {corner}")
     for corner, lib in libs:
         outs = liberty_outputs(lib, cells)
         caps = {c: {p: v[0] for p, v in pins.items()} for c, pins in outs.items()}

@@ -85,7 +85,7 @@ def net_drivers(lines):
             raise ValueError(f"nets: line before the first net: {x.strip()[:120]}")
         m = re.match(r"^ Total capacitance: " + NUM + r"(?:-" + NUM + r")?$", x)
         if m:
-            cap = float(m.group(2) or m.group(1))
+            cap = max(float(v) for v in m.groups() if v is not None)
             continue
         if re.match(r"^ (Pin|Wire) capacitance: " + NUM + r"(?:-" + NUM + r")?$", x) or \
                 re.match(r"^ Number of (drivers|loads|pins): \d+$", x):

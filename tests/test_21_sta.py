@@ -11,9 +11,7 @@ report (the worst slack, slew, fanout and load), so that each case sits just pas
 import os
 import re
 import shutil
-import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
@@ -319,11 +317,41 @@ def test_limit_rows_reads_each_row_of_a_check():
              "sbuf0/X                                   3      4        (VIOLATED)",
              "sbuf2/X                                   3      2      1 (MET)", "",
              "max capacitance", "tri0/Z  0.0076  0.0077  -0.0001 (VIOLATED)"]
-    assert k.limit_rows(lines, "max fanout") == [("sbuf0/X", 3.0, 4.0, -1.0, "VIOLATED"), ("sbuf2/X", 3.0, 2.0, 1.0, "MET")]
+    assert k.limit_rows(lines, "max fanout") == [("sbuf0/X", 3.0, 4.0, -1.0, "VIOLATED"),
+                                                 ("sbuf2/X", 3.0, 2.0, 1.0, "MET")]
     assert k.limit_rows(lines, "max capacitance") == [("tri0/Z", 0.0076, 0.0077, -0.0001, "VIOLATED")]
     assert k.limit_rows(lines, "max slew") is None
     rows = k.limit_rows([x.replace("      1 (MET)", "        (MET)") for x in lines], "max fanout")
     assert rows[1][0] == "<line not read>", rows
+
+
+NETS = """Net hi
+ Pin capacitance: 0.002991-0.002993
+ Wire capacitance: 0.000235
+ Total capacitance: {total}
+ Number of drivers: 1
+ Number of loads: 1
+ Number of pins: 2
+
+Driver pins
+ tie0/HI output (abtgate__conb_1)
+
+Load pins
+ mux9/S input (abtgate__mux2i_1) 0.002991-0.002993
+
+Net a0
+ Total capacitance: 0.006417
+Driver pins
+ a0 input port
+"""
+
+
+@pytest.mark.parametrize("total", ["0.003226-0.003228", "0.003228-0.003226", "0.003228"])
+def test_net_drivers_takes_the_largest_capacitance_of_a_range(total):
+    """The load judged against a constant output's max_capacitance is the larger end of the range that
+    report_net prints, in either order."""
+    got = ksta().net_drivers(NETS.format(total=total).split("\n"))
+    assert got == {"tie0/HI": ("abtgate__conb_1", 0.003228), "a0": (None, 0.006417)}
 
 
 def test_k_sta_names_the_worst_endpoint_when_it_is_listed_last(tmp_path, real_k_sta):

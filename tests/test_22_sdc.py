@@ -67,16 +67,19 @@ PLANTED = {
     "derate_late_1.06.patch": ["8.3 derates"], "derate_late_1.04.patch": ["8.3 derates"],
     "derate_early_0.94.patch": ["8.3 derates"], "derate_early_0.96.patch": ["8.3 derates"],
     "derate_on_nets_too.patch": ["8.3 derates"],
-    "input_delay_0.51.patch": [DIN + " (max)", DIN + " (min)"], "input_delay_0.49.patch": [DIN + " (max)", DIN + " (min)"],
+    "input_delay_0.51.patch": [DIN + " (max)", DIN + " (min)"],
+    "input_delay_0.49.patch": [DIN + " (max)", DIN + " (min)"],
     "input_delay_missing_s1.patch": [DIN + " (max)", DIN + " (min)"],
-    "output_delay_0.51.patch": [DOUT + " (max)", DOUT + " (min)"], "output_delay_0.49.patch": [DOUT + " (max)", DOUT + " (min)"],
+    "output_delay_0.51.patch": [DOUT + " (max)", DOUT + " (min)"],
+    "output_delay_0.49.patch": [DOUT + " (max)", DOUT + " (min)"],
     "input_transition_0.11.patch": ["8.2 input transition (max)", "8.2 input transition (min)"],
     "input_transition_0.09.patch": ["8.2 input transition (max)", "8.2 input transition (min)"],
     "load_0.0051.patch": ["8.2 output load"], "load_0.0049.patch": ["8.2 output load"],
     "max_transition_1.51.patch": ["8.4 max transition"], "max_transition_1.49.patch": ["8.4 max transition"],
     "max_fanout_11.patch": ["8.4 max fanout"], "max_fanout_9.patch": ["8.4 max fanout"],
     # 0.04 pF on the design: below every pin's Liberty value at both corners, and on the input ports
-    "max_capacitance_set.patch": ["8.4 max capacitance set in the SDC", "8.4 max capacitance applied to each driver pin at tt",
+    "max_capacitance_set.patch": ["8.4 max capacitance set in the SDC",
+                                  "8.4 max capacitance applied to each driver pin at tt",
                                   "8.4 max capacitance applied at tt to pins that are no output",
                                   "8.4 max capacitance applied to each driver pin at ss",
                                   "8.4 max capacitance applied at ss to pins that are no output"],
@@ -293,7 +296,8 @@ sbuf1/X                                 0.181900    0.011988    0.169912 (MET)
 @pytest.mark.parametrize("case,edit,reason", [
     ("garbled limit", lambda t: t.replace("0.069420", "0.0694z0"), "line not read"),
     ("unknown line", lambda t: t.replace("@@ end", "tri1/Z no limit\n@@ end"), "line not read"),
-    ("a pin twice", lambda t: t.replace("@@ end", "tri0/Z  0.069420  0.006881  0.062539 (MET)\n@@ end"), "listed twice"),
+    ("a pin twice", lambda t: t.replace("@@ end", "tri0/Z  0.069420  0.006881  0.062539 (MET)\n@@ end"),
+     "listed twice"),
     ("no end", lambda t: t.replace("@@ end\n", ""), "section 'end' missing"),
     ("a warning", lambda t: t.replace("@@ max_capacitance", "Warning: abtgate.lib line 9, x\n@@ max_capacitance"),
      "Warning: abtgate.lib line 9"),
@@ -319,3 +323,28 @@ def test_read_limits_fails_on_a_failed_or_missing_run(tmp_path):
     (tmp_path / "limits.log").unlink()
     with pytest.raises(k.ReadError, match="limits.log missing"):
         k.read_limits(tmp_path)
+
+
+def test_k_sdc_fails_when_a_corner_lacks_its_listing_or_its_liberty(tmp_path):
+    """block/ksdc.py given (as block/block.mk gives it) the tt and ss Liberty files but the listing of
+    applied limits of tt only: the ss corner fails, naming the missing listing, and tt stays equal; given
+    both listings but the tt Liberty only: ss fails, naming the missing Liberty."""
+    import sys
+    p = make("K-sdc")
+    assert p.returncode == 0, p.stdout[-3000:]
+    sdc_runs = TOP / "build" / "block" / "sdc"
+    base = [sys.executable, str(TOP / "block" / "ksdc.py"), "", str(SPEC), str(TOP / "block" / "clksel_bank.sdc"),
+            str(TOP / "block" / "clksel_bank.v")]
+    libs = [f"lib={c}:{TOP / 'lib' / n}" for c, n in LIBS.items()]
+    for name, args, reason in [
+            ("no-ss-listing", libs + [f"limits=tt:{sdc_runs / 'tt'}"],
+             "DIFFERENT 8.4 max capacitance at ss: no OpenSTA listing of the applied limits given"),
+            ("no-ss-liberty", libs[:1] + [f"limits={c}:{sdc_runs / c}" for c in LIBS],
+             "DIFFERENT 8.4 max capacitance at ss: a listing of applied limits, but no Liberty given")]:
+        rep = tmp_path / f"{name}.txt"
+        cmd = base[:2] + [str(rep)] + base[3:] + args
+        q = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        text = rep.read_text()
+        assert q.returncode == 1 and "K-sdc: FAIL" in text, text
+        assert reason in text.split("\n"), text
+        assert row_of(text, "8.4 max capacitance applied to each driver pin at tt ").startswith("equal"), text
