@@ -214,24 +214,31 @@ def settle_text(t, y, exp, vdd):
     return f"settled {(last_out - T_EDGE) * 1e9:.3f} ns after the ramp start"
 
 
+def wave(store, node, what):
+    """The values ngspice wrote for a node (DC: one value; transient: one per time point); a node it did not
+    write fails the run."""
+    n = node.lower()
+    if n not in store:
+        raise bl.BenchError(f"ngspice wrote no {what} {n}")
+    return store[n]
+
+
+def pulled_waves(store, tag, o, what):
+    """(rail, level the output must follow, values) of output o on each of the vector's two 10 kOhm instances
+    (PULLS: to VPWR, then to VGND)."""
+    return [(rail, lvl, wave(store, f"v({tag}{suffix}_{o})", what)) for suffix, rail, lvl in PULLS]
+
+
 def judge_dc(dc, tag, o, exp, vdd, pulled):
     """(ok, text) of the DC value of output o expected `exp`: on the instance with no resistor for a
     logic level; for 'z' on a tri-state output (pulled), on the two 10 kOhm instances, each following
     its rail."""
     if exp == "z" and pulled:
-        ok, parts = True, []
-        for suffix, rail, lvl in PULLS:
-            n = f"v({tag}{suffix}_{o})".lower()
-            if n not in dc:
-                raise bl.BenchError(f"ngspice wrote no DC value {n}")
-            good = level_ok(dc[n][0], lvl, vdd)
-            ok = ok and good
-            parts.append(f"{dc[n][0]:.4f} V through 10 kOhm to {rail}")
-        return ok, "z: " + ", ".join(parts)
-    n = f"v({tag}_{o})".lower()
-    if n not in dc:
-        raise bl.BenchError(f"ngspice wrote no DC value {n}")
-    return level_ok(dc[n][0], exp, vdd), f"{dc[n][0]:.4f} V"
+        got = [(rail, y[0], level_ok(y[0], lvl, vdd)) for rail, lvl, y in pulled_waves(dc, tag, o, "DC value")]
+        return all(good for _, _, good in got), \
+            "z: " + ", ".join(f"{x:.4f} V through 10 kOhm to {rail}" for rail, x, _ in got)
+    x = wave(dc, f"v({tag}_{o})", "DC value")[0]
+    return level_ok(x, exp, vdd), f"{x:.4f} V"
 
 
 def judge_band(tr, t, tag, o, exp, vdd, pulled):
@@ -240,26 +247,17 @@ def judge_band(tr, t, tag, o, exp, vdd, pulled):
     idx = [i for i in range(len(t)) if t[i] >= t0]
     if not idx or t[-1] < T_END * (1 - 1e-6):
         raise bl.BenchError(f"transient ended at {t[-1]} before {T_END}")
+
+    def one(y, lvl):
+        band = [y[i] for i in idx]
+        return (all(level_ok(x, lvl, vdd) for x in band),
+                f"min {min(band):.4f} max {max(band):.4f} V, {settle_text(t, y, lvl, vdd)}")
+
     if exp == "z" and pulled:
-        ok, parts = True, []
-        for suffix, rail, lvl in PULLS:
-            n = f"v({tag}{suffix}_{o})".lower()
-            if n not in tr:
-                raise bl.BenchError(f"ngspice wrote no transient {n}")
-            y = tr[n]
-            band = [y[i] for i in idx]
-            good = all(level_ok(x, lvl, vdd) for x in band)
-            ok = ok and good
-            parts.append(f"through 10 kOhm to {rail} min {min(band):.4f} max {max(band):.4f} V, "
-                         f"{settle_text(t, y, lvl, vdd)}")
-        return ok, "z: " + "; ".join(parts)
-    n = f"v({tag}_{o})".lower()
-    if n not in tr:
-        raise bl.BenchError(f"ngspice wrote no transient {n}")
-    y = tr[n]
-    band = [y[i] for i in idx]
-    ok = all(level_ok(x, exp, vdd) for x in band)
-    return ok, f"min {min(band):.4f} max {max(band):.4f} V, {settle_text(t, y, exp, vdd)}"
+        got = [(rail,) + one(y, lvl) for rail, lvl, y in pulled_waves(tr, tag, o, "transient")]
+        return all(good for _, good, _ in got), \
+            "z: " + "; ".join(f"through 10 kOhm to {rail} {txt}" for rail, _, txt in got)
+    return one(wave(tr, f"v({tag}_{o})", "transient"), exp)
 
 
 def run_corner(cname, corner, cells, expected):
