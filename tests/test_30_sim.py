@@ -77,7 +77,9 @@ def test_ksim_missing_netlist_fails(tmp_path):
     (tree / "build/cells/abtgate__mux2i_1/abtgate__mux2i_1.pex.spice").unlink()
     p = make("K-sim", cwd=tree)
     assert p.returncode != 0
-    assert "RESULT K-sim: FAIL" in (tree / REPORT).read_text()
+    text = (tree / REPORT).read_text()
+    assert "RESULT K-sim: FAIL" in text
+    assert re.search(r"^K-sim: cannot run: missing extracted netlist \S*/abtgate__mux2i_1\.pex\.spice", text, re.M), text
 
 
 @pytest.mark.cells("abtgate__buf_1")
@@ -93,7 +95,12 @@ def test_ksim_garbled_netlist_fails(damaged, tmp_path):
     tree = case_tree(damaged, tmp_path, "K-sim/fail/garbled_netlist.json")
     p = make("K-sim", cwd=tree)
     assert p.returncode != 0
-    assert "RESULT K-sim: FAIL" in (tree / REPORT).read_text()
+    text = (tree / REPORT).read_text()
+    assert "RESULT K-sim: FAIL" in text
+    # the netlist reader rejects the garbled device line: the run fails naming it, with no verdict on a vector
+    assert re.search(r"^K-sim: cannot run: \S*/abtgate__mux2i_1\.pex\.spice: unparsed parameter 'l=' in 'X\S+ Y ",
+                     text, re.M), text
+    assert not misses(text) and "vectors," not in text, text
 
 
 @pytest.mark.parametrize("case,cell", [("inverted_model.json", "abtgate__mux2i_1"),
@@ -159,3 +166,149 @@ def test_ksim_z_on_an_output_not_declared_tristate_fails(damaged, tmp_path):
         assert len(m) == len(EINVP_Z_VECTORS), m
         assert all(any(v in x for v in EINVP_Z_VECTORS) for x in m), m
     assert len(misses(text)) == 2 * len(EINVP_Z_VECTORS)
+
+
+# ------------------------------------------------------------------ the limits, just past and just inside
+# Unit tests of ksim's judging functions (level_ok, judge_dc, judge_band, settle_text) on values 1 mV or 1 ps
+# either side of each limit of the specification, section 6, K-sim: logic 1 >= 0.9 VDD, logic 0 <= 0.1 VDD,
+# settled within 5 ns. The end-to-end misses above (weak_select_pfet and the others) show the report path.
+import ksim  # noqa: E402
+
+MV, PS = 1e-3, 1e-12
+VDDS = (1.8, 1.6)   # tt and ss (tech/corners.tsv)
+
+
+@pytest.mark.parametrize("vdd", VDDS)
+def test_level_limits_just_past_and_inside(vdd):
+    assert ksim.level_ok(0.9 * vdd + MV, "1", vdd) and not ksim.level_ok(0.9 * vdd - MV, "1", vdd)
+    assert ksim.level_ok(0.1 * vdd - MV, "0", vdd) and not ksim.level_ok(0.1 * vdd + MV, "0", vdd)
+    # a level is judged against its own limit only: a 1 is never inside the 0 band, nor the other way round
+    assert not ksim.level_ok(0.9 * vdd + MV, "0", vdd) and not ksim.level_ok(0.1 * vdd - MV, "1", vdd)
+    # an unknown or high-Z expectation is never a pass on a plain output
+    for exp in ("x", "z"):
+        assert not ksim.level_ok(0.5 * vdd, exp, vdd) and not ksim.level_ok(vdd, exp, vdd)
+
+
+@pytest.mark.parametrize("vdd", VDDS)
+@pytest.mark.parametrize("exp,inside,past", [("1", 0.9 + 1e-3 / 1.6, 0.9 - 1e-3 / 1.6),
+                                             ("0", 0.1 - 1e-3 / 1.6, 0.1 + 1e-3 / 1.6)])
+def test_judge_dc_just_past_and_inside(vdd, exp, inside, past):
+    for frac, ok in ((inside, True), (past, False)):
+        v = frac * vdd
+        assert ksim.judge_dc({"v(c0v0_y)": [v]}, "c0v0", "Y", exp, vdd, pulled=False) == (ok, f"{v:.4f} V")
+
+
+def dc_pulled(up, down):
+    return {"v(c0v0u_z)": [up], "v(c0v0d_z)": [down]}
+
+
+@pytest.mark.parametrize("vdd", VDDS)
+def test_judge_dc_high_z_each_pull_just_past_and_inside(vdd):
+    """'z': the output pulled to VPWR must be >= 0.9 VDD and the one pulled to VGND <= 0.1 VDD; one pull past its
+    limit fails the vector while the other is inside, on each side, and the text gives both values."""
+    up_in, up_past = 0.9 * vdd + MV, 0.9 * vdd - MV
+    dn_in, dn_past = 0.1 * vdd - MV, 0.1 * vdd + MV
+    for up, dn, ok in ((up_in, dn_in, True), (up_past, dn_in, False), (up_in, dn_past, False)):
+        got, txt = ksim.judge_dc(dc_pulled(up, dn), "c0v0", "Z", "z", vdd, pulled=True)
+        assert got is ok, (up, dn)
+        assert txt == f"z: {up:.4f} V through 10 kOhm to VPWR, {dn:.4f} V through 10 kOhm to VGND", txt
+    # a 'z' on an output that is not pulled (not declared tri-state) misses whatever its value
+    assert ksim.judge_dc({"v(c0v0_z)": [up_in]}, "c0v0", "Z", "z", vdd, pulled=False)[0] is False
+
+
+def test_judge_dc_missing_value_fails():
+    with pytest.raises(ksim.bl.BenchError, match=r"ngspice wrote no DC value v\(c0v0_y\)"):
+        ksim.judge_dc({"v(c0v1_y)": [0.0]}, "c0v0", "Y", "0", 1.8, pulled=False)
+    with pytest.raises(ksim.bl.BenchError, match=r"ngspice wrote no DC value v\(c0v0d_z\)"):
+        ksim.judge_dc({"v(c0v0u_z)": [1.8]}, "c0v0", "Z", "z", 1.8, pulled=True)
+
+
+T0 = ksim.T_EDGE + ksim.T_SETTLE   # 6 ns: the band is judged from 5 ns after the ramp start
+
+
+def grid(*extra):
+    """a time grid of 10 ps steps from 0 to 11 ns, with extra points"""
+    n = round(ksim.T_END / 10e-12)
+    return sorted(set([k * 10e-12 for k in range(n + 1)] + list(extra)))
+
+
+def settling(t, exp, vdd, t_last_out):
+    """a waveform out of band (the opposite rail) up to and including t_last_out, at the rail after it"""
+    good, bad = (vdd, 0.0) if exp == "1" else (0.0, vdd)
+    return [bad if x <= t_last_out else good for x in t]
+
+
+@pytest.mark.parametrize("vdd", VDDS)
+@pytest.mark.parametrize("exp", ["1", "0"])
+def test_settling_within_5_ns_just_past_and_inside(vdd, exp):
+    """Out of band 1 ps before the 5 ns limit passes; out of band at the limit, and 1 ps after it, fails."""
+    t = grid(T0 - PS, T0 + PS)
+    ok, txt = ksim.judge_band({"v(c0v0_y)": settling(t, exp, vdd, T0 - PS)}, t, "c0v0", "Y", exp, vdd, False)
+    assert ok is True, txt
+    assert txt.endswith("settled 4.999 ns after the ramp start"), txt
+    for last in (T0, T0 + PS):
+        ok, txt = ksim.judge_band({"v(c0v0_y)": settling(t, exp, vdd, last)}, t, "c0v0", "Y", exp, vdd, False)
+        assert ok is False, (last, txt)
+        assert txt.endswith(f"settled {(last - ksim.T_EDGE) * 1e9:.3f} ns after the ramp start"), txt
+    # never in band by the end of the window
+    ok, txt = ksim.judge_band({"v(c0v0_y)": settling(t, exp, vdd, ksim.T_END)}, t, "c0v0", "Y", exp, vdd, False)
+    assert ok is False and txt.endswith("not settled by 11 ns"), txt
+
+
+@pytest.mark.parametrize("vdd", VDDS)
+@pytest.mark.parametrize("exp,inside,past", [("1", 0.9 + 1e-3 / 1.6, 0.9 - 1e-3 / 1.6),
+                                             ("0", 0.1 - 1e-3 / 1.6, 0.1 + 1e-3 / 1.6)])
+def test_band_level_just_past_and_inside(vdd, exp, inside, past):
+    """One time point inside the judged window 1 mV past the level limit fails; 1 mV inside passes. The same
+    point before the window (during settling) is not judged."""
+    t = grid()
+    rail = vdd if exp == "1" else 0.0
+    k = t.index(min(t, key=lambda x: abs(x - 8e-9)))
+    for frac, ok in ((inside, True), (past, False)):
+        y = [rail] * len(t)
+        y[k] = frac * vdd
+        got, txt = ksim.judge_band({"v(c0v0_y)": y}, t, "c0v0", "Y", exp, vdd, False)
+        assert got is ok, txt
+        lo, hi = sorted((rail, frac * vdd))
+        assert txt.startswith(f"min {lo:.4f} max {hi:.4f} V"), txt
+    y = [rail] * len(t)
+    y[t.index(min(t, key=lambda x: abs(x - 3e-9)))] = past * vdd
+    assert ksim.judge_band({"v(c0v0_y)": y}, t, "c0v0", "Y", exp, vdd, False)[0] is True
+
+
+@pytest.mark.parametrize("vdd", VDDS)
+def test_band_high_z_each_pull_just_past_and_inside(vdd):
+    """'z' in the window: one pull past its limit (by 1 mV, or settled 1 ps after the 5 ns limit) misses the
+    vector while the other pull passes; both inside passes."""
+    t = grid(T0 - PS, T0 + PS)
+    up_ok = [0.9 * vdd + MV] * len(t)
+    dn_ok = [0.1 * vdd - MV] * len(t)
+    cases = [(up_ok, dn_ok, True),
+             ([0.9 * vdd - MV] * len(t), dn_ok, False),
+             (up_ok, [0.1 * vdd + MV] * len(t), False),
+             (settling(t, "1", vdd, T0 + PS), dn_ok, False),
+             (up_ok, settling(t, "0", vdd, T0 + PS), False),
+             (settling(t, "1", vdd, T0 - PS), settling(t, "0", vdd, T0 - PS), True)]
+    for up, dn, ok in cases:
+        got, txt = ksim.judge_band({"v(c0v0u_z)": up, "v(c0v0d_z)": dn}, t, "c0v0", "Z", "z", vdd, True)
+        assert got is ok, txt
+        assert txt.startswith("z: through 10 kOhm to VPWR min ") and "; through 10 kOhm to VGND min " in txt, txt
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_text_min_and_max_in_both_orders(order):
+    """The reported min and max of the window are the least and the greatest value, whichever comes first."""
+    t = grid()
+    vals = [1.70, 1.75, 1.80]
+    y = [1.8 if x < T0 else vals[::order][int((x - T0) / 1e-9) % 3] for x in t]
+    ok, txt = ksim.judge_band({"v(c0v0_y)": y}, t, "c0v0", "Y", "1", 1.8, False)
+    assert ok and txt.startswith("min 1.7000 max 1.8000 V"), txt
+
+
+def test_band_short_transient_or_missing_node_fails():
+    t = [k * 10e-12 for k in range(round(10e-9 / 10e-12) + 1)]   # ends at 10 ns, before the window's end
+    with pytest.raises(ksim.bl.BenchError, match="transient ended"):
+        ksim.judge_band({"v(c0v0_y)": [1.8] * len(t)}, t, "c0v0", "Y", "1", 1.8, False)
+    t = grid()
+    with pytest.raises(ksim.bl.BenchError, match=r"ngspice wrote no transient v\(c0v0u_z\)"):
+        ksim.judge_band({"v(c0v0d_z)": [0.0] * len(t)}, t, "c0v0", "Z", "z", 1.8, True)
