@@ -6,10 +6,11 @@ cell's constant inverted; edit descriptions for mux2_1) and a removed model or L
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
-from conftest import CASES, TOP, case_names, case_paths, case_tree, check_cells, copy_tree, make, make_var
+from conftest import CASES, TOP, case_names, case_paths, case_tree, check_cells, copy_tree, make, make_var, nonempty
 
 sys.path.insert(0, str(TOP / "char"))
 import verilog  # noqa: E402
@@ -64,12 +65,138 @@ def test_cases_present():
         assert want > 0 and len(have) == want, (cell, want, [p.stem for p in have])
 
 
+def fail_lines(text):
+    return [ln[len("FAIL: "):] for ln in text.splitlines() if ln.startswith("FAIL: ")]
+
+
+PATH_LINE = re.compile(r"^(?P<model>\S+): path \('(?P<src>\w+)', '(?P<dst>\w+)', '(?P<pol>[-+]?)', (?P<cond>None|'[^']*')\) "
+                       r"\([^)]*\) = \((?P<have>[^)]*)\), Liberty \((?P<want>[^)]*)\)$")
+
+
+def changed_delays(fails):
+    """{(model, src, pol, dst): [(index, have - Liberty in ns), ...]} of the FAIL lines that name a path's delays"""
+    out = {}
+    for ln in fails:
+        m = PATH_LINE.match(ln)
+        if m:
+            have = [float(x) for x in m.group("have").split(", ")]
+            want = [float(x) for x in m.group("want").split(", ")]
+            assert len(have) == len(want), ln
+            out[(m.group("model"), m.group("src"), m.group("pol"), m.group("dst"))] = \
+                [(k, round(h - w, 9)) for k, (h, w) in enumerate(zip(have, want)) if h != w]
+    return out
+
+
+def patched_files(patch):
+    return re.findall(r"^\+\+\+ b/(\S+)", patch.read_text(), re.M)
+
+
 @pytest.mark.parametrize("patch", FAIL, ids=lambda p: p.stem)
 def test_kverilog_fails_on(damaged, patch):
     tree = damaged(patch)
     p = make("K-verilog", cwd=tree)
     assert p.returncode != 0, p.stdout[-3000:]
-    assert "K-verilog: FAIL" in _verdict(tree)
+    text = _verdict(tree)
+    assert "K-verilog: FAIL" in text
+    # why it failed: every FAIL line names a model the patch changed, and each changed model has one
+    files = patched_files(patch)
+    fails = fail_lines(text)
+    assert files and fails, (files, fails)
+    assert all(any(ln.startswith(f + ": ") for f in files) for ln in fails), fails
+    assert all(any(ln.startswith(f + ": ") for ln in fails) for f in files), (files, fails)
+    name = patch.stem
+    if name.endswith("-plus-1ps") or name == "delay-changed":
+        # one delay of one path 1 ps longer than the Liberty's, and nothing else of the path
+        got = changed_delays(fails)
+        assert len(got) == 1 and [d for _, d in next(iter(got.values()))] == [0.001], got
+        assert any("differs from the regenerated model" in ln for ln in fails), fails
+    elif name == "path-removed":
+        assert any(re.search(r"no specify path for the Liberty arc \('S', 'Y', '-', None\)$", ln) for ln in fails), fails
+    elif name.endswith("-constant-inverted"):
+        assert any("differs from the regenerated model" in ln for ln in fails), fails
+    else:
+        pytest.fail(f"{name}: no reason to assert for this patch (add one)")
+
+
+# -1 ps beside the +1 ps patches: K-verilog demands equality (section 6: the delays are taken from the Liberty
+# file), so there is no tolerance and no just-inside case; a delay 1 ps shorter fails as one 1 ps longer does.
+# End to end: one edit description per step (the mux cells; buf_1, inv_1 and einvp_1), one delay of each
+# cell 1 ps shorter, one K-verilog run each; every delay of every path is covered in-process below.
+@pytest.mark.parametrize("case", case_names("K-verilog/fail", "*_minus_1ps.json"))
+def test_kverilog_fails_on_minus_1ps(damaged, tmp_path, case):
+    import json
+    tree = case_tree(damaged, tmp_path, f"K-verilog/fail/{case}")
+    p = make("K-verilog", cwd=tree)
+    assert p.returncode != 0, p.stdout[-3000:]
+    text = _verdict(tree)
+    assert "K-verilog: FAIL" in text
+    edits = json.loads((CASES / "K-verilog" / "fail" / case).read_text())["edits"]
+    want = {(e["file"], e["src"], e["pol"], e["dst"]): [(e["index"], round(e["offset"], 9))] for e in edits}
+    assert all(e["offset"] == -0.001 for e in edits), edits
+    fails = fail_lines(text)
+    assert changed_delays(fails) == want, fails
+    # the edited models fail on their paths and on the regenerated text; the other cells of the run pass
+    edited = {e["file"] for e in edits}
+    assert {ln.split(": ", 1)[0] for ln in fails} == edited, fails
+    for model in edited:
+        cell = Path(model).stem
+        assert f"{cell}: committed model equals the regenerated one" not in text, cell
+    for cell in check_cells():
+        short = cell.split("__", 1)[1]
+        if f"cells/{short}/{cell}.v" not in edited:
+            assert f"{cell}: committed model equals the regenerated one" in text, cell
+
+
+def logic_paths():
+    out = []
+    for cell in make_var("LOGIC_CELLS").split():
+        short = cell.split("__", 1)[1]
+        for p in verilog.parse_specify((TOP / "cells" / short / f"{cell}.v").read_text()):
+            for k in range(len(p["delays"])):
+                out.append(pytest.param(cell, p["src"], p["pol"], p["dst"], k,
+                                        id=f"{short}-{p['src']}{p['pol'] or '='}{p['dst']}-{k}"))
+    return nonempty(out, "the specify delays of the logic cells")
+
+
+@pytest.fixture(scope="module")
+def tt_liberty():
+    import liberty
+    top, _ = liberty.parse_file(TOP / "lib" / "abtgate__tt_025C_1v80.lib")
+    return top
+
+
+@pytest.mark.parametrize("cell,src,pol,dst,k", logic_paths())
+def test_kverilog_judge_every_delay_minus_and_plus(tmp_path, tt_liberty, cell, src, pol, dst, k):
+    """kverilog.check_cell (the check's judging function) on the committed model with one delay moved by -1 ps,
+    +1 ps and 1 fs (the last digit the model writes): each fails on that path alone; the committed model passes."""
+    import kverilog
+    short = cell.split("__", 1)[1]
+    text = (TOP / "cells" / short / f"{cell}.v").read_text()
+    line = re.compile(r"^([ \t]*\(" + re.escape(f"{src} {pol}=> {dst}") + r"\) = \()([^)]*)(\);)$", re.M)
+    assert len(line.findall(text)) == 1, (cell, src, pol, dst)
+    model = f"cells/{short}/{cell}.v"
+
+    def judge(body, sub):
+        d = tmp_path / sub
+        (d / short).mkdir(parents=True)
+        (d / short / f"{cell}.v").write_text(body)
+        fails, notes = kverilog.check_cell(cell, tt_liberty, tt_liberty.args[0], TOP / "build" / "cells", d,
+                                           tmp_path / "run" / sub)
+        return [f.replace(str(d / short), "cells/" + short) for f in fails], notes
+
+    fails, notes = judge(text, "committed")
+    assert fails == [] and f"{cell}: committed model equals the regenerated one" in notes, fails
+    for offset, sub in ((-0.001, "minus-1ps"), (0.001, "plus-1ps"), (1e-9, "plus-1fs")):
+        def moved(m):
+            vals = m.group(2).split(", ")
+            digits = len(vals[k].split(".")[1])
+            vals[k] = f"{float(vals[k]) + offset:.{digits}f}"
+            return m.group(1) + ", ".join(vals) + m.group(3)
+        body = line.sub(moved, text)
+        assert body != text
+        fails, _ = judge(body, sub)
+        assert changed_delays(fails) == {(model, src, pol, dst): [(k, round(offset, 9))]}, (sub, fails)
+        assert any(f.startswith(f"{model}: differs from the regenerated model") for f in fails), fails
 
 
 @pytest.mark.parametrize("case", case_names("K-verilog/fail", "mux2_1_*.json"))
@@ -99,6 +226,11 @@ def test_kverilog_fails_with_liberty_removed(tmp_path):
     (tree / "lib" / "abtgate__tt_025C_1v80.lib").unlink()
     p = make("K-verilog", cwd=tree)
     assert p.returncode != 0, p.stdout[-3000:]
+    text = _verdict(tree)
+    assert "K-verilog: FAIL" in text
+    # the reason: the Liberty the delays come from cannot be read, and no cell is judged without it
+    assert re.search(r"^FAIL: .*abtgate__tt_025C_1v80\.lib", text, re.M), text
+    assert "equal to the Liberty" not in text, text
 
 
 @pytest.mark.cells("abtgate__einvp_1")

@@ -23,6 +23,12 @@ Case file (JSON): {"comment": [...], "edits": [ {op...}, ... ]}; ops:
   lib_leakage      file, cell, when, factor: the value of the cell's leakage_power group with that when scaled
   lib_leakage_swap file, cell, whens [a, b]: the values of two leakage_power groups exchanged
   lib_pin_string   file, cell, pin, attr, value: a string attribute of the pin (function, three_state) set
+  lib_table_point  file, cell, pin, related_pin, table, point [i, j], index_1, index_2, value: in that table of
+                   the pin's one timing group related to related_pin, index_1[i] and index_2[j] set to the given
+                   numbers (each index must stay strictly increasing) and values[i][j] set to value
+  specify_delay    file (a Verilog model), src, dst, pol ("+", "-" or ""), index, offset: the index-th delay of
+                   the one specify path (src pol=> dst) plus offset (in the model's unit, ns), written with the
+                   digits after the point that the model wrote
 """
 import difflib
 import json
@@ -243,6 +249,43 @@ def edit_text(text, e):
         for s, t, v in sorted(edits, reverse=True):
             text = text[:s] + v + text[t:]
         return text
+    if op == "lib_table_point":
+        p0, p1 = _pin_span(text, e)
+        timings = [(t0, t1) for t0, t1 in _group_span(text, p0, p1, "timing", None)
+                   if _simple_attrs(text, t0, t1).get("related_pin", (None,))[0] == e["related_pin"]]
+        t0, t1 = _one(timings, f"timing group related to {e['related_pin']}")
+        g0, g1 = _one(_group_span(text, t0, t1, e["table"], None), f"table {e['table']}")
+        i, j = e["point"]
+        edits = []
+        for name, k, v in (("index_1", i, e["index_1"]), ("index_2", j, e["index_2"])):
+            m = re.search(r"\b" + name + r"\s*\(\s*\"([^\"]*)\"\s*\)\s*;", text[g0:g1])
+            if not m:
+                raise CaseError(f"table {e['table']} has no {name} of its own")
+            items = m.group(1).split(",")
+            xs = [float(x) for x in items]
+            xs[k] = float(v)
+            if any(b <= a for a, b in zip(xs, xs[1:])):
+                raise CaseError(f"{name} {xs} is not strictly increasing")
+            items[k] = (" " if items[k].startswith(" ") else "") + _fmt(xs[k])
+            edits.append((g0 + m.start(1), g0 + m.end(1), ",".join(items)))
+        v0, v1 = _values_span(text, g0, g1, f"table {e['table']}")
+        rows = list(re.finditer(r"\"([^\"]*)\"", text[v0:v1]))
+        cols = rows[i].group(1).split(",")
+        cols[j] = (" " if cols[j].startswith(" ") else "") + _fmt(float(e["value"]))
+        edits.append((v0 + rows[i].start(1), v0 + rows[i].end(1), ",".join(cols)))
+        for s0, s1, v in sorted(edits, reverse=True):
+            text = text[:s0] + v + text[s1:]
+        return text
+    if op == "specify_delay":
+        pat = (r"^([ \t]*(?:if \([^()]*\) )?\(" + re.escape(e["src"]) + " " + re.escape(e["pol"]) + "=> "
+               + re.escape(e["dst"]) + r"\) = \()([^)]*)(\);)$")
+        found = list(re.finditer(pat, text, re.M))
+        m = _one(found, f"specify path ({e['src']} {e['pol']}=> {e['dst']})")
+        vals = m.group(2).split(", ")
+        old = vals[e["index"]]
+        digits = len(old.split(".")[1]) if "." in old else 0
+        vals[e["index"]] = f"{float(old) + e['offset']:.{digits}f}"
+        return text[:m.start(2)] + ", ".join(vals) + text[m.end(2):]
     raise CaseError(f"unknown op {op}")
 
 
