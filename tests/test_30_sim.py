@@ -1,6 +1,7 @@
 """K-sim (abtgate specification, section 6): the bench passes on the real build; removed or garbled
 inputs and planted faults fail it. Planted faults are edit descriptions in tests/cases/K-sim/ turned
-into patches by signoff/bench/caseedit.py and applied to a copy of the tree (conftest.damaged)."""
+into patches by signoff/bench/caseedit.py and applied to a copy of the tree (conftest.damaged). Each limit (0.9 VDD,
+0.1 VDD, settled within 5 ns) is tested 1 mV or 1 ps either side by unit tests of ksim's judging functions."""
 import re
 import sys
 from pathlib import Path
@@ -189,12 +190,15 @@ def test_level_limits_just_past_and_inside(vdd):
         assert not ksim.level_ok(0.5 * vdd, exp, vdd) and not ksim.level_ok(vdd, exp, vdd)
 
 
+def inside_past(exp, vdd):
+    """(value 1 mV inside, value 1 mV past) the limit of logic level exp at vdd"""
+    return (0.9 * vdd + MV, 0.9 * vdd - MV) if exp == "1" else (0.1 * vdd - MV, 0.1 * vdd + MV)
+
+
 @pytest.mark.parametrize("vdd", VDDS)
-@pytest.mark.parametrize("exp,inside,past", [("1", 0.9 + 1e-3 / 1.6, 0.9 - 1e-3 / 1.6),
-                                             ("0", 0.1 - 1e-3 / 1.6, 0.1 + 1e-3 / 1.6)])
-def test_judge_dc_just_past_and_inside(vdd, exp, inside, past):
-    for frac, ok in ((inside, True), (past, False)):
-        v = frac * vdd
+@pytest.mark.parametrize("exp", ["1", "0"])
+def test_judge_dc_just_past_and_inside(vdd, exp):
+    for v, ok in zip(inside_past(exp, vdd), (True, False)):
         assert ksim.judge_dc({"v(c0v0_y)": [v]}, "c0v0", "Y", exp, vdd, pulled=False) == (ok, f"{v:.4f} V")
 
 
@@ -256,23 +260,23 @@ def test_settling_within_5_ns_just_past_and_inside(vdd, exp):
 
 
 @pytest.mark.parametrize("vdd", VDDS)
-@pytest.mark.parametrize("exp,inside,past", [("1", 0.9 + 1e-3 / 1.6, 0.9 - 1e-3 / 1.6),
-                                             ("0", 0.1 - 1e-3 / 1.6, 0.1 + 1e-3 / 1.6)])
-def test_band_level_just_past_and_inside(vdd, exp, inside, past):
+@pytest.mark.parametrize("exp", ["1", "0"])
+def test_band_level_just_past_and_inside(vdd, exp):
     """One time point inside the judged window 1 mV past the level limit fails; 1 mV inside passes. The same
     point before the window (during settling) is not judged."""
     t = grid()
     rail = vdd if exp == "1" else 0.0
     k = t.index(min(t, key=lambda x: abs(x - 8e-9)))
-    for frac, ok in ((inside, True), (past, False)):
+    inside, past = inside_past(exp, vdd)
+    for v, ok in ((inside, True), (past, False)):
         y = [rail] * len(t)
-        y[k] = frac * vdd
+        y[k] = v
         got, txt = ksim.judge_band({"v(c0v0_y)": y}, t, "c0v0", "Y", exp, vdd, False)
         assert got is ok, txt
-        lo, hi = sorted((rail, frac * vdd))
+        lo, hi = sorted((rail, v))
         assert txt.startswith(f"min {lo:.4f} max {hi:.4f} V"), txt
     y = [rail] * len(t)
-    y[t.index(min(t, key=lambda x: abs(x - 3e-9)))] = past * vdd
+    y[t.index(min(t, key=lambda x: abs(x - 3e-9)))] = past
     assert ksim.judge_band({"v(c0v0_y)": y}, t, "c0v0", "Y", exp, vdd, False)[0] is True
 
 
