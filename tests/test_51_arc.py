@@ -1,7 +1,9 @@
 """K-arc (abtgate specification, section 6): one arc per cell at one table point, within 5 % or 2 ps.
 The real build passes; a removed Liberty fails; a table edited just past 5 % up or down fails and just
-inside passes, and a halved delay (P-libdelay, section 9, on every logic cell) fails (edit descriptions in
-tests/cases/K-arc/). A failing case must miss on the edited cell, arc, corner and table only."""
+inside passes; the 2 ps term: at an inv_1 table point moved to where 5 % is below 2 ps, Liberty values 2.1 ps
+above and below the bench's fail and 1.9 ps above and below pass; a halved delay (P-libdelay, section 9, on every
+logic cell at tt and ss, one case per step of `make check`) fails (edit descriptions in tests/cases/K-arc/). A
+failing case must miss on the edited cells, arcs, corners and tables only."""
 import json
 import re
 import sys
@@ -74,10 +76,40 @@ def expected_misses(case_file):
     """(corner, cell, arc, table) of each table a case edits."""
     out = set()
     for e in json.loads(case_file.read_text())["edits"]:
-        assert e["op"] == "lib_table_scale", e
+        assert e["op"] in ("lib_table_scale", "lib_table_point"), e
         corner = re.match(r"lib/abtgate__(tt|ss)_", e["file"]).group(1)
-        for t in e["tables"]:
+        for t in (e["tables"] if e["op"] == "lib_table_scale" else [e["table"]]):
             out.add((corner, e["cell"], f"{e['related_pin']}->{e['pin']}", t))
+    return out
+
+
+ARC_LINE = re.compile(r"^  (?P<corner>\S+) (?P<cell>\S+) (?P<arc>\S+) \(.*\) (?P<table>\w+)\[\d\]\[\d\] slew (?P<slew>\S+) ns "
+                      r"load (?P<load>\S+) pF: Liberty (?P<lib>\S+) ps, bench (?P<bench>\S+) ps \(.*\), (?P<diff>\S+) ps "
+                      r"\((?P<pct>\S+) %\)(?: timing_sense contradicts the edges)? -> (?P<verdict>ok|MISS)$")
+
+
+def point_edits_judged(text, case_file):
+    """The K-arc report line of each table a lib_table_point edit of the case set (the 2 ps term's cases): judged at
+    the edited slew and load, on the bench value the case was written against (bench_ps, within 0.05 ps: a
+    different value means the extracted netlist changed and the case needs its values again), with the Liberty at
+    bench_ps + offset_ps. Returns [(edit, line match)]."""
+    out = []
+    for e in json.loads(case_file.read_text())["edits"]:
+        if e["op"] != "lib_table_point":
+            continue
+        corner = re.match(r"lib/abtgate__(tt|ss)_", e["file"]).group(1)
+        arc = f"{e['related_pin']}->{e['pin']}"
+        ms = [m for m in map(ARC_LINE.match, text.splitlines()) if m and (m["corner"], m["cell"], m["arc"], m["table"])
+              == (corner, e["cell"], arc, e["table"])]
+        assert len(ms) == 1, (e["table"], ms)
+        m = ms[0]
+        assert float(m["slew"]) == e["index_1"] and float(m["load"]) == e["index_2"], m.group(0)
+        assert abs(float(m["bench"]) - e["bench_ps"]) <= 0.05, \
+            f"bench {m['bench']} ps, the case was written against {e['bench_ps']} ps: {m.group(0)}"
+        assert abs(float(m["lib"]) - (e["bench_ps"] + e["offset_ps"])) <= 0.006, m.group(0)
+        # the relative term alone would fail it: 5 % of the bench value is below the offset (the 2 ps term decides)
+        assert abs(float(m["pct"])) > 5.0 and 0.05 * float(m["bench"]) < 2.0, m.group(0)
+        out.append((e, m))
     return out
 
 
@@ -107,14 +139,22 @@ def test_karc_edited_table_fails(damaged, tmp_path, case):
             got.add(m.groups())
     # every edited table misses, and nothing else does
     assert got == want, (got, want)
+    # the 2 ps term's cases: each edited point misses just past 2 ps, on its side
+    for e, m in point_edits_judged(text, CASES / "K-arc" / "fail" / case):
+        assert m["verdict"] == "MISS" and 2.0 < abs(float(m["diff"])) < 2.2, m.group(0)
+        assert (float(m["diff"]) > 0) == (e["offset_ps"] > 0), m.group(0)
 
 
 def test_every_logic_cell_has_a_p_libdelay_case():
-    """Section 9: P-libdelay runs on every cell it applies to (every cell with a timing arc)."""
+    """Section 9: P-libdelay runs on every cell it applies to (every cell with a timing arc), at each corner: each
+    (corner, logic cell) has a halved delay table in a case (one case per step of `make check`: the mux cells; buf_1,
+    inv_1 and einvp_1), which test_karc_edited_table_fails runs and asserts to miss on each edited table."""
     have = set()
     for f in (CASES / "K-arc" / "fail").glob("P-libdelay_*.json"):
-        have |= {c for _, c, _, _ in expected_misses(f)}
-    assert set(logic_cells()) <= have, have
+        for e in json.loads(f.read_text())["edits"]:
+            assert e["factor"] == 0.5 and len(e["tables"]) == 1 and e["tables"][0].startswith("cell_"), (f.name, e)
+        have |= {(corner, c) for corner, c, _, _ in expected_misses(f)}
+    assert {(corner, c) for corner in ("tt", "ss") for c in logic_cells()} <= have, sorted(have)
 
 
 @pytest.mark.parametrize("case", case_names("K-arc/pass", "*.json"))
@@ -122,6 +162,27 @@ def test_karc_edited_inside_limit_passes(damaged, tmp_path, case):
     tree = case_tree(damaged, tmp_path, f"K-arc/pass/{case}")
     p = make("K-arc", cwd=tree)
     assert p.returncode == 0, p.stdout[-3000:]
+    text = (tree / REPORT).read_text()
+    assert "RESULT K-arc: PASS" in text and "-> MISS" not in text
+    # each edited table was judged (ok); the 2 ps term's cases: just inside 2 ps, on its side
+    lines = [m for m in map(ARC_LINE.match, text.splitlines()) if m]
+    for corner, cell, arc, table in expected_misses(CASES / "K-arc" / "pass" / case):
+        assert any((m["corner"], m["cell"], m["arc"], m["table"], m["verdict"]) == (corner, cell, arc, table, "ok")
+                   for m in lines), (corner, cell, table)
+    for e, m in point_edits_judged(text, CASES / "K-arc" / "pass" / case):
+        assert m["verdict"] == "ok" and 1.8 < abs(float(m["diff"])) < 2.0, m.group(0)
+        assert (float(m["diff"]) > 0) == (e["offset_ps"] > 0), m.group(0)
+
+
+def test_2ps_term_has_cases_on_each_side():
+    """Section 6, K-arc (within 5 % or 2 ps, whichever is larger): the 2 ps term is exercised by planted Liberty
+    values at a table point where 5 % is below 2 ps, 2.1 ps past (fails) and 1.9 ps inside (passes), above and
+    below the bench's value."""
+    have = set()
+    for kind in ("fail", "pass"):
+        for f in (CASES / "K-arc" / kind).glob("*.json"):
+            have |= {(kind, e["offset_ps"]) for e in json.loads(f.read_text())["edits"] if e["op"] == "lib_table_point"}
+    assert have == {("fail", 2.1), ("fail", -2.1), ("pass", 1.9), ("pass", -1.9)}, have
 
 
 @pytest.mark.parametrize("lib_v,meas_v,ok", [
