@@ -4,8 +4,8 @@ Liberty (char/reduce.py), each tested on unequal inputs in both orders.
 
 Planted faults and limit cases: patches written by char/fault_patches.py for the first mux cell and buf_1,
 and per cell for the tri-state and tie cells and P-libdelay (tests/cases/K-lib/*/*.patch), and edit
-descriptions (tests/cases/K-lib/*/*.json, signoff/bench/caseedit.py) for mux2_1 and for P-libdelay on buf_1
-and mux2_1; P-libdelay runs on every logic cell."""
+descriptions (tests/cases/K-lib/*/*.json, signoff/bench/caseedit.py) for mux2_1 and for P-libdelay; P-libdelay
+runs on every logic cell at tt and at ss."""
 import json
 import os
 from pathlib import Path
@@ -115,18 +115,22 @@ def test_klib_passes_described_edit_inside_limit(damaged, tmp_path, case):
 
 
 def test_p_libdelay_on_every_logic_cell():
-    """Section 9: P-libdelay runs on every cell it applies to (every logic cell has timing arcs)."""
+    """Section 9: P-libdelay runs on every cell it applies to (every logic cell has timing arcs), at each corner
+    (tt and ss): every (library, cell) pair has a case (issue 8, item 8)."""
     sys.path.insert(0, str(TOP / "signoff" / "lvs"))
     import readers
     logic = readers.make_database(TOP)[0]["LOGIC_CELLS"].split()
     have = set()
     for c in JSON_FAIL:
         if c.stem.startswith("P-libdelay"):
-            have |= {cell for _, cell in _edited(c)}
-    # each generated patch names its cell in its header
+            have |= _edited(c)
+    # each generated patch names its cell in its header and its library in its file name
     for p in (CASES / "K-lib" / "fail").glob("P-libdelay*.patch"):
-        have |= set(re.findall(r"abtgate__\w+", p.read_text().split("\n---")[0]))
-    assert set(logic) <= have, have
+        text = p.read_text()
+        libs = {Path(f).stem for f in re.findall(r"^\+\+\+ b/(\S+)", text, re.M)}
+        have |= {(lib, c) for lib in libs for c in re.findall(r"abtgate__\w+", text.split("\n---")[0])}
+    want = {(lib, c) for lib in ("abtgate__tt_025C_1v80", "abtgate__ss_100C_1v60") for c in logic}
+    assert want <= have, sorted(want - have)
 
 
 def test_json_cases_say_what_they_are():
