@@ -3,7 +3,8 @@
 held at 0 and 1). The real build passes; a removed or garbled Liberty fails; the Liberty values edited by
 +-5.5 % fail and by +-4.5 % pass, for each such cell at each corner (edit descriptions in
 tests/cases/K-scap/; for einvp_1, whose Liberty and bench differ by up to 3 %, the edits land at +-5.5 % and
-+-4.5 % of the bench's figure); a failing case misses on the edited cell, corner and figures only. Unit
++-4.5 % of the bench's figure); rise_capacitance alone and fall_capacitance alone edited past the limit (mux2i_1
+at tt, mux2_1 at ss); a failing case misses on the edited cell, corner and figures only. Unit
 tests for each "largest over the states" the bench computes."""
 import json
 import re
@@ -58,7 +59,9 @@ def test_kscap_missing_liberty_fails(tmp_path):
     (tree / "lib/abtgate__ss_100C_1v60.lib").unlink()
     p = make("K-scap", cwd=tree)
     assert p.returncode != 0
-    assert "missing Liberty file" in (tree / REPORT).read_text()
+    text = (tree / REPORT).read_text()
+    assert "RESULT K-scap: FAIL" in text
+    assert re.search(r"missing Liberty file \S*abtgate__ss_100C_1v60\.lib", text), text
 
 
 def test_kscap_garbled_liberty_value_fails(damaged, tmp_path):
@@ -122,11 +125,28 @@ def test_every_mux_cell_has_cases():
                 assert edited(f) == {(corner, "abtgate__einvp_1", "TE", a) for a in ATTRS}, f
 
 
+def test_rise_only_and_fall_only_cases():
+    """Item 7 of issue 8: one case edits rise_capacitance alone and one fall_capacitance alone, so that each edge's
+    figure is the only miss of its run (test_kscap_past_limit_fails asserts the misses equal the edited figures)."""
+    single = {}
+    for f in (CASES / "K-scap" / "fail").glob("*_cap_*.json"):
+        ed = edited(f)
+        if len(ed) == 1:
+            single[f.name] = next(iter(ed))[3]
+    assert {"rise_capacitance", "fall_capacitance"} <= set(single.values()), single
+
+
 @pytest.mark.parametrize("case", cases("pass"))
 def test_kscap_inside_limit_passes(damaged, tmp_path, case):
     tree = case_tree(damaged, tmp_path, f"K-scap/pass/{case}")
     p = make("K-scap", cwd=tree)
     assert p.returncode == 0, p.stdout[-3000:]
+    text = (tree / REPORT).read_text()
+    assert "RESULT K-scap: PASS" in text and not report_misses(text)
+    # the edited figures were judged: each has its ok line at its corner
+    for corner, cell, pin, attr in edited(CASES / "K-scap" / "pass" / case):
+        block = text.split(f"corner {corner}:", 1)[1].split("\ncorner ", 1)[0]
+        assert re.search(rf"^  {cell} {pin} {attr}: Liberty .* -> ok$", block, re.M), (corner, cell, attr)
 
 
 # ------------------------------------------------------------------ "largest over the states"
