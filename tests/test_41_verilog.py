@@ -2,7 +2,9 @@
 
 The real build passes for every cell; planted changes of a model (patches written by char/fault_patches.py:
 every delay of every specify path of every logic cell 1 ps longer, the first mux cell's path removed, the tie
-cell's constant inverted; edit descriptions for mux2_1) and a removed model or Liberty fail it."""
+cell's constant inverted; edit descriptions for mux2_1, and one delay of each logic cell 1 ps shorter) and a removed
+model or Liberty fail it, each with its reason. K-verilog demands equality (no tolerance, so no just-inside case):
+kverilog.check_cell is also run in-process on every delay at -1 ps, +1 ps and 1 fs."""
 import re
 import subprocess
 import sys
