@@ -244,8 +244,9 @@ supply ports only.
 
 Every `.patch` of `tests/cases/K-lib/{fail,pass}` and `tests/cases/K-verilog/fail` is rewritten from the
 committed views (old ones removed first); the edit descriptions (`*.json`) are not. Per logic cell:
-P-libdelay (a delay halved) for every cell without one (the first mux cell's `P-libdelay.patch`; buf_1 and
-mux2_1 have `P-libdelay-<short>.json` in ss), so `P-libdelay-inv_1.patch`, `P-libdelay-einvp_1.patch`
+P-libdelay (a delay halved) for every cell without one (the first mux cell's `P-libdelay.patch`; buf_1 has
+`P-libdelay-buf_1.json` at ss and mux2_1 `P-libdelay-mux2_1.json` at tt; the other corner of each logic cell is
+in `P-libdelay-tt-*.json` and `P-libdelay-ss-*.json`), so `P-libdelay-inv_1.patch`, `P-libdelay-einvp_1.patch`
 (A -> Z), and for the tri-state cell `P-libdelay-einvp_1-enable.patch` and `-disable.patch`; its
 three_state expression inverted, and its Z-state capacitance +1.2 % (fail) and +0.8 % (pass); the tie cell's
 first function inverted. K-verilog: every delay of every specify path of every logic cell +1 ps, one patch
