@@ -120,7 +120,13 @@ proc ::abt::implant_hints {w {nsdm {}} {psdm {}}} {
 # gen/implants.py to add to the GDS. Magic's MASKHINTS properties are not used: in Magic 8.3.629 the
 # GDS kept the rectangles of one of the two properties and lost the other's, depending on the order in
 # which the cell's properties were set (seen on abtgate__mux2_1 and abtgate__mux2i_1; the abutment DRC
-# showed it).
+# showed it). Nor does the .mag keep them: `property MASKHINTS_NSDM "x0 y0 x1 y1"` reads back empty at
+# once, `save` writes the line `string MASKHINTS_NSDM` with no value, and each later read of the .mag
+# (extraction, the placements, every K-drc-magic run) prints "Skipping bad property line: string
+# MASKHINTS_NSDM" (Magic's reader wants a name and a value). Measured with Magic 8.3.629 on f4f85df, whose
+# generator set both properties: two per cell in each extract.log, 8 in placements.log, and the report of
+# K-drc-magic listed 12 (two per placement) and passed; K-drc-magic now fails a placement on any such
+# line (signoff/drc/drc_report.py).
 proc ::abt::write_implants {file} {
     set f [open $file w]
     if {$::abt::hints_set} {

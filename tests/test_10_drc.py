@@ -19,7 +19,8 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, TOP, case_names, check_arrays, check_cells, copy_tree, make, make_var, short
+from conftest import (CASES, STEPS, TOP, apply_patch, case_names, check_arrays, check_cells, copy_tree, make,
+                      make_var, nonempty, short)
 
 
 def report(tree, ident):
@@ -45,6 +46,7 @@ def judged():
     when CHECK_ARRAYS is yes (every cell's and both arrays outside `make check`)"""
     return [f"place_{short(c)}" for c in check_cells()] + (["array_r0mx", "array_mirror"] if check_arrays() else [])
 KLAYOUT_RUN = Path("build") / "run" / "phys" / "drc-klayout"
+MAGIC_RUN = Path("build") / "run" / "phys" / "drc-magic"
 
 
 def test_placements():
@@ -55,11 +57,24 @@ def test_placements():
     assert "every ordered pair" in txt
 
 
+@pytest.fixture(scope="module")
+def magic_top():
+    """K-drc-magic run once on the tree; its outputs are copied and garbled by the failing cases"""
+    return make("K-drc-magic")
+
+
 @pytest.mark.each_step
-def test_k_drc_magic_passes():
-    p = make("K-drc-magic")
-    assert p.returncode == 0, p.stdout[-3000:]
-    assert "RESULT: PASS" in report(TOP, "K-drc-magic")
+def test_k_drc_magic_passes(magic_top):
+    assert magic_top.returncode == 0, magic_top.stdout[-3000:]
+    txt = report(TOP, "K-drc-magic")
+    for n in judged():
+        assert placement_errors(txt, n) == 0
+    assert f"RESULT: PASS (0 errors on {len(judged())} placements)" in txt
+    # every line of every placement's Magic log was read (drc_report.py's MAGIC_LOG_LINES): none says that
+    # Magic skipped a line of a .mag (the empty MASKHINTS properties of f4f85df did)
+    for n in judged():
+        log = (TOP / MAGIC_RUN / f"{n}.magic.log").read_text()
+        assert "Skipping bad" not in log and "MASKHINTS" not in log, n
 
 
 @pytest.fixture(scope="module")
@@ -133,10 +148,10 @@ def test_k_drc_klayout_fails_on_garbled_gds(placed):
                      report(placed, "K-drc-klayout"), re.M)
 
 
-def drc_report(placed, run, rep):
+def drc_report(placed, run, rep, tool="klayout"):
     """run the report reader of the DRC checks alone on a run folder, judging the placements that
-    K-drc-klayout judged in this run (judged())"""
-    return subprocess.run([sys.executable, str(TOP / "signoff" / "drc" / "drc_report.py"), "klayout",
+    K-drc-klayout (or K-drc-magic) judged in this run (judged())"""
+    return subprocess.run([sys.executable, str(TOP / "signoff" / "drc" / "drc_report.py"), tool,
                            str(placed / "build" / "placements"), str(placed / "build" / "cells"), str(run),
                            str(rep), " ".join(judged())], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
@@ -149,6 +164,128 @@ def klayout_outputs(klayout_top, tmp_path):
     run = tmp_path / "drc-klayout"
     shutil.copytree(src, run)
     return run
+
+
+@pytest.fixture
+def magic_outputs(magic_top, tmp_path):
+    """a copy of the tree's K-drc-magic outputs (a .magic.txt and a .magic.log per placement)"""
+    src = TOP / MAGIC_RUN
+    assert (src / f"{judged()[0]}.magic.txt").is_file(), "K-drc-magic wrote no output"
+    run = tmp_path / "drc-magic"
+    shutil.copytree(src, run)
+    return run
+
+
+def test_k_drc_magic_outputs_copy_pass(magic_outputs, tmp_path):
+    """the reader passes the copied outputs untouched (0 errors: the limit; the cases below start from them)"""
+    rep = tmp_path / "copy.txt"
+    r = drc_report(TOP, magic_outputs, rep, "magic")
+    assert r.returncode == 0, r.stdout[-3000:]
+    assert f"RESULT: PASS (0 errors on {len(judged())} placements)" in rep.read_text()
+
+
+# lines appended to one placement's Magic log, and the reason the report must give for that placement
+MAGIC_LOG_GARBLES = {
+    # as Magic 8.3.629 printed them at f4f85df, reading the cells' empty MASKHINTS properties
+    "skipped_property": ("Skipping bad property line: string MASKHINTS_NSDM",
+                         r"Magic skipped a line of its input \(1 such lines in .*\): Skipping bad property line: "
+                         r"string MASKHINTS_NSDM$"),
+    "skipped_rlabel": ('Skipping bad "rlabel" line: rlabel locali 1 2 3',
+                       r'Magic skipped a line of its input \(1 such lines in .*\): Skipping bad "rlabel" line: '
+                       r"rlabel locali 1 2 3$"),
+    "unknown_line": ("Some line no clean run prints",
+                     r"unparsed line in the Magic log .* \(1 such lines\): 'Some line no clean run prints'$"),
+}
+
+
+@pytest.mark.parametrize("garble", sorted(MAGIC_LOG_GARBLES))
+def test_k_drc_magic_fails_on_a_skipped_or_unparsed_log_line(magic_outputs, tmp_path, garble):
+    """one line added to the Magic log of one placement (the last judged): that placement is not checked,
+    with the line as the reason; every other placement of the run passes with 0 errors"""
+    line, why = MAGIC_LOG_GARBLES[garble]
+    names = judged()
+    bad = names[-1]
+    log = magic_outputs / f"{bad}.magic.log"
+    text = log.read_text().splitlines()
+    text.insert(len(text) // 2, line)
+    log.write_text("\n".join(text) + "\n")
+    rep = tmp_path / "garbled.txt"
+    r = drc_report(TOP, magic_outputs, rep, "magic")
+    assert r.returncode != 0
+    txt = rep.read_text()
+    assert re.search(rf"^{bad}: NOT CHECKED: {bad}: {why}", txt, re.M), txt
+    for n in names[:-1]:
+        assert placement_errors(txt, n) == 0, txt
+    assert "RESULT: FAIL (check did not run to the end: 1 problem(s))" in txt
+
+
+def test_k_drc_magic_one_error_fails(magic_outputs, tmp_path):
+    """just past the limit of 0 errors: one error box in one placement's Magic output fails the check with
+    1 error, named with its rule text; every other placement passes"""
+    names = judged()
+    bad = names[0]
+    f = magic_outputs / f"{bad}.magic.txt"
+    lines = f.read_text().splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.startswith("tiles "))
+    lines.insert(k, "error 100 200 134 240 Local interconnect spacing < 0.17um (li.3)")
+    f.write_text("\n".join(lines) + "\n")
+    rep = tmp_path / "one.txt"
+    r = drc_report(TOP, magic_outputs, rep, "magic")
+    assert r.returncode != 0
+    txt = rep.read_text()
+    assert placement_errors(txt, bad) == 1, txt
+    assert re.search(rf"^  Local interconnect spacing < 0\.17um \(li\.3\) at \(0\.500, 1\.000\)-\(0\.670, 1\.200\) um; "
+                     rf"under ", placement_block(txt, bad), re.M), txt
+    for n in names[1:]:
+        assert placement_errors(txt, n) == 0, txt
+    assert "RESULT: FAIL (1 errors)" in txt
+
+
+@pytest.mark.parametrize("deck", ["mr", "lydrc"])
+def test_k_drc_klayout_one_item_fails(klayout_outputs, tmp_path, deck):
+    """just past the limit of 0 errors in each deck: one <item> in one placement's lyrdb of one deck fails
+    the check with 1 error in that deck; the other deck and every other placement pass"""
+    names = judged()
+    bad = names[-1]
+    f = klayout_outputs / deck / f"{bad}.lyrdb"
+    text = f.read_text()
+    item = (f"<item><tags/><category>'li.3'</category><cell>{bad}</cell><visited>false</visited>"
+            "<multiplicity>1</multiplicity><values><value>edge-pair: (0.5,1;0.5,1.2)/(0.665,1.2;0.665,1)</value>"
+            "</values></item>")
+    assert text.count("<items>") == 1 or text.count("<items/>") == 1, text[-500:]
+    text = text.replace("<items/>", f"<items>{item}</items>") if "<items/>" in text else \
+        text.replace("<items>", f"<items>{item}", 1)
+    f.write_text(text)
+    rep = tmp_path / "one.txt"
+    r = drc_report(TOP, klayout_outputs, rep)
+    assert r.returncode != 0
+    txt = rep.read_text()
+    label = {"mr": "sky130A_mr.drc", "lydrc": "sky130A.lydrc"}[deck]
+    other = [d for d in DECKS if d != label][0]
+    assert placement_errors(txt, bad, label) == 1 and placement_errors(txt, bad, other) == 0, txt
+    assert re.search(rf"^  {re.escape(label)}: \[li\.3\] .*edge-pair", placement_block(txt, bad), re.M), txt
+    for n in names[:-1]:
+        assert placement_errors(txt, n, DECKS[0]) == 0 and placement_errors(txt, n, DECKS[1]) == 0, txt
+    by = "sky130A_mr.drc 1, sky130A.lydrc 0" if deck == "mr" else "sky130A_mr.drc 0, sky130A.lydrc 1"
+    assert f"RESULT: FAIL (1 errors: {by})" in txt
+
+
+@pytest.mark.cells("abtgate__conb_1", "abtgate__inv_1")
+def test_k_drc_magic_fails_on_a_property_line_magic_skips(placed):
+    """the .mag of conb_1 gets the property line Magic 8.3.629 wrote for an emptied MASKHINTS property at
+    f4f85df (`string MASKHINTS_NSDM`, no value), which it then skips on reading: K-drc-magic, run by Magic on
+    conb_1's and inv_1's placements, fails conb_1's with the line Magic printed and passes inv_1's"""
+    mag = placed / "build" / "cells" / "abtgate__conb_1" / "abtgate__conb_1.mag"
+    text = mag.read_text()
+    assert text.count("<< properties >>\n") == 1, "no properties section in the cell's .mag"
+    mag.write_text(text.replace("<< properties >>\n", "<< properties >>\nstring MASKHINTS_NSDM\n"))
+    p = make(["K-drc-magic", "CHECK_CELLS=abtgate__conb_1 abtgate__inv_1", "CHECK_ARRAYS=no"], cwd=placed)
+    assert p.returncode != 0
+    txt = report(placed, "K-drc-magic")
+    assert re.search(r"^place_conb_1: NOT CHECKED: place_conb_1: Magic skipped a line of its input \(\d+ such lines "
+                     r"in .*\): Skipping bad property line: string MASKHINTS_NSDM$", txt, re.M), txt
+    assert placement_errors(txt, "place_inv_1") == 0, txt
+    assert "RESULT: FAIL (check did not run to the end: 1 problem(s))" in txt
 
 
 def test_k_drc_klayout_outputs_copy_pass(klayout_outputs, tmp_path):
@@ -317,6 +454,7 @@ def test_k_drc_klayout_nfet_w036_sc_passes(tmp_path):
 
 
 P_SPACE = case_names("P-space/fail", "*.patch")
+TAP = "abtgate__tapvpwrvgnd_1"
 
 
 def p_space_cell(patch):
@@ -324,6 +462,26 @@ def p_space_cell(patch):
     m = re.match(r"^([a-z0-9]+_\d+)_", patch)
     assert m, f"P-space patch {patch} does not start with a cell's short name"
     return m.group(1)
+
+
+def p_space_groups():
+    """the P-space patches of the cells other than the tap cell, one group per step of `make check` (the
+    cells of STEP<n>_CELLS), each group marked with its cells so that it runs in their step. All the
+    patches of a group go into one copy of the tree, judged by one run of each DRC check: each damages
+    its own cell, and each cell's placement holds only that cell between two tap cells. The tap cell,
+    which every placement holds, has its own copy (test_p_space_on_the_tap_cell). An empty case set is
+    its one failing parameter (case_names)."""
+    if not all(isinstance(p, str) and p.endswith(".patch") for p in P_SPACE):
+        return P_SPACE
+    out = []
+    for n in STEPS:
+        cells = make_var(f"STEP{n}_CELLS").split()
+        group = tuple(p for p in P_SPACE if f"abtgate__{p_space_cell(p)}" in cells and
+                      f"abtgate__{p_space_cell(p)}" != TAP)
+        if group:
+            out.append(pytest.param(group, id=f"step{n}",
+                                    marks=pytest.mark.cells(*[f"abtgate__{p_space_cell(p)}" for p in group])))
+    return nonempty(out, "P-space/fail patches of a step")
 
 
 def placement_block(text, name):
@@ -339,39 +497,110 @@ def placement_block(text, name):
     return "\n".join(block)
 
 
-def test_every_tg_mux_has_a_p_space_patch():
-    """section 9: each fault runs on every cell it applies to; P-space on each mux cell of CELLS"""
-    muxes = [c for c in make_var("CELLS").split() if re.match(r"abtgate__mux", c)]
-    assert muxes, "no mux cell in CELLS"
-    have = {f"abtgate__{p_space_cell(p)}" for p in P_SPACE}
-    assert not [c for c in muxes if c not in have], f"no P-space patch for {[c for c in muxes if c not in have]}"
+def p_space_tree(tmp_path, patches):
+    """a copy of the tree with every patch of patches applied (tests/cases/P-space/fail/)"""
+    tree = copy_tree(tmp_path / "tree")
+    for p in patches:
+        apply_patch(tree, CASES / "P-space" / "fail" / p)
+    return tree
 
 
-@pytest.mark.parametrize("patch", P_SPACE)
-def test_p_space_caught_by_both_drc_checks(damaged, patch):
-    short = p_space_cell(patch)
-    cell, name = f"abtgate__{short}", f"place_{short}"
-    tree = damaged(f"P-space/fail/{patch}")
-    # judged: the damaged cell's placement and one other cell's of this step (one item fails, the other
-    # passes); the other placements and the abutment arrays are judged by the real-build tests
-    judged_here = [cell] + [c for c in check_cells() if c != cell][:1]
-    args = [f"CHECK_CELLS={' '.join(judged_here)}", "CHECK_ARRAYS=no"]
-    pm = make(["K-drc-magic", *args], cwd=tree)       # regenerates the cell from the patched recipe
+def run_both(tree, cells):
+    """K-drc-magic and K-drc-klayout on the placements of cells (no abutment array) in a copied tree; the
+    first run regenerates the damaged cells from their patched recipes and the placements. Returns the two
+    reports."""
+    args = [f"CHECK_CELLS={' '.join(cells)}", "CHECK_ARRAYS=no"]
+    pm = make(["K-drc-magic", *args], cwd=tree)
     pk = make(["K-drc-klayout", *args], cwd=tree)
+    rm, rk = report(tree, "K-drc-magic"), report(tree, "K-drc-klayout")
+    assert len(re.findall(r"^place_\S+: ", rm, re.M)) == len(cells), rm
+    assert len(re.findall(r"^place_\S+: ", rk, re.M)) == len(cells), rk
+    return pm, pk, rm, rk
+
+
+def assert_li3_in(rm, rk, cell):
+    """the cut li1 spacing (li.3) is reported in the placement of cell, by Magic and by both kit decks, on
+    cell's own instance"""
+    name = f"place_{short(cell)}"
+    bm = placement_block(rm, name)
+    assert placement_errors(rm, name) > 0 and re.search(rf"^  .*\(li\.3\) at .*; under .*{cell}_\d", bm, re.M), bm
+    bk = placement_block(rk, name)
+    for d in DECKS:
+        assert placement_errors(rk, name, d) > 0, bk
+        assert re.search(rf"^  {re.escape(d)}: \[li\.3\] .*; under .*{cell}_\d", bk, re.M), bk
+
+
+def assert_clean(rm, rk, cell):
+    name = f"place_{short(cell)}"
+    assert placement_errors(rm, name) == 0, placement_block(rm, name)
+    for d in DECKS:
+        assert placement_errors(rk, name, d) == 0, placement_block(rk, name)
+
+
+def test_every_cell_has_a_p_space_patch():
+    """section 9: each fault runs on every cell it applies to. P-space applies to every cell of CELLS: each
+    has li1 of two nets facing each other across the row, whose spacing li.3 governs (in the fill cells
+    the VGND and VPWR rails; in the tap cell the straps of its two taps; in the logic cells their
+    signal li1)"""
+    cells = make_var("CELLS").split()
+    assert cells, "no cell in CELLS"
+    have = {f"abtgate__{p_space_cell(p)}" for p in P_SPACE}
+    assert not [c for c in cells if c not in have], f"no P-space patch for {[c for c in cells if c not in have]}"
+
+
+@pytest.mark.parametrize("patches", p_space_groups())
+def test_p_space_caught_by_both_drc_checks(tmp_path, patches):
+    """the patches of one step's cells in one copy: each damaged cell's placement fails with li.3 on that
+    cell's instance in K-drc-magic and in both decks of K-drc-klayout, and the placement of the tap cell
+    (undamaged in this copy) judged in the same runs stays clean"""
+    cells = [f"abtgate__{p_space_cell(p)}" for p in patches]
+    tree = p_space_tree(tmp_path, patches)
+    pm, pk, rm, rk = run_both(tree, cells + [TAP])
     assert pm.returncode != 0, "K-drc-magic missed P-space"
     assert pk.returncode != 0, "K-drc-klayout missed P-space"
-    rm, rk = report(tree, "K-drc-magic"), report(tree, "K-drc-klayout")
-    # the cut spacing itself is reported, in the placement of the damaged cell
-    assert placement_errors(rm, name) > 0 and "(li.3)" in placement_block(rm, name)
-    assert placement_errors(rk, name, "sky130A_mr.drc") > 0
-    assert placement_errors(rk, name, "sky130A.lydrc") > 0
-    bk = placement_block(rk, name)
-    assert re.search(rf"^  sky130A_mr\.drc: \[li\.3\] .*{cell}", bk, re.M), bk
-    assert re.search(rf"^  sky130A\.lydrc: \[li\.3\] .*{cell}", bk, re.M), bk
-    # the other cell's own placement judged in this run stays clean: the patch damages one cell
-    assert len(judged_here) == 2, judged_here
-    for c in judged_here:
-        if c != cell:
-            n = "place_" + c[len("abtgate__"):]
-            assert placement_errors(rm, n) == 0, placement_block(rm, n)
-            assert placement_errors(rk, n, "sky130A_mr.drc") == 0 and placement_errors(rk, n, "sky130A.lydrc") == 0
+    for c in cells:
+        assert_li3_in(rm, rk, c)
+    assert_clean(rm, rk, TAP)
+    assert re.search(r"^RESULT: FAIL \(\d+ errors\)$", rm, re.M), rm
+    assert re.search(r"^RESULT: FAIL \(\d+ errors: sky130A_mr\.drc \d+, sky130A\.lydrc \d+\)$", rk, re.M), rk
+
+
+@pytest.mark.cells(TAP)
+def test_p_space_on_the_tap_cell(tmp_path):
+    """the tap cell's P-space patch: every placement holds tap cells, so the two judged here (the tap
+    cell's own and fill_1's) both fail, each with li.3 on tap instances alone, never on fill_1's"""
+    patch = "tapvpwrvgnd_1_li1_space.patch"
+    tree = p_space_tree(tmp_path, [patch])
+    other = "abtgate__fill_1"
+    pm, pk, rm, rk = run_both(tree, [TAP, other])
+    assert pm.returncode != 0 and pk.returncode != 0, "a DRC check missed P-space on the tap cell"
+    for c in (TAP, other):
+        name = f"place_{short(c)}"
+        bm, bk = placement_block(rm, name), placement_block(rk, name)
+        assert placement_errors(rm, name) > 0 and placement_errors(rk, name, DECKS[0]) > 0 \
+            and placement_errors(rk, name, DECKS[1]) > 0, (bm, bk)
+        items = [ln for ln in (bm + "\n" + bk).splitlines() if ln.startswith("  ")]
+        assert items and all(re.search(r"(\(li\.3\) at |\[li\.3\] ).*; under " + TAP + r"_\d+\(R0\)$", ln)
+                             for ln in items), items
+        assert not any(other in ln for ln in items), items
+
+
+@pytest.mark.cells("abtgate__inv_1")
+def test_k_drc_one_dirty_placement_among_clean_ones(tmp_path):
+    """a single-item case of both DRC checks: inv_1's P-space patch, and every cell's placement judged in
+    one run of each check: the report names place_inv_1 with li.3, and every other placement (10) has 0
+    errors in Magic and in both decks; the total is place_inv_1's"""
+    cells = make_var("CELLS").split()
+    dirty = "abtgate__inv_1"
+    tree = p_space_tree(tmp_path, ["inv_1_li1_space.patch"])
+    pm, pk, rm, rk = run_both(tree, cells)
+    assert pm.returncode != 0 and pk.returncode != 0
+    assert_li3_in(rm, rk, dirty)
+    for c in cells:
+        if c != dirty:
+            assert_clean(rm, rk, c)
+    name = f"place_{short(dirty)}"
+    n = placement_errors(rm, name)
+    assert re.search(rf"^RESULT: FAIL \({n} errors\)$", rm, re.M), rm
+    nm, nl = placement_errors(rk, name, DECKS[0]), placement_errors(rk, name, DECKS[1])
+    assert re.search(rf"^RESULT: FAIL \({nm + nl} errors: sky130A_mr\.drc {nm}, sky130A\.lydrc {nl}\)$", rk, re.M), rk

@@ -11,7 +11,12 @@ magic:   reads RUN_DIR/<name>.magic.txt (magic_drc.tcl) and <name>.magic.log of 
          placements.json. The .txt must name the style drc(full), list the placement's instances with
          a bounding box that holds the instance's abutment box, count one error per box of
          `drc listall why`, and end with `done`; the log must say that each cell used was read (Magic
-         makes an empty cell for a view it cannot read and goes on, and DRC then finds nothing in it).
+         makes an empty cell for a view it cannot read and goes on, and DRC then finds nothing in it),
+         and every line of the log must be one that a clean read and DRC run prints (MAGIC_LOG_LINES):
+         a line in which Magic says it skipped or ignored a line of a .mag it read (its cell reader's
+         "Skipping bad property line: ...", "Skipping bad \"rlabel\" line: ...", "Ignoring unknown
+         ...", "Malformed ...", "Cannot read ...") fails the placement with that line, and so does any
+         other line the reader does not know (an unparsed line is never a pass).
 klayout: reads, for each placement and each of the two kit decks, RUN_DIR/<deck>/<name>.lyrdb and
          <name>.klayout.log, deck `mr` (sky130A_mr.drc with -rd feol, beol, offgrid true) and deck
          `lydrc` (the run-time copy of sky130A.lydrc with FEOL = true, named sky130A_feol.lydrc).
@@ -76,6 +81,52 @@ def under(insts, size, box):
     return hit
 
 
+# The lines of the log of one K-drc-magic run (magic_drc.tcl, Magic 8.3.629 in batch with the kit's
+# magicrc) that a clean read of the placement and its cells and a DRC run print, each matched whole
+# (surrounding blanks stripped). Any other line fails the placement (check_magic_log).
+MAGIC_LOG_LINES = [re.compile(p) for p in (
+    r"",
+    r"Magic 8\.3 revision \d+ - Compiled on .*",
+    r"Starting magic under Tcl interpreter",
+    r"Using the terminal as the console\.",
+    r"WARNING: RLIMIT_NOFILE is above 1024 and Tcl_Version<9 this may cause runtime issues \[rlim_cur=\d+\]",
+    r"Using NULL graphics device\.",
+    r"Processing system \.magicrc file",
+    r"Switching to (?:WIRING|NETLIST|PICK|BOX) tool\.",
+    r"Sourcing design \.magicrc for technology sky130A \.\.\.",
+    r"2 Magic internal units = 1 Lambda",
+    r"Input style sky130\(\): scaleFactor=2, multiplier=2",
+    r"The following types are not handled by extraction and will be treated as non-electrical types:",
+    r"ubm",
+    r"Scaled tech values by 2 / 1 to match internal grid scaling",
+    r"Loading sky130A Device Generator Menu \.\.\.",
+    r'Loading "\S*/magic_drc\.tcl" from command line\.',
+    r"Cell \S+ read from (?:current working directory|path \S+)",
+    r"Scaled magic input cell \S+ geometry by factor of 2",
+    r'DRC style is now "drc\(full\)"',
+    r"Loading DRC CIF style\.",
+    r"No errors found\.",
+    r"magic_drc\.tcl: \S+: \d+ error boxes",
+)]
+# Magic 8.3.629's cell reader (database/DBio.c) reports a line of a .mag that it skipped or ignored with
+# one of these beginnings, and reads on
+MAGIC_SKIPPED = re.compile(r"^(?:Skipping bad |Ignoring |Malformed |Cannot read |Mask-hint |"
+                           r"Plane type specified |Warning: label )")
+
+
+def check_magic_log(name, log, logtext):
+    """every line of a placement's Magic log is one of MAGIC_LOG_LINES; a line in which Magic says it
+    skipped a line of its input is named as such (Bad), and so is any other unknown line"""
+    lines = [ln.strip() for ln in logtext.splitlines()]
+    skipped = [ln for ln in lines if MAGIC_SKIPPED.match(ln)]
+    if skipped:
+        raise Bad(f"{name}: Magic skipped a line of its input ({len(skipped)} such lines in {log}): "
+                  f"{skipped[0]}")
+    unknown = [ln for ln in lines if not any(p.fullmatch(ln) for p in MAGIC_LOG_LINES)]
+    if unknown:
+        raise Bad(f"{name}: unparsed line in the Magic log {log} ({len(unknown)} such lines): {unknown[0]!r}")
+
+
 def check_magic(p, rdir, size):
     name = p["name"]
     f = rdir / f"{name}.magic.txt"
@@ -125,8 +176,8 @@ def check_magic(p, rdir, size):
     for c in sorted({i["cell"] for i in p["instances"]} | {name}):
         if not re.search(rf"^Cell {re.escape(c)} read from ", logtext, re.M):
             raise Bad(f"{name}: the Magic log does not say that {c} was read")
-    warn = sorted(set(re.findall(r"^Skipping bad property line: .*$", logtext, re.M)))
-    out = [f"  Magic warning while reading the cells (not a DRC error): {w}" for w in warn]
+    check_magic_log(name, log, logtext)
+    out = []
     for b, why in errors:
         out.append(f"  {why} at ({b[0] * UM:.3f}, {b[1] * UM:.3f})-({b[2] * UM:.3f}, {b[3] * UM:.3f}) um; "
                    f"under {', '.join(under(p['instances'], size, b)) or 'no instance'}")

@@ -54,8 +54,8 @@ section, temperature, VDD, RC rules file, kit Liberty, our Liberty name, release
   abutment arrays when `CHECK_ARRAYS` is `yes` (the default; step 3 of `make check`).
 - Tests are in `tests/` (pytest). A planted fault is a patch in `tests/cases/<check>/fail/` applied to a
   copy of the tree by the test; passing inputs sit beside it in `tests/cases/<check>/pass/`.
-- Names the tests rely on: P-space patches are `tests/cases/P-space/fail/<short>_*.patch` (one per mux
-  cell); P-lefpin patches `tests/cases/K-lefpin/fail/<short>_<PIN>_moved.patch`; each K-build fail patch
+- Names the tests rely on: P-space patches are `tests/cases/P-space/fail/<short>_*.patch` (one per cell
+  of `CELLS`); P-lefpin patches `tests/cases/K-lefpin/fail/<short>_<PIN>_moved.patch`; each K-build fail patch
   has an `Expected in the build log:` line naming the generator's message; each P-wl fail patch has a
   pass patch for the same device and size (just inside netgen's tolerance). P-swap-io and P-cut-sb are
   patches to the generator in `tests/cases/P-swap-io/fail/` and `tests/cases/P-cut-sb/fail/`.

@@ -39,7 +39,8 @@ whole outline when it has such a gate (docs/sc-devices.md).
 The implant bands are drawn into the GDS by `gen/implants.py` from the list the generator writes
 (`<cell>.implants`), not by Magic's MASKHINTS properties: with Magic 8.3.629 the GDS kept one of the two
 properties' rectangles and lost the other's, depending on the order in which the cell's properties
-were set. Magic's own generator draws an nwell around each PMOS; the row template cuts it back to the
+were set, and the saved .mag kept each property with no value (`string MASKHINTS_NSDM`), a line Magic
+then skips on every read ("Skipping bad property line"; K-drc-magic fails on it). Magic's own generator draws an nwell around each PMOS; the row template cuts it back to the
 nwell edge (row_finish), so only the row's nwell remains.
 
 ## Tap policy
