@@ -3,11 +3,13 @@
 The checks run on the placements of signoff/drc/placements.tcl: each cell between two tap cells, and
 two abutment arrays (R0/MX rows; and with every cell also mirrored, MY/R180). K-drc-klayout runs two kit
 decks on each: sky130A_mr.drc, and a run-time copy of sky130A.lydrc with its front-end rules on. The
-failing cases garble an input in a copy of the tree or a copy of K-drc-klayout's outputs, run the checks
-on a copy where a patch of tests/cases/P-space/fail/ cuts a spacing of one mux cell below its rule (one
-patch per mux cell of CELLS, named after it), or on a copy with a test cell of tests/cases/K-drc-klayout/
-(an NMOS 0.36 um wide, plain or standard-cell gate); each asserts the reason in the report, not only the
-exit status.
+failing cases garble an input in a copy of the tree or a copy of the checks' outputs (a Magic log with a
+line Magic skipped or one no clean run prints, one error just past the limit of 0), run the checks on a
+copy where the patches of tests/cases/P-space/fail/ cut an li1 spacing below li.3 (one patch per cell of
+CELLS, named after it: the patches of one step's cells in one copy, the tap cell's in its own, since
+every placement holds tap cells; inv_1's alone with every cell's placement judged, the single-item
+case), or on a copy with a test cell of tests/cases/K-drc-klayout/ (an NMOS 0.36 um wide, plain or
+standard-cell gate); each asserts the reason in the report, not only the exit status.
 """
 import json
 import os
