@@ -106,6 +106,33 @@ def test_k_drc_klayout_passes(klayout_top):
     assert len(re.findall(r"^FEOL *= *false\b", kit, re.M)) == 1
 
 
+def li1_spacings(gds, below_um=0.175):
+    """the li1 (67/20) spacings under below_um in a cell's GDS, in um (KLayout's space check on the merged
+    li1)"""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    r = db.Region(ly.top_cell().begin_shapes_rec(ly.layer(67, 20))).merged()
+    return sorted(round(e.distance() * ly.dbu, 4) for e in r.space_check(int(round(below_um / ly.dbu))).each())
+
+
+@pytest.mark.each_step
+def test_li1_spacing_at_li3_passes(magic_top, klayout_top):
+    """the side of P-space just inside the rule: no judged cell has li1 closer than li.3 (0.170 um), the cells
+    with li1 exactly 0.170 um apart (the spacings the logic cells' P-space patches cut by 0.005 um) are
+    there, and K-drc-magic and both decks of K-drc-klayout pass their placements in this run"""
+    at_rule = []
+    for c in check_cells():
+        s = li1_spacings(TOP / "build" / "cells" / c / f"{c}.gds")
+        assert not [v for v in s if v < 0.17 - 1e-6], (c, s)
+        if s and abs(s[0] - 0.17) < 1e-6:
+            at_rule.append(c)
+    assert at_rule, f"no cell of {check_cells()} has li1 exactly at li.3"
+    rm, rk = report(TOP, "K-drc-magic"), report(TOP, "K-drc-klayout")
+    for c in at_rule:
+        assert_clean(rm, rk, c)
+
+
 @pytest.fixture
 def placed(tmp_path):
     """a copy of the tree with its placements built (make placements), ready to be garbled"""
