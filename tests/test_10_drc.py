@@ -7,9 +7,9 @@ failing cases garble an input in a copy of the tree or a copy of the checks' out
 line Magic skipped or one no clean run prints, one error just past the limit of 0), run the checks on a
 copy where the patches of tests/cases/P-space/fail/ cut an li1 spacing below li.3 (one patch per cell of
 CELLS, named after it: the patches of one step's cells in one copy, the tap cell's in its own, since
-every placement holds tap cells; inv_1's alone with every cell's placement judged, the single-item
-case), or on a copy with a test cell of tests/cases/K-drc-klayout/ (an NMOS 0.36 um wide, plain or
-standard-cell gate); each asserts the reason in the report, not only the exit status.
+every placement holds tap cells; the single-item case puts one damaged placement's outputs among the
+step's clean ones), or on a copy with a test cell of tests/cases/K-drc-klayout/ (an NMOS 0.36 um wide,
+plain or standard-cell gate); each asserts the reason in the report, not only the exit status.
 """
 import json
 import os
@@ -539,7 +539,7 @@ def run_both(tree, cells):
     first run regenerates the damaged cells from their patched recipes and the placements. Returns the two
     reports."""
     args = [f"CHECK_CELLS={' '.join(cells)}", "CHECK_ARRAYS=no"]
-    pm = make(["K-drc-magic", *args], cwd=tree)
+    pm = make(["-j2", "K-drc-magic", *args], cwd=tree)    # -j2: the damaged cells regenerate two at a time
     pk = make(["K-drc-klayout", *args], cwd=tree)
     rm, rk = report(tree, "K-drc-magic"), report(tree, "K-drc-klayout")
     assert len(re.findall(r"^place_\S+: ", rm, re.M)) == len(cells), rm
@@ -577,21 +577,62 @@ def test_every_cell_has_a_p_space_patch():
     assert not [c for c in cells if c not in have], f"no P-space patch for {[c for c in cells if c not in have]}"
 
 
+def mixed_run(tmp_path, tree, tool, name):
+    """a copy of the real tree's outputs of K-drc-magic or K-drc-klayout (this step's run, magic_top or
+    klayout_top) in which the outputs of one placement are those of the damaged tree's run; the reader
+    (drc_report.py) judges it with this step's placements (judged()). Each placement has its own Magic
+    process and its own KLayout processes, so this is the run in which that one placement was damaged."""
+    sub = {"magic": MAGIC_RUN, "klayout": KLAYOUT_RUN}[tool]
+    files = ([f"{name}.magic.txt", f"{name}.magic.log"] if tool == "magic" else
+             [f"{d}/{name}.{x}" for d in ("mr", "lydrc") for x in ("lyrdb", "klayout.log")])
+    run = tmp_path / f"mixed-{tool}"
+    shutil.copytree(TOP / sub, run)
+    for fn in files:
+        assert (run / fn).is_file() and (tree / sub / fn).is_file(), fn
+        shutil.copy(tree / sub / fn, run / fn)
+    rep = tmp_path / f"mixed-{tool}.txt"
+    r = drc_report(TOP, run, rep, tool)
+    return r, rep.read_text()
+
+
 @pytest.mark.parametrize("patches", p_space_groups())
-def test_p_space_caught_by_both_drc_checks(tmp_path, patches):
+def test_p_space_caught_by_both_drc_checks(magic_top, klayout_top, tmp_path, patches):
     """the patches of one step's cells in one copy: each damaged cell's placement fails with li.3 on that
-    cell's instance in K-drc-magic and in both decks of K-drc-klayout, and the placement of the tap cell
-    (undamaged in this copy) judged in the same runs stays clean"""
+    cell's instance in K-drc-magic and in both decks of K-drc-klayout.
+
+    The single-item case of both checks (issue 8, item 7): the outputs of the first damaged cell's placement
+    put in place of its clean ones in this step's real run (mixed_run), judged with every placement of
+    that run (the step's cells, and the abutment arrays in their step): that one placement fails with
+    li.3, every other one has 0 errors in Magic and in both decks, and the total is that placement's."""
     cells = [f"abtgate__{p_space_cell(p)}" for p in patches]
     tree = p_space_tree(tmp_path, patches)
-    pm, pk, rm, rk = run_both(tree, cells + [TAP])
+    pm, pk, rm, rk = run_both(tree, cells)
     assert pm.returncode != 0, "K-drc-magic missed P-space"
     assert pk.returncode != 0, "K-drc-klayout missed P-space"
     for c in cells:
         assert_li3_in(rm, rk, c)
-    assert_clean(rm, rk, TAP)
     assert re.search(r"^RESULT: FAIL \(\d+ errors\)$", rm, re.M), rm
     assert re.search(r"^RESULT: FAIL \(\d+ errors: sky130A_mr\.drc \d+, sky130A\.lydrc \d+\)$", rk, re.M), rk
+    # the single-item case
+    one = f"place_{short(cells[0])}"
+    names = judged()
+    assert one in names and len(names) >= 2, names
+    r1, xm = mixed_run(tmp_path, tree, "magic", one)
+    r2, xk = mixed_run(tmp_path, tree, "klayout", one)
+    assert r1.returncode != 0 and r2.returncode != 0
+    assert placement_block(xm, one) == placement_block(rm, one), (placement_block(xm, one), placement_block(rm, one))
+    assert placement_block(xk, one) == placement_block(rk, one), (placement_block(xk, one), placement_block(rk, one))
+    n = placement_errors(xm, one)
+    nm, nl = placement_errors(xk, one, DECKS[0]), placement_errors(xk, one, DECKS[1])
+    assert n > 0 and nm > 0 and nl > 0
+    for p in names:
+        if p != one:
+            assert placement_errors(xm, p) == 0, xm
+            assert placement_errors(xk, p, DECKS[0]) == 0 and placement_errors(xk, p, DECKS[1]) == 0, xk
+    assert len(re.findall(r"^(place_\S+|array_\S+): ", xm, re.M)) == len(names), xm
+    assert len(re.findall(r"^(place_\S+|array_\S+): ", xk, re.M)) == len(names), xk
+    assert re.search(rf"^RESULT: FAIL \({n} errors\)$", xm, re.M), xm
+    assert re.search(rf"^RESULT: FAIL \({nm + nl} errors: sky130A_mr\.drc {nm}, sky130A\.lydrc {nl}\)$", xk, re.M), xk
 
 
 @pytest.mark.cells(TAP)
@@ -612,24 +653,3 @@ def test_p_space_on_the_tap_cell(tmp_path):
         assert items and all(re.search(r"(\(li\.3\) at |\[li\.3\] ).*; under " + TAP + r"_\d+\(R0\)$", ln)
                              for ln in items), items
         assert not any(other in ln for ln in items), items
-
-
-@pytest.mark.cells("abtgate__inv_1")
-def test_k_drc_one_dirty_placement_among_clean_ones(tmp_path):
-    """a single-item case of both DRC checks: inv_1's P-space patch, and every cell's placement judged in
-    one run of each check: the report names place_inv_1 with li.3, and every other placement (10) has 0
-    errors in Magic and in both decks; the total is place_inv_1's"""
-    cells = make_var("CELLS").split()
-    dirty = "abtgate__inv_1"
-    tree = p_space_tree(tmp_path, ["inv_1_li1_space.patch"])
-    pm, pk, rm, rk = run_both(tree, cells)
-    assert pm.returncode != 0 and pk.returncode != 0
-    assert_li3_in(rm, rk, dirty)
-    for c in cells:
-        if c != dirty:
-            assert_clean(rm, rk, c)
-    name = f"place_{short(dirty)}"
-    n = placement_errors(rm, name)
-    assert re.search(rf"^RESULT: FAIL \({n} errors\)$", rm, re.M), rm
-    nm, nl = placement_errors(rk, name, DECKS[0]), placement_errors(rk, name, DECKS[1])
-    assert re.search(rf"^RESULT: FAIL \({nm + nl} errors: sky130A_mr\.drc {nm}, sky130A\.lydrc {nl}\)$", rk, re.M), rk

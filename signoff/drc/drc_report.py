@@ -100,7 +100,7 @@ MAGIC_LOG_LINES = [re.compile(p) for p in (
     r"ubm",
     r"Scaled tech values by 2 / 1 to match internal grid scaling",
     r"Loading sky130A Device Generator Menu \.\.\.",
-    r'Loading "\S*/magic_drc\.tcl" from command line\.',
+    r'Loading ".*/magic_drc\.tcl" from command line\.',
     r"Cell \S+ read from (?:current working directory|path \S+)",
     r"Scaled magic input cell \S+ geometry by factor of 2",
     r'DRC style is now "drc\(full\)"',
