@@ -119,8 +119,9 @@ def li1_spacings(gds, below_um=0.175):
 @pytest.mark.each_step
 def test_li1_spacing_at_li3_passes(magic_top, klayout_top):
     """the side of P-space just inside the rule: no judged cell has li1 closer than li.3 (0.170 um), the cells
-    with li1 exactly 0.170 um apart (the spacings the logic cells' P-space patches cut by 0.005 um) are
-    there, and K-drc-magic and both decks of K-drc-klayout pass their placements in this run"""
+    with li1 exactly 0.170 um apart are there (each logic cell's P-space patch takes one such spacing to
+    0.165 um, as its header says), and K-drc-magic and both decks of K-drc-klayout pass their placements in
+    this run"""
     at_rule = []
     for c in check_cells():
         s = li1_spacings(TOP / "build" / "cells" / c / f"{c}.gds")
@@ -213,7 +214,7 @@ def test_k_drc_magic_outputs_copy_pass(magic_outputs, tmp_path):
     assert f"RESULT: PASS (0 errors on {len(judged())} placements)" in rep.read_text()
 
 
-# lines appended to one placement's Magic log, and the reason the report must give for that placement
+# a line put into one placement's Magic log, and the reason the report must give for that placement
 MAGIC_LOG_GARBLES = {
     # as Magic 8.3.629 printed them at f4f85df, reading the cells' empty MASKHINTS properties
     "skipped_property": ("Skipping bad property line: string MASKHINTS_NSDM",
