@@ -37,6 +37,44 @@ def report(folder, check):
     return f.read_text()
 
 
+# The planted changes that make the flow route a damaged copy again (each about 60-90 s on 2 cores, mostly
+# single-threaded Magic, KLayout and netgen): the copies are made and damaged first, then `make K-block` runs
+# in two of them at a time; each test judges its own copy's result.
+ROUTED_CASES = ("antenna_rules_tight.patch", "lvs_logic_cells_only.patch", "tap_distance_15.5.patch",
+                "flow_buffers_ports.patch")
+ROUTED_JOBS = 2
+
+
+@pytest.fixture(scope="module")
+def routed_runs(tmp_path_factory):
+    """{patch name: (make's return code, make's output, the copy's K-block report text)} of `make K-block` in a
+    copy of the tree damaged by each patch of ROUTED_CASES (with the real tree's built block)."""
+    import concurrent.futures
+    from conftest import apply_patch
+    trees = {}
+    for name in ROUTED_CASES:
+        tree = copy_tree(tmp_path_factory.mktemp(name.split(".")[0]) / "tree")
+        apply_patch(tree, CASES / "K-block" / "fail" / name)
+        with_block(tree)
+        trees[name] = tree
+
+    def run(name):
+        p = make("K-block", cwd=trees[name])
+        f = trees[name] / "build" / "reports" / "K-block.txt"
+        return p.returncode, p.stdout, f.read_text() if f.is_file() else None
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=ROUTED_JOBS) as ex:
+        res = dict(zip(ROUTED_CASES, ex.map(run, ROUTED_CASES)))
+    return res
+
+
+def routed(runs, name):
+    """(return code, output, report text) of one damaged copy; the report must exist."""
+    rc, out, text = runs[name]
+    assert text is not None, f"K-block wrote no report in the copy damaged by {name}:\n{out[-3000:]}"
+    return rc, out, text
+
+
 @pytest.fixture(scope="module")
 def real_k_block():
     """make K-block on the real tree, once for this module; returns (make's result, the report)."""
@@ -190,14 +228,11 @@ def test_k_block_antenna_passes_a_ratio_just_inside_its_limit(tmp_path, real_k_b
         assert rc == 0 and "K-block: PASS" in text, text
 
 
-def test_k_block_catches_antenna_violations_of_a_routed_block(damaged):
+def test_k_block_catches_antenna_violations_of_a_routed_block(routed_runs):
     """Antenna limits cut to 2 % in the platform's technology LEF: the routed block has real violations,
     which the flow cannot repair without a diode cell, and both antenna reports must fail."""
-    tree = damaged(CASES / "K-block" / "fail" / "antenna_rules_tight.patch")
-    reports = with_block(tree)
-    p = make("K-block", cwd=tree)
-    text = report(reports, "K-block")
-    assert p.returncode != 0, p.stdout[-3000:]
+    rc, out, text = routed(routed_runs, "antenna_rules_tight.patch")
+    assert rc != 0, out[-3000:]
     assert misses(text, "antenna (check_antennas -verbose on 6_final.odb): "), text
     assert re.search(r"violations \(specification, section 6: 0\)", text), text
     assert re.search(r"violation: net \S+ pin \S+ \(abtgate__\w+\) \S+: partial ratio [0-9.]+ against [0-9.]+ "
@@ -285,15 +320,12 @@ def test_netlist_check_fails_when_a_release_cell_is_not_used(tmp_path, real_k_bl
     assert "difference: release cell abtgate__conb_1 not used in the block" in p.stdout, p.stdout
 
 
-def test_k_block_lvs_fails_without_the_tie_cells_netlist(damaged):
+def test_k_block_lvs_fails_without_the_tie_cells_netlist(routed_runs):
     """The block's LVS given the logic cells' extracted netlists only (conb_1, a row cell, left out): K-block
     must fail, naming the cell whose netlist the LVS lacked. (netgen itself then compares conb_1 as a black
     box on both sides and prints "Circuits match uniquely.": the two misses below are K-block's own.)"""
-    tree = damaged(CASES / "K-block" / "fail" / "lvs_logic_cells_only.patch")
-    reports = with_block(tree)
-    p = make("K-block", cwd=tree)
-    text = report(reports, "K-block")
-    assert p.returncode != 0, p.stdout[-3000:]
+    rc, out, text = routed(routed_runs, "lvs_logic_cells_only.patch")
+    assert rc != 0, out[-3000:]
     assert misses(text, "LVS: abtgate__conb_1 is in the routed netlist but its extracted netlist was not given"), text
     assert misses(text, "LVS: abtgate__conb_1 compared as a black box"), text
 
@@ -356,15 +388,12 @@ def test_k_block_lvs_catches_a_mux2_1_select_on_the_wrong_net(tmp_path):
     assert "PASS netlist: 0 differences" in text, text
 
 
-def test_k_block_drc_catches_taps_too_far_apart(damaged):
+def test_k_block_drc_catches_taps_too_far_apart(routed_runs):
     """Taps every 2 x 15.5 um instead of 2 x 14 um, just past the 15 um of the latch-up rules: Magic's
     LU.2/LU.3 in context must fail, in the hierarchy as placed and flattened, and nothing else may. (The
     real build, 2 x 14 um, is the case inside the rule: test_k_block_passes_on_the_real_build.)"""
-    tree = damaged(CASES / "K-block" / "fail" / "tap_distance_15.5.patch")
-    reports = with_block(tree)
-    p = make("K-block", cwd=tree)
-    text = report(reports, "K-block")
-    assert p.returncode != 0, p.stdout[-3000:]
+    rc, out, text = routed(routed_runs, "tap_distance_15.5.patch")
+    assert rc != 0, out[-3000:]
     for view in ("hierarchy as placed", "flattened"):
         m = re.search(rf"^Magic DRC drc\(full\), {view}: (\d+) error boxes .*\n((?:    .*\n)*)", text, flags=re.M)
         assert m and int(m.group(1)) > 0, text
@@ -376,11 +405,8 @@ def test_k_block_drc_catches_taps_too_far_apart(damaged):
             r"^Magic DRC drc\(full\), (hierarchy as placed|flattened): (\d+) error boxes", text, flags=re.M)], text
 
 
-def test_k_block_catches_a_flow_that_changes_the_netlist(damaged):
+def test_k_block_catches_a_flow_that_changes_the_netlist(routed_runs):
     """Port buffers allowed and dont_touch removed: the routed netlist gains instances the source lacks."""
-    tree = damaged(CASES / "K-block" / "fail" / "flow_buffers_ports.patch")
-    reports = with_block(tree)
-    p = make("K-block", cwd=tree)
-    text = report(reports, "K-block")
-    assert p.returncode != 0, p.stdout[-3000:]
+    rc, out, text = routed(routed_runs, "flow_buffers_ports.patch")
+    assert rc != 0, out[-3000:]
     assert "added by the flow" in text, text
