@@ -200,3 +200,21 @@ def test_largest_over_states_both_orders():
     assert karc.largest_measured([b, a]) is b
     with pytest.raises(Exception):
         karc.largest_measured([])
+
+
+def test_stored_output_key_follows_the_netlist_not_its_path(tmp_path):
+    """measure.deck_key: the same deck and netlist content give the same key wherever the netlist lies (a copy
+    of the tree reads the stored output of the real run); a changed netlist, a changed deck line or a missing
+    netlist give another key or none (ngspice runs again)."""
+    import measure as ms
+    a, b = tmp_path / "a.spice", tmp_path / "copy" / "a.spice"
+    b.parent.mkdir()
+    a.write_text(".subckt x a b\nr1 a b 1k\n.ends\n")
+    b.write_text(a.read_text())
+    deck = ["* title", ".include {}", "v1 n 0 1", ".end"]
+    k1 = ms.deck_key([ln.format(a) for ln in deck])
+    assert k1 == ms.deck_key([ln.format(b) for ln in deck])
+    b.write_text(".subckt x a b\nr1 a b 2k\n.ends\n")
+    assert ms.deck_key([ln.format(b) for ln in deck]) != k1
+    assert ms.deck_key([ln.format(a) for ln in deck[:2] + ["v1 n 0 1.1", ".end"]]) != k1
+    assert ms.deck_key([ln.format(tmp_path / "gone.spice") for ln in deck]) is None

@@ -166,7 +166,7 @@ def run_corner(cn, corner, lib, cells):
             vecs += [ch["inst"].vnode(ch["rel"]), ch["inst"].vnode(ch["out"])]
     vecs = list(dict.fromkeys(vecs))
     data = ms.run(bl.RUN / "karc" / cn, corner, [bl.pex_path(c) for c in cells], insts, t_end, 1e-12,
-                  "K-arc bench", vecs)
+                  "K-arc bench", vecs, reuse=True)
     t = data["time"]
     lines, ok = [], True
     for cell, checks in plan.items():
@@ -229,6 +229,7 @@ def body():
         lines += l
         lines.append("")
         ok = ok and o
+    lines.append(ms.runs_line())
     return lines, ok
 
 

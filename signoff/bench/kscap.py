@@ -35,7 +35,7 @@ def select_pins(meta):
     return [p for p in meta["inputs"] if p == "S" or (p.startswith("S") and p[1:].isdigit())]
 
 
-def measure_caps(tag, corner, cells, pins_of):
+def measure_caps(tag, corner, cells, pins_of, reuse=False):
     """{(cell, pin): {'per_state': [...], 'rise_capacitance':..., ...}} from one ngspice run.
     cells: {cell: (ports, inputs, netlist path)}; pins_of: {cell: [pins]}."""
     insts, groups = [], {}
@@ -47,7 +47,7 @@ def measure_caps(tag, corner, cells, pins_of):
     vecs = [i.isrc(pin) for (cell, pin), g in groups.items() for st, r, i in g]
     data = ms.run(bl.RUN / tag / corner["corner"], corner, [p for (_, _, p) in cells.values()],
                   [i for st, r, i in insts], ms.T0 + ms.T_RAMP_Q + ms.T_AFTER_Q + 0.1e-9, 1e-12,
-                  f"{tag}: charge bench", vecs)
+                  f"{tag}: charge bench", vecs, reuse=reuse)
     out = {}
     for (cell, pin), g in groups.items():
         per = ms.charge_results(data, corner["vdd"], g, pin)
@@ -84,7 +84,7 @@ def body():
         raise bl.BenchError("no cell with a select pin (JSON select, or an input S, S0 or S1) among LOGIC_CELLS")
     libs = {cn: bl.parse_liberty(bl.lib_path(crs[cn])) for cn in cnames}
     with ThreadPoolExecutor(max_workers=int(bl.os.environ.get("BENCH_JOBS", "2"))) as ex:
-        fut = {cn: ex.submit(measure_caps, "kscap", crs[cn], cells, pins_of) for cn in cnames}
+        fut = {cn: ex.submit(measure_caps, "kscap", crs[cn], cells, pins_of, True) for cn in cnames}
         meas = {cn: f.result() for cn, f in fut.items()}
     lines = ["K-scap: abtgate specification, section 6 (S capacitance, Liberty within 5 % of the charge bench)",
              "bench: ideal 100 ps ramp of the select, data held; Q = integral of the source current from the ramp "
@@ -107,6 +107,7 @@ def body():
                 lines.append(f"  {cell} {pin} {a}: Liberty {lv * 1e15:.4f} fF, bench {d[a] * 1e15:.4f} fF, "
                              f"{e * 100:+.2f} % (limit 5 %) -> {'ok' if good else 'MISS'}")
         lines.append("")
+    lines.append(ms.runs_line())
     return lines, ok
 
 

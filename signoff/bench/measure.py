@@ -13,9 +13,20 @@ every instance has its own ideal sources, so the transient of one does not distu
     output loaded by an ideal capacitor; delay between threshold crossings, transition between the
     slew thresholds.
 """
+import hashlib
+import os
+import shutil
 from pathlib import Path
 
 import benchlib as bl
+
+# Stored ngspice output, by deck (run(..., reuse=True)): the key is the deck's text with each `.include`
+# replaced by the SHA-256 of the included file's content, so a copy of the tree whose netlists and deck are
+# the same reads the output of the run that made them, and any change of a netlist, a load, a ramp or a
+# state runs ngspice again. Only a run that ngspice finished cleanly is stored. RUNS records, per run of this
+# process, whether ngspice ran or its stored output was read; each check that reuses says so in its report.
+CACHE = bl.B / "benchcache"
+RUNS = []
 
 T0 = 0.2e-9          # start of every ramp
 T_RAMP_Q = 100e-12   # section 6, K-scap: 0 -> VDD in 100 ps
@@ -69,7 +80,22 @@ class Inst:
         return f"i(v{self.tag}_vdd)".lower()
 
 
-def run(folder, corner, includes, insts, t_end, tmax, title, vectors):
+def deck_key(lines):
+    """The key of a deck's stored output: SHA-256 over its lines, each `.include <path>` line counted as the
+    SHA-256 of the file's content (not its path). None when an included file is missing (nothing is reused;
+    ngspice then runs and fails as it would)."""
+    h = hashlib.sha256()
+    for ln in lines:
+        if ln.startswith(".include "):
+            f = Path(ln.split(None, 1)[1].strip())
+            if not f.is_file():
+                return None
+            ln = ".include sha256:" + hashlib.sha256(f.read_bytes()).hexdigest()
+        h.update(ln.encode() + b"\n")
+    return h.hexdigest()
+
+
+def run(folder, corner, includes, insts, t_end, tmax, title, vectors, reuse=False):
     L = [bl.deck_head(title, corner)] + [f".include {p}" for p in includes]
     L += [f"VPWR vpwr 0 {corner['vdd']}", "VGND vgnd 0 0"]
     for i in insts:
@@ -77,8 +103,23 @@ def run(folder, corner, includes, insts, t_end, tmax, title, vectors):
     L += [".control", "set wr_singlescale", "set wr_vecnames",
           f"tran {tmax / 2:.4g} {t_end:.6g} 0 {tmax:.4g}",
           "wrdata tran.txt " + " ".join(vectors), "echo BENCH_DONE", ".endc", ".end", ""]
-    bl.run_ngspice(folder, "\n".join(L))
-    data = bl.read_wrdata(Path(folder) / "tran.txt")
+    folder = Path(folder)
+    key = deck_key(L) if reuse else None
+    stored = CACHE / f"{key}.txt" if key else None
+    if stored is not None and stored.is_file():
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.cir").write_text("\n".join(L))
+        shutil.copyfile(stored, folder / "tran.txt")
+        RUNS.append((folder, "reused", key))
+    else:
+        bl.run_ngspice(folder, "\n".join(L))
+        if stored is not None:
+            CACHE.mkdir(parents=True, exist_ok=True)
+            tmp = stored.with_suffix(f".{os.getpid()}.tmp")
+            shutil.copyfile(folder / "tran.txt", tmp)
+            os.replace(tmp, stored)
+        RUNS.append((folder, "simulated", key))
+    data = bl.read_wrdata(folder / "tran.txt")
     for v in vectors:
         if v.lower() not in data:
             raise bl.BenchError(f"ngspice wrote no vector {v} in {folder}")
@@ -147,3 +188,12 @@ def arc_measure(t, vin, vout, vdd, in_rising, out_rising, thr, t_from=0.0):
 
 THR_5050_2080 = {"in_rise": 50, "in_fall": 50, "out_rise": 50, "out_fall": 50,
                  "sl_rise_lo": 20, "sl_rise_hi": 80, "sl_fall_lo": 20, "sl_fall_hi": 80}
+
+
+def runs_line():
+    """One report line: per run of this process, ngspice ran, or the stored output of the same deck was read."""
+    if not RUNS:
+        return "ngspice: no run"
+    return "ngspice: " + "; ".join(
+        f"{Path(f).name}: {'stored output of the same deck and netlists read (' + str(CACHE.relative_to(bl.TOP)) + '/' + k[:12] + '...)' if how == 'reused' else 'simulated'}"
+        for f, how, k in RUNS)
