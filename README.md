@@ -148,8 +148,8 @@ TE capacitance 2.603 fF against 2.820 fF (0.923; R-einvp-te-cap, a reported figu
 energy with A held 7.561 fJ against 8.927 fJ (0.847), A → Z 134.4 ps against 155.1 ps, TE → Z (enable)
 161.0 ps against 187.4 ps, area 7.99 µm² (5 sites) against 6.26 µm² (1.277).
 
-`reports/benchmark.md`: `.ci/run` took 2667 s (44.5 min) with the process pinned to 2 cores
-(`taskset -c 0,1`, commit ab371e5; `nproc` 2) while a second clone ran on the other six cores
-(2595 s), 545 tests in the three steps of section 6; it lists the slowest test steps, the block
-flow's stage times and the characterisation times. The run of commit e2c074c (2 cores, 309 tests)
-took 2589 s.
+`reports/benchmark.md`: `.ci/run` took 3049 s (50.8 min) with the process pinned to 2 cores
+(`taskset -c 0,1`, commit ed17c25; `nproc` 2), nothing else running on the machine, 815 tests in the
+three steps of section 6; it lists the slowest test steps, the block flow's stage times and the
+characterisation times. Earlier runs: ab371e5, 2667 s (545 tests, a second clone on the other six cores);
+e2c074c, 2589 s (309 tests).
