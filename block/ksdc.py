@@ -24,6 +24,21 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import netlist  # noqa: E402
 
+
+def sections(text):
+    """The @@ <name> sections of an OpenSTA log written by block/sta.tcl or block/sdc_limits.tcl: {name: lines}
+    (K-sta reads its log with this too)."""
+    out, cur = {}, None
+    for line in text.split("\n"):
+        m = re.match(r"^@@ (\w+)\s*$", line)
+        if m:
+            cur = m.group(1)
+            out[cur] = []
+        elif cur:
+            out[cur].append(line)
+    return out
+
+
 NUM = r"([0-9]+(?:\.[0-9]+)?)"
 
 
@@ -287,14 +302,7 @@ def read_limits(run):
     for line in text.split("\n"):
         if re.search(r"warning|error", line, flags=re.I):
             raise ReadError(f"max capacitance limits: {log}: {line.strip()[:160]}")
-    secs, cur = {}, None
-    for line in text.split("\n"):
-        m = re.match(r"^@@ (\w+)\s*$", line)
-        if m:
-            cur = m.group(1)
-            secs[cur] = []
-        elif cur:
-            secs[cur].append(line)
+    secs = sections(text)
     for s in ("read", "max_capacitance", "end"):
         if s not in secs:
             raise ReadError(f"max capacitance limits: section '{s}' missing in {log}")

@@ -28,16 +28,7 @@ LIMITS = ["max slew", "max fanout", "max capacitance"]
 NUM = r"(-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?)"
 
 
-def sections(text):
-    out, cur = {}, None
-    for line in text.split("\n"):
-        m = re.match(r"^@@ (\w+)\s*$", line)
-        if m:
-            cur = m.group(1)
-            out[cur] = []
-        elif cur:
-            out[cur].append(line)
-    return out
+sections = ksdc.sections   # the @@ sections of an OpenSTA log
 
 
 def worst(pairs):
