@@ -36,6 +36,17 @@ def make_var(name, cwd=TOP):
     return m[0][len(name) + 1:]
 
 
+def cell_lists(tree=TOP):
+    """(CELLS, LOGIC_CELLS) of a tree as make's database holds them (signoff/lvs/readers.py)."""
+    import sys
+    sys.path.insert(0, str(TOP / "signoff" / "lvs"))
+    import readers
+    v = readers.make_database(tree)[0]
+    for k in ("CELLS", "LOGIC_CELLS"):
+        assert k in v, f"{k} not in make's database"
+    return v["CELLS"].split(), v["LOGIC_CELLS"].split()
+
+
 def copy_tree(dest, with_build=True):
     """Copy the working tree (tracked and untracked, not ignored files) to dest; optionally the built views."""
     dest = Path(dest)

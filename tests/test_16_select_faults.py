@@ -19,15 +19,12 @@ vectors) and passed mux2_1 at tt and ss.
 import itertools
 import json
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
-from conftest import CASES, TOP, apply_patch, check_cells, copy_tree, make
+from conftest import cell_lists, CASES, TOP, apply_patch, check_cells, copy_tree, make
 
-sys.path.insert(0, str(TOP / "signoff" / "lvs"))
-import readers  # noqa: E402
 
 LVS = Path("build/reports/K-lvs.txt")
 SIM = Path("build/reports/K-sim.txt")
@@ -38,11 +35,7 @@ pytestmark = pytest.mark.usefixtures("built_views")
 
 
 # ---------------------------------------------------------------------------- helpers
-def db(tree=TOP):
-    v = readers.make_database(tree)[0]
-    for k in ("CELLS", "LOGIC_CELLS"):
-        assert k in v, f"{k} not in make's database"
-    return v["CELLS"].split(), v["LOGIC_CELLS"].split()
+db = cell_lists   # (CELLS, LOGIC_CELLS) of a tree
 
 
 def patched_files(patch):

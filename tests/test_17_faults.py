@@ -33,10 +33,9 @@ from pathlib import Path
 
 import pytest
 
-from conftest import TOP, apply_patch, case_paths, check_cells, copy_tree, make
+from conftest import cell_lists, TOP, apply_patch, case_paths, check_cells, copy_tree, make
 
 sys.path.insert(0, str(TOP / "signoff" / "lvs"))
-import readers  # noqa: E402
 import spice_netlist  # noqa: E402
 
 LVS = Path("build/reports/K-lvs.txt")
@@ -49,11 +48,7 @@ pytestmark = pytest.mark.usefixtures("built_views")
 
 
 # ---------------------------------------------------------------------------- helpers
-def db(tree=TOP):
-    v = readers.make_database(tree)[0]
-    for k in ("CELLS", "LOGIC_CELLS"):
-        assert k in v, f"{k} not in make's database"
-    return v["CELLS"].split(), v["LOGIC_CELLS"].split()
+db = cell_lists   # (CELLS, LOGIC_CELLS) of a tree
 
 
 def patches(fault):
