@@ -831,9 +831,9 @@ class Planner:
                 res["positive" if fb > fa else "negative"].append(st)
         return res
 
-    def tri_states(self, f, hz, ins, p):
-        """States of the other inputs in which p switches the output between high-Z and driven:
-        [(st, enabling value of p, driven value)]."""
+    def tri_states(self, f, hz, ins, p, when=None):
+        """States of the other inputs in which p switches the output between high-Z and driven, and that satisfy
+        the timing group's `when` if it has one: [(st, enabling value of p, driven value)]."""
         out = []
         if not hz:
             return out
@@ -844,6 +844,8 @@ class Planner:
             if za != zb:
                 en = 1 if za else 0
                 out.append((st, en, evalx(f, {**st, p: en})))
+        if when:
+            out = [x for x in out if evalx(when, {**x[0], p: 0}) == 1]
         return out
 
     def expected_groups(self, f, hz, ins):
@@ -921,6 +923,14 @@ class Planner:
             self.add(cell, where, tn, pt, j)
         return vals
 
+    def _delay_tables(self, cell, where, g, per):
+        """The four slew x load tables of a timing group at POINT_2D (per: table name -> [(state, bench value)])
+        and the order of its cell_rise/cell_fall and rise/fall_transition pairs."""
+        vals = self._table_items(cell, where, g, ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                                 per, "t", POINT_2D)
+        self._pair_item(cell, where, "cell_rise/cell_fall", "cell_rise", "cell_fall", vals, per)
+        self._pair_item(cell, where, "rise/fall_transition", "rise_transition", "fall_transition", vals, per)
+
     def _pair_item(self, cell, where, pname, a, b, vals, per_state_fn, kind="time"):
         if a not in vals or b not in vals:
             return
@@ -982,16 +992,11 @@ class Planner:
                     if spec["out_rising"] == out_rise:
                         res.append((st, e[key]))
             return res
-        vals = self._table_items(cell, where, g, ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
-                                 per, "t", POINT_2D)
-        self._pair_item(cell, where, "cell_rise/cell_fall", "cell_rise", "cell_fall", vals, per)
-        self._pair_item(cell, where, "rise/fall_transition", "rise_transition", "fall_transition", vals, per)
+        self._delay_tables(cell, where, g, per)
 
     def plan_enable(self, cell, ports, meta, o, g, p, sense, when, f, hz, where):
         ins = meta["inputs"]
-        ts = self.tri_states(f, hz, ins, p)
-        if when:
-            ts = [x for x in ts if evalx(when, {**x[0], p: 0}) == 1]
+        ts = self.tri_states(f, hz, ins, p, when)
         try:
             slew, load = self.arc_point(g)
         except bl.BenchError as e:
@@ -1011,16 +1016,11 @@ class Planner:
             out_rise = tn in ("cell_rise", "rise_transition")
             key = "delay" if tn.startswith("cell_") else "trans"
             return [(st, R[i]["edges"][0][key]) for st, v, i in ids if (v == 1) == out_rise]
-        vals = self._table_items(cell, where, g, ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
-                                 per, "t", POINT_2D)
-        self._pair_item(cell, where, "cell_rise/cell_fall", "cell_rise", "cell_fall", vals, per)
-        self._pair_item(cell, where, "rise/fall_transition", "rise_transition", "fall_transition", vals, per)
+        self._delay_tables(cell, where, g, per)
 
     def plan_disable(self, cell, ports, meta, o, g, p, sense, when, f, hz, where):
         ins = meta["inputs"]
-        ts = self.tri_states(f, hz, ins, p)
-        if when:
-            ts = [x for x in ts if evalx(when, {**x[0], p: 0}) == 1]
+        ts = self.tri_states(f, hz, ins, p, when)
         tgs = g.sub("cell_rise") or g.sub("cell_fall")
         try:
             if not tgs:
